@@ -1,0 +1,73 @@
+# prodera job control
+#
+# Every recipe runs bin/prodera on one cell, one corner and, for Monte Carlo,
+# one seed set and one range of samples. make -j N runs N of them side by side,
+# each one ngspice session in its own run folder.
+
+SHELL := /bin/bash
+export PDK := ihp-sg13g2
+PRODERA := tclsh bin/prodera
+JOBS ?= $(shell nproc)
+
+# Cells and corners built so far; the rest stand in signoff/pending
+CELLS := sg13g2_inv_1 sg13g2_dfrbp_1
+CORNERS := typ_1p20V_25C
+CI_CORNER := typ_1p20V_25C
+
+# Monte Carlo samples 0 to 99 of a seed set, in jobs of ten
+FIRSTS := 0 10 20 30 40 50 60 70 80 90
+CHUNK := 10
+
+SOURCES := $(wildcard lib/prodera/*.tcl) decks/cell.sp bin/prodera
+
+# Setup and hold pairs of a cell, each a nominal job of its own
+pairs = $(shell tclsh bin/prodera pairs $(1))
+
+.PHONY: all check test ci-sample pending clean
+
+all: $(foreach corner,$(CORNERS),build/liberty/prodera_$(corner).lib)
+
+# Rules of one cell at one corner: $(1) cell, $(2) corner, $(3) cells of the run
+define cell_rules
+build/run/$(2)-$(1)-nominal-delay/results.txt: $(SOURCES) cells/$(1).tcl
+	$(PRODERA) nominal delay $(1) $(2)
+
+$(foreach pair,$(call pairs,$(1)),
+build/run/$(2)-$(1)-nominal-constraint-$(pair)/results.txt: $(SOURCES) cells/$(1).tcl
+	$(PRODERA) nominal constraint $(1) $(2) $(pair)
+)
+
+$(foreach first,$(FIRSTS),
+build/run/$(2)-$(1)-sample-A-$(first)/results.txt: build/run/$(2)-$(1)-nominal-delay/results.txt $(foreach pair,$(call pairs,$(1)),build/run/$(2)-$(1)-nominal-constraint-$(pair)/results.txt)
+	$(PRODERA) sample $(1) $(2) A $(first) $(CHUNK)
+)
+
+build/char/$(2)/$(1).A.tcl: $(foreach first,$(FIRSTS),build/run/$(2)-$(1)-sample-A-$(first)/results.txt)
+	$(PRODERA) fit $(1) $(2) A $(3)
+
+build/liberty/$(2)/$(1).lib: build/char/$(2)/$(1).A.tcl
+	$(PRODERA) liberty $(1) $(2)
+endef
+
+$(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(eval $(call cell_rules,$(cell),$(corner),$(CELLS)))))
+
+build/liberty/prodera_%.lib: $(foreach cell,$(CELLS),build/liberty/%/$(cell).lib)
+	$(PRODERA) merge $* $(CELLS)
+
+# Unit tests, the CI sample and its sign-off
+check: test
+	$(MAKE) -j$(JOBS) ci-sample
+	@$(MAKE) --no-print-directory pending
+	signoff run signoff/prodera-ci.toml
+
+test:
+	tclsh tests/all.tcl
+
+ci-sample: build/liberty/prodera_$(CI_CORNER).lib
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
+
+clean:
+	rm -rf build/run build/char build/liberty build/signoff

@@ -1,0 +1,155 @@
+# Result cache keyed by everything a run reads
+
+package require prodera::kit
+package require prodera::ngspice
+
+namespace eval ::prodera::cache {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    # Code whose change alters results: the parser, runner, stimuli and searches
+    variable code {ngspice.tcl deck.tcl search.tcl measure.tcl cache.tcl}
+}
+
+# SHA-256 of a file
+proc ::prodera::cache::file_hash {path} {
+    return [lindex [exec sha256sum $path] 0]
+}
+
+# SHA-256 of a string
+proc ::prodera::cache::text_hash {text} {
+    set name [file tempfile temporary]
+    fconfigure $name -translation binary -encoding utf-8
+    puts -nonewline $name $text
+    close $name
+    set hash [file_hash $temporary]
+    file delete $temporary
+    return $hash
+}
+
+# Files named by .lib and .include lines of a deck, nested files too
+#
+# Names are found in the folders of ngspice's sourcepath: the deck's own, the
+# kit's models and the kit's cell netlists. A name that none holds is an error,
+# since ngspice would stop on it too.
+proc ::prodera::cache::opened {deck folders} {
+    set pending [list $deck]
+    set seen [dict create]
+    while {[llength $pending]} {
+        set pending [lassign $pending path]
+        if {[dict exists $seen $path]} {
+            continue
+        }
+        dict set seen $path 1
+        set handle [open $path]
+        set text [read $handle]
+        close $handle
+        foreach {-> library include} [regexp -all -inline -line -nocase {^[ \t]*\.(?:lib[ \t]+['"]?([^\s'"]+)['"]?[ \t]+\S|inc(?:lude)?[ \t]+['"]?([^\s'"]+))} $text] {
+            set name [expr {$library ne "" ? $library : $include}]
+            lappend pending [locate $name [concat [list [file dirname $path]] $folders]]
+        }
+    }
+    return [lsort [dict keys $seen]]
+}
+
+# Path of an included name
+proc ::prodera::cache::locate {name folders} {
+    if {[file pathtype $name] eq "absolute"} {
+        if {[file readable $name]} {
+            return [file normalize $name]
+        }
+    } else {
+        foreach folder $folders {
+            set path [file join $folder $name]
+            if {[file readable $path]} {
+                return [file normalize $path]
+            }
+        }
+    }
+    return -code error -errorcode {PRODERA CACHE} "included file $name is in none of: $folders"
+}
+
+# OSDI binaries named in a start-up file, with $PDK_ROOT and $PDK expanded
+proc ::prodera::cache::osdi {spiceinit} {
+    set handle [open $spiceinit]
+    set text [read $handle]
+    close $handle
+    set found {}
+    foreach {-> path} [regexp -all -inline -line {^\s*osdi\s+'?([^'\s]+)'?} $text] {
+        set path [string map [list {$PDK_ROOT} $::env(PDK_ROOT) {$PDK} ihp-sg13g2] $path]
+        if {![file readable $path]} {
+            return -code error -errorcode {PRODERA CACHE} "OSDI binary $path named in $spiceinit is missing"
+        }
+        lappend found $path
+    }
+    return $found
+}
+
+# Key of a rendered deck in its run folder
+proc ::prodera::cache::key {folder deck} {
+    variable root
+    variable code
+    set paths [::prodera::kit::paths]
+    set folders [list [dict get $paths models] [file dirname [dict get $paths spice]]]
+
+    set parts [list "deck [text_hash [read_file [file join $folder $deck]]]"]
+    foreach path [opened [file join $folder $deck] $folders] {
+        lappend parts "file $path [file_hash $path]"
+    }
+    set spiceinit [file join $folder .spiceinit]
+    lappend parts "spiceinit [file_hash $spiceinit]"
+    foreach path [osdi $spiceinit] {
+        lappend parts "osdi $path [file_hash $path]"
+    }
+    lappend parts "pdk_root [file normalize $::env(PDK_ROOT)]"
+    lappend parts "ngspice [text_hash [::prodera::ngspice::version]]"
+    foreach name $code {
+        lappend parts "code $name [file_hash [file join $root lib prodera $name]]"
+    }
+    return [text_hash [join $parts \n]]
+}
+
+# Whole text of a file
+proc ::prodera::cache::read_file {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Folder of the cache
+proc ::prodera::cache::home {} {
+    variable root
+    if {[info exists ::env(PRODERA_CACHE)]} {
+        return $::env(PRODERA_CACHE)
+    }
+    return [file join $root build cache]
+}
+
+# Folder of a key's stored results, or the empty string
+proc ::prodera::cache::lookup {key} {
+    set path [file join [home] $key]
+    if {[file isdirectory $path]} {
+        return $path
+    }
+    return ""
+}
+
+# Store a finished job's results under its key
+#
+# The entry is written under a temporary name and renamed, so that a job that
+# dies leaves nothing behind.
+proc ::prodera::cache::store {key files} {
+    set final [file join [home] $key]
+    set partial [file join [home] $key.[pid].partial]
+    file mkdir $partial
+    foreach path $files {
+        file copy -force $path [file join $partial [file tail $path]]
+    }
+    if {[file exists $final]} {
+        file delete -force $partial
+        return $final
+    }
+    file rename $partial $final
+    return $final
+}
+
+package provide prodera::cache 0.1

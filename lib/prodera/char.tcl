@@ -1,0 +1,587 @@
+# Characterisation jobs
+
+package require prodera::kit
+package require prodera::deck
+package require prodera::ngspice
+package require prodera::cache
+package require prodera::measure
+package require prodera::table
+
+namespace eval ::prodera::char {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+
+    # Seed bases of the two seed sets and the samples a set
+    variable seeds {A 1 B 50000001}
+    variable samples 100
+
+    # Midpoint rule: half of the arcs bound, and the most entries an index may reach
+    variable refine {pct 2.5 abs 0.001 delay 24 constraint 16}
+
+    # Search brackets (ns) and first steps; a search returns the zero of its
+    # margin interpolated inside the last bracket
+    variable search {nominal 0.001 sample 0.001 step 0.005 sample_step 0.003 steps 24}
+
+    # Sigma grids drawn from the refined indexes
+    variable grids {delay 5 constraint 3}
+}
+
+# Run folder of a job
+proc ::prodera::char::folder {corner cell tag} {
+    variable root
+    return [file join $root build run $corner-$cell-$tag]
+}
+
+# Name of a table point, with its coordinates
+proc ::prodera::char::at {name x y} {
+    return [format "%s@%.6g@%.6g" $name $x $y]
+}
+
+# Write results as "name = value" lines
+proc ::prodera::char::write_results {path results} {
+    set handle [open $path w]
+    dict for {name value} $results {
+        puts $handle "$name = $value"
+    }
+    close $handle
+}
+
+# Read a results file
+proc ::prodera::char::read_results {path} {
+    if {![file readable $path]} {
+        return -code error -errorcode {PRODERA RESULTS} "results file $path is missing"
+    }
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+    set values [dict create]
+    foreach line $lines {
+        if {$line eq ""} {
+            continue
+        }
+        if {![regexp {^(\S+) = (.*)$} $line -> name value]} {
+            return -code error -errorcode {PRODERA RESULTS} "$path: unreadable line \"$line\""
+        }
+        dict set values $name $value
+    }
+    return $values
+}
+
+# Run a job through the cache
+#
+# body is a command prefix called with the session; it fills the namespace
+# variables results (a dict) and failures (a list). The job folder then holds
+# deck.sp, session.log, results.txt and failures.txt.
+proc ::prodera::char::job {folder cell corner section plan body} {
+    variable results
+    variable failures
+    file delete -force $folder
+    ::prodera::ngspice::folder $folder
+    set title "[dict get $cell name] at $corner ($section)"
+    set handle [open [file join $folder deck.sp] w]
+    puts -nonewline $handle [::prodera::deck::circuit $cell $corner $section $title $plan]
+    close $handle
+
+    # Reuse stored results
+    set key [::prodera::cache::key $folder deck.sp]
+    set stored [::prodera::cache::lookup $key]
+    if {$stored ne ""} {
+        foreach name {results.txt failures.txt} {
+            file copy -force [file join $stored $name] [file join $folder $name]
+        }
+        puts "cache hit $key for [file tail $folder]"
+        return [read_results [file join $folder results.txt]]
+    }
+
+    # Run ngspice and keep what it gives
+    set session [::prodera::ngspice::start $folder deck.sp]
+    set results [dict create]
+    set failures {}
+    try {
+        ::prodera::ngspice::run $session [list [::prodera::measure::saved $cell]]
+        {*}$body $session
+    } finally {
+        ::prodera::ngspice::stop $session
+    }
+    write_results [file join $folder results.txt] $results
+    set handle [open [file join $folder failures.txt] w]
+    foreach line $failures {
+        puts $handle $line
+    }
+    close $handle
+    ::prodera::cache::store $key [list [file join $folder results.txt] [file join $folder failures.txt]]
+    return $results
+}
+
+# Delay quantities of a cell, in the order that refinement checks them
+proc ::prodera::char::quantities {cell} {
+    set names {}
+    dict for {case entry} [dict get $cell cases] {
+        foreach {pin direction} [dict get $entry outputs] {
+            lappend names $case.$pin.delay $case.$pin.transition
+        }
+    }
+    return $names
+}
+
+# Nominal job of delays, transitions and pin capacitances
+proc ::prodera::char::nominal_delay {name corner} {
+    variable refine
+    set cell [::prodera::measure::cell $name]
+    set template [::prodera::kit::template $corner TIMING_DELAY_7x7ds1]
+    set plan [list nominal delay $name $corner \
+        index_1 [dict get $template index_1] index_2 [dict get $template index_2] refine $refine]
+    set section [dict get [::prodera::kit::corner $corner] section]
+    return [job [folder $corner $name nominal-delay] $cell $corner $section $plan \
+        [list ::prodera::char::NominalDelay $cell $corner $template]]
+}
+
+proc ::prodera::char::NominalDelay {cell corner template session} {
+    variable refine
+    variable results
+    set context [::prodera::measure::context $corner]
+    set index1 [dict get $template index_1]
+    set index2 [dict get $template index_2]
+
+    # Measure pin capacitance at the first transition and load
+    set count 0
+    foreach case [dict get $cell capacitance] {
+        set value [::prodera::measure::capacitance_point $session $cell $context $count \
+            [lindex $index1 0] [lindex $index2 0]]
+        dict set results cap.[dict get $case pin].[dict get $case edge] $value
+        incr count
+    }
+
+    # Refine the index on every delay and transition
+    set evaluate [list ::prodera::char::DelayPoints $session $cell $context]
+    set refined [::prodera::table::refine $index1 $index2 $evaluate \
+        [dict get $refine pct] [dict get $refine abs] [dict get $refine delay]]
+    Refined delay $refined
+}
+
+# Evaluate delay points for refinement, keeping every figure in the results
+proc ::prodera::char::DelayPoints {session cell context points} {
+    variable results
+    puts "[dict get $cell name]: [llength $points] delay points"
+    set rows {}
+    foreach point $points {
+        lassign $point transition load
+        set row {}
+        dict for {case entry} [dict get $cell cases] {
+            set values [::prodera::measure::delay_point $session $cell $context $case $transition $load]
+            dict for {key value} $values {
+                dict set results [at d.$case.$key $transition $load] $value
+            }
+            foreach {pin direction} [dict get $entry outputs] {
+                lappend row [dict get $values $pin.delay] [dict get $values $pin.transition]
+            }
+        }
+        lappend row
+        lappend rows $row
+    }
+    return $rows
+}
+
+# Record a refined index and what the midpoint rule left unmet
+proc ::prodera::char::Refined {kind refined} {
+    variable results
+    variable failures
+    foreach axis {1 2} {
+        set count 0
+        foreach value [dict get $refined index$axis] {
+            dict set results $kind.index$axis.$count $value
+            incr count
+        }
+    }
+    dict set results $kind.rounds [dict get $refined rounds]
+    dict set results $kind.evaluated [dict get $refined evaluated]
+    set worst [dict get $refined worst]
+    if {[dict size $worst]} {
+        dict set results $kind.worst.percent [dict get $worst percent]
+        dict set results $kind.worst.absolute [dict get $worst absolute]
+    }
+    foreach miss [dict get $refined unmet] {
+        lappend failures "unmet $kind midpoint [dict get $miss point] quantity [dict get $miss quantity]: direct [dict get $miss direct], interpolated [dict get $miss interpolated]"
+    }
+}
+
+# Index of a kind from results
+proc ::prodera::char::index {results kind axis} {
+    set values {}
+    for {set count 0} {[dict exists $results $kind.index$axis.$count]} {incr count} {
+        lappend values [dict get $results $kind.index$axis.$count]
+    }
+    if {![llength $values]} {
+        return -code error -errorcode {PRODERA RESULTS} "results hold no $kind index_$axis"
+    }
+    return $values
+}
+
+# Constraint arcs paired so that a setup and a hold share a draw
+#
+# A setup arc with data edge e is paired with the hold arc of the same pins
+# and the other data edge: both end with the observed output at the same
+# level, so one reference run serves both.
+proc ::prodera::char::pairs {cell} {
+    set found {}
+    set used {}
+    set arcs [dict get $cell constraints]
+    foreach setup $arcs {
+        if {![string match setup* [dict get $setup type]]} {
+            continue
+        }
+        foreach edge {rise fall} other {fall rise} {
+            set partner ""
+            foreach hold $arcs {
+                if {[string match hold* [dict get $hold type]]
+                    && [dict get $hold pin] eq [dict get $setup pin]
+                    && [dict get $hold related] eq [dict get $setup related]
+                    && [dict get $hold $other expect] == [dict get $setup $edge expect]} {
+                    set partner [list $hold $other]
+                    lappend used "[dict get $hold type] $other"
+                }
+            }
+            lappend found [list [list $setup $edge] $partner]
+        }
+    }
+    foreach hold $arcs {
+        foreach edge {rise fall} {
+            if {[string match hold* [dict get $hold type]] && "[dict get $hold type] $edge" ni $used} {
+                return -code error -errorcode {PRODERA CELL} \
+                    "[dict get $cell name]: [dict get $hold type] $edge has no setup arc to share a reference run with"
+            }
+        }
+    }
+    return $found
+}
+
+# Nominal job of one setup and hold pair
+#
+# Each pair refines its own index, so the pairs of a cell run as separate
+# jobs; the setup and hold of a pair share every reference run.
+proc ::prodera::char::nominal_constraint {name corner number} {
+    variable refine
+    variable search
+    set cell [::prodera::measure::cell $name]
+    set pairs [pairs $cell]
+    if {![string is integer -strict $number] || $number < 0 || $number >= [llength $pairs]} {
+        return -code error -errorcode {PRODERA INPUT} "$name has constraint pairs 0 to [expr {[llength $pairs] - 1}], not $number"
+    }
+    set template [::prodera::kit::template $corner CONSTRAINT_4x4]
+    set delays [::prodera::kit::template $corner TIMING_DELAY_7x7ds1]
+
+    # Add the kit's delay transitions below 0.51636 ns to both axes
+    set start [lsort -real -unique [concat [dict get $template index_1] {0.0966 0.174 0.3294}]]
+    set load [lindex [dict get $delays index_2] 0]
+    set plan [list nominal constraint $name $corner pair $number index $start load $load refine $refine search $search]
+    set section [dict get [::prodera::kit::corner $corner] section]
+    return [job [folder $corner $name nominal-constraint-$number] $cell $corner $section $plan \
+        [list ::prodera::char::NominalConstraint $cell $corner [lindex $pairs $number] $start $load]]
+}
+
+proc ::prodera::char::NominalConstraint {cell corner pair start load session} {
+    variable refine
+    set context [::prodera::measure::context $corner]
+    set evaluate [list ::prodera::char::ConstraintPoints $session $cell $context $pair $load]
+    set refined [::prodera::table::refine $start $start $evaluate \
+        [dict get $refine pct] [dict get $refine abs] [dict get $refine constraint]]
+    Refined constraint $refined
+}
+
+# Evaluate constraint points of a pair: a reference run and a search for each
+#
+# Each search starts from the nearest value already found for that table,
+# which keeps the bracket short.
+proc ::prodera::char::ConstraintPoints {session cell context pair load points} {
+    variable search
+    variable results
+    puts "[dict get $cell name]: [llength $points] constraint points"
+    set rows {}
+    foreach point $points {
+        lassign $point data clock
+        lassign [lindex $pair 0] setup edge
+        set reference [::prodera::measure::reference $session $cell $context $setup $edge $data $clock $load]
+        dict set results [at ref.$edge $data $clock] $reference
+        set row {}
+        foreach member $pair {
+            if {$member eq ""} {
+                continue
+            }
+            lassign $member arc arcEdge
+            set name c.[dict get $arc type].$arcEdge
+            lassign [Nearest $results $name $data $clock] guess step
+            set found [::prodera::measure::constraint_point $session $cell $context $arc $arcEdge \
+                $data $clock $load $reference $guess $step [dict get $search nominal]]
+            dict set results [at $name $data $clock] [dict get $found value]
+            lappend row [dict get $found value]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# Start and step of a search from the closest point already found
+proc ::prodera::char::Nearest {results name data clock} {
+    variable search
+    set best ""
+    set distance Inf
+    dict for {key value} $results {
+        if {[regexp "^[string map {. \\.} $name]@(\[^@\]+)@(\[^@\]+)\$" $key -> x y]} {
+            set gap [expr {hypot(log($x / $data), log($y / $clock))}]
+            if {$gap < $distance} {
+                set distance $gap
+                set best $value
+            }
+        }
+    }
+    if {$best eq ""} {
+        set guess [expr {[string match c.setup* $name] ? 0.1 : 0.0}]
+        return [list $guess [expr {4 * [dict get $search step]}]]
+    }
+    return [list $best [dict get $search step]]
+}
+
+# Points of one Monte Carlo sample, in seed order
+#
+# constraint is a dict of the nominal results of each constraint pair.
+proc ::prodera::char::sample_points {cell delay constraint} {
+    variable grids
+    set points {}
+    if {[dict size $delay]} {
+        set transitions [::prodera::table::subset [index $delay delay 1] [dict get $grids delay]]
+        set loads [::prodera::table::subset [index $delay delay 2] [dict get $grids delay]]
+        foreach case [dict keys [dict get $cell cases]] {
+            foreach transition $transitions {
+                foreach load $loads {
+                    lappend points [list delay $case $transition $load]
+                }
+            }
+        }
+    }
+    set count 0
+    foreach pair [pairs $cell] {
+        set results [dict get $constraint $count]
+        set data [::prodera::table::subset [index $results constraint 1] [dict get $grids constraint]]
+        set clock [::prodera::table::subset [index $results constraint 2] [dict get $grids constraint]]
+        foreach x $data {
+            foreach y $clock {
+                lappend points [list constraint $count $x $y]
+            }
+        }
+        incr count
+    }
+    return $points
+}
+
+# Monte Carlo job: samples first to first+count-1 of a seed set
+proc ::prodera::char::sample {name corner set first count} {
+    variable seeds
+    variable search
+    variable grids
+    set cell [::prodera::measure::cell $name]
+    if {![dict exists $seeds $set]} {
+        return -code error -errorcode {PRODERA INPUT} "no seed set $set; the sets are [dict keys $seeds]"
+    }
+    ::prodera::kit::mismatch
+
+    # Read the nominal results that place the grid, windows and searches
+    set delay [read_results [file join [folder $corner $name nominal-delay] results.txt]]
+    set constraint [nominal_pairs $cell $corner]
+    set points [sample_points $cell $delay $constraint]
+    set starts {}
+    foreach point $points {
+        lappend starts [PointPlan $cell $point $delay $constraint]
+    }
+    set plan [list sample $name $corner set $set base [dict get $seeds $set] first $first count $count \
+        search $search grids $grids mismatch [::prodera::kit::mismatch] points $starts]
+    set section [dict get [::prodera::kit::corner $corner] mismatch_section]
+    return [job [folder $corner $name sample-$set-$first] $cell $corner $section $plan \
+        [list ::prodera::char::Samples $cell $corner [dict get $seeds $set] $first $count $starts]]
+}
+
+# Nominal results of every constraint pair of a cell, by pair number
+proc ::prodera::char::nominal_pairs {cell corner} {
+    set found [dict create]
+    set count 0
+    foreach pair [pairs $cell] {
+        dict set found $count [read_results [file join [folder $corner [dict get $cell name] nominal-constraint-$count] results.txt]]
+        incr count
+    }
+    return $found
+}
+
+# What a sample point needs from the nominal run: its window or its starts
+proc ::prodera::char::PointPlan {cell point delay constraint} {
+    set plan [dict create point $point]
+    if {[lindex $point 0] eq "delay"} {
+        lassign $point -> case transition load
+        set finish 0.0
+        foreach {pin direction} [dict get $cell cases $case outputs] {
+            set finish [expr {max($finish, [dict get $delay [at d.$case.$pin.finish $transition $load]])}]
+        }
+        dict set plan window [expr {1.25 * $finish + 0.05}]
+    } else {
+        lassign $point -> number data clock
+        set pair [lindex [pairs $cell] $number]
+        set nominal [dict get $constraint $number]
+        lassign [lindex $pair 0] setup edge
+        dict set plan reference [dict get $nominal [at ref.$edge $data $clock]]
+        foreach member $pair {
+            if {$member ne ""} {
+                lassign $member arc arcEdge
+                set name c.[dict get $arc type].$arcEdge
+                dict set plan start $name [dict get $nominal [at $name $data $clock]]
+            }
+        }
+    }
+    return $plan
+}
+
+# Run the samples of a job
+#
+# Every point of every sample is a fresh mismatch draw: setseed, then
+# mc_source, which parses the deck again and draws every agauss anew. Sources
+# and loads are then set by alter, which keeps the draw.
+proc ::prodera::char::Samples {cell corner base first count plans session} {
+    variable failures
+    set context [::prodera::measure::context $corner]
+    set load [lindex [index [read_results [file join [folder $corner [dict get $cell name] nominal-delay] results.txt]] delay 2] 0]
+    for {set sample $first} {$sample < $first + $count} {incr sample} {
+        set position 0
+        foreach plan $plans {
+            set seed [expr {$base + 1000 * $sample + $position}]
+            incr position
+            ::prodera::ngspice::run $session [list "setseed $seed" mc_source [::prodera::measure::saved $cell]]
+            set point [dict get $plan point]
+            try {
+                SamplePoint $session $cell $context $load $sample $plan
+            } trap {PRODERA} {message} {
+                lappend failures "sample $sample seed $seed $point: $message"
+            }
+        }
+        puts "sample $sample done"
+    }
+}
+
+# Measure one point of one sample
+proc ::prodera::char::SamplePoint {session cell context load sample plan} {
+    variable search
+    variable results
+    set point [dict get $plan point]
+    if {[lindex $point 0] eq "delay"} {
+        lassign $point -> case transition load
+        set values [::prodera::measure::delay_point $session $cell $context $case $transition $load \
+            [dict get $plan window]]
+        dict for {key value} $values {
+            dict set results [at k$sample.d.$case.$key $transition $load] $value
+        }
+        return
+    }
+    lassign $point -> number data clock
+    set pair [lindex [pairs $cell] $number]
+    lassign [lindex $pair 0] setup edge
+    set reference [::prodera::measure::reference $session $cell $context $setup $edge $data $clock $load]
+    dict set results [at k$sample.ref.$edge $data $clock] $reference
+    foreach member $pair {
+        if {$member eq ""} {
+            continue
+        }
+        lassign $member arc arcEdge
+        set name c.[dict get $arc type].$arcEdge
+        set found [::prodera::measure::constraint_point $session $cell $context $arc $arcEdge \
+            $data $clock $load $reference [dict get $plan start $name] [dict get $search sample_step] \
+            [dict get $search sample]]
+        dict set results [at k$sample.$name $data $clock] [dict get $found value]
+    }
+}
+
+package provide prodera::char 0.1
+
+# Time-step convergence study of the run kinds
+#
+# Runs each kind at the corners and centre of its index with the maximum step
+# in use and with half of it, and returns one row a measured figure:
+# {kind point figure value half change}, times in ns.
+proc ::prodera::char::study {name corner} {
+    set cell [::prodera::measure::cell $name]
+    set context [::prodera::measure::context $corner]
+    set delays [::prodera::kit::template $corner TIMING_DELAY_7x7ds1]
+    set index1 [dict get $delays index_1]
+    set index2 [dict get $delays index_2]
+    set points [list \
+        [list [lindex $index1 0] [lindex $index2 0]] [list [lindex $index1 0] [lindex $index2 end]] \
+        [list [lindex $index1 end] [lindex $index2 0]] [list [lindex $index1 end] [lindex $index2 end]] \
+        [list [lindex $index1 3] [lindex $index2 3]]]
+    set constraint [dict get [::prodera::kit::template $corner CONSTRAINT_4x4] index_1]
+    set corners [list \
+        [list [lindex $constraint 0] [lindex $constraint 0]] [list [lindex $constraint 0] [lindex $constraint end]] \
+        [list [lindex $constraint end] [lindex $constraint 0]] [list [lindex $constraint end] [lindex $constraint end]] \
+        [list 0.3294 0.3294]]
+    set folder [folder $corner $name study]
+    file delete -force $folder
+    ::prodera::ngspice::folder $folder
+    set section [dict get [::prodera::kit::corner $corner] section]
+    set handle [open [file join $folder deck.sp] w]
+    puts -nonewline $handle [::prodera::deck::circuit $cell $corner $section "$name step study" "study"]
+    close $handle
+    set session [::prodera::ngspice::start $folder deck.sp]
+    set saved $::prodera::measure::steps
+    set rows {}
+    try {
+        ::prodera::ngspice::run $session [list [::prodera::measure::saved $cell]]
+
+        # Compare delay runs at both steps
+        foreach point $points {
+            lassign $point transition load
+            foreach case [dict keys [dict get $cell cases]] {
+                set both {}
+                foreach scale {1.0 0.5} {
+                    set ::prodera::measure::steps [dict map {kind step} $saved {expr {$step * $scale}}]
+                    lappend both [::prodera::measure::delay_point $session $cell $context $case $transition $load]
+                }
+                lassign $both full half
+                foreach key [dict keys $full] {
+                    if {[string match *.delay $key] || [string match *.transition $key]} {
+                        lappend rows [list delay "$case $transition $load" $key \
+                            [dict get $full $key] [dict get $half $key] \
+                            [expr {abs([dict get $full $key] - [dict get $half $key])}]]
+                    }
+                }
+            }
+        }
+
+        # Compare pin capacitance runs
+        set count 0
+        foreach case [dict get $cell capacitance] {
+            set both {}
+            foreach scale {1.0 0.5} {
+                set ::prodera::measure::steps [dict map {kind step} $saved {expr {$step * $scale}}]
+                lappend both [::prodera::measure::capacitance_point $session $cell $context $count \
+                    [lindex $index1 0] [lindex $index2 0]]
+            }
+            lassign $both full half
+            lappend rows [list capacitance "[dict get $case pin] [dict get $case edge]" capacitance \
+                $full $half [expr {abs($full - $half)}]]
+            incr count
+        }
+
+        # Compare the reference runs of the constraint kind
+        foreach pair [pairs $cell] {
+            lassign [lindex $pair 0] setup edge
+            foreach point $corners {
+                lassign $point data clock
+                set both {}
+                foreach scale {1.0 0.5} {
+                    set ::prodera::measure::steps [dict map {kind step} $saved {expr {$step * $scale}}]
+                    lappend both [::prodera::measure::reference $session $cell $context $setup $edge $data $clock [lindex $index2 0]]
+                }
+                lassign $both full half
+                lappend rows [list constraint "[dict get $setup type] $edge $data $clock" reference \
+                    $full $half [expr {abs($full - $half)}]]
+            }
+        }
+    } finally {
+        set ::prodera::measure::steps $saved
+        ::prodera::ngspice::stop $session
+    }
+    return $rows
+}

@@ -1,0 +1,245 @@
+# Liberty writer
+
+package require prodera::kit
+package require prodera::measure
+package require prodera::model
+
+namespace eval ::prodera::liberty {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+}
+
+# Commit of the working tree, for file comments
+proc ::prodera::liberty::commit {} {
+    variable root
+    if {[catch {exec git -C $root rev-parse --short=12 HEAD} commit]} {
+        return "no commit"
+    }
+    if {![catch {exec git -C $root status --porcelain --untracked-files=no} changes] && $changes ne ""} {
+        append commit " with uncommitted changes"
+    }
+    return $commit
+}
+
+# Format a number for Liberty
+proc ::prodera::liberty::number {value} {
+    return [format %.6g $value]
+}
+
+# A values attribute, one quoted row a line
+proc ::prodera::liberty::values {rows indent} {
+    set lines [lmap row $rows {
+        string cat {"} [join [lmap value $row {number $value}] ", "] {"}
+    }]
+    return "${indent}values ( \\\n${indent}  [join $lines ", \\\n${indent}  "] \\\n${indent});"
+}
+
+# Library header from the kit's Liberty file of the corner
+#
+# Units, thresholds, nom_* and default_* limits are the kit's, written back
+# unchanged. The kit's files have no voltage_map, so the supply comes from
+# prodera's corner table.
+proc ::prodera::liberty::header {corner name comment} {
+    set kit [::prodera::kit::header $corner]
+    set entry [::prodera::kit::corner $corner]
+    set lines [list "/*" {*}[lmap line [split $comment \n] {string cat " " $line}] "*/" "library ($name) \{"]
+    foreach pair [dict get $kit attributes] {
+        lassign $pair key value
+        if {$key eq "default_operating_conditions"} {
+            continue
+        }
+        lappend lines "  $key : $value;"
+    }
+    lassign [dict get $kit capacitive_load_unit] count unit
+    lappend lines "  capacitive_load_unit ($count, $unit);"
+    lappend lines "  voltage_map (VDD, [number [dict get $entry vdd]]);"
+    lappend lines "  voltage_map (VSS, 0);"
+    set conditions [dict get $kit operating_conditions]
+    lappend lines "  operating_conditions ([dict get $conditions name]) \{"
+    foreach key {process temperature voltage} {
+        lappend lines "    $key : [dict get $conditions $key];"
+    }
+    lappend lines "  \}"
+    lappend lines "  default_operating_conditions : [dict get $conditions name];"
+    return [join $lines \n]
+}
+
+# Table templates of a model
+proc ::prodera::liberty::templates {model} {
+    set lines {}
+    set name [dict get $model name]
+    dict for {key index} [dict get $model indexes] {
+        lassign $index index1 index2
+        if {$key eq "delay"} {
+            set variables {input_net_transition total_output_net_capacitance}
+        } else {
+            set variables {constrained_pin_transition related_pin_transition}
+        }
+        lappend lines "  lu_table_template ([template $model $key]) \{"
+        lappend lines "    variable_1 : [lindex $variables 0];"
+        lappend lines "    variable_2 : [lindex $variables 1];"
+        lappend lines "    index_1 (\"[join [lmap value $index1 {number $value}] {, }]\");"
+        lappend lines "    index_2 (\"[join [lmap value $index2 {number $value}] {, }]\");"
+        lappend lines "  \}"
+    }
+    return [join $lines \n]
+}
+
+# Template name of an index of a model
+proc ::prodera::liberty::template {model key} {
+    return prodera_[dict get $model name]_$key
+}
+
+# Mean and sigma groups of one table
+proc ::prodera::liberty::table {model table indent} {
+    set template [template $model [dict get $table index]]
+    set name [dict get $table table]
+    set lines [list "$indent$name ($template) \{" [values [dict get $table mean] "$indent  "] "$indent\}"]
+    lappend lines "${indent}ocv_mean_shift_$name ($template) \{" \
+        [values [dict get $table shift_table] "$indent  "] "$indent\}"
+    lappend lines "${indent}ocv_sigma_$name ($template) \{" "$indent  sigma_type : early_and_late;" \
+        [values [dict get $table sigma] "$indent  "] "$indent\}"
+    return $lines
+}
+
+# Cell group of a model; tables that failed are left out
+proc ::prodera::liberty::cell {model} {
+    set name [dict get $model name]
+    set cell [::prodera::measure::cell $name]
+    set corner [dict get $model corner]
+    set tables [dict get $model tables]
+    set lines [list "  cell ($name) \{" "    area : [number [dict get $model area]];"]
+    lappend lines "    pg_pin (VDD) \{" "      pg_type : primary_power;" "      voltage_name : VDD;" "    \}"
+    lappend lines "    pg_pin (VSS) \{" "      pg_type : primary_ground;" "      voltage_name : VSS;" "    \}"
+    set group [dict get $cell group]
+    set clocks {}
+    if {[llength $group]} {
+        lassign $group kind variables attributes
+        lappend lines "    $kind ([join $variables {, }]) \{"
+        dict for {key value} $attributes {
+            lappend lines "      $key : \"$value\";"
+        }
+        lappend lines "    \}"
+        if {[dict exists $attributes clocked_on]} {
+            lappend clocks [dict get $attributes clocked_on]
+        }
+    }
+
+    # Write inputs with their capacitance and constraints
+    set maximum [lindex [dict get $model indexes delay] 0 end]
+    foreach pin [dict get $cell inputs] {
+        lappend lines "    pin ($pin) \{" "      direction : input;" \
+            "      related_power_pin : VDD;" "      related_ground_pin : VSS;"
+        if {$pin in $clocks} {
+            lappend lines "      clock : true;"
+        }
+        set capacitance [dict get $model capacitance $pin]
+        set rise [dict get $capacitance rise_capacitance]
+        set fall [dict get $capacitance fall_capacitance]
+        lappend lines "      capacitance : [number [expr {($rise + $fall) / 2.0}]];" \
+            "      rise_capacitance : [number $rise];" "      fall_capacitance : [number $fall];" \
+            "      max_transition : [number $maximum];"
+        set number 0
+        foreach arc [dict get $cell constraints] {
+            if {[dict get $arc pin] eq $pin} {
+                set mine [Tables $tables constraint $number]
+                if {[llength $mine]} {
+                    lappend lines "      timing () \{" "        related_pin : \"[dict get $arc related]\";" \
+                        "        timing_type : [dict get $arc type];"
+                    foreach table $mine {
+                        lappend lines {*}[table $model $table "        "]
+                    }
+                    lappend lines "      \}"
+                }
+            }
+            incr number
+        }
+        lappend lines "    \}"
+    }
+
+    # Write outputs with their arcs
+    set heaviest [lindex [dict get $model indexes delay] 1 end]
+    foreach pin [dict get $cell outputs] {
+        lappend lines "    pin ($pin) \{" "      direction : output;" \
+            "      function : \"[dict get $cell functions $pin]\";" \
+            "      related_power_pin : VDD;" "      related_ground_pin : VSS;" \
+            "      max_capacitance : [number $heaviest];"
+        set number 0
+        foreach arc [dict get $cell arcs] {
+            if {[dict get $arc pin] eq $pin} {
+                set mine [Tables $tables delay $number]
+                if {[llength $mine]} {
+                    lappend lines "      timing () \{" "        related_pin : \"[dict get $arc related]\";" \
+                        "        timing_sense : [dict get $arc sense];" "        timing_type : [dict get $arc type];"
+                    foreach table $mine {
+                        lappend lines {*}[table $model $table "        "]
+                    }
+                    lappend lines "      \}"
+                }
+            }
+            incr number
+        }
+        lappend lines "    \}"
+    }
+    lappend lines "  \}"
+    return [join $lines \n]
+}
+
+# Tables of one arc that passed
+proc ::prodera::liberty::Tables {tables kind number} {
+    set found {}
+    foreach table $tables {
+        if {[dict get $table kind] eq $kind && [dict get $table arc] == $number} {
+            lappend found $table
+        }
+    }
+    return $found
+}
+
+# Comment at the top of a written file
+proc ::prodera::liberty::comment {models corner} {
+    set first [lindex $models 0]
+    set entry [::prodera::kit::corner $corner]
+    set kit [::prodera::kit::corner $corner]
+    set lines [list \
+        "Written by bin/prodera (prodera commit [commit]) from its own ngspice runs of" \
+        "the kit's transistor netlists at $corner ([dict get $entry section], [dict get $entry vdd] V, [dict get $entry temp] C)." \
+        "Units, thresholds, nom_* and default_* limits are copied from the header of" \
+        "the kit's [dict get $kit liberty]. That file has no voltage_map, so" \
+        "voltage_map comes from prodera's corner table." \
+        "cell_*, *_transition and *_constraint tables: nominal run. ocv_mean_shift" \
+        "tables: Monte Carlo mean less nominal, fitted over the sigma grid." \
+        "ocv_sigma tables: seed set [dict get $first set] (seed base [dict get $first base]), [dict get $first samples] samples of" \
+        "[dict get $entry mismatch_section], one fresh mismatch draw a measured point, with:"]
+    dict for {parameter value} [dict get $first mismatch] {
+        lappend lines "  $parameter = $value"
+    }
+    foreach model $models {
+        foreach failed [dict get $model failed] {
+            lappend lines "Left out: [dict get $failed label]: [dict get $failed reason]"
+        }
+    }
+    return [join $lines \n]
+}
+
+# Whole library of models at one corner
+proc ::prodera::liberty::library {models corner name} {
+    set parts [list [header $corner $name [comment $models $corner]]]
+    foreach model $models {
+        lappend parts [templates $model]
+    }
+    foreach model $models {
+        lappend parts [cell $model]
+    }
+    lappend parts "\}"
+    return "[join $parts \n]\n"
+}
+
+# Write a library file
+proc ::prodera::liberty::write {path text} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+package provide prodera::liberty 0.1

@@ -1,0 +1,364 @@
+# Cell measurements in ngspice
+
+package require prodera::kit
+package require prodera::deck
+package require prodera::ngspice
+package require prodera::search
+
+namespace eval ::prodera::measure {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+
+    # Maximum time step of each run kind (ns), from the convergence study in
+    # reports/convergence.md
+    variable steps {delay 0.01 constraint 0.01 capacitance 0.01}
+
+    # Time before the first edge, so that the held storage nodes are let go
+    variable lead 0.02
+
+    # Separation of the setup reference run (ns)
+    variable reference 2.0
+}
+
+# Read a cell description from cells/
+proc ::prodera::measure::cell {name} {
+    variable root
+    set path [file join $root cells $name.tcl]
+    if {![file readable $path]} {
+        return -code error -errorcode {PRODERA CELL} "no description of $name in $path"
+    }
+    set reader [interp create -safe]
+    try {
+        $reader eval {
+            proc cell {name body} {
+                set ::description [dict merge $body [dict create name $name]]
+            }
+        }
+        set handle [open $path]
+        $reader eval [read $handle]
+        close $handle
+        set description [$reader eval {set ::description}]
+    } finally {
+        interp delete $reader
+    }
+    if {[dict get $description name] ne $name} {
+        return -code error -errorcode {PRODERA CELL} "$path describes [dict get $description name], not $name"
+    }
+    foreach key {inputs outputs functions group storage capacitance cases arcs constraints} {
+        if {![dict exists $description $key]} {
+            return -code error -errorcode {PRODERA CELL} "$path has no $key"
+        }
+    }
+    return $description
+}
+
+# Operating figures of a corner: supply and threshold voltages
+proc ::prodera::measure::context {corner} {
+    set entry [::prodera::kit::corner $corner]
+    set vdd [dict get $entry vdd]
+    set thresholds [::prodera::kit::thresholds $corner]
+    set context [dict create corner $corner vdd $vdd]
+    foreach {name key} {
+        input input_threshold_pct_rise
+        output output_threshold_pct_rise
+        lower slew_lower_threshold_pct_rise
+        upper slew_upper_threshold_pct_rise
+    } {
+        dict set context $name [expr {$vdd * [dict get $thresholds $key] / 100.0}]
+    }
+    dict set context derate [dict get $thresholds slew_derate_from_library]
+    return $context
+}
+
+# Maximum step of a run kind (ns)
+proc ::prodera::measure::step {kind} {
+    variable steps
+    return [dict get $steps $kind]
+}
+
+# Level of a logic value at a corner
+proc ::prodera::measure::level {context value} {
+    return [expr {$value ? [dict get $context vdd] : 0.0}]
+}
+
+# Commands that set every source, load and held node of one run
+#
+# edges is a dict pin -> list of {time transition level}; other inputs stay
+# at their level in levels. Every run sets all of them, so a run never
+# depends on the one before.
+proc ::prodera::measure::setup {cell context levels edges state load} {
+    set commands {}
+    foreach pin [dict get $cell inputs] {
+        if {[dict exists $edges $pin]} {
+            set pinEdges [dict get $edges $pin]
+            set start [expr {![lindex $pinEdges 0 2]}]
+        } elseif {[dict exists $levels $pin]} {
+            set pinEdges {}
+            set start [dict get $levels $pin]
+        } else {
+            return -code error -errorcode {PRODERA CELL} \
+                "[dict get $cell name]: no level for input $pin"
+        }
+        set voltEdges [lmap edge $pinEdges {
+            lassign $edge time transition value
+            list $time $transition [level $context $value]
+        }]
+        lappend commands [::prodera::deck::alter_source $pin \
+            [::prodera::deck::pwl [level $context $start] $voltEdges]]
+    }
+    foreach pin [dict get $cell outputs] {
+        lappend commands "alter cload_[::prodera::deck::node $pin] = [format %.6g [expr {$load * 1e-12}]]"
+    }
+    set count 0
+    foreach node [dict get $cell storage] {
+        if {![dict exists $state $node]} {
+            return -code error -errorcode {PRODERA CELL} \
+                "[dict get $cell name]: the case gives no level for storage node $node"
+        }
+        set volts [level $context [dict get $state $node]]
+        lappend commands "alter @vinitlevel$count\[pwl\] = \[ 0 $volts 1 $volts \]"
+        incr count
+    }
+    return $commands
+}
+
+# Nodes that a cell's runs save
+proc ::prodera::measure::saved {cell} {
+    set nodes {}
+    foreach pin [concat [dict get $cell inputs] [dict get $cell outputs]] {
+        lappend nodes [::prodera::deck::node $pin]
+    }
+    foreach pin [dict get $cell inputs] {
+        lappend nodes "v[::prodera::deck::node $pin]#branch"
+    }
+    return "save [join $nodes]"
+}
+
+# Thresholds of an output edge: {start middle end} volts in time order
+proc ::prodera::measure::marks {context edge} {
+    set lower [dict get $context lower]
+    set upper [dict get $context upper]
+    if {$edge eq "rise"} {
+        return [list $lower [dict get $context output] $upper]
+    }
+    return [list $upper [dict get $context output] $lower]
+}
+
+# One delay run: an edge on the related pin, every output of the case measured
+#
+# Returns a dict with, for each output, OUT.delay, OUT.transition and
+# OUT.finish (the last threshold crossing after the input's 50 %), and the
+# charge drawn from the related pin's source. window is the time after the
+# input's 50 % crossing that the run covers (ns).
+proc ::prodera::measure::delay_run {session cell context name transition load window} {
+    variable lead
+    set case [dict get $cell cases $name]
+    set related [dict get $case related]
+    set edge [dict get $case edge]
+    set ramp [::prodera::deck::ramp_length $transition]
+    set middle [expr {$lead + $ramp / 2.0}]
+    set stop [expr {$middle + $window}]
+    set final [expr {$edge eq "rise"}]
+
+    set commands [setup $cell $context [dict get $case levels] \
+        [dict create $related [list [list $middle $transition $final]]] [dict get $case state] $load]
+    lappend commands [format "tran 1p %.6gn 0 %.6gn" $stop [step delay]]
+
+    # Measure each output against the input's 50 % crossing
+    set input [dict get $context input]
+    set node [::prodera::deck::node $related]
+    set names {}
+    foreach {pin direction} [dict get $case outputs] {
+        lassign [marks $context $direction] first half last
+        set out [::prodera::deck::node $pin]
+        set fall [expr {$direction eq "rise" ? "rise" : "fall"}]
+        lappend commands \
+            "meas tran pd trig v($node) val=$input $edge=1 targ v($out) val=$half $fall=1 td=[format %.6gn $lead]" \
+            "echo \"$pin.delay = \$&pd\"" \
+            "meas tran pt trig v($out) val=$first $fall=1 td=[format %.6gn $lead] targ v($out) val=$last $fall=1 td=[format %.6gn $lead]" \
+            "echo \"$pin.transition = \$&pt\"" \
+            "meas tran pf when v($out)=$last $fall=1 td=[format %.6gn $lead]" \
+            "echo \"$pin.finish = \$&pf\""
+        lappend names $pin
+    }
+    lappend commands \
+        "meas tran pq integ v${node}#branch from=[format %.6gn $lead] to=[format %.6gn $stop]" \
+        "echo \"charge = \$&pq\"" \
+        "destroy all"
+    set values [::prodera::ngspice::run $session $commands]
+
+    # Convert to ns and the library's slew measure
+    set result [dict create]
+    foreach pin $names {
+        set delay [::prodera::ngspice::value $values $pin.delay]
+        set slew [::prodera::ngspice::value $values $pin.transition]
+        set finish [::prodera::ngspice::value $values $pin.finish]
+        dict set result $pin.delay [expr {$delay * 1e9}]
+        dict set result $pin.transition [expr {$slew * 1e9 / [dict get $context derate]}]
+        dict set result $pin.finish [expr {$finish * 1e9 - $middle}]
+    }
+    dict set result charge [expr {abs([::prodera::ngspice::value $values charge]) * 1e12}]
+    return $result
+}
+
+# Delay run that widens its window until every output finishes
+#
+# Without a window from the nominal run, the window starts from a guess that
+# grows with ramp and load. It doubles at most three times.
+proc ::prodera::measure::delay_point {session cell context name transition load {window ""}} {
+    if {$window eq ""} {
+        set window [expr {[::prodera::deck::ramp_length $transition] / 2.0 + 0.2 + 8.0 * $load}]
+    }
+    for {set attempt 0} {$attempt < 4} {incr attempt} {
+        try {
+            return [delay_run $session $cell $context $name $transition $load $window]
+        } trap {PRODERA VALUE} {message} {
+            set window [expr {2.0 * $window}]
+        }
+    }
+    return -code error -errorcode {PRODERA VALUE} \
+        "[dict get $cell name] $name at transition $transition ns, load $load pF: $message"
+}
+
+# Pin capacitance of one capacitance case (pF): charge over the swing
+proc ::prodera::measure::capacitance_point {session cell context index transition load} {
+    variable lead
+    set case [lindex [dict get $cell capacitance] $index]
+    set pin [dict get $case pin]
+    set edge [dict get $case edge]
+    set ramp [::prodera::deck::ramp_length $transition]
+    set middle [expr {$lead + $ramp / 2.0}]
+    set stop [expr {$middle + $ramp + 0.5}]
+
+    set commands [setup $cell $context [dict get $case levels] \
+        [dict create $pin [list [list $middle $transition [expr {$edge eq "rise"}]]]] [dict get $case state] $load]
+    set node [::prodera::deck::node $pin]
+    lappend commands \
+        [format "tran 1p %.6gn 0 %.6gn" $stop [step capacitance]] \
+        "meas tran pq integ v${node}#branch from=[format %.6gn $lead] to=[format %.6gn $stop]" \
+        "echo \"charge = \$&pq\"" \
+        "destroy all"
+    set values [::prodera::ngspice::run $session $commands]
+    return [expr {abs([::prodera::ngspice::value $values charge]) * 1e12 / [dict get $context vdd]}]
+}
+
+# Stimulus of a constraint run: a clock edge at clock50 and a data edge
+# separation before it (setup) or after it (hold)
+proc ::prodera::measure::constraint_edges {cell arc edge data clock separation} {
+    variable lead
+    set kind [expr {[string match setup* [dict get $arc type]] ? "setup" : "hold"}]
+    set clockEdge [expr {[string match *_rising [dict get $arc type]] ? 1 : 0}]
+    set dataRamp [::prodera::deck::ramp_length $data]
+    set clockRamp [::prodera::deck::ramp_length $clock]
+
+    # Place the clock so that both edges start after the lead time
+    set offset [expr {$kind eq "setup" ? -$separation : $separation}]
+    set clock50 [expr {$lead + max($clockRamp / 2.0, $dataRamp / 2.0 - $offset)}]
+    set data50 [expr {$clock50 + $offset}]
+    set final [expr {$edge eq "rise"}]
+    return [dict create kind $kind clock50 $clock50 data50 $data50 \
+        edges [dict create \
+            [dict get $arc related] [list [list $clock50 $clock $clockEdge]] \
+            [dict get $arc pin] [list [list $data50 $data $final]]]]
+}
+
+# One run of a constraint search; returns a dict {pass margin delay}
+#
+# Setup passes when the observed output crosses 50 % toward the new value no
+# later than 1.1 times the reference delay and ends on that side. Hold passes
+# when the output settles within 5 % of the old value's rail and afterwards
+# never strays from that rail by more than 10 % of the supply.
+proc ::prodera::measure::constraint_run {session cell context arc edge data clock load separation reference} {
+    set plan [constraint_edges $cell $arc $edge $data $clock $separation]
+    set side [dict get $arc $edge]
+    set expect [dict get $side expect]
+    set clock50 [dict get $plan clock50]
+    set data50 [dict get $plan data50]
+    set vdd [dict get $context vdd]
+    set dataRamp [::prodera::deck::ramp_length $data]
+    set clockRamp [::prodera::deck::ramp_length $clock]
+    if {[dict get $plan kind] eq "setup"} {
+        set stop [expr {$clock50 + 1.1 * $reference + 0.1}]
+    } else {
+        set stop [expr {max($clock50 + $clockRamp / 2.0 + 2.0 * $reference,
+                            $data50 + $dataRamp / 2.0 + 0.3)}]
+    }
+
+    set commands [setup $cell $context [dict get $arc levels] [dict get $plan edges] [dict get $side state] $load]
+    lappend commands [format "tran 1p %.6gn 0 %.6gn" $stop [step constraint]]
+    set out [::prodera::deck::node [dict get $arc observe]]
+    set direction [expr {$expect ? "rise" : "fall"}]
+    set start [format %.6gn [expr {$clock50 - $clockRamp / 2.0}]]
+    lappend commands \
+        "meas tran pc when v($out)=[dict get $context output] $direction=1 td=$start" \
+        "echo \"cross = \$&pc\"" \
+        "meas tran pe find v($out) at=[format %.6gn [expr {$stop - 0.001}]]" \
+        "echo \"end = \$&pe\""
+    if {[dict get $plan kind] eq "hold"} {
+        set near [expr {$expect ? 0.95 * $vdd : 0.05 * $vdd}]
+        set far [expr {$expect ? "min" : "max"}]
+        lappend commands \
+            "meas tran ps when v($out)=$near $direction=1 td=$start" \
+            "echo \"settle = \$&ps\"" \
+            "meas tran pg $far v($out) from=\$&ps to=[format %.6gn $stop]" \
+            "echo \"stray = \$&pg\""
+    }
+    lappend commands "destroy all"
+    set values [::prodera::ngspice::run $session $commands]
+    return [judge [dict get $plan kind] $values $expect $vdd $clock50 $reference]
+}
+
+# Pass, margin and delay of one constraint run from its measured values
+#
+# values holds cross and end (seconds, volts) and, for hold, settle and stray.
+# A missing crossing or settling is a fail with no margin; a missing end or
+# stray value is an error, since the run then says nothing.
+proc ::prodera::measure::judge {kind values expect vdd clock50 reference} {
+    set end [::prodera::ngspice::value $values end]
+    set ended [expr {$expect ? $end > 0.5 * $vdd : $end < 0.5 * $vdd}]
+    set crossed [expr {[dict exists $values cross] && [string is double -strict [dict get $values cross]]}]
+    if {$kind eq "setup"} {
+        if {!$crossed} {
+            return [dict create pass 0 margin "" delay ""]
+        }
+        set delay [expr {[dict get $values cross] * 1e9 - $clock50}]
+        set margin [expr {1.1 * $reference - $delay}]
+        return [dict create pass [expr {$margin >= 0 && $ended}] margin $margin delay $delay]
+    }
+    if {$kind ne "hold"} {
+        return -code error -errorcode {PRODERA INPUT} "judge: kind is setup or hold, not $kind"
+    }
+    if {![dict exists $values settle] || ![string is double -strict [dict get $values settle]]} {
+        return [dict create pass 0 margin "" delay ""]
+    }
+    set rail [expr {$expect ? $vdd : 0.0}]
+    set stray [expr {abs([::prodera::ngspice::value $values stray] - $rail)}]
+    set margin [expr {0.1 * $vdd - $stray}]
+    set delay [expr {$crossed ? [dict get $values cross] * 1e9 - $clock50 : ""}]
+    return [dict create pass [expr {$margin >= 0 && $ended}] margin $margin delay $delay]
+}
+
+# Reference delay of a setup arc: data edge 2 ns before the clock
+proc ::prodera::measure::reference {session cell context arc edge data clock load} {
+    variable reference
+    set guess [expr {[::prodera::deck::ramp_length $clock] / 2.0 + 1.0}]
+    set result [constraint_run $session $cell $context $arc $edge $data $clock $load $reference $guess]
+    if {[dict get $result delay] eq ""} {
+        return -code error -errorcode {PRODERA VALUE} \
+            "[dict get $cell name] [dict get $arc type] $edge: no output edge at a $reference ns separation"
+    }
+    return [dict get $result delay]
+}
+
+# Search one constraint value (ns)
+#
+# start and step come from the nominal result where one is known; the search
+# widens its bracket from there until it straddles pass and fail.
+proc ::prodera::measure::constraint_point {session cell context arc edge data clock load reference start step tolerance} {
+    set evaluate [list ::prodera::measure::constraint_run $session $cell $context $arc $edge $data $clock $load]
+    set probe [list apply {{evaluate reference separation} {
+        {*}$evaluate $separation $reference
+    }} $evaluate $reference]
+    return [::prodera::search::threshold $probe $start $step $tolerance 24]
+}
+
+package provide prodera::measure 0.1

@@ -1,0 +1,347 @@
+# Cell models from nominal and Monte Carlo results
+
+package require prodera::kit
+package require prodera::stats
+package require prodera::fit
+package require prodera::table
+package require prodera::measure
+package require prodera::char
+
+namespace eval ::prodera::model {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+}
+
+# Tables of a cell: one entry a Liberty table, with the quantity behind it
+#
+# Each entry is a dict: arc (its position in the cell's arcs or constraints),
+# kind (delay or constraint), index (delay, or constraint_N for constraint
+# pair N, whose refined index it uses), table (cell_rise, rise_constraint ...)
+# and quantity (the results name before its @ coordinates).
+proc ::prodera::model::tables {cell} {
+    set found {}
+    set number 0
+    foreach arc [dict get $cell arcs] {
+        foreach edge {rise fall} {
+            set case [dict get $arc $edge]
+            set pin [dict get $arc pin]
+            lappend found [dict create arc $number kind delay index delay table cell_$edge quantity d.$case.$pin.delay]
+            lappend found [dict create arc $number kind delay index delay table ${edge}_transition quantity d.$case.$pin.transition]
+        }
+        incr number
+    }
+    set pairs [::prodera::char::pairs $cell]
+    set number 0
+    foreach arc [dict get $cell constraints] {
+        foreach edge {rise fall} {
+            set pair 0
+            foreach members $pairs {
+                foreach member $members {
+                    if {$member ne "" && [dict get [lindex $member 0] type] eq [dict get $arc type] && [lindex $member 1] eq $edge} {
+                        set owner $pair
+                    }
+                }
+                incr pair
+            }
+            lappend found [dict create arc $number kind constraint index constraint_$owner \
+                table ${edge}_constraint quantity c.[dict get $arc type].$edge]
+        }
+        incr number
+    }
+    return $found
+}
+
+# Number of variance fits of a list of cells, for the acceptance level
+proc ::prodera::model::fits {names} {
+    set count 0
+    foreach name $names {
+        incr count [llength [tables [::prodera::measure::cell $name]]]
+    }
+    return $count
+}
+
+# Results of every Monte Carlo job of a seed set, checked for completeness
+proc ::prodera::model::samples {name corner set} {
+    set pattern [file join [file dirname [::prodera::char::folder $corner $name x]] "$corner-$name-sample-$set-*"]
+    set folders [lsort [glob -nocomplain -type d $pattern]]
+    if {![llength $folders]} {
+        return -code error -errorcode {PRODERA RESULTS} "no Monte Carlo jobs of $name at $corner, seed set $set"
+    }
+    set results [dict create]
+    set failures {}
+    foreach folder $folders {
+        set results [dict merge $results [::prodera::char::read_results [file join $folder results.txt]]]
+        set handle [open [file join $folder failures.txt]]
+        foreach line [split [string trim [read $handle]] \n] {
+            if {$line ne ""} {
+                lappend failures $line
+            }
+        }
+        close $handle
+    }
+    return [list $results $failures]
+}
+
+# Values of one quantity at one point over samples 0 to count-1
+proc ::prodera::model::spread {results quantity x y count} {
+    set values {}
+    set missing {}
+    for {set sample 0} {$sample < $count} {incr sample} {
+        set key [::prodera::char::at k$sample.$quantity $x $y]
+        if {[dict exists $results $key] && [string is double -strict [dict get $results $key]]} {
+            lappend values [dict get $results $key]
+        } else {
+            lappend missing $sample
+        }
+    }
+    return [list $values $missing]
+}
+
+# Build the model of one cell at one corner from seed set
+proc ::prodera::model::build {name corner set fits} {
+    set cell [::prodera::measure::cell $name]
+    set count $::prodera::char::samples
+    set delay [::prodera::char::read_results [file join [::prodera::char::folder $corner $name nominal-delay] results.txt]]
+    set pairs [::prodera::char::nominal_pairs $cell $corner]
+    lassign [samples $name $corner $set] results failures
+    set nominals [dict create delay $delay]
+    set indexes [dict create delay [list [::prodera::char::index $delay delay 1] [::prodera::char::index $delay delay 2]]]
+    dict for {number constraint} $pairs {
+        dict set nominals constraint_$number $constraint
+        dict set indexes constraint_$number [list [::prodera::char::index $constraint constraint 1] [::prodera::char::index $constraint constraint 2]]
+    }
+    set grid $::prodera::char::grids
+
+    # Fit each table, failing its arc by name where a sample or a fit fails
+    set model [dict create name $name corner $corner set $set samples $count \
+        base [dict get $::prodera::char::seeds $set] fits $fits \
+        mismatch [::prodera::kit::mismatch] area [::prodera::kit::area $name] \
+        indexes $indexes tables {} failed {} notes {}]
+    foreach entry [tables $cell] {
+        set kind [dict get $entry kind]
+        set nominal [dict get $nominals [dict get $entry index]]
+        lassign [dict get $indexes [dict get $entry index]] index1 index2
+        set quantity [dict get $entry quantity]
+        set label [Label $cell $entry]
+        try {
+            dict lappend model tables [Table $entry $nominal $results $index1 $index2 \
+                [dict get $grid $kind] $count $fits $failures]
+        } trap {PRODERA} {message} {
+            dict lappend model failed [dict create arc [dict get $entry arc] kind $kind \
+                table [dict get $entry table] label $label reason $message]
+        }
+    }
+
+    # Note how each index was refined
+    dict for {key nominal} $nominals {
+        set kind [lindex [split $key _] 0]
+        dict lappend model notes [format "%s index: %d by %d after %d rounds, worst midpoint %.2f %% (%.3f ps)" \
+            [string map {_ " pair "} $key] [llength [lindex [dict get $indexes $key] 0]] [llength [lindex [dict get $indexes $key] 1]] \
+            [dict get $nominal $kind.rounds] [dict get $nominal $kind.worst.percent] [expr {1000 * [dict get $nominal $kind.worst.absolute]}]]
+    }
+
+    # Collect pin capacitances
+    set pins [dict create]
+    foreach case [dict get $cell capacitance] {
+        set pin [dict get $case pin]
+        dict set pins $pin [dict get $case edge]_capacitance [dict get $delay cap.$pin.[dict get $case edge]]
+    }
+    dict set model capacitance $pins
+    return $model
+}
+
+# Readable name of a table
+proc ::prodera::model::Label {cell entry} {
+    set key [expr {[dict get $entry kind] eq "delay" ? "arcs" : "constraints"}]
+    set arc [lindex [dict get $cell $key] [dict get $entry arc]]
+    return "[dict get $cell name] [dict get $arc related] to [dict get $arc pin] [dict get $arc type] [dict get $entry table]"
+}
+
+# Mean and sigma of one table on its full index
+proc ::prodera::model::Table {entry nominal results index1 index2 size count fits failures} {
+    set quantity [dict get $entry quantity]
+    set kind [dict get $entry kind]
+
+    # Gather sample statistics on the sigma grid
+    set variances {}
+    set shifts {}
+    foreach x [::prodera::table::subset $index1 $size] {
+        foreach y [::prodera::table::subset $index2 $size] {
+            lassign [spread $results $quantity $x $y $count] values missing
+            if {[llength $missing]} {
+                set cause [lsearch -inline -glob $failures "sample [lindex $missing 0] *"]
+                return -code error -errorcode {PRODERA MODEL} \
+                    "[llength $missing] samples have no value at [format %.6g $x], [format %.6g $y] (first: $cause)"
+            }
+            set variance [::prodera::stats::variance $values]
+            set mean [::prodera::stats::mean $values]
+            set key [::prodera::char::at $quantity $x $y]
+            if {![dict exists $nominal $key]} {
+                return -code error -errorcode {PRODERA MODEL} "the nominal run has no $key"
+            }
+            lappend variances [dict create x $x y $y variance $variance samples [llength $values]]
+            lappend shifts [dict create x $x y $y shift [expr {$mean - [dict get $nominal $key]}] \
+                variance $variance samples [llength $values]]
+        }
+    }
+    set form [expr {$kind eq "delay" ? "delay" : "constraint"}]
+    if {[string match *_transition [dict get $entry table]]} {
+        set fit [Pointwise $variances [::prodera::table::subset $index1 $size] [::prodera::table::subset $index2 $size]]
+    } else {
+        set fit [::prodera::fit::variance $form $variances $fits]
+    }
+    if {![dict get $fit accepted]} {
+        return -code error -errorcode {PRODERA MODEL} \
+            [format "variance fit rejected: chi-square %.1f over the limit %.1f (%d degrees of freedom)" \
+                [dict get $fit chi2] [dict get $fit limit] [dict get $fit dof]]
+    }
+    set shift [::prodera::fit::mean_shift $form $shifts]
+
+    # Evaluate the nominal table, the mean shift and the sigma on the full index
+    set means {}
+    set shifts {}
+    set sigmas {}
+    set error 0.0
+    set largest 0.0
+    foreach x $index1 {
+        set meanRow {}
+        set shiftRow {}
+        set sigmaRow {}
+        foreach y $index2 {
+            set key [::prodera::char::at $quantity $x $y]
+            if {![dict exists $nominal $key]} {
+                return -code error -errorcode {PRODERA MODEL} "the nominal run has no $key"
+            }
+            set moved [::prodera::fit::shift $shift $x $y]
+            lappend meanRow [dict get $nominal $key]
+            lappend shiftRow $moved
+            lappend sigmaRow [Sigma $fit $x $y]
+            set error [expr {max($error, [SigmaError $fit $x $y])}]
+            set largest [expr {max($largest, abs($moved))}]
+        }
+        lappend means $meanRow
+        lappend shifts $shiftRow
+        lappend sigmas $sigmaRow
+    }
+    set sampled [lmap point $variances {expr {sqrt([dict get $point variance])}}]
+    return [dict merge $entry [dict create mean $means shift_table $shifts sigma $sigmas \
+        chi2 [dict get $fit chi2] limit [dict get $fit limit] dof [dict get $fit dof] \
+        sigma_error $error shift $largest \
+        sampled [list [tcl::mathfunc::min {*}$sampled] [tcl::mathfunc::max {*}$sampled]] \
+        fit $fit]]
+}
+
+# Sample variances of a table taken point by point
+#
+# Transition sigma surfaces bend too sharply for the variance polynomial (see
+# the design review table), so their variance is the sample variance at each
+# grid point, interpolated bilinearly in between.
+proc ::prodera::model::Pointwise {variances index1 index2} {
+    set rows {}
+    foreach x $index1 {
+        set row {}
+        foreach y $index2 {
+            foreach point $variances {
+                if {[dict get $point x] == $x && [dict get $point y] == $y} {
+                    lappend row [dict get $point variance]
+                    set samples [dict get $point samples]
+                }
+            }
+        }
+        lappend rows $row
+    }
+    return [dict create form points index1 $index1 index2 $index2 variance $rows \
+        samples $samples accepted 1 chi2 "" limit "" dof ""]
+}
+
+# Fitted sigma of a table at a point
+proc ::prodera::model::Sigma {fit x y} {
+    if {[dict get $fit form] ne "points"} {
+        return [::prodera::fit::sigma $fit $x $y]
+    }
+    set variance [::prodera::table::interpolate [dict get $fit index1] [dict get $fit index2] \
+        [dict get $fit variance] $x $y]
+    if {$variance <= 0} {
+        return -code error -errorcode {PRODERA MODEL} "interpolated variance $variance at $x, $y is not positive"
+    }
+    return [expr {sqrt($variance)}]
+}
+
+# Standard error of the sigma of a table at a point
+#
+# A point-by-point sigma has the error of one sample sigma, sigma/sqrt(2(n-1)).
+proc ::prodera::model::SigmaError {fit x y} {
+    if {[dict get $fit form] ne "points"} {
+        return [::prodera::fit::sigma_se $fit $x $y]
+    }
+    return [expr {[Sigma $fit $x $y] / sqrt(2.0 * ([dict get $fit samples] - 1))}]
+}
+
+# Write a model as a Tcl dict file
+proc ::prodera::model::save {model path} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle "# cell model written by bin/prodera fit"
+    dict for {key value} $model {
+        puts $handle [list $key $value]
+    }
+    close $handle
+}
+
+# Read a model file
+proc ::prodera::model::load {path} {
+    if {![file readable $path]} {
+        return -code error -errorcode {PRODERA MODEL} "model file $path is missing; run bin/prodera fit first"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set model [dict create]
+    foreach line [split $text \n] {
+        if {[string match "#*" $line] || [string trim $line] eq ""} {
+            continue
+        }
+        dict set model {*}$line
+    }
+    return $model
+}
+
+# Short report of a model, in Markdown
+proc ::prodera::model::report {model} {
+    set lines {}
+    lappend lines "# [dict get $model name] at [dict get $model corner], seed set [dict get $model set]" ""
+    lappend lines "Generated by bin/prodera fit from [dict get $model samples] Monte Carlo samples (seed base [dict get $model base]) and the nominal run. Variance fits are accepted below the chi-square point of level 0.001/[dict get $model fits]." ""
+    lappend lines "| table | chi-square | limit | sampled sigma (ps) | largest sigma error (ps) | largest mean shift (ps) |"
+    lappend lines "|---|---|---|---|---|---|"
+    set cell [::prodera::measure::cell [dict get $model name]]
+    foreach table [dict get $model tables] {
+        lassign [dict get $table sampled] low high
+        set chi2 [dict get $table chi2]
+        set limit [dict get $table limit]
+        if {$chi2 eq ""} {
+            set chi2 "point by point"
+            set limit ""
+        } else {
+            set chi2 [format %.1f $chi2]
+            set limit [format %.1f $limit]
+        }
+        lappend lines [format "| %s | %s | %s | %.2f to %.2f | %.3f | %.3f |" \
+            [Label $cell $table] $chi2 $limit \
+            [expr {1000 * $low}] [expr {1000 * $high}] \
+            [expr {1000 * [dict get $table sigma_error]}] [expr {1000 * [dict get $table shift]}]]
+    }
+    if {[llength [dict get $model failed]]} {
+        lappend lines "" "Tables left out of the library:" ""
+        foreach failed [dict get $model failed] {
+            lappend lines "- [dict get $failed label]: [dict get $failed reason]"
+        }
+    }
+    if {[llength [dict get $model notes]]} {
+        lappend lines ""
+        foreach note [dict get $model notes] {
+            lappend lines "- $note"
+        }
+    }
+    return [join $lines \n]
+}
+
+package provide prodera::model 0.1

@@ -1,0 +1,192 @@
+# Liberty writer tests
+
+package require tcltest 2
+namespace import ::tcltest::*
+package require prodera::liberty
+
+# Remember the environment
+set saved_environment {}
+foreach name {PDK PDK_ROOT} {
+    if {[info exists env($name)]} {
+        dict set saved_environment $name $env($name)
+    }
+}
+set scratch_folders {}
+
+# Put PDK and PDK_ROOT back
+proc restore_environment {} {
+    global env saved_environment
+    foreach name {PDK PDK_ROOT} {
+        if {[dict exists $saved_environment $name]} {
+            set env($name) [dict get $saved_environment $name]
+        } else {
+            unset -nocomplain env($name)
+        }
+    }
+}
+
+# Make an empty scratch folder
+# Cleanup deletes only folders listed here, never a path held in a variable,
+# since a failed setup leaves such a variable with an older value.
+proc scratch {} {
+    close [file tempfile path prodera-liberty]
+    file delete $path
+    file mkdir $path
+    lappend ::scratch_folders $path
+    return $path
+}
+
+# Delete the scratch folders and undo the environment
+proc clean {} {
+    foreach path $::scratch_folders {
+        file delete -force $path
+    }
+    set ::scratch_folders {}
+    restore_environment
+}
+
+# Write a whole file
+proc spill {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Write a library of models into a scratch folder
+proc write_library {work models} {
+    set path [file join $work prodera_test.lib]
+    spill $path [::prodera::liberty::library $models typ_1p20V_25C prodera_test]
+    return $path
+}
+
+# Read a library in OpenSTA and return its messages
+proc sta_read {work path} {
+    set script [file join $work read.tcl]
+    spill $script "read_liberty $path\nputs \"lib cells \[llength \[get_lib_cells */*\]\]\"\n"
+    return [exec sta -no_init -exit $script 2>@1]
+}
+
+# Numbers of one table group
+proc group_numbers {text name} {
+    set start [string first "        $name (" $text]
+    if {$start < 0} {
+        return "no $name group"
+    }
+    set end [string first "        \}" $text $start]
+    set body [string range $text $start $end]
+    set body [string range $body [string first "values" $body] end]
+    return [regexp -all -inline {[-+]?[0-9][0-9.]*(?:e[-+]?[0-9]+)?} $body]
+}
+
+# Rows of a table of the model, flattened
+proc model_rows {model name field} {
+    foreach table [dict get $model tables] {
+        if {[dict get $table table] eq $name} {
+            return [lmap value [concat {*}[dict get $table $field]] {format %.6g $value}]
+        }
+    }
+}
+
+# Read the synthetic model
+set model [source [file join [file dirname [info script]] cases liberty_model.tcl]]
+
+# Drop cell_fall from the model as a failed fit
+set failed_model $model
+dict set failed_model tables [lmap table [dict get $model tables] {
+    if {[dict get $table table] eq "cell_fall"} continue
+    set table
+}]
+dict set failed_model failed [list [dict create arc 0 kind delay table cell_fall \
+    label "sg13g2_inv_1 A to Y combinational cell_fall" \
+    reason "variance fit rejected: chi-square 41.3 over the limit 36.1 (4 degrees of freedom)"]]
+
+# Test the values attribute
+puts "liberty: values"
+
+test liberty-values-1 {rows to 6 significant digits} -body {
+    ::prodera::liberty::values {{1 2.123456789 3e-5} {0.1 1234567.8 -0.000123456789}} "  "
+} -result "  values ( \\\n    \"1, 2.12346, 3e-05\", \\\n    \"0.1, 1.23457e+06, -0.000123457\" \\\n  );"
+
+# Test the written text
+puts "liberty: text"
+
+test liberty-text-1 {header and LVF groups} -setup {
+    set env(PDK) ihp-sg13g2
+} -body {
+    set text [::prodera::liberty::library [list $model] typ_1p20V_25C prodera_test]
+    lmap pattern {
+        "library (prodera_test) \{"
+        "voltage_map (VDD, 1.2);"
+        "voltage_map (VSS, 0);"
+        "pg_pin (VDD)"
+        "pg_pin (VSS)"
+        "time_unit : \"1ns\";"
+        "ocv_mean_shift_cell_rise (prodera_sg13g2_inv_1_delay)"
+        "ocv_sigma_cell_rise (prodera_sg13g2_inv_1_delay)"
+        "sigma_type : early_and_late;"
+        "ocv_sigma_fall_transition (prodera_sg13g2_inv_1_delay)"
+    } {
+        expr {[string first $pattern $text] >= 0}
+    }
+} -cleanup clean -result {1 1 1 1 1 1 1 1 1 1}
+
+test liberty-text-2 {time unit from the kit header} -setup {
+    set env(PDK) ihp-sg13g2
+} -body {
+    set text [::prodera::liberty::library [list $model] typ_1p20V_25C prodera_test]
+    set attributes [dict create {*}[concat {*}[dict get [::prodera::kit::header typ_1p20V_25C] attributes]]]
+    set unit [dict get $attributes time_unit]
+    list $unit [expr {[string first "time_unit : $unit;" $text] >= 0}]
+} -cleanup clean -result {{"1ns"} 1}
+
+test liberty-text-3 {cell_rise values in row order} -setup {
+    set env(PDK) ihp-sg13g2
+} -body {
+    set text [::prodera::liberty::library [list $model] typ_1p20V_25C prodera_test]
+    list [expr {[group_numbers $text cell_rise] eq [model_rows $model cell_rise mean]}] \
+        [expr {[group_numbers $text ocv_mean_shift_cell_rise] eq [model_rows $model cell_rise shift_table]}] \
+        [expr {[group_numbers $text ocv_sigma_cell_rise] eq [model_rows $model cell_rise sigma]}] \
+        [lrange [group_numbers $text cell_rise] 0 2]
+} -cleanup clean -result {1 1 1 {0.0231 0.1452 0.7873}}
+
+test liberty-text-4 {failed table is left out and named} -setup {
+    set env(PDK) ihp-sg13g2
+} -body {
+    set text [::prodera::liberty::library [list $failed_model] typ_1p20V_25C prodera_test]
+    set comment [string range $text 0 [string first "*/" $text]]
+    list [string first "cell_fall (" $text] [string first "ocv_sigma_cell_fall" $text] \
+        [expr {[string first "ocv_sigma_cell_rise" $text] >= 0}] \
+        [expr {[string first "fall_transition (" $text] >= 0}] \
+        [expr {[string first "Left out: sg13g2_inv_1 A to Y combinational cell_fall: variance fit rejected" $comment] >= 0}]
+} -cleanup clean -result {-1 -1 1 1 1}
+
+# Test the library in OpenSTA and Yosys
+puts "liberty: readers"
+
+test liberty-sta-1 {OpenSTA reads the library} -setup {
+    set env(PDK) ihp-sg13g2
+} -body {
+    set work [scratch]
+    set output [sta_read $work [write_library $work [list $model]]]
+    list [lsearch -all -inline -regexp [split $output \n] {(?i)warning|error}] \
+        [regexp -line {^lib cells 1$} $output]
+} -cleanup clean -result {{} 1}
+
+test liberty-sta-2 {OpenSTA reads a library with a failed cell_fall fit without warning} -setup {
+    set env(PDK) ihp-sg13g2
+} -body {
+    set work [scratch]
+    set output [sta_read $work [write_library $work [list $failed_model]]]
+    list [lsearch -all -inline -regexp [split $output \n] {(?i)warning|error}] \
+        [regexp -line {^lib cells 1$} $output]
+} -cleanup clean -result {{} 1}
+
+test liberty-yosys-1 {Yosys reads the library} -setup {
+    set env(PDK) ihp-sg13g2
+} -body {
+    set work [scratch]
+    set path [write_library $work [list $model]]
+    exec yosys -q -p "read_liberty -lib $path" 2>@1
+} -cleanup clean -result {}
+
+cleanupTests

@@ -1,0 +1,197 @@
+# Cell model tests
+
+package require tcltest 2
+namespace import ::tcltest::*
+package require prodera::model
+
+set scratch_folders {}
+
+# Run a script that must raise
+proc failure {script} {
+    if {![catch {uplevel 1 $script} message options]} {
+        return [list none "no error: $message"]
+    }
+    return [list [dict get $options -errorcode] $message]
+}
+
+# Make an empty scratch folder
+# Cleanup deletes only folders listed here, never a path held in a variable,
+# since a failed setup leaves such a variable with an older value.
+proc scratch {} {
+    close [file tempfile path prodera-model]
+    file delete $path
+    file mkdir $path
+    lappend ::scratch_folders $path
+    return $path
+}
+
+# Delete the scratch folders
+proc clean {} {
+    foreach path $::scratch_folders {
+        file delete -force $path
+    }
+    set ::scratch_folders {}
+}
+
+# Compare within a relative tolerance
+proc near {a b} {
+    expr {abs($a - $b) <= 1e-9 * abs($b)}
+}
+
+# Test the table list
+puts "model: tables"
+
+test model-tables-1 {flip-flop table count} -body {
+    set entries [::prodera::model::tables [::prodera::measure::cell sg13g2_dfrbp_1]]
+    list [llength [lmap entry $entries {if {[dict get $entry kind] ne "delay"} continue; set entry}]] \
+        [llength [lmap entry $entries {if {[dict get $entry kind] ne "constraint"} continue; set entry}]] \
+        [llength $entries]
+} -result {8 4 12}
+
+test model-tables-2 {delay tables of the flip-flop} -body {
+    set entries [::prodera::model::tables [::prodera::measure::cell sg13g2_dfrbp_1]]
+    set rows {}
+    foreach entry $entries {
+        if {[dict get $entry kind] eq "delay"} {
+            lappend rows [list [dict get $entry arc] [dict get $entry index] [dict get $entry table] [dict get $entry quantity]]
+        }
+    }
+    join $rows \n
+} -result [join {
+    {0 delay cell_rise d.clk_q_rise.Q.delay}
+    {0 delay rise_transition d.clk_q_rise.Q.transition}
+    {0 delay cell_fall d.clk_q_fall.Q.delay}
+    {0 delay fall_transition d.clk_q_fall.Q.transition}
+    {1 delay cell_rise d.clk_q_fall.Q_N.delay}
+    {1 delay rise_transition d.clk_q_fall.Q_N.transition}
+    {1 delay cell_fall d.clk_q_rise.Q_N.delay}
+    {1 delay fall_transition d.clk_q_rise.Q_N.transition}
+} \n]
+
+test model-tables-3 {constraint tables name their pair} -body {
+    set entries [::prodera::model::tables [::prodera::measure::cell sg13g2_dfrbp_1]]
+    set rows {}
+    foreach entry $entries {
+        if {[dict get $entry kind] eq "constraint"} {
+            lappend rows [list [dict get $entry arc] [dict get $entry index] [dict get $entry table] [dict get $entry quantity]]
+        }
+    }
+    join $rows \n
+} -result [join {
+    {0 constraint_0 rise_constraint c.setup_rising.rise}
+    {0 constraint_1 fall_constraint c.setup_rising.fall}
+    {1 constraint_1 rise_constraint c.hold_rising.rise}
+    {1 constraint_0 fall_constraint c.hold_rising.fall}
+} \n]
+
+test model-tables-4 {each named pair holds its edge} -body {
+    set cell [::prodera::measure::cell sg13g2_dfrbp_1]
+    set pairs [::prodera::char::pairs $cell]
+    lmap entry [::prodera::model::tables $cell] {
+        if {[dict get $entry kind] ne "constraint"} continue
+        set number [string range [dict get $entry index] [string length constraint_] end]
+        set arc [lindex [dict get $cell constraints] [dict get $entry arc]]
+        set edge [lindex [split [dict get $entry table] _] 0]
+        set held 0
+        foreach member [lindex $pairs $number] {
+            if {[dict get [lindex $member 0] type] eq [dict get $arc type] && [lindex $member 1] eq $edge} {
+                set held 1
+            }
+        }
+        set held
+    }
+} -result {1 1 1 1}
+
+test model-fits-1 {fits of the inverter and the flip-flop} -body {
+    ::prodera::model::fits {sg13g2_inv_1 sg13g2_dfrbp_1}
+} -result 16
+
+# Test the sample spread
+puts "model: spread"
+
+test model-spread-1 {values in sample order, missing and garbled samples} -body {
+    set quantity d.a_rise.Y.delay
+    set results [dict create \
+        [::prodera::char::at k4.$quantity 0.5 0.05] 0.0119 \
+        [::prodera::char::at k2.$quantity 0.5 0.05] 0.0125 \
+        [::prodera::char::at k1.$quantity 0.0186 0.05] 0.0042 \
+        [::prodera::char::at k3.$quantity 0.5 0.05] 1.2.3 \
+        [::prodera::char::at k0.$quantity 0.5 0.05] 0.0121]
+    ::prodera::model::spread $results $quantity 0.5 0.05 5
+} -result {{0.0121 0.0125 0.0119} {1 3}}
+
+test model-spread-2 {empty value counts as missing} -body {
+    set results [dict create [::prodera::char::at k0.c.setup_rising.rise 0.1 0.1] ""]
+    ::prodera::model::spread $results c.setup_rising.rise 0.1 0.1 1
+} -result {{} 0}
+
+# Test the point-by-point sigma
+# Sample variances (ns^2) on a 3x3 grid, given in scrambled order:
+#   x \ y   0.01    0.02    0.05
+#   0.1     1.0e-6  2.0e-6  5.0e-6
+#   0.2     3.0e-6  7.0e-6  4.0e-6
+#   0.4     6.0e-6  2.5e-6  9.0e-6
+puts "model: point-by-point sigma"
+
+set index1 {0.1 0.2 0.4}
+set index2 {0.01 0.02 0.05}
+set variances {}
+foreach {x y variance} {
+    0.4 0.05 9.0e-6   0.1 0.01 1.0e-6   0.2 0.02 7.0e-6
+    0.1 0.05 5.0e-6   0.4 0.01 6.0e-6   0.2 0.05 4.0e-6
+    0.1 0.02 2.0e-6   0.4 0.02 2.5e-6   0.2 0.01 3.0e-6
+} {
+    lappend variances [dict create x $x y $y variance $variance samples 100]
+}
+
+test model-pointwise-1 {grid rows by the first index} -body {
+    set fit [::prodera::model::Pointwise $variances $index1 $index2]
+    list [dict get $fit form] [dict get $fit variance] [dict get $fit samples] [dict get $fit accepted]
+} -result {points {{1.0e-6 2.0e-6 5.0e-6} {3.0e-6 7.0e-6 4.0e-6} {6.0e-6 2.5e-6 9.0e-6}} 100 1}
+
+test model-sigma-1 {grid points give the sample sigma} -body {
+    set fit [::prodera::model::Pointwise $variances $index1 $index2]
+    lmap point $variances {
+        near [::prodera::model::Sigma $fit [dict get $point x] [dict get $point y]] \
+            [expr {sqrt([dict get $point variance])}]
+    }
+} -result {1 1 1 1 1 1 1 1 1}
+
+test model-sigma-2 {between points of the first intervals} -body {
+    # fx 0.25, fy 0.75 on 1 2 3 7: 0.1875 + 1.125 + 0.1875 + 1.3125
+    set fit [::prodera::model::Pointwise $variances $index1 $index2]
+    near [::prodera::model::Sigma $fit 0.125 0.0175] [expr {sqrt(2.8125e-6)}]
+} -result 1
+
+test model-sigma-3 {between points of the last intervals} -body {
+    # fx 0.75, fy 0.3 on 7 4 2.5 9: 1.225 + 0.3 + 1.3125 + 2.025
+    set fit [::prodera::model::Pointwise $variances $index1 $index2]
+    near [::prodera::model::Sigma $fit 0.35 0.029] [expr {sqrt(4.8625e-6)}]
+} -result 1
+
+test model-sigma-4 {standard error at a grid point} -body {
+    set fit [::prodera::model::Pointwise $variances $index1 $index2]
+    near [::prodera::model::SigmaError $fit 0.2 0.02] [expr {sqrt(7.0e-6) / sqrt(2.0 * 99)}]
+} -result 1
+
+# Test the model file
+puts "model: save and load"
+
+test model-file-1 {save and load back} -body {
+    set model [dict create name sg13g2_inv_1 corner typ_1p20V_25C set A samples 100 \
+        indexes {delay {{0.0186 0.5} {0.001 0.3}}} \
+        tables {{arc 0 kind delay table cell_rise mean {{0.02 0.15} {0.09 0.22}}}} \
+        failed {} notes {{delay index: 2 by 2 after 1 rounds}}]
+    set path [file join [scratch] models sg13g2_inv_1.tcl]
+    ::prodera::model::save $model $path
+    set back [::prodera::model::load $path]
+    list [expr {[dict keys $back] eq [dict keys $model]}] \
+        [lmap {key value} $model {expr {[dict get $back $key] eq $value}}]
+} -cleanup clean -result {1 {1 1 1 1 1 1 1 1}}
+
+test model-file-2 {missing model file} -body {
+    lassign [failure {::prodera::model::load [file join [scratch] sg13g2_inv_1.tcl]}] code message
+    list $code [string match *sg13g2_inv_1.tcl* $message]
+} -cleanup clean -result {{PRODERA MODEL} 1}
+
+cleanupTests
