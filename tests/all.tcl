@@ -6,10 +6,12 @@
 package require tcltest 2
 namespace import ::tcltest::*
 
-set here [file dirname [file normalize [info script]]]
-set root [file dirname $here]
-lappend auto_path [file join $root lib]
-set ::env(PRODERA_ROOT) $root
+# Keep the project path out of plain global names, which a test's cleanup
+# could delete by mistake
+set ::prodera_tests [file dirname [file normalize [info script]]]
+lappend auto_path [file join [file dirname $::prodera_tests] lib]
+set ::env(PRODERA_ROOT) [file dirname $::prodera_tests]
+set here $::prodera_tests
 configure -testdir $here -verbose {start error}
 
 # Count each file's results, since cleanupTests clears them

@@ -93,6 +93,9 @@ proc cut_liberty {source target} {
 proc make_kit {files} {
     global env installed
     set root [file join [scratch_base] prodera-kit-[pid]-[incr ::copies]]
+    if {![string match */prodera-kit-* $root]} {
+        error "kit copy path $root is not a prodera-kit scratch folder"
+    }
     file delete -force $root
     set home [file join $root ihp-sg13g2]
     file mkdir $home
@@ -114,7 +117,7 @@ proc make_kit {files} {
 
 # Delete the kit copy
 proc remove_kit {} {
-    if {[info exists ::kit_root]} {
+    if {[info exists ::kit_root] && [string match */prodera-kit-* $::kit_root]} {
         file delete -force $::kit_root
         unset ::kit_root
     }
@@ -159,15 +162,18 @@ test kit-home-2 {PDK unset means ihp-sg13g2} -setup {
 } -cleanup remove_kit -result 1
 
 test kit-home-3 {PDK_ROOT without the kit} -setup {
-    set root [file join [scratch_base] prodera-empty-[pid]]
-    file mkdir $root
-    set env(PDK_ROOT) $root
+    set ::empty_kit [file join [scratch_base] prodera-empty-[pid]]
+    file mkdir $::empty_kit
+    set env(PDK_ROOT) $::empty_kit
     set env(PDK) ihp-sg13g2
 } -body {
     lassign [failure {prodera::kit::home}] code message
-    list $code [string match *[file join $root ihp-sg13g2]* $message]
+    list $code [string match *[file join $::empty_kit ihp-sg13g2]* $message]
 } -cleanup {
-    file delete -force $root
+    if {[info exists ::empty_kit] && [string match */prodera-empty-* $::empty_kit]} {
+        file delete -force $::empty_kit
+    }
+    unset -nocomplain ::empty_kit
     restore_environment
 } -result {{PRODERA KIT} 1}
 
@@ -450,6 +456,6 @@ test kit-subckt-2 {missing cell} -setup {
 } -body {
     lassign [failure {prodera::kit::subckt sg13g2_inv_99}] code message
     list $code [string match *sg13g2_inv_99* $message] [string match *sg13g2_stdcell.spice* $message]
-} -cleanup remove_kit -result {{PRODERA KIT} 1}
+} -cleanup remove_kit -result {{PRODERA KIT} 1 1}
 
 cleanupTests

@@ -149,7 +149,7 @@ test liberty-text-3 {cell_rise values in row order} -setup {
         [lrange [group_numbers $text cell_rise] 0 2]
 } -cleanup clean -result {1 1 1 {0.0231 0.1452 0.7873}}
 
-test liberty-text-4 {failed table is left out and named} -setup {
+test liberty-text-4 {an arc with a failed table is left out whole and named} -setup {
     set env(PDK) ihp-sg13g2
 } -body {
     set text [::prodera::liberty::library [list $failed_model] typ_1p20V_25C prodera_test]
@@ -158,7 +158,7 @@ test liberty-text-4 {failed table is left out and named} -setup {
         [expr {[string first "ocv_sigma_cell_rise" $text] >= 0}] \
         [expr {[string first "fall_transition (" $text] >= 0}] \
         [expr {[string first "Left out: sg13g2_inv_1 A to Y combinational cell_fall: variance fit rejected" $comment] >= 0}]
-} -cleanup clean -result {-1 -1 1 1 1}
+} -cleanup clean -result {-1 -1 0 0 1}
 
 # Test the library in OpenSTA and Yosys
 puts "liberty: readers"

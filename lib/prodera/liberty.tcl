@@ -141,7 +141,7 @@ proc ::prodera::liberty::cell {model} {
         set number 0
         foreach arc [dict get $cell constraints] {
             if {[dict get $arc pin] eq $pin} {
-                set mine [Tables $tables constraint $number]
+                set mine [Tables $model constraint $number]
                 if {[llength $mine]} {
                     lappend lines "      timing () \{" "        related_pin : \"[dict get $arc related]\";" \
                         "        timing_type : [dict get $arc type];"
@@ -166,7 +166,7 @@ proc ::prodera::liberty::cell {model} {
         set number 0
         foreach arc [dict get $cell arcs] {
             if {[dict get $arc pin] eq $pin} {
-                set mine [Tables $tables delay $number]
+                set mine [Tables $model delay $number]
                 if {[llength $mine]} {
                     lappend lines "      timing () \{" "        related_pin : \"[dict get $arc related]\";" \
                         "        timing_sense : [dict get $arc sense];" "        timing_type : [dict get $arc type];"
@@ -184,8 +184,17 @@ proc ::prodera::liberty::cell {model} {
     return [join $lines \n]
 }
 
-# Tables of one arc that passed
-proc ::prodera::liberty::Tables {tables kind number} {
+# Tables of one arc, or none when any of its tables failed
+#
+# A table whose sigma fit or samples failed takes its whole arc out of the
+# library, since an arc with a delay but no matching transition misleads.
+proc ::prodera::liberty::Tables {model kind number} {
+    foreach failed [dict get $model failed] {
+        if {[dict get $failed kind] eq $kind && [dict get $failed arc] == $number} {
+            return {}
+        }
+    }
+    set tables [dict get $model tables]
     set found {}
     foreach table $tables {
         if {[dict get $table kind] eq $kind && [dict get $table arc] == $number} {

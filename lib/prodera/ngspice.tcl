@@ -15,10 +15,12 @@ namespace eval ::prodera::ngspice {
 proc ::prodera::ngspice::parse {lines} {
     set values [dict create]
     foreach line $lines {
-        if {![regexp {^\s*([A-Za-z_][\w.:/-]*)\s+=\s*(.*?)\s*$} $line -> name value]} {
+        if {![regexp {^\s*([A-Za-z_][\w.:/@-]*)\s+=\s*(.*?)\s*$} $line -> name value]} {
             continue
         }
-        if {[string is double -strict $value]} {
+
+        # Take nan and inf, which Tcl reads as numbers, as garbled too
+        if {[string is double -strict $value] && $value == $value && abs($value) < Inf} {
             dict set values $name $value
         } else {
             dict set values $name ""
@@ -86,7 +88,7 @@ proc ::prodera::ngspice::start {folder deck} {
 proc ::prodera::ngspice::problems {lines} {
     set found {}
     foreach line $lines {
-        if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|unable to open|no such command|singular matrix} $line]
+        if {[regexp -nocase {^\s*(error|fatal)\y|timestep too small|simulation\(s\) aborted|unable to open|no such command|singular matrix} $line]
             && ![regexp -nocase {error: measure|measure.*failed|no such vector|no such variable} $line]} {
             lappend found [string trim $line]
         }
