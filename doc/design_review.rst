@@ -1,0 +1,156 @@
+Design review
+=============
+
+This table keeps every finding of the design review of the prodera plan, the
+cases that a second review of the plan added, and the findings that came up
+while the first slice was built. Each row gives the failing case, its
+severity, the fix or the reason for none, and the test or run that covers it.
+A row whose part is not built yet names its pending row in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - CI far over its time budget when a deck holds many copies of a cell.
+     - high
+     - One copy of the cell a deck; points measured in turn, each with a fresh
+       draw. The CI sample is the typical corner only.
+     - ``decks/cell.sp`` holds one ``xdut``. The measured cost is in
+       ``reports/budget.md``; the budget row stands in ``signoff/pending``
+       while it is not met.
+   * - 2
+     - A bilinear sigma surface cannot fit delay sigma.
+     - high
+     - Variance fitted as a quadratic in transition and load.
+     - ``tests/fit.test`` (kit-shaped inv_1 case accepted); the cell reports
+       of ``make`` give each table's chi-square.
+   * - 3
+     - The seed-to-seed sigma check fails a correct library.
+     - high
+     - Independent draws a grid point, 5 by 5 and 3 by 3 sigma grids pooled by
+       the variance fit.
+     - ``lib/prodera/char.tcl`` (one ``setseed`` and ``mc_source`` a point).
+       The seed set B check is ``prodera-plan:check/seed-set-B``.
+   * - 4
+     - A fixed 0.1 % acceptance rejects correct fits when there are many.
+     - high
+     - Test level 0.001/F, F the number of fits in the run.
+     - ``tests/fit.test`` (cases just over and just under the limit);
+       ``bin/prodera fit`` counts F from the cells of the run.
+   * - 5
+     - Constraint interpolation error inside the kit's first interval.
+     - high
+     - 0.0966, 0.174 and 0.3294 ns added on both axes, then the midpoint rule.
+     - ``prodera::char::nominal_constraint``; the direct search at an
+       off-grid point is ``prodera-plan:check/constraint-off-grid``.
+   * - 6
+     - Negative setup and hold never found; zero variance in the fit.
+     - high
+     - Signed search bracketed from the nominal result, widened until it
+       straddles; a sample that does not straddle fails its arc.
+     - ``tests/search.test`` (negative hold, no straddle);
+       ``tests/fit.test`` (zero variance raises).
+   * - 7
+     - No output edge for the latch and clock-gate criteria.
+     - high
+     - Per-kind criteria; a failed measurement fails only its own arc.
+     - Latch and clock gate not built: ``prodera:liberty:sg13g2_dlhrq_1/*/present``
+       and ``prodera:liberty:sg13g2_slgcp_1/*/present``. A failed table leaves
+       its arc out and the cell's other arcs in: ``tests/liberty.test``.
+   * - 8
+     - ``write_path_spice`` decks do not run as planned.
+     - high
+     - Exported file used only as a netlist, wrapped in prodera's template.
+     - Release 3 not built: ``prodera-plan:release3/counter``.
+   * - 9
+     - A rise and fall sigma swap on inv_1 cannot be caught by the path sum.
+     - high
+     - Per-stage sigma check; the swap is planted on dfrbp_1 CLK to Q.
+     - Release 2 not built: ``prodera-plan:fault/swap-rise-fall``.
+   * - 10
+     - A per-depth margin check is too weak.
+     - high
+     - Margin pooled over the eight depths of a launch edge.
+     - Release 2 not built: ``prodera-plan:release2/playback``.
+   * - 11
+     - The kit's Liberty files have no ``voltage_map`` or ``pg_pin``.
+     - medium
+     - Both come from prodera's corner table and the header comment says so.
+     - ``tests/liberty.test``; ``signoff`` check liberty.
+   * - 12
+     - The cache survives a kit change.
+     - medium
+     - Key over every file ngspice opens, nested too, the OSDI binaries,
+       ``PDK_ROOT``, ``ngspice -v`` and the runner code.
+     - ``tests/cache.test`` (a changed ``delvto_mm`` in a kit copy and a
+       changed OSDI file each give another key).
+   * - 13
+     - ngspice keeps every plot.
+     - medium
+     - ``destroy all`` after each point and only the measured nodes saved.
+     - ``prodera::measure`` (every run ends with ``destroy all``; the session
+       saves only ports and input source currents).
+   * - 14
+     - Regression singular at one operating point.
+     - medium
+     - The regression sweep runs all 75 operating points in CI.
+     - Release 3 not built: ``prodera-plan:release3/regression``.
+   * - R2-1
+     - Clock-gate hold search accepts a clock pulse that is cut short
+       (second review, case 1): an enabled gate whose GATE falls before the
+       latch closes starts GCLK within 10 % of its delay and then drops it.
+     - high
+     - Rule for the clock-gate description: an enabled pulse must stay above
+       90 % of the supply from its rise until CLK falls, and the setup and
+       hold runs cover the whole high phase. Not simulated, since the clock
+       gate is not built.
+     - ``prodera:liberty:sg13g2_slgcp_1/*/present``
+   * - B1
+     - Transition sigma does not fit the quadratic variance form. For
+       sg13g2_inv_1 at typ_1p20V_25C, seed set A, the rise and fall transition
+       fits gave chi-square 242 and 422 against a limit of 52.2 at 19 degrees
+       of freedom. The sample sigma is near 2.5 % of the transition where the
+       output is slow against the input and near 0.7 % where it is fast, with
+       a sharp ridge between. Quadratic and cubic forms in log coordinates,
+       forms in the ratio of output to input transition and forms in the
+       nominal table's sensitivities all stayed above the limit.
+     - high
+     - Transition sigma is the sample sigma at each point of the 5 by 5 grid,
+       with the variance interpolated bilinearly in between. Delay, setup and
+       hold keep the fitted form.
+     - ``tests/model.test`` (point-by-point sigma at and between grid
+       points); the plan item stands as ``prodera-plan:fit/transition``.
+   * - B2
+     - A mean table of nominal plus mean shift fails the arcs check of
+       ``signoff``, which compares with a nominal run. For sg13g2_inv_1
+       cell_fall the fitted shift reached 8.9 ps, about 9 % of the delay at the
+       slowest transition and lightest load, where the mismatch moves the
+       switching point along a slow ramp and skews the delay.
+     - high
+     - ``cell_*``, ``*_transition`` and ``*_constraint`` tables hold the
+       nominal run; the shift goes into Liberty's ``ocv_mean_shift_*`` groups.
+     - ``tests/liberty.test``; ``signoff`` check arcs.
+   * - B3
+     - A ``problems`` pattern with ``\b``, which Tcl reads as a backspace,
+       let ngspice error lines through, so a deck with an unknown subcircuit
+       started without an error.
+     - high
+     - Word boundary written as ``\y``.
+     - ``tests/ngspice.test`` (error lines void a run; an unknown subcircuit
+       stops the start).
+   * - B4
+     - OpenSTA 3.1.0 looks for constraint sigma under the misspelt names
+       ``ocv_sigma_rise_constraiint`` and ``ocv_sigma_fall_constraiint``, so
+       it does not use the Liberty groups ``ocv_sigma_rise_constraint`` and
+       ``ocv_sigma_fall_constraint`` that prodera writes, and it reads them
+       without a warning.
+     - low
+     - None in prodera: the Liberty names stay as the format defines them.
+     - Seen in the strings of the installed ``sta`` binary; no test.

@@ -1,0 +1,148 @@
+# Constraint search tests
+
+package require tcltest 2
+namespace import ::tcltest::*
+package require prodera::search
+
+# Catch an expected error
+proc failure {script} {
+    if {![catch {uplevel 1 $script} message options]} {
+        return [list none "no error: $message"]
+    }
+    return [list [dict get $options -errorcode] $message]
+}
+
+# Pass from the limit upward
+proc linear_check {limit separation} {
+    set margin [expr {$separation - $limit}]
+    dict create pass [expr {$margin >= 0.0}] margin $margin
+}
+
+# Omit the failing margin
+proc blind_check {limit separation} {
+    set margin [expr {$separation - $limit}]
+    if {$margin < 0.0} {
+        return [dict create pass 0 margin {}]
+    }
+    dict create pass 1 margin $margin
+}
+
+# Kink the margin at zero
+proc kinked_check {limit pass_slope fail_slope separation} {
+    set margin [expr {$separation - $limit}]
+    if {$margin < 0.0} {
+        return [dict create pass 0 margin [expr {$fail_slope * $margin}]]
+    }
+    dict create pass 1 margin [expr {$pass_slope * $margin}]
+}
+
+# Never fail
+proc open_check {separation} {
+    dict create pass 1 margin 1.0
+}
+
+# Answer in free text
+proc garbled_check {separation} {
+    return "hold met at $separation"
+}
+
+# Give a bad pass flag
+proc flag_check {separation} {
+    dict create pass yes margin 0.1
+}
+
+# Test linear margins
+puts "search: linear margins"
+
+test search-threshold-1 {negative hold from a passing start} -body {
+    set result [::prodera::search::threshold {linear_check -0.415} 0.0 0.05 0.001 40]
+    list [expr {abs([dict get $result value] + 0.415) <= 0.001}] \
+        [expr {[dict get $result lower] < -0.415 && [dict get $result upper] >= -0.415}] \
+        [expr {[dict get $result upper] - [dict get $result lower] < 0.001}]
+} -result {1 1 1}
+
+test search-threshold-2 {positive setup from a failing start} -body {
+    set result [::prodera::search::threshold {linear_check 0.127} 0.0 0.05 0.001 40]
+    list [expr {abs([dict get $result value] - 0.127) <= 0.001}] \
+        [expr {[dict get $result lower] < 0.127 && [dict get $result upper] >= 0.127}]
+} -result {1 1}
+
+test search-threshold-3 {hold from a start that already fails} -body {
+    set result [::prodera::search::threshold {linear_check -0.415} -1.0 0.05 0.001 40]
+    set first [lindex [dict get $result trace] 0]
+    list [lrange $first 0 1] [expr {abs([dict get $result value] + 0.415) <= 0.001}]
+} -result {{-1.0 0} 1}
+
+test search-threshold-4 {steps match the trace} -body {
+    set result [::prodera::search::threshold {linear_check 0.127} 0.0 0.05 0.001 40]
+    expr {[dict get $result steps] == [llength [dict get $result trace]]}
+} -result 1
+
+# Test bisection
+puts "search: bisection"
+
+test search-bisection-1 {empty margin on the failing side} -body {
+    set result [::prodera::search::threshold {blind_check -0.415} 0.0 0.05 0.001 40]
+    set value [dict get $result value]
+    list [expr {$value == [dict get $result upper]}] \
+        [dict get [blind_check -0.415 $value] pass] \
+        [expr {$value + 0.415 < 0.001}]
+} -result {1 1 1}
+
+test search-bisection-2 {empty margin on a positive setup} -body {
+    set result [::prodera::search::threshold {blind_check 0.127} 0.0 0.05 0.0005 40]
+    set value [dict get $result value]
+    list [dict get [blind_check 0.127 $value] pass] [expr {$value - 0.127 < 0.0005}]
+} -result {1 1}
+
+# Test the least passing separation
+puts "search: least passing separation"
+
+test search-least-1 {pass side above the start, steeper passing margin} -body {
+    set result [::prodera::search::threshold {kinked_check 0.127 3.0 1.0} 0.0 0.05 0.001 40]
+    set value [dict get $result value]
+    list [dict get [kinked_check 0.127 3.0 1.0 $value] pass] [expr {$value - 0.127 <= 0.001}]
+} -result {1 1}
+
+test search-least-2 {pass side above the start, steeper failing margin} -body {
+    set result [::prodera::search::threshold {kinked_check 0.127 1.0 3.0} 0.0 0.05 0.001 40]
+    set value [dict get $result value]
+    list [dict get [kinked_check 0.127 1.0 3.0 $value] pass] [expr {$value - 0.127 <= 0.001}]
+} -result {1 1}
+
+test search-least-3 {first probe passing, steeper passing margin} -body {
+    set result [::prodera::search::threshold {kinked_check -0.415 3.0 1.0} 0.0 0.05 0.001 40]
+    set value [dict get $result value]
+    list [dict get [kinked_check -0.415 3.0 1.0 $value] pass] [expr {$value + 0.415 <= 0.001}]
+} -result {1 1}
+
+test search-least-4 {first probe passing, steeper failing margin} -body {
+    set result [::prodera::search::threshold {kinked_check -0.415 1.0 3.0} 0.0 0.05 0.001 40]
+    set value [dict get $result value]
+    list [dict get [kinked_check -0.415 1.0 3.0 $value] pass] [expr {$value + 0.415 <= 0.001}]
+} -result {1 1}
+
+# Test failed searches
+puts "search: errors"
+
+test search-error-1 {check that never fails} -body {
+    lindex [failure {::prodera::search::threshold open_check 0.0 0.05 0.001 12}] 0
+} -result {PRODERA STRADDLE}
+
+test search-error-2 {too few steps to narrow the bracket} -body {
+    lindex [failure {::prodera::search::threshold {blind_check 0.127} 0.0 0.05 0.0001 5}] 0
+} -result {PRODERA SEARCH}
+
+test search-error-3 {free text reply} -body {
+    lindex [failure {::prodera::search::threshold garbled_check 0.0 0.05 0.001 12}] 0
+} -result {PRODERA EVALUATE}
+
+test search-error-4 {pass flag out of range} -body {
+    lindex [failure {::prodera::search::threshold flag_check 0.0 0.05 0.001 12}] 0
+} -result {PRODERA EVALUATE}
+
+test search-error-5 {non-positive step} -body {
+    lindex [failure {::prodera::search::threshold {linear_check 0.127} 0.0 0.0 0.001 12}] 0
+} -result {PRODERA INPUT}
+
+cleanupTests

@@ -1,0 +1,83 @@
+# prodera
+
+prodera measures how local mismatch and global process corners spread the delay of IHP SG13G2 register-to-register paths. It characterises the kit's standard cells in ngspice and writes Liberty files that OpenSTA and Yosys read: nominal NLDM tables with LVF `ocv_mean_shift_*` and `ocv_sigma_*` tables beside them. Every number it writes comes from its own ngspice runs of the kit's transistor netlists. The kit's shipped Liberty files serve only as a reference that the sign-off compares against.
+
+The method follows the thesis on aging-aware critical-path prediction (chapter III): global variation is represented by the kit's process corners, local variation by the kit's mismatch model, and a path delay is the sum of its stage delays.
+
+## What you need
+
+| tool | use |
+|---|---|
+| Tcl 8.6 with tcllib | prodera itself (`bin/prodera`, `lib/prodera/`) |
+| ngspice 45 | every simulation, one thread a run |
+| IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | device models, mismatch parameters, cell netlists, LEF and the Liberty headers |
+| OpenSTA (`sta`) and Yosys | read the written Liberty files |
+| GNU make, coreutils (`stdbuf`, `sha256sum`) | job control and the result cache |
+| `signoff` | the project's sign-off command; it simulates the written models again |
+
+`signoff` is a required tool. A run is signed off only when the last line that `signoff run` prints reads `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed stands on the pending list, and it is not a sign-off.
+
+## Running it
+
+To build the library of every characterised cell at every built corner, run:
+
+```
+make -j8
+```
+
+The result is `build/liberty/prodera_CORNER.lib`, one file a corner, merged from the single-cell files in `build/liberty/CORNER/`. Each cell also gets a short report in `build/char/CORNER/CELL.A.md` with the chi-square of each sigma fit, the largest standard error of the fitted sigma and the largest mean shift.
+
+To run the tests, build the CI sample from scratch and sign it off, run:
+
+```
+make check
+```
+
+This runs the unit tests (`tclsh tests/all.tcl`, whose last line reads `N passed, N failed`), builds the CI sample, prints the pending list and runs `signoff run signoff/prodera-ci.toml`. CI runs the same through `.ci/run`, which installs the Debian packages it needs first.
+
+You can also call the steps one at a time:
+
+| command | does |
+|---|---|
+| `bin/prodera kit` | prints the kit folder, the corner table and the mismatch parameters with their values |
+| `bin/prodera nominal delay CELL CORNER` | nominal delay and transition tables on a refined index, and pin capacitances |
+| `bin/prodera nominal constraint CELL CORNER PAIR` | nominal setup and hold of one setup and hold pair on its own refined index |
+| `bin/prodera sample CELL CORNER SET FIRST COUNT` | Monte Carlo samples of seed set A or B |
+| `bin/prodera fit CELL CORNER SET RUNCELLS...` | sample statistics, variance fits and the cell report |
+| `bin/prodera liberty CELL CORNER` and `bin/prodera merge CORNER CELL...` | the single-cell and the merged Liberty files |
+| `bin/prodera study CORNER CELL...` | the time-step convergence study in `reports/convergence.md` |
+
+prodera characterises the `ihp-sg13g2` kit only. The Makefile sets `PDK=ihp-sg13g2`; any other value stops every command with a message that names it.
+
+## Cells and corners
+
+| cell | arcs written |
+|---|---|
+| sg13g2_inv_1 | A to Y (combinational) |
+| sg13g2_dfrbp_1 | CLK to Q and Q_N (rising_edge), D setup_rising and hold_rising |
+
+Only the typical corner, typ_1p20V_25C (mos_tt, 1.20 V, 25 C), is built so far. The other cells, arcs and corners of the specification stand in `signoff/pending` with their reasons.
+
+## How the tables are made
+
+Thresholds, units and operating conditions are read from the header of the kit's Liberty file of the same corner and written back unchanged: delays at 50 % of the supply, transitions from 20 to 80 %, time in ns and capacitance in pF. The kit's files have no `voltage_map`, so prodera writes `voltage_map (VDD, ...)` from its own corner table. The input source is a straight ramp whose 20 to 80 % time equals the table's transition.
+
+The delay index starts from the kit's seven transitions and seven loads. Points are added until bilinear interpolation at every interval midpoint and cell centre agrees with a direct run within 2.5 % or 1 ps. Setup and hold start from the kit's four-point constraint index with 0.0966, 0.174 and 0.3294 ns added, and are refined by the same rule. A setup time is the least signed data-to-clock separation at which the new value is captured and the clock-to-output delay exceeds its value at a 2 ns separation by no more than 10 %. A hold time is the least separation after the clock edge at which the old value survives and the output strays by no more than 10 % of the supply.
+
+Sigma comes from 100 Monte Carlo samples of the corner's mismatch section (`mos_tt_mismatch`), with a fresh mismatch draw for every measured point. The delay and transition sigma grid is 5 by 5 points of the refined index, the setup and hold grid 3 by 3. The variance of delay tables is fitted with a quadratic in transition and load, that of setup and hold with a + b·tc² + c·td², each weighted by its sampling variance and accepted below the chi-square point of level 0.001 divided by the number of fits in the run. A rejected fit takes its arc out of the library. Transition sigma is taken point by point and interpolated, because no smooth form fits it (see `doc/design_review.rst`).
+
+Results are cached in `build/cache/`, keyed by the SHA-256 of the deck, every file that ngspice opens for it, the kit's OSDI binaries, `PDK_ROOT`, the output of `ngspice -v` and prodera's runner code, so that a change to the kit or to the code runs again.
+
+## Layout
+
+| path | contents |
+|---|---|
+| `bin/prodera` | command line |
+| `lib/prodera/` | Tcl packages: kit, deck, ngspice, cache, stats, fit, table, search, measure, char, model, liberty |
+| `cells/` | one description a cell: ports, function, storage nodes, stimulus cases and arcs |
+| `decks/cell.sp` | the ngspice deck template |
+| `signoff/` | sign-off configuration, the locked limits files and the pending list |
+| `liberty/` | committed Liberty sample, generated by `make` |
+| `reports/` | committed short reports, each naming its generator |
+| `doc/design_review.rst` | the design review table |
+| `tests/` | tcltest files, `tests/cases/` for inputs written here |
