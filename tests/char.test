@@ -160,4 +160,20 @@ test char-nearest-4 {no point yet} -body {
 } -result [list [list 0.1 [expr {4 * [dict get $::prodera::char::search step]}]] \
     [list 0.0 [expr {4 * [dict get $::prodera::char::search step]}]]]
 
+# A point between two known points on one axis starts from their interpolation
+test char-nearest-5 {midpoint on the data axis, unequal neighbours in both orders} -body {
+    set left [::prodera::char::at c.setup_rising.rise 0.1 0.2]
+    set right [::prodera::char::at c.setup_rising.rise 0.4 0.2]
+    set step [expr {[dict get $::prodera::char::search step] / 3.0}]
+    set one [::prodera::char::Nearest [dict create $left 0.05 $right 0.11] c.setup_rising.rise 0.2 0.2]
+    set two [::prodera::char::Nearest [dict create $right 0.11 $left 0.05] c.setup_rising.rise 0.2 0.2]
+    list [format %.6f [lindex $one 0]] [format %.6f [lindex $two 0]] [expr {[lindex $one 1] == $step}]
+} -result {0.070000 0.070000 1}
+
+test char-nearest-6 {midpoint on the clock axis} -body {
+    set low [::prodera::char::at c.hold_rising.fall 0.3 0.1]
+    set high [::prodera::char::at c.hold_rising.fall 0.3 0.5]
+    format %.6f [lindex [::prodera::char::Nearest [dict create $low -0.02 $high 0.06] c.hold_rising.fall 0.3 0.4] 0]
+} -result 0.040000
+
 cleanupTests

@@ -102,9 +102,9 @@ test model-tables-4 {each named pair holds its edge} -body {
     }
 } -result {1 1 1 1}
 
-test model-fits-1 {fits of the inverter and the flip-flop} -body {
+test model-fits-1 {fitted tables of the inverter and the flip-flop, transitions not counted} -body {
     ::prodera::model::fits {sg13g2_inv_1 sg13g2_dfrbp_1}
-} -result 16
+} -result 10
 
 # Test the sample spread
 puts "model: spread"

@@ -319,18 +319,56 @@ proc ::prodera::char::ConstraintPoints {session cell context pair load points} {
     return $rows
 }
 
-# Start and step of a search from the closest point already found
+# Start and step of a search from the points already found
+#
+# A point between two known points on one axis starts from their linear
+# interpolation with a short step, as the midpoints of the index refinement
+# do. Any other point starts from the nearest known point with the usual step,
+# or from a fixed guess when none is known.
 proc ::prodera::char::Nearest {results name data clock} {
     variable search
+    set known {}
+    set pattern "^[string map {. \\.} $name]@(\[^@\]+)@(\[^@\]+)\$"
+    dict for {key value} $results {
+        if {[regexp $pattern $key -> x y]} {
+            lappend known [list $x $y $value]
+        }
+    }
+
+    # Interpolate between neighbours on either axis
+    foreach axis {0 1} other {1 0} here [list $data $clock] fixed [list $clock $data] {
+        set below ""
+        set above ""
+        foreach point $known {
+            if {[lindex $point $other] != $fixed} {
+                continue
+            }
+            set at [lindex $point $axis]
+            if {$at < $here && ($below eq "" || $at > [lindex $below $axis])} {
+                set below $point
+            }
+            if {$at > $here && ($above eq "" || $at < [lindex $above $axis])} {
+                set above $point
+            }
+        }
+        if {$below ne "" && $above ne ""} {
+            set low [lindex $below $axis]
+            set high [lindex $above $axis]
+            set share [expr {($here - $low) / ($high - $low)}]
+            set guess [expr {(1 - $share) * [lindex $below 2] + $share * [lindex $above 2]}]
+            return [list $guess [expr {[dict get $search step] / 3.0}]]
+        }
+    }
+
+    # Start from the nearest point
     set best ""
     set distance Inf
-    dict for {key value} $results {
-        if {[regexp "^[string map {. \\.} $name]@(\[^@\]+)@(\[^@\]+)\$" $key -> x y]} {
-            set gap [expr {hypot(log($x / $data), log($y / $clock))}]
-            if {$gap < $distance} {
-                set distance $gap
-                set best $value
-            }
+    foreach point $known {
+        lassign $point x y value
+        set gap [expr {hypot(log($x / $data), log($y / $clock))}]
+        if {$gap < $distance} {
+            set distance $gap
+            set best $value
         }
     }
     if {$best eq ""} {
@@ -584,4 +622,56 @@ proc ::prodera::char::study {name corner} {
         ::prodera::ngspice::stop $session
     }
     return $rows
+}
+
+# Cost of the parts of a Monte Carlo job, in seconds
+#
+# Times one clock-to-output transient of the cell's first delay case at the
+# first transition and load over a 1 ns window, one re-parse with a new draw,
+# and the whole of sample 0 of seed set A. Runs outside the cache.
+proc ::prodera::char::cost {name corner} {
+    variable seeds
+    set cell [::prodera::measure::cell $name]
+    set context [::prodera::measure::context $corner]
+    set delay [read_results [file join [folder $corner $name nominal-delay] results.txt]]
+    set constraint [nominal_pairs $cell $corner]
+    set plans [lmap point [sample_points $cell $delay $constraint] {PointPlan $cell $point $delay $constraint}]
+    set folder [folder $corner $name cost]
+    file delete -force $folder
+    ::prodera::ngspice::folder $folder
+    set section [dict get [::prodera::kit::corner $corner] mismatch_section]
+    set handle [open [file join $folder deck.sp] w]
+    puts -nonewline $handle [::prodera::deck::circuit $cell $corner $section "$name cost" "cost"]
+    close $handle
+    set session [::prodera::ngspice::start $folder deck.sp]
+    try {
+        ::prodera::ngspice::run $session [list "setseed 1" mc_source [::prodera::measure::saved $cell]]
+        set case [lindex [dict keys [dict get $cell cases]] 0]
+        set transition [lindex [index $delay delay 1] 0]
+        set load [lindex [index $delay delay 2] 0]
+
+        # Time ten transients and ten re-parses
+        set start [clock microseconds]
+        for {set count 0} {$count < 10} {incr count} {
+            ::prodera::measure::delay_run $session $cell $context $case $transition $load 1.0
+        }
+        set transient [expr {([clock microseconds] - $start) / 1e7}]
+        set start [clock microseconds]
+        for {set count 0} {$count < 10} {incr count} {
+            ::prodera::ngspice::run $session [list "setseed [expr {$count + 2}]" mc_source [::prodera::measure::saved $cell]]
+        }
+        set parse [expr {([clock microseconds] - $start) / 1e7}]
+
+        # Time one whole sample
+        variable results
+        variable failures
+        set results [dict create]
+        set failures {}
+        set start [clock microseconds]
+        Samples $cell $corner [dict get $seeds A] 0 1 $plans $session
+        set sample [expr {([clock microseconds] - $start) / 1e6}]
+    } finally {
+        ::prodera::ngspice::stop $session
+    }
+    return [dict create transient $transient parse $parse sample $sample points [llength $plans] failures [llength $failures]]
 }

@@ -51,10 +51,17 @@ proc ::prodera::model::tables {cell} {
 }
 
 # Number of variance fits of a list of cells, for the acceptance level
+#
+# Transition tables are taken point by point and are not fitted, so they do
+# not count.
 proc ::prodera::model::fits {names} {
     set count 0
     foreach name $names {
-        incr count [llength [tables [::prodera::measure::cell $name]]]
+        foreach table [tables [::prodera::measure::cell $name]] {
+            if {![string match *_transition [dict get $table table]]} {
+                incr count
+            }
+        }
     }
     return $count
 }
