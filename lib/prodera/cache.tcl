@@ -5,8 +5,9 @@ package require prodera::ngspice
 
 namespace eval ::prodera::cache {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-    # Code whose change alters results: the parser, runner, stimuli and searches
-    variable code {ngspice.tcl deck.tcl search.tcl measure.tcl cache.tcl}
+    # Code whose change alters results: the parser, runner, stimuli, searches
+    # and the jobs that choose the points
+    variable code {ngspice.tcl deck.tcl search.tcl measure.tcl char.tcl cache.tcl}
 }
 
 # SHA-256 of a file

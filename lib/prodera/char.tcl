@@ -19,7 +19,7 @@ namespace eval ::prodera::char {
 
     # Search brackets (ns) and first steps; a search returns the zero of its
     # margin interpolated inside the last bracket
-    variable search {nominal 0.001 sample 0.001 step 0.005 sample_step 0.003 steps 24}
+    variable search {nominal 0.0005 sample 0.001 step 0.005 sample_step 0.003 steps 24}
 
     # Sigma grids drawn from the refined indexes
     variable grids {delay 5 constraint 3}
@@ -323,8 +323,10 @@ proc ::prodera::char::ConstraintPoints {session cell context pair load points} {
 #
 # A point between two known points on one axis starts from their linear
 # interpolation with a short step, as the midpoints of the index refinement
-# do. Any other point starts from the nearest known point with the usual step,
-# or from a fixed guess when none is known.
+# do. A point beyond two known points on one axis starts from their linear
+# extrapolation, with a step of a fifth of the extrapolated change. Any other
+# point starts from the nearest known point with the usual step, or from a
+# fixed guess when none is known.
 proc ::prodera::char::Nearest {results name data clock} {
     variable search
     set known {}
@@ -357,6 +359,25 @@ proc ::prodera::char::Nearest {results name data clock} {
             set share [expr {($here - $low) / ($high - $low)}]
             set guess [expr {(1 - $share) * [lindex $below 2] + $share * [lindex $above 2]}]
             return [list $guess [expr {[dict get $search step] / 3.0}]]
+        }
+    }
+
+    # Extrapolate from the two nearest known points on either axis
+    foreach axis {0 1} other {1 0} here [list $data $clock] fixed [list $clock $data] {
+        set line {}
+        foreach point $known {
+            if {[lindex $point $other] == $fixed} {
+                lappend line [list [expr {abs(log([lindex $point $axis] / $here))}] $point]
+            }
+        }
+        if {[llength $line] >= 2} {
+            lassign [lsort -real -index 0 $line] first second
+            set near [lindex $first 1]
+            set far [lindex $second 1]
+            set slope [expr {([lindex $near 2] - [lindex $far 2]) / ([lindex $near $axis] - [lindex $far $axis])}]
+            set guess [expr {[lindex $near 2] + $slope * ($here - [lindex $near $axis])}]
+            set step [expr {max([dict get $search step] / 3.0, 0.2 * abs($guess - [lindex $near 2]))}]
+            return [list $guess $step]
         }
     }
 
