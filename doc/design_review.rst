@@ -154,3 +154,19 @@ A row whose part is not built yet names its pending row in
      - low
      - None in prodera: the Liberty names stay as the format defines them.
      - Seen in the strings of the installed ``sta`` binary; no test.
+   * - B5
+     - Hold by the glitch rule alone lands where the flip-flop is close to
+       metastable. For sg13g2_dfrbp_1, D falling at 0.0186 ns and CLK at
+       0.0186 ns, the last passing separation was -54.6 ps, where the clock to
+       Q delay was 350 ps against 181 ps with D far after the edge. The margin
+       of that rule is also flat on the passing side and absent on the
+       failing side, so the search bisected and returned values on a 0.5 ps
+       grid that tripped the midpoint rule.
+     - high
+     - Hold also bounds the clock-to-output delay at 1.1 times the reference
+       delay, as setup does, and keeps the settle and 10 % stray rule. The
+       delay margin is smooth on both sides, so the search interpolates. The
+       same point now gives a hold of about -22 ps.
+     - ``tests/measure.test`` (hold just inside and just past 1.1 times the
+       reference, both output senses)
+

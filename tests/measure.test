@@ -98,22 +98,37 @@ puts "measure: judge hold"
 test measure-judge-6 {hold high output strays just under 10 %} -body {
     set values [dict create cross 1.1e-9 settle 1.15e-9 stray [expr {$vdd - 0.119}] end 1.2]
     verdict hold $values 1
-} -result {1 positive 0.001000}
+} -result {1 positive 0.120000}
 
 test measure-judge-7 {hold high output strays just over 10 %} -body {
     set values [dict create cross 1.1e-9 settle 1.15e-9 stray [expr {$vdd - 0.121}] end 1.2]
     verdict hold $values 1
-} -result {0 negative -0.001000}
+} -result {0 none}
 
 test measure-judge-8 {hold low output strays just under 10 %} -body {
     set values [dict create cross 1.1e-9 settle 1.15e-9 stray 0.119 end 0.0]
     verdict hold $values 0
-} -result {1 positive 0.001000}
+} -result {1 positive 0.120000}
 
 test measure-judge-9 {hold low output strays just over 10 %} -body {
     set values [dict create cross 1.1e-9 settle 1.15e-9 stray 0.121 end 0.0]
     verdict hold $values 0
-} -result {0 negative -0.001000}
+} -result {0 none}
+
+test measure-judge-9a {hold high output pushed just inside 1.1 times the reference} -body {
+    set cross [expr {($clock50 + 1.099 * $reference) * 1e-9}]
+    verdict hold [dict create cross $cross settle [expr {$cross + 1e-11}] stray 1.19 end 1.2] 1
+} -result {1 positive 0.000200}
+
+test measure-judge-9b {hold high output pushed just past 1.1 times the reference} -body {
+    set cross [expr {($clock50 + 1.101 * $reference) * 1e-9}]
+    verdict hold [dict create cross $cross settle [expr {$cross + 1e-11}] stray 1.19 end 1.2] 1
+} -result {0 negative -0.000200}
+
+test measure-judge-9c {hold low output pushed just past 1.1 times the reference} -body {
+    set cross [expr {($clock50 + 1.101 * $reference) * 1e-9}]
+    verdict hold [dict create cross $cross settle [expr {$cross + 1e-11}] stray 0.01 end 0.0] 0
+} -result {0 negative -0.000200}
 
 test measure-judge-10 {hold output never settled} -body {
     verdict hold [dict create cross "" settle "" stray "" end 0.6] 1

@@ -265,8 +265,9 @@ proc ::prodera::measure::constraint_edges {cell arc edge data clock separation} 
 #
 # Setup passes when the observed output crosses 50 % toward the new value no
 # later than 1.1 times the reference delay and ends on that side. Hold passes
-# when the output settles within 5 % of the old value's rail and afterwards
-# never strays from that rail by more than 10 % of the supply.
+# when the output reaches the old value as early, settles within 5 % of its
+# rail, and afterwards never strays from that rail by more than 10 % of the
+# supply.
 proc ::prodera::measure::constraint_run {session cell context arc edge data clock load separation reference} {
     set plan [constraint_edges $cell $arc $edge $data $clock $separation]
     set side [dict get $arc $edge]
@@ -310,30 +311,37 @@ proc ::prodera::measure::constraint_run {session cell context arc edge data cloc
 # Pass, margin and delay of one constraint run from its measured values
 #
 # values holds cross and end (seconds, volts) and, for hold, settle and stray.
-# A missing crossing or settling is a fail with no margin; a missing end or
-# stray value is an error, since the run then says nothing.
+# Setup and hold both bound the clock-to-output delay at 1.1 times the
+# reference delay, and the margin is the time left to that bound. Hold also
+# needs the output to settle within 5 % of its rail and to stray from it by
+# no more than 10 % of the supply afterwards; a run that strays further fails
+# with no margin. A missing crossing or settling is a fail with no margin; a
+# missing end or stray value is an error, since the run then says nothing.
 proc ::prodera::measure::judge {kind values expect vdd clock50 reference} {
+    if {$kind ni {setup hold}} {
+        return -code error -errorcode {PRODERA INPUT} "judge: kind is setup or hold, not $kind"
+    }
     set end [::prodera::ngspice::value $values end]
     set ended [expr {$expect ? $end > 0.5 * $vdd : $end < 0.5 * $vdd}]
     set crossed [expr {[dict exists $values cross] && [string is double -strict [dict get $values cross]]}]
+    if {!$crossed} {
+        return [dict create pass 0 margin "" delay ""]
+    }
+    set delay [expr {[dict get $values cross] * 1e9 - $clock50}]
+    set margin [expr {1.1 * $reference - $delay}]
     if {$kind eq "setup"} {
-        if {!$crossed} {
-            return [dict create pass 0 margin "" delay ""]
-        }
-        set delay [expr {[dict get $values cross] * 1e9 - $clock50}]
-        set margin [expr {1.1 * $reference - $delay}]
         return [dict create pass [expr {$margin >= 0 && $ended}] margin $margin delay $delay]
     }
-    if {$kind ne "hold"} {
-        return -code error -errorcode {PRODERA INPUT} "judge: kind is setup or hold, not $kind"
-    }
+
+    # Refuse an output that never settles or strays after settling
     if {![dict exists $values settle] || ![string is double -strict [dict get $values settle]]} {
-        return [dict create pass 0 margin "" delay ""]
+        return [dict create pass 0 margin "" delay $delay]
     }
     set rail [expr {$expect ? $vdd : 0.0}]
     set stray [expr {abs([::prodera::ngspice::value $values stray] - $rail)}]
-    set margin [expr {0.1 * $vdd - $stray}]
-    set delay [expr {$crossed ? [dict get $values cross] * 1e9 - $clock50 : ""}]
+    if {$stray > 0.1 * $vdd} {
+        return [dict create pass 0 margin "" delay $delay]
+    }
     return [dict create pass [expr {$margin >= 0 && $ended}] margin $margin delay $delay]
 }
 
