@@ -23,7 +23,7 @@ SOURCES := $(wildcard lib/prodera/*.tcl) decks/cell.sp bin/prodera
 # Setup and hold pairs of a cell, each a nominal job of its own
 pairs = $(shell tclsh bin/prodera pairs $(1))
 
-.PHONY: all check test ci-sample pending clean
+.PHONY: all check test ci-sample pending reports clean
 
 all: $(foreach corner,$(CORNERS),build/liberty/prodera_$(corner).lib)
 
@@ -53,6 +53,12 @@ $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(eval $(call cell_rules,$(c
 
 build/liberty/prodera_%.lib: $(foreach cell,$(CELLS),build/liberty/%/$(cell).lib)
 	$(PRODERA) merge $* $(CELLS)
+
+# Copy the cell reports and the built library to their committed places
+reports: all
+	mkdir -p $(foreach corner,$(CORNERS),reports/$(corner))
+	$(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),cp build/char/$(corner)/$(cell).A.md reports/$(corner)/;))
+	$(foreach corner,$(CORNERS),cp build/liberty/prodera_$(corner).lib liberty/;)
 
 # Unit tests, the CI sample and its sign-off
 check: test

@@ -145,4 +145,30 @@ test search-error-5 {non-positive step} -body {
     lindex [failure {::prodera::search::threshold {linear_check 0.127} 0.0 0.0 0.001 12}] 0
 } -result {PRODERA INPUT}
 
+# Test the first stride from the margin slope
+puts "search: slope"
+
+test search-slope-1 {a slope takes the first stride to the zero, failing start} -body {
+    set plain [::prodera::search::threshold {linear_check 0.137} 0.1 0.003 0.001 24]
+    set sloped [::prodera::search::threshold {linear_check 0.137} 0.1 0.003 0.001 24 1.0]
+    list [expr {abs([dict get $sloped value] - 0.137) < 0.001}] \
+        [expr {[dict get $sloped steps] < [dict get $plain steps]}]
+} -result {1 1}
+
+test search-slope-2 {a slope takes the first stride to the zero, passing start} -body {
+    set plain [::prodera::search::threshold {linear_check -0.061} -0.02 0.003 0.001 24]
+    set sloped [::prodera::search::threshold {linear_check -0.061} -0.02 0.003 0.001 24 1.0]
+    list [expr {abs([dict get $sloped value] + 0.061) < 0.001}] \
+        [expr {[dict get $sloped steps] < [dict get $plain steps]}]
+} -result {1 1}
+
+test search-slope-3 {a slope that is not positive is refused} -body {
+    lindex [failure {::prodera::search::threshold {linear_check 0.1} 0.0 0.01 0.001 24 0}] 0
+} -result {PRODERA INPUT}
+
+test search-slope-4 {no margin on the first probe keeps the given step} -body {
+    set result [::prodera::search::threshold {blind_check 0.05} 0.0 0.01 0.001 24 1.0]
+    expr {abs([dict get $result value] - 0.05) <= 0.001}
+} -result 1
+
 cleanupTests

@@ -361,12 +361,16 @@ proc ::prodera::measure::reference {session cell context arc edge data clock loa
 #
 # start and step come from the nominal result where one is known; the search
 # widens its bracket from there until it straddles pass and fail.
+#
+# The margin is the time left to 1.1 times the reference delay, which moves
+# by roughly one ns a ns of separation near the limit, so the first stride
+# follows the first margin.
 proc ::prodera::measure::constraint_point {session cell context arc edge data clock load reference start step tolerance} {
     set evaluate [list ::prodera::measure::constraint_run $session $cell $context $arc $edge $data $clock $load]
     set probe [list apply {{evaluate reference separation} {
         {*}$evaluate $separation $reference
     }} $evaluate $reference]
-    return [::prodera::search::threshold $probe $start $step $tolerance 24]
+    return [::prodera::search::threshold $probe $start $step $tolerance 24 1.0]
 }
 
 package provide prodera::measure 0.1

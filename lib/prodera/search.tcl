@@ -41,7 +41,10 @@ proc ::prodera::search::Tried {state} {
 }
 
 # Least passing separation, bracketed from a start and narrowed
-proc ::prodera::search::threshold {evaluate start step tolerance maxsteps} {
+#
+# slope, where given, is the expected change of the margin per unit of
+# separation near the limit; it sets the first stride.
+proc ::prodera::search::threshold {evaluate start step tolerance maxsteps {slope ""}} {
     foreach {name value} [list start $start step $step tolerance $tolerance] {
         if {![Finite $value]} {
             return -code error -errorcode {PRODERA INPUT} "threshold: $name is not a finite number: \"$value\""
@@ -55,11 +58,20 @@ proc ::prodera::search::threshold {evaluate start step tolerance maxsteps} {
     }
     set state [dict create steps 0 trace {}]
 
+    if {$slope ne "" && (![Finite $slope] || $slope <= 0)} {
+        return -code error -errorcode {PRODERA INPUT} "threshold: slope must be a positive number, got \"$slope\""
+    }
+
     # Widen from the start until pass and fail straddle
+    # With a slope of the margin, the first stride reaches a little past the
+    # zero that the first margin points to, within 8 steps.
     set s [expr {double($start)}]
     lassign [Probe $evaluate $s state] first margin
     set direction [expr {$first ? -1.0 : 1.0}]
     set stride [expr {double($step)}]
+    if {$slope ne "" && [Finite $margin] && ($margin >= 0) == $first} {
+        set stride [expr {min(8.0 * $step, max($tolerance, 1.25 * abs($margin) / $slope))}]
+    }
     while 1 {
         if {[dict get $state steps] >= $maxsteps} {
             return -code error -errorcode {PRODERA STRADDLE}  "threshold: no pass and fail straddle after $maxsteps evaluations from $start, step $step: [Tried $state]"
