@@ -19,7 +19,7 @@ namespace eval ::prodera::char {
 
     # Search brackets (ns) and first steps; a search returns the zero of its
     # margin interpolated inside the last bracket
-    variable search {nominal 0.0005 sample 0.001 step 0.005 sample_step 0.003 steps 24}
+    variable search {nominal 0.0005 sample 0.001 step 0.005 sample_step 0.003 ramp_share 0.008 steps 24}
 
     # Sigma grids drawn from the refined indexes
     variable grids {delay 5 constraint 3}
@@ -540,6 +540,11 @@ proc ::prodera::char::SamplePoint {session cell context load sample plan} {
     lassign [lindex $pair 0] setup edge
     set reference [::prodera::measure::reference $session $cell $context $setup $edge $data $clock $load]
     dict set results [at k$sample.ref.$edge $data $clock] $reference
+
+    # Scale the first step with the ramps, since a threshold shift moves the
+    # crossing of a slow edge further
+    set ramps [expr {[::prodera::deck::ramp_length $data] + [::prodera::deck::ramp_length $clock]}]
+    set step [expr {max([dict get $search sample_step], [dict get $search ramp_share] * $ramps)}]
     foreach member $pair {
         if {$member eq ""} {
             continue
@@ -547,8 +552,7 @@ proc ::prodera::char::SamplePoint {session cell context load sample plan} {
         lassign $member arc arcEdge
         set name c.[dict get $arc type].$arcEdge
         set found [::prodera::measure::constraint_point $session $cell $context $arc $arcEdge \
-            $data $clock $load $reference [dict get $plan start $name] [dict get $search sample_step] \
-            [dict get $search sample]]
+            $data $clock $load $reference [dict get $plan start $name] $step [dict get $search sample]]
         dict set results [at k$sample.$name $data $clock] [dict get $found value]
     }
 }

@@ -95,12 +95,20 @@ proc ::prodera::search::threshold {evaluate start step tolerance maxsteps {slope
     set low_weight $low_margin
     set up_weight $up_margin
     set moved ""
+    set widths [list Inf Inf]
     while {$upper - $lower >= $tolerance} {
         if {[dict get $state steps] >= $maxsteps} {
             return -code error -errorcode {PRODERA SEARCH}  "threshold: bracket $lower (fail) to $upper (pass) is still wider than $tolerance after $maxsteps evaluations"
         }
+
+        # Bisect when two probes did not halve the bracket
+        # A margin that bends hard on one side keeps regula falsi crawling
+        # along the other end by half a tolerance a probe.
+        set width [expr {$upper - $lower}]
+        set crawling [expr {$width > 0.5 * [lindex $widths 0]}]
+        set widths [list [lindex $widths 1] $width]
         set s [expr {($lower + $upper) / 2.0}]
-        if {$low_weight ne "" && $up_weight ne "" && $up_weight > $low_weight} {
+        if {!$crawling && $low_weight ne "" && $up_weight ne "" && $up_weight > $low_weight} {
             set s [expr {$lower - $low_weight * ($upper - $lower) / ($up_weight - $low_weight)}]
 
             # Keep the probe half a tolerance inside, so that the bracket closes
