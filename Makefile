@@ -14,9 +14,10 @@ CELLS := sg13g2_inv_1 sg13g2_dfrbp_1
 CORNERS := typ_1p20V_25C
 CI_CORNER := typ_1p20V_25C
 
-# Monte Carlo samples 0 to 99 of a seed set, in jobs of ten
-FIRSTS := 0 10 20 30 40 50 60 70 80 90
-CHUNK := 10
+# Monte Carlo samples 0 to 99 of a seed set, in jobs of five; every point
+# of a sample draws from its own seed, so the split does not change results
+FIRSTS := $(shell seq 0 5 95)
+CHUNK := 5
 
 SOURCES := $(wildcard lib/prodera/*.tcl) decks/cell.sp bin/prodera
 

@@ -169,4 +169,31 @@ A row whose part is not built yet names its pending row in
        same point now gives a hold of about -22 ps.
      - ``tests/measure.test`` (hold just inside and just past 1.1 times the
        reference, both output senses)
+   * - B6
+     - Setup and hold variance does not fit a + b·tc² + c·td². For
+       sg13g2_dfrbp_1 at typ_1p20V_25C, seed set A, the setup and hold
+       rise_constraint fits gave chi-square 31.7 and 33.7 against a limit of
+       27.9 at 6 degrees of freedom; with a tc·td term they gave 28.1 and 29.8
+       against 25.7 at 5. The sample sigma grows nearly in proportion to each
+       transition (setup rise at td 0.0186 ns: 3.1, 9.8 and 33.4 ps at tc
+       0.0186, 0.516 and 2.507 ns), so the variance has linear terms.
+     - high
+     - The constraint variance is fitted with the full quadratic of the delay
+       form on the 3 by 3 grid, which leaves 3 degrees of freedom. All four
+       tables then pass: chi-square 2.6, 1.9, 2.4 and 5.6 against 21.1.
+     - ``tests/fit.test`` (a surface with a cross term comes back);
+       ``reports/typ_1p20V_25C/sg13g2_dfrbp_1.A.md``
+   * - B7
+     - The midpoint rule on the constraint index is far more costly than the
+       plan's budget allows: each point is a search of several runs, and the
+       dfrbp_1 pairs needed three rounds and 529 and 621 points to reach
+       indexes of 12 by 12 and 12 by 14, about 25 minutes a pair on one core.
+       A cache key that held the run folder's path also kept a deck from
+       hitting the cache in another folder.
+     - medium
+     - Searches start from the interpolation or extrapolation of their
+       neighbours and take their first stride from the margin; the key names
+       the deck by its text only. The budget itself stands open.
+     - ``tests/char.test`` (search starts), ``tests/cache.test`` (same deck
+       in two folders); ``reports/budget.md``
 

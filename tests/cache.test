@@ -125,6 +125,14 @@ test cache-key-2 {changed deck gives another key} -setup {
     expr {[::prodera::cache::key $run deck.sp] ne $first}
 } -cleanup clean -result 1
 
+test cache-key-6 {same deck in two run folders gives the same key} -setup {
+    set env(PDK) ihp-sg13g2
+} -body {
+    set first [run_folder]
+    set second [run_folder]
+    expr {$first ne $second && [::prodera::cache::key $first deck.sp] eq [::prodera::cache::key $second deck.sp]}
+} -cleanup clean -result 1
+
 test cache-key-3 {deck opens real files of the kit copy} -setup {
     set env(PDK) ihp-sg13g2
 } -body {

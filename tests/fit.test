@@ -210,14 +210,27 @@ test fit-constraint-1 {synthetic setup surface is accepted} -body {
     set fit [::prodera::fit::variance constraint [case_points variance_setup_3x3.txt] 8]
     list [dict get $fit form] [dict get $fit dof] [llength [dict get $fit coefficients]] \
         [dict get $fit accepted] \
-        [close_to [dict get $fit limit] [::prodera::stats::chi2_quantile [expr {1.0 - 0.001 / 8}] 6] 1e-12]
-} -result {constraint 6 3 1 1}
+        [close_to [dict get $fit limit] [::prodera::stats::chi2_quantile [expr {1.0 - 0.001 / 8}] 3] 1e-12]
+} -result {constraint 3 6 1 1}
 
 test fit-constraint-2 {constant term is near the surface it was drawn from} -body {
     set fit [::prodera::fit::variance constraint [case_points variance_setup_3x3.txt] 8]
     set constant [lindex [dict get $fit coefficients] 0]
     expr {$constant > 2.0e-5 && $constant < 3.0e-5}
 } -result 1
+
+test fit-constraint-3 {a cross term of clock and data transitions comes back} -body {
+    set points {}
+    foreach td {0.0186 0.51636 2.5074} {
+        foreach tc {0.0186 0.51636 2.5074} {
+            set variance [expr {1.0e-5 + 1.7e-4 * $tc * $tc + 3.6e-4 * $td * $td - 1.2e-4 * $tc * $td}]
+            lappend points [dict create x $td y $tc variance $variance samples 100]
+        }
+    }
+    set fit [::prodera::fit::variance constraint $points 10]
+    list [dict get $fit accepted] [expr {[dict get $fit chi2] < 1e-9}] \
+        [close_to [lindex [dict get $fit coefficients] 4] -1.2e-4 1e-9]
+} -result {1 1 1}
 
 test fit-wls-1 {exact polynomial comes back with equal weights} -body {
     set truth {0.0214 0.0873 2.316 -0.0041 0.5127 -1.208}

@@ -91,9 +91,13 @@ proc ::prodera::cache::key {folder deck} {
     set paths [::prodera::kit::paths]
     set folders [list [dict get $paths models] [file dirname [dict get $paths spice]]]
 
-    set parts [list "deck [text_hash [read_file [file join $folder $deck]]]"]
-    foreach path [opened [file join $folder $deck] $folders] {
-        lappend parts "file $path [file_hash $path]"
+    # Name the deck by its text alone, so that the run folder does not count
+    set own [file join $folder $deck]
+    set parts [list "deck [text_hash [read_file $own]]"]
+    foreach path [opened $own $folders] {
+        if {$path ne $own} {
+            lappend parts "file $path [file_hash $path]"
+        }
     }
     set spiceinit [file join $folder .spiceinit]
     lappend parts "spiceinit [file_hash $spiceinit]"

@@ -74,12 +74,7 @@ proc ::prodera::char::read_results {path} {
 proc ::prodera::char::job {folder cell corner section plan body} {
     variable results
     variable failures
-    file delete -force $folder
-    ::prodera::ngspice::folder $folder
-    set title "[dict get $cell name] at $corner ($section)"
-    set handle [open [file join $folder deck.sp] w]
-    puts -nonewline $handle [::prodera::deck::circuit $cell $corner $section $title $plan]
-    close $handle
+    prepare $folder $cell $corner $section "[dict get $cell name] at $corner ($section)" $plan
 
     # Reuse stored results
     set key [::prodera::cache::key $folder deck.sp]
@@ -110,6 +105,15 @@ proc ::prodera::char::job {folder cell corner section plan body} {
     close $handle
     ::prodera::cache::store $key [list [file join $folder results.txt] [file join $folder failures.txt]]
     return $results
+}
+
+# Make a run folder afresh with its start-up file and rendered deck.sp
+proc ::prodera::char::prepare {folder cell corner section title plan} {
+    file delete -force $folder
+    ::prodera::ngspice::folder $folder
+    set handle [open [file join $folder deck.sp] w]
+    puts -nonewline $handle [::prodera::deck::circuit $cell $corner $section $title $plan]
+    close $handle
 }
 
 # Delay quantities of a cell, in the order that refinement checks them
@@ -580,12 +584,7 @@ proc ::prodera::char::study {name corner} {
         [list [lindex $constraint end] [lindex $constraint 0]] [list [lindex $constraint end] [lindex $constraint end]] \
         [list 0.3294 0.3294]]
     set folder [folder $corner $name study]
-    file delete -force $folder
-    ::prodera::ngspice::folder $folder
-    set section [dict get [::prodera::kit::corner $corner] section]
-    set handle [open [file join $folder deck.sp] w]
-    puts -nonewline $handle [::prodera::deck::circuit $cell $corner $section "$name step study" "study"]
-    close $handle
+    prepare $folder $cell $corner [dict get [::prodera::kit::corner $corner] section] "$name step study" study
     set session [::prodera::ngspice::start $folder deck.sp]
     set saved $::prodera::measure::steps
     set rows {}
@@ -662,12 +661,7 @@ proc ::prodera::char::cost {name corner} {
     set constraint [nominal_pairs $cell $corner]
     set plans [lmap point [sample_points $cell $delay $constraint] {PointPlan $cell $point $delay $constraint}]
     set folder [folder $corner $name cost]
-    file delete -force $folder
-    ::prodera::ngspice::folder $folder
-    set section [dict get [::prodera::kit::corner $corner] mismatch_section]
-    set handle [open [file join $folder deck.sp] w]
-    puts -nonewline $handle [::prodera::deck::circuit $cell $corner $section "$name cost" "cost"]
-    close $handle
+    prepare $folder $cell $corner [dict get [::prodera::kit::corner $corner] mismatch_section] "$name cost" cost
     set session [::prodera::ngspice::start $folder deck.sp]
     try {
         ::prodera::ngspice::run $session [list "setseed 1" mc_source [::prodera::measure::saved $cell]]

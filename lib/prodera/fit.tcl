@@ -16,13 +16,18 @@ proc ::prodera::fit::Number {value what} {
 }
 
 # Design row of a fit form at a point
+#
+# The constraint form is the full quadratic too. Its sigma grows nearly in
+# proportion to each transition, so the variance needs the linear terms, and
+# a threshold shift in devices that clock and data paths share needs the
+# cross term. Both forms are kept by name for the reports.
 proc ::prodera::fit::Row {form x y} {
     switch -- $form {
         delay {
             return [list 1.0 $x $y [expr {$x * $x}] [expr {$x * $y}] [expr {$y * $y}]]
         }
         constraint {
-            return [list 1.0 [expr {$x * $x}] [expr {$y * $y}]]
+            return [list 1.0 $x $y [expr {$x * $x}] [expr {$x * $y}] [expr {$y * $y}]]
         }
     }
     return -code error -errorcode {PRODERA INPUT}  "unknown fit form \"$form\" (expected delay or constraint)"
