@@ -116,17 +116,6 @@ proc ::prodera::char::prepare {folder cell corner section title plan} {
     close $handle
 }
 
-# Delay quantities of a cell, in the order that refinement checks them
-proc ::prodera::char::quantities {cell} {
-    set names {}
-    dict for {case entry} [dict get $cell cases] {
-        foreach {pin direction} [dict get $entry outputs] {
-            lappend names $case.$pin.delay $case.$pin.transition
-        }
-    }
-    return $names
-}
-
 # Nominal job of delays, transitions and pin capacitances
 proc ::prodera::char::nominal_delay {name corner} {
     variable refine
