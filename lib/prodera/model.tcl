@@ -127,7 +127,6 @@ proc ::prodera::model::build {name corner set fits} {
         set kind [dict get $entry kind]
         set nominal [dict get $nominals [dict get $entry index]]
         lassign [dict get $indexes [dict get $entry index]] index1 index2
-        set quantity [dict get $entry quantity]
         set label [Label $cell $entry]
         try {
             dict lappend model tables [Table $entry $nominal $results $index1 $index2 \
@@ -205,7 +204,7 @@ proc ::prodera::model::Table {entry nominal results index1 index2 size count fit
 
     # Evaluate the nominal table, the mean shift and the sigma on the full index
     set means {}
-    set shifts {}
+    set moves {}
     set sigmas {}
     set error 0.0
     set largest 0.0
@@ -226,11 +225,11 @@ proc ::prodera::model::Table {entry nominal results index1 index2 size count fit
             set largest [expr {max($largest, abs($moved))}]
         }
         lappend means $meanRow
-        lappend shifts $shiftRow
+        lappend moves $shiftRow
         lappend sigmas $sigmaRow
     }
     set sampled [lmap point $variances {expr {sqrt([dict get $point variance])}}]
-    return [dict merge $entry [dict create mean $means shift_table $shifts sigma $sigmas \
+    return [dict merge $entry [dict create mean $means shift_table $moves sigma $sigmas \
         chi2 [dict get $fit chi2] limit [dict get $fit limit] dof [dict get $fit dof] \
         sigma_error $error shift $largest \
         sampled [list [tcl::mathfunc::min {*}$sampled] [tcl::mathfunc::max {*}$sampled]] \

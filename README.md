@@ -2,7 +2,7 @@
 
 prodera measures how local mismatch and global process corners spread the delay of IHP SG13G2 register-to-register paths. It characterises the kit's standard cells in ngspice and writes Liberty files that OpenSTA and Yosys read: nominal NLDM tables with LVF `ocv_mean_shift_*` and `ocv_sigma_*` tables beside them. Every number it writes comes from its own ngspice runs of the kit's transistor netlists. The kit's shipped Liberty files serve only as a reference that the sign-off compares against.
 
-The method follows the thesis on aging-aware critical-path prediction (chapter III): global variation is represented by the kit's process corners, local variation by the kit's mismatch model, and a path delay is the sum of its stage delays.
+The method follows the thesis on aging-aware critical-path prediction. As in its chapter I, B.1 (Process Variation), global variation is represented by the kit's process corners and local random variation by the kit's mismatch model. As in its chapter III, B.1.3 (Critical Path Aging as a sum of Individual gates), a path delay is the sum of its stage delays, which the later releases build on.
 
 ## What you need
 
@@ -33,7 +33,7 @@ To run the tests, build the CI sample from scratch and sign it off, run:
 make check
 ```
 
-This runs the unit tests (`tclsh tests/all.tcl`, whose last line reads `N passed, N failed`), builds the CI sample, prints the pending list and runs `signoff run signoff/prodera-ci.toml`. CI runs the same through `.ci/run`, which installs the Debian packages it needs first.
+This runs the unit tests (`tclsh tests/all.tcl`, whose last line reads `N passed, N failed`), builds the CI sample, prints the pending list and runs `signoff run signoff/prodera-ci.toml`. The build reuses what `build/cache` holds for exactly the same runs, so a clean clone builds everything. CI runs the same through `.ci/run`, which installs the Debian packages it needs first. A failing test case that is kept in the suite on purpose is listed with its reason in `tests/misses`; the tests print it and do not count it as a failure.
 
 You can also call the steps one at a time:
 
