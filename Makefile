@@ -21,10 +21,17 @@ CHUNK := 5
 
 SOURCES := $(wildcard lib/prodera/*.tcl) decks/cell.sp bin/prodera
 
-# Setup and hold pairs of a cell, each a nominal job of its own
+# Setup and hold pairs of a cell, each refined in STAGES stages of SLICES jobs
 pairs = $(shell tclsh bin/prodera pairs $(1))
+STAGES := $(word 1,$(shell tclsh bin/prodera stages))
+SLICES := $(word 2,$(shell tclsh bin/prodera stages))
+stage_numbers := $(shell seq 1 $(STAGES))
+slice_numbers := $(shell seq 0 $$(($(SLICES) - 1)))
 
-.PHONY: all check test ci-sample pending reports clean
+# Run folders of one stage: $(1) corner, $(2) cell, $(3) pair, $(4) stage
+stage_results = $(foreach slice,$(slice_numbers),build/run/$(1)-$(2)-nominal-constraint-$(3)-s$(4)-$(slice)/results.txt)
+
+.PHONY: all check test ci-sample pending reports draws-report clean
 
 all: $(foreach corner,$(CORNERS),build/liberty/prodera_$(corner).lib)
 
@@ -34,7 +41,11 @@ build/run/$(2)-$(1)-nominal-delay/results.txt: $(SOURCES) cells/$(1).tcl
 	$(PRODERA) nominal delay $(1) $(2)
 
 $(foreach pair,$(call pairs,$(1)),
-build/run/$(2)-$(1)-nominal-constraint-$(pair)/results.txt: $(SOURCES) cells/$(1).tcl
+$(foreach stage,$(stage_numbers),$(foreach slice,$(slice_numbers),
+build/run/$(2)-$(1)-nominal-constraint-$(pair)-s$(stage)-$(slice)/results.txt: $(SOURCES) cells/$(1).tcl $(if $(filter 1,$(stage)),,$(call stage_results,$(2),$(1),$(pair),$(shell expr $(stage) - 1)))
+	$(PRODERA) nominal constraint $(1) $(2) $(pair) $(stage) $(slice)
+))
+build/run/$(2)-$(1)-nominal-constraint-$(pair)/results.txt: $(call stage_results,$(2),$(1),$(pair),$(STAGES))
 	$(PRODERA) nominal constraint $(1) $(2) $(pair)
 )
 
@@ -70,11 +81,19 @@ check: test
 test:
 	tclsh tests/all.tcl
 
-ci-sample: build/liberty/prodera_$(CI_CORNER).lib
+ci-sample: build/liberty/prodera_$(CI_CORNER).lib build/draws/$(CI_CORNER)-sg13g2_dfrbp_1.txt
+
+# Sample searches of 8 fixed draws held to full searches of the same draws
+build/draws/%-sg13g2_dfrbp_1.txt: build/run/%-sg13g2_dfrbp_1-nominal-delay/results.txt $(foreach pair,$(call pairs,sg13g2_dfrbp_1),build/run/%-sg13g2_dfrbp_1-nominal-constraint-$(pair)/results.txt)
+	$(PRODERA) draws check $* sg13g2_dfrbp_1
+
+# The committed comparison of 40 draws
+draws-report: build/run/$(CI_CORNER)-sg13g2_dfrbp_1-nominal-delay/results.txt $(foreach pair,$(call pairs,sg13g2_dfrbp_1),build/run/$(CI_CORNER)-sg13g2_dfrbp_1-nominal-constraint-$(pair)/results.txt)
+	$(PRODERA) draws report $(CI_CORNER) sg13g2_dfrbp_1
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
 
 clean:
-	rm -rf build/run build/char build/liberty build/signoff
+	rm -rf build/run build/char build/liberty build/signoff build/draws

@@ -235,4 +235,55 @@ test measure-setup-4 {storage node without a level} -body {
     list $code [string match *net5* $message]
 } -result {{PRODERA CELL} 1}
 
+# Test the repeat of a transient that ngspice stops at its very end
+puts "measure: repeated transient"
+
+# Stand in for ngspice: fail the first few runs with a message, record the
+# tran command of each
+proc fake_run {session commands} {
+    lappend ::sent [lsearch -inline -regexp $commands {^tran }]
+    if {[incr ::failures -1] >= 0} {
+        return -code error -errorcode {PRODERA NGSPICE} "ngspice: $::message"
+    }
+    return [dict create cross 1e-9]
+}
+
+proc with_fake {failures message script} {
+    set ::sent {}
+    set ::failures $failures
+    set ::message $message
+    rename ::prodera::ngspice::run ::prodera::ngspice::real_run
+    rename fake_run ::prodera::ngspice::run
+    try {
+        uplevel 1 $script
+    } finally {
+        rename ::prodera::ngspice::run ::fake_run
+        rename ::prodera::ngspice::real_run ::prodera::ngspice::run
+    }
+}
+
+set tran_commands [list "alter cload_q = 1e-15" "tran 1p 3.08992n 0 0.01n" "meas tran pc when v(q)=0.6 fall=1" "destroy all"]
+set too_small {doAnalyses: TRAN:  Timestep too small; time = 3.08992e-09, timestep = 1.13737e-23: trouble with node "vvss#branch"}
+
+test measure-simulate-1 {end-of-window failure runs once more, 1 ps longer} -body {
+    with_fake 1 $too_small {
+        set values [::prodera::measure::Simulate session1 $::tran_commands]
+    }
+    list $values $::sent
+} -result {{cross 1e-9} {{tran 1p 3.08992n 0 0.01n} {tran 1p 3.09092n 0 0.01n}}}
+
+test measure-simulate-2 {a second failure stands} -body {
+    with_fake 2 $too_small {
+        set caught [failure {::prodera::measure::Simulate session1 $::tran_commands}]
+    }
+    list [lindex $caught 0] [llength $::sent]
+} -result {{PRODERA NGSPICE} 2}
+
+test measure-simulate-3 {another error is not repeated} -body {
+    with_fake 1 "Error: singular matrix" {
+        set caught [failure {::prodera::measure::Simulate session1 $::tran_commands}]
+    }
+    list [lindex $caught 0] [llength $::sent]
+} -result {{PRODERA NGSPICE} 1}
+
 cleanupTests

@@ -171,4 +171,126 @@ test search-slope-4 {no margin on the first probe keeps the given step} -body {
     expr {abs([dict get $result value] - 0.05) <= 0.001}
 } -result 1
 
+# Test the sample search of a Monte Carlo draw
+puts "search: draws"
+
+# Pass from the limit upward at a given slope
+proc sloped_check {limit slope separation} {
+    set margin [expr {$slope * ($separation - $limit)}]
+    dict create pass [expr {$margin >= 0.0}] margin $margin
+}
+
+# Trace of a nominal search on a margin of unit slope through 0.1 ns
+set unit_trace {{0.09 0 -0.01} {0.0995 0 -0.0005} {0.1001 1 0.0001} {0.102 1 0.002} {0.12 1 0.02}}
+
+test search-draw-1 {threshold one tolerance past the first Newton step} -body {
+    set result [::prodera::search::draw {sloped_check 0.11 0.9} 0.1 $::unit_trace 0.003 0.001 16]
+    set value [dict get $result value]
+    set first [lindex [dict get $result trace] 1 0]
+    list [format %.4f $first] [dict get [sloped_check 0.11 0.9 $value] pass] \
+        [expr {$value - 0.11 <= 0.001}] [expr {[dict get $result upper] - [dict get $result lower] <= 0.001}] \
+        [expr {[dict get $result steps] <= 4}]
+} -result {0.1085 1 1 1 1}
+
+test search-draw-2 {threshold one tolerance short of the first Newton step} -body {
+    set result [::prodera::search::draw {sloped_check 0.11 1.1} 0.1 $::unit_trace 0.003 0.001 16]
+    set value [dict get $result value]
+    list [dict get [sloped_check 0.11 1.1 $value] pass] [expr {$value - 0.11 <= 0.001}] \
+        [expr {[dict get $result steps] <= 4}]
+} -result {1 1 1}
+
+test search-draw-3 {returned value lies within a tenth of a tolerance or so of the zero} -body {
+    set result [::prodera::search::draw {sloped_check 0.1037 1.0} 0.1 $::unit_trace 0.003 0.001 16]
+    set error [expr {[dict get $result value] - 0.1037}]
+    list [expr {$error >= 0 && $error <= 0.00015}] [dict get $result steps]
+} -result {1 3}
+
+test search-draw-4 {failing first probe with no margin strides by the step} -body {
+    set result [::prodera::search::draw {blind_check 0.1052} 0.1 $::unit_trace 0.003 0.001 16]
+    set value [dict get $result value]
+    list [format %.4f [lindex [dict get $result trace] 1 0]] [dict get [blind_check 0.1052 $value] pass] \
+        [expr {$value - 0.1052 <= 0.001}]
+} -result {0.1030 1 1}
+
+test search-draw-5 {step limit reached} -body {
+    lindex [failure {::prodera::search::draw {sloped_check 0.4 0.05} 0.1 $::unit_trace 0.003 0.001 3}] 0
+} -result {PRODERA STRADDLE}
+
+test search-draw-6 {bracket not closed within the step limit} -body {
+    lindex [failure {::prodera::search::draw {blind_check 0.1052} 0.1 $::unit_trace 0.003 0.0001 4}] 0
+} -result {PRODERA SEARCH}
+
+test search-draw-7 {steeper passing margin, passing first probe} -body {
+    set result [::prodera::search::draw {kinked_check 0.097 3.0 1.0} 0.1 $::unit_trace 0.003 0.001 16]
+    set value [dict get $result value]
+    list [dict get [kinked_check 0.097 3.0 1.0 $value] pass] [expr {$value - 0.097 <= 0.001}]
+} -result {1 1}
+
+test search-draw-8 {steeper failing margin, passing first probe} -body {
+    set result [::prodera::search::draw {kinked_check 0.097 1.0 3.0} 0.1 $::unit_trace 0.003 0.001 16]
+    set value [dict get $result value]
+    list [dict get [kinked_check 0.097 1.0 3.0 $value] pass] [expr {$value - 0.097 <= 0.001}]
+} -result {1 1}
+
+test search-draw-9 {steeper passing margin, failing first probe} -body {
+    set result [::prodera::search::draw {kinked_check 0.104 3.0 1.0} 0.1 $::unit_trace 0.003 0.001 16]
+    set value [dict get $result value]
+    list [dict get [kinked_check 0.104 3.0 1.0 $value] pass] [expr {$value - 0.104 <= 0.001}]
+} -result {1 1}
+
+test search-draw-10 {steeper failing margin, failing first probe} -body {
+    set result [::prodera::search::draw {kinked_check 0.104 1.0 3.0} 0.1 $::unit_trace 0.003 0.001 16]
+    set value [dict get $result value]
+    list [dict get [kinked_check 0.104 1.0 3.0 $value] pass] [expr {$value - 0.104 <= 0.001}]
+} -result {1 1}
+
+test search-draw-11 {missing nominal trace} -body {
+    lindex [failure {::prodera::search::draw {linear_check 0.1} 0.1 {} 0.003 0.001 16}] 0
+} -result {PRODERA TRACE}
+
+test search-draw-12 {garbled probe in the nominal trace} -body {
+    lindex [failure {::prodera::search::draw {linear_check 0.1} 0.1 {{0.09 0 -0.01} {0.1001 yes 0.0001}} 0.003 0.001 16}] 0
+} -result {PRODERA TRACE}
+
+test search-draw-13 {nominal trace with no failing margin} -body {
+    lindex [failure {::prodera::search::draw {linear_check 0.1} 0.1 {{0.09 0 {}} {0.1001 1 0.0001} {0.12 1 0.02}} 0.003 0.001 16}] 0
+} -result {PRODERA TRACE}
+
+# Test the slope read from a trace
+puts "search: slope from a trace"
+
+test search-trace-1 {secant of probes at least a span apart} -body {
+    list [format %.6f [::prodera::search::slope $::unit_trace 0.1001]] \
+        [format %.6f [::prodera::search::slope {{0.099 0 -0.0008} {0.09995 0 -0.00004} {0.10005 1 0.00004} {0.101 1 0.0008}} 0.10005]]
+} -result {1.000000 0.800000}
+
+test search-trace-2 {margins whose sign contradicts pass are left out} -body {
+    format %.6f [::prodera::search::slope {{0.09 0 -0.02} {0.0995 0 0.001} {0.1001 1 0.0002} {0.11 1 0.02}} 0.1001]
+} -result 2.000000
+
+test search-trace-3 {falling margin} -body {
+    lindex [failure {::prodera::search::slope {{0.09 0 -0.001} {0.11 1 -0.002}} 0.1}] 0
+} -result {PRODERA TRACE}
+
+# Test a search that goes on from probes already run
+puts "search: known probes"
+
+# Count the probes a search asks for
+proc counted_check {limit separation} {
+    incr ::counted
+    linear_check $limit $separation
+}
+
+test search-known-1 {known probes are not run again} -body {
+    set ::counted 0
+    set result [::prodera::search::threshold {counted_check 0.1203} 0.12 0.001 0.0005 24 1.0 \
+        {{0.121 1 0.0007} {0.1201 0 -0.0002}}]
+    list $::counted [expr {[dict get $result steps] == $::counted + 2}] \
+        [expr {[dict get $result value] >= 0.1203 && [dict get $result value] - 0.1203 <= 0.0005}]
+} -result {1 1 1}
+
+test search-known-2 {garbled known probe} -body {
+    lindex [failure {::prodera::search::threshold {linear_check 0.1} 0.1 0.001 0.0005 24 1.0 {{0.1 maybe 0.0}}}] 0
+} -result {PRODERA INPUT}
+
 cleanupTests

@@ -210,4 +210,69 @@ test table-refine-6 {index longer than maxlen} -body {
     lindex [failure {::prodera::table::refine {0.0 1.0 2.0} {0.0 1.0} flat_surface 1.0 1e-6 2}] 0
 } -result {PRODERA TABLE}
 
+# Test midpoint checks by two probes
+puts "table: two-probe midpoint checks"
+
+# Check midpoints of a surface as a search would: within where the value lies
+# inside the bound, else the value itself; count the points checked
+proc probed {surface items} {
+    lmap item $items {
+        lassign $item x y estimates bounds
+        incr ::probed
+        set values [lindex [$surface [list [list $x $y]]] 0]
+        lmap value $values estimate $estimates bound $bounds {
+            expr {abs($value - $estimate) < $bound ? "within" : $value}
+        }
+    }
+}
+
+# Give a garbled check
+proc garbled_check {items} {
+    lmap item $items {list maybe}
+}
+
+test table-verify-1 {bilinear surface: every midpoint checked, none evaluated} -body {
+    set ::probed 0
+    set result [::prodera::table::refine {0.0186 0.6408 2.5074} {0.001 0.1 0.3} flat_surface 1.0 1e-6 9 {probed flat_surface}]
+    list [dict get $result evaluated] [dict get $result verified] $::probed [dict get $result unmet] \
+        [dict get $result index1] [dict get [dict get $result worst] direct]
+} -result {9 16 16 {} {0.0186 0.6408 2.5074} {}}
+
+test table-verify-2 {bend in x adds points from checked values} -body {
+    set plain [::prodera::table::refine {0.0 1.0 2.0 3.0} {0.0 1.0 2.0} bent_surface 0.0 0.02 40]
+    set checked [::prodera::table::refine {0.0 1.0 2.0 3.0} {0.0 1.0 2.0} bent_surface 0.0 0.02 40 {probed bent_surface}]
+    list [expr {[dict get $checked index1] eq [dict get $plain index1]}] [dict get $checked index2] \
+        [dict get $checked unmet] [expr {[dict get $checked evaluated] < [dict get $plain evaluated]}]
+} -result {1 {0.0 1.0 2.0} {} 1}
+
+test table-verify-4 {a point checked against two estimates keeps both replies} -body {
+    set checked [dict create {0.5 0.5} {{{1.0} {within}} {{1.2} {1.31}}}]
+    list [::prodera::table::Record $checked {0.5 0.5} {1.0}] [::prodera::table::Record $checked {0.5 0.5} {1.2}] \
+        [::prodera::table::Record $checked {0.5 0.5} {1.1}] [::prodera::table::Record $checked {0.25 0.5} {1.0}]
+} -result {within 1.31 {} {}}
+
+test table-verify-3 {garbled check} -body {
+    lindex [failure {::prodera::table::refine {0.0 1.0} {0.0 1.0} flat_surface 1.0 1e-6 9 garbled_check}] 0
+} -result {PRODERA EVALUATE}
+
+# A value within the bound of an estimate meets the midpoint rule at the
+# bound's edge on either side
+test table-bound-1 {percentage bound holds at both edges} -body {
+    set estimate 0.2
+    set bound [::prodera::table::bound $estimate 2.5 0.001]
+    set low [expr {$estimate - $bound}]
+    set high [expr {$estimate + $bound}]
+    list [format %.6f $bound] \
+        [expr {abs($low - $estimate) <= 0.025 * abs($low) + 1e-15}] \
+        [expr {abs($high - $estimate) <= 0.025 * abs($high) + 1e-15}]
+} -result {0.004878 1 1}
+
+test table-bound-2 {absolute bound for a small estimate, either sign} -body {
+    list [::prodera::table::bound 0.01 2.5 0.001] [::prodera::table::bound -0.01 2.5 0.001]
+} -result {0.001 0.001}
+
+test table-bound-3 {negative estimate uses its size} -body {
+    format %.6f [::prodera::table::bound -0.3 2.5 0.001]
+} -result 0.007317
+
 cleanupTests

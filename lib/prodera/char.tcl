@@ -23,6 +23,10 @@ namespace eval ::prodera::char {
 
     # Sigma grids drawn from the refined indexes
     variable grids {delay 5 constraint 3}
+
+    # Stages and slices of a nominal constraint refinement; a stage is the
+    # grid or the midpoint checks of one round
+    variable stages {count 10 slices 2}
 }
 
 # Run folder of a job
@@ -69,9 +73,10 @@ proc ::prodera::char::read_results {path} {
 # Run a job through the cache
 #
 # body is a command prefix called with the session; it fills the namespace
-# variables results (a dict) and failures (a list). The job folder then holds
-# deck.sp, session.log, results.txt and failures.txt.
-proc ::prodera::char::job {folder cell corner section plan body} {
+# variables results (a dict, which starts as inherited) and failures (a
+# list). The job folder then holds deck.sp, session.log, results.txt and
+# failures.txt.
+proc ::prodera::char::job {folder cell corner section plan body {inherited {}}} {
     variable results
     variable failures
     prepare $folder $cell $corner $section "[dict get $cell name] at $corner ($section)" $plan
@@ -89,7 +94,7 @@ proc ::prodera::char::job {folder cell corner section plan body} {
 
     # Run ngspice and keep what it gives
     set session [::prodera::ngspice::start $folder deck.sp]
-    set results [dict create]
+    set results $inherited
     set failures {}
     try {
         ::prodera::ngspice::run $session [list [::prodera::measure::saved $cell]]
@@ -187,8 +192,9 @@ proc ::prodera::char::Refined {kind refined} {
     }
     dict set results $kind.rounds [dict get $refined rounds]
     dict set results $kind.evaluated [dict get $refined evaluated]
+    dict set results $kind.verified [dict get $refined verified]
     set worst [dict get $refined worst]
-    if {[dict size $worst]} {
+    if {[dict size $worst] && [dict get $worst absolute] ne ""} {
         dict set results $kind.worst.percent [dict get $worst percent]
         dict set results $kind.worst.absolute [dict get $worst absolute]
     }
@@ -247,17 +253,28 @@ proc ::prodera::char::pairs {cell} {
     return $found
 }
 
-# Nominal job of one setup and hold pair
+# Nominal job of one setup and hold pair, or of one stage of it
 #
-# Each pair refines its own index, so the pairs of a cell run as separate
-# jobs; the setup and hold of a pair share every reference run.
-proc ::prodera::char::nominal_constraint {name corner number} {
+# Each pair refines its own index, and the setup and hold of a pair share
+# every reference run. The refinement runs in stages, each the grid points or
+# the midpoint checks of one round, split into slices that run as separate
+# jobs. A stage job goes on from the results of every earlier stage. The job
+# without a stage gathers all stages and finishes the refinement itself if the
+# stages did not.
+proc ::prodera::char::nominal_constraint {name corner number {stage ""} {slice ""}} {
     variable refine
     variable search
+    variable stages
     set cell [::prodera::measure::cell $name]
     set pairs [pairs $cell]
     if {![string is integer -strict $number] || $number < 0 || $number >= [llength $pairs]} {
         return -code error -errorcode {PRODERA INPUT} "$name has constraint pairs 0 to [expr {[llength $pairs] - 1}], not $number"
+    }
+    set count [dict get $stages count]
+    set slices [dict get $stages slices]
+    if {$stage ne "" && (![string is integer -strict $stage] || $stage < 1 || $stage > $count
+        || ![string is integer -strict $slice] || $slice < 0 || $slice >= $slices)} {
+        return -code error -errorcode {PRODERA INPUT} "stages run from 1 to $count and slices from 0 to [expr {$slices - 1}], not stage $stage slice $slice"
     }
     set template [::prodera::kit::template $corner CONSTRAINT_4x4]
     set delays [::prodera::kit::template $corner TIMING_DELAY_7x7ds1]
@@ -265,25 +282,136 @@ proc ::prodera::char::nominal_constraint {name corner number} {
     # Add the kit's delay transitions below 0.51636 ns to both axes
     set start [lsort -real -unique [concat [dict get $template index_1] {0.0966 0.174 0.3294}]]
     set load [lindex [dict get $delays index_2] 0]
-    set plan [list nominal constraint $name $corner pair $number index $start load $load refine $refine search $search]
+
+    # Gather the results of the earlier stages
+    set last [expr {$stage eq "" ? $count : $stage - 1}]
+    set inherited [dict create]
+    for {set earlier 1} {$earlier <= $last} {incr earlier} {
+        for {set part 0} {$part < $slices} {incr part} {
+            set inherited [dict merge $inherited [read_results \
+                [file join [folder $corner $name nominal-constraint-$number-s$earlier-$part] results.txt]]]
+        }
+    }
+    set digest [::prodera::cache::text_hash [join [lsort [lmap {key value} $inherited {list $key $value}]] \n]]
+
+    set plan [list nominal constraint $name $corner pair $number index $start load $load refine $refine \
+        search $search stage $stage slice $slice slices $slices inherited $digest]
     set section [dict get [::prodera::kit::corner $corner] section]
-    return [job [folder $corner $name nominal-constraint-$number] $cell $corner $section $plan \
-        [list ::prodera::char::NominalConstraint $cell $corner [lindex $pairs $number] $start $load]]
+    set tag nominal-constraint-$number[expr {$stage eq "" ? "" : "-s$stage-$slice"}]
+    return [job [folder $corner $name $tag] $cell $corner $section $plan \
+        [list ::prodera::char::NominalConstraint $cell $corner [lindex $pairs $number] $start $load $stage $slice] \
+        $inherited]
 }
 
-proc ::prodera::char::NominalConstraint {cell corner pair start load session} {
+proc ::prodera::char::NominalConstraint {cell corner pair start load stage slice session} {
     variable refine
+    variable results
+    variable stages
     set context [::prodera::measure::context $corner]
     set evaluate [list ::prodera::char::ConstraintPoints $session $cell $context $pair $load]
-    set refined [::prodera::table::refine $start $start $evaluate \
-        [dict get $refine pct] [dict get $refine abs] [dict get $refine constraint]]
-    Refined constraint $refined
+    set verify [list ::prodera::char::ConstraintChecks $session $cell $context $pair $load]
+    lassign [Known $results $pair] cache checked
+    if {$stage eq ""} {
+        set refined [::prodera::table::refine $start $start $evaluate \
+            [dict get $refine pct] [dict get $refine abs] [dict get $refine constraint] $verify $cache $checked]
+        Refined constraint $refined
+        return
+    }
+
+    # Run this slice's share of the stage's work
+    set work [::prodera::table::plan $start $start $cache $checked "" \
+        [dict get $refine pct] [dict get $refine abs] [dict get $refine constraint] 1]
+    set slices [dict get $stages slices]
+    switch -- [dict get $work action] {
+        evaluate {
+            set points [Block [dict get $work points] $slice $slices]
+            if {[llength $points]} {
+                {*}$evaluate $points
+            }
+        }
+        verify {
+            set items [Share [dict get $work items] $slice $slices]
+            if {[llength $items]} {
+                {*}$verify $items
+            }
+        }
+    }
+    puts "[dict get $cell name]: stage $stage slice $slice, [dict get $work action] in round [expr {[dict exists $work rounds] ? [dict get $work rounds] : [dict get $work result rounds]}]"
+}
+
+# One of slices contiguous blocks of a list
+#
+# Grid points are split in blocks, so that a search finds its neighbours in
+# the same job and starts near its value.
+proc ::prodera::char::Block {entries slice slices} {
+    set size [expr {([llength $entries] + $slices - 1) / $slices}]
+    return [lrange $entries [expr {$slice * $size}] [expr {($slice + 1) * $size - 1}]]
+}
+
+# Every slices-th entry of a list from position slice on
+proc ::prodera::char::Share {entries slice slices} {
+    set share {}
+    for {set position $slice} {$position < [llength $entries]} {incr position $slices} {
+        lappend share [lindex $entries $position]
+    }
+    return $share
+}
+
+# Evaluated points and two-probe checks of a pair from its results
+#
+# Returns {cache checked} as ::prodera::table::plan takes them: a point is
+# evaluated when every member of the pair has a value there. Its check
+# records, one for each time it was checked, are kept in the same order for
+# every member.
+proc ::prodera::char::Known {results pair} {
+    set names [lmap member [lsearch -all -inline -not -exact $pair {}] {
+        string cat c.[dict get [lindex $member 0] type].[lindex $member 1]
+    }]
+    set points [dict create]
+    dict for {key value} $results {
+        if {[regexp {^(check\.)?(c\.[^@]+)@([^@]+)@([^@]+)$} $key -> check name x y] && $name in $names} {
+            dict set points [list [expr {double($x)}] [expr {double($y)}]] 1
+        }
+    }
+    set cache [dict create]
+    set checked [dict create]
+    foreach point [dict keys $points] {
+        lassign $point x y
+        set values {}
+        set records {}
+        foreach name $names {
+            set value [at $name $x $y]
+            lappend values [expr {[dict exists $results $value] ? [dict get $results $value] : ""}]
+            set check [at check.$name $x $y]
+            lappend records [expr {[dict exists $results $check] ? [dict get $results $check] : {}}]
+        }
+        if {"" ni $values} {
+            dict set cache $point $values
+        }
+        set counts [lsort -unique [lmap list $records {llength $list}]]
+        if {[llength $counts] != 1} {
+            return -code error -errorcode {PRODERA RESULTS} \
+                "the members of the pair were not checked equally often at $x, $y"
+        }
+        for {set position 0} {$position < $counts} {incr position} {
+            set estimates {}
+            set replies {}
+            foreach list $records {
+                lassign [lindex $list $position] estimate reply
+                lappend estimates $estimate
+                lappend replies $reply
+            }
+            dict lappend checked $point [list $estimates $replies]
+        }
+    }
+    return [list $cache $checked]
 }
 
 # Evaluate constraint points of a pair: a reference run and a search for each
 #
 # Each search starts from the nearest value already found for that table,
-# which keeps the bracket short.
+# which keeps the bracket short. Its trace is kept, since the Monte Carlo
+# draws of the point take their second probe from it.
 proc ::prodera::char::ConstraintPoints {session cell context pair load points} {
     variable search
     variable results
@@ -291,9 +419,7 @@ proc ::prodera::char::ConstraintPoints {session cell context pair load points} {
     set rows {}
     foreach point $points {
         lassign $point data clock
-        lassign [lindex $pair 0] setup edge
-        set reference [::prodera::measure::reference $session $cell $context $setup $edge $data $clock $load]
-        dict set results [at ref.$edge $data $clock] $reference
+        set reference [PointReference $session $cell $context $pair $load $data $clock]
         set row {}
         foreach member $pair {
             if {$member eq ""} {
@@ -301,15 +427,111 @@ proc ::prodera::char::ConstraintPoints {session cell context pair load points} {
             }
             lassign $member arc arcEdge
             set name c.[dict get $arc type].$arcEdge
+
+            # Go on from the probes of a midpoint check that is now a grid point
+            set known {}
             lassign [Nearest $results $name $data $clock] guess step
+            set check [at check.$name $data $clock]
+            if {[dict exists $results $check] && [lindex [dict get $results $check] 1] eq "within"} {
+                lassign [dict get $results $check] guess -> known
+            }
             set found [::prodera::measure::constraint_point $session $cell $context $arc $arcEdge \
-                $data $clock $load $reference $guess $step [dict get $search nominal]]
-            dict set results [at $name $data $clock] [dict get $found value]
+                $data $clock $load $reference $guess $step [dict get $search nominal] $known \
+                [NearestSlope $results $name $data $clock]]
+            Found $name $data $clock $found
             lappend row [dict get $found value]
         }
         lappend rows $row
     }
     return $rows
+}
+
+# Reference run of a constraint point, kept in the results
+proc ::prodera::char::PointReference {session cell context pair load data clock} {
+    variable results
+    lassign [lindex $pair 0] setup edge
+    if {[dict exists $results [at ref.$edge $data $clock]]} {
+        return [dict get $results [at ref.$edge $data $clock]]
+    }
+    set reference [::prodera::measure::reference $session $cell $context $setup $edge $data $clock $load]
+    dict set results [at ref.$edge $data $clock] $reference
+    return $reference
+}
+
+# Keep a nominal search result with its trace
+proc ::prodera::char::Found {name data clock found} {
+    variable results
+    dict set results [at $name $data $clock] [dict get $found value]
+    dict set results [at trace.$name $data $clock] [dict get $found trace]
+}
+
+# Check constraint midpoints by two probes
+#
+# Each quantity is probed at its estimate plus the bound, which must pass,
+# and minus the bound, which must fail; a failing upper probe needs no lower
+# one. A midpoint that does not straddle gets a full search, which goes on
+# from the probes already run. Returns within or the found value for each
+# quantity (see ::prodera::table::Verify).
+proc ::prodera::char::ConstraintChecks {session cell context pair load items} {
+    variable search
+    variable results
+    puts "[dict get $cell name]: [llength $items] constraint midpoints"
+    set rows {}
+    foreach item $items {
+        lassign $item data clock estimates bounds
+        set reference [PointReference $session $cell $context $pair $load $data $clock]
+        set row {}
+        foreach member [lsearch -all -inline -not -exact $pair {}] estimate $estimates bound $bounds {
+            lassign $member arc arcEdge
+            set name c.[dict get $arc type].$arcEdge
+            set known {}
+            foreach separation [list [expr {$estimate + $bound}] [expr {$estimate - $bound}]] {
+                set probe [::prodera::measure::constraint_run $session $cell $context $arc $arcEdge \
+                    $data $clock $load $separation $reference]
+                lappend known [list $separation [dict get $probe pass] [dict get $probe margin]]
+                if {![dict get $probe pass]} {
+                    break
+                }
+            }
+            if {[llength $known] == 2 && ![lindex $known end 1]} {
+                set reply within
+            } else {
+                set found [::prodera::measure::constraint_point $session $cell $context $arc $arcEdge \
+                    $data $clock $load $reference $estimate $bound [dict get $search nominal] $known \
+                    [NearestSlope $results $name $data $clock]]
+                Found $name $data $clock $found
+                set reply [dict get $found value]
+            }
+            dict lappend results [at check.$name $data $clock] [list $estimate $reply $known]
+            lappend row $reply
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# Margin slope of the nearest point with a search trace, or 1
+#
+# The slope ranges from about 0.12 near a slow-data hold to about 4 near a
+# slow setup, so a neighbour's slope places the second probe far better than a
+# fixed one.
+proc ::prodera::char::NearestSlope {results name data clock} {
+    set pattern "^trace\\.[string map {. \\.} $name]@(\[^@\]+)@(\[^@\]+)\$"
+    set best ""
+    set distance Inf
+    dict for {key trace} $results {
+        if {[regexp $pattern $key -> x y]} {
+            set gap [expr {hypot(log($x / $data), log($y / $clock))}]
+            if {$gap < $distance && [dict exists $results [at $name $x $y]]} {
+                set distance $gap
+                set best [list $trace [dict get $results [at $name $x $y]]]
+            }
+        }
+    }
+    if {$best eq "" || [catch {::prodera::search::slope {*}$best} slope]} {
+        return 1.0
+    }
+    return $slope
 }
 
 # Start and step of a search from the points already found
@@ -481,7 +703,13 @@ proc ::prodera::char::PointPlan {cell point delay constraint} {
             if {$member ne ""} {
                 lassign $member arc arcEdge
                 set name c.[dict get $arc type].$arcEdge
-                dict set plan start $name [dict get $nominal [at $name $data $clock]]
+                foreach {part key} [list start $name trace trace.$name] {
+                    if {![dict exists $nominal [at $key $data $clock]]} {
+                        return -code error -errorcode {PRODERA RESULTS} \
+                            "the nominal constraint run of [dict get $cell name] has no [at $key $data $clock]"
+                    }
+                    dict set plan $part $name [dict get $nominal [at $key $data $clock]]
+                }
             }
         }
     }
@@ -514,6 +742,16 @@ proc ::prodera::char::Samples {cell corner base first count plans session} {
     }
 }
 
+# First stride of a sample search where a probe has no margin
+#
+# It grows with the ramps, since a threshold shift moves the crossing of a
+# slow edge further.
+proc ::prodera::char::sample_step {data clock} {
+    variable search
+    set ramps [expr {[::prodera::deck::ramp_length $data] + [::prodera::deck::ramp_length $clock]}]
+    return [expr {max([dict get $search sample_step], [dict get $search ramp_share] * $ramps)}]
+}
+
 # Measure one point of one sample
 proc ::prodera::char::SamplePoint {session cell context load sample plan} {
     variable search
@@ -533,21 +771,22 @@ proc ::prodera::char::SamplePoint {session cell context load sample plan} {
     lassign [lindex $pair 0] setup edge
     set reference [::prodera::measure::reference $session $cell $context $setup $edge $data $clock $load]
     dict set results [at k$sample.ref.$edge $data $clock] $reference
+    set runs 1
 
-    # Scale the first step with the ramps, since a threshold shift moves the
-    # crossing of a slow edge further
-    set ramps [expr {[::prodera::deck::ramp_length $data] + [::prodera::deck::ramp_length $clock]}]
-    set step [expr {max([dict get $search sample_step], [dict get $search ramp_share] * $ramps)}]
+    set step [sample_step $data $clock]
     foreach member $pair {
         if {$member eq ""} {
             continue
         }
         lassign $member arc arcEdge
         set name c.[dict get $arc type].$arcEdge
-        set found [::prodera::measure::constraint_point $session $cell $context $arc $arcEdge \
-            $data $clock $load $reference [dict get $plan start $name] $step [dict get $search sample]]
+        set found [::prodera::measure::constraint_draw $session $cell $context $arc $arcEdge \
+            $data $clock $load $reference [dict get $plan start $name] [dict get $plan trace $name] \
+            $step [dict get $search sample]]
         dict set results [at k$sample.$name $data $clock] [dict get $found value]
+        incr runs [dict get $found steps]
     }
+    dict set results [at k$sample.runs.$number $data $clock] $runs
 }
 
 package provide prodera::char 0.1

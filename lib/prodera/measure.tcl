@@ -121,6 +121,27 @@ proc ::prodera::measure::setup {cell context levels edges state load} {
     return $commands
 }
 
+# Run the commands of one transient
+#
+# ngspice 45 can stop with "Timestep too small" at the very end of a
+# transient after the whole window was simulated. Such a run is repeated
+# once with the window 1 ps longer; a second failure stands.
+proc ::prodera::measure::Simulate {session commands} {
+    try {
+        return [::prodera::ngspice::run $session $commands]
+    } trap {PRODERA NGSPICE} {message} {
+        if {![string match -nocase "*timestep too small*" $message]} {
+            return -code error -errorcode {PRODERA NGSPICE} $message
+        }
+    }
+    set position [lsearch -regexp $commands {^tran }]
+    if {$position < 0 || ![regexp {^tran (\S+) ([0-9.e+-]+)n (.*)$} [lindex $commands $position] -> step stop rest]} {
+        return -code error -errorcode {PRODERA NGSPICE} $message
+    }
+    lset commands $position [format "tran %s %.6gn %s" $step [expr {$stop + 0.001}] $rest]
+    return [::prodera::ngspice::run $session $commands]
+}
+
 # Nodes that a cell's runs save
 proc ::prodera::measure::saved {cell} {
     set nodes {}
@@ -184,7 +205,7 @@ proc ::prodera::measure::delay_run {session cell context name transition load wi
         "meas tran pq integ v${node}#branch from=[format %.6gn $lead] to=[format %.6gn $stop]" \
         "echo \"charge = \$&pq\"" \
         "destroy all"
-    set values [::prodera::ngspice::run $session $commands]
+    set values [Simulate $session $commands]
 
     # Convert to ns and the library's slew measure
     set result [dict create]
@@ -237,7 +258,7 @@ proc ::prodera::measure::capacitance_point {session cell context index transitio
         "meas tran pq integ v${node}#branch from=[format %.6gn $lead] to=[format %.6gn $stop]" \
         "echo \"charge = \$&pq\"" \
         "destroy all"
-    set values [::prodera::ngspice::run $session $commands]
+    set values [Simulate $session $commands]
     return [expr {abs([::prodera::ngspice::value $values charge]) * 1e12 / [dict get $context vdd]}]
 }
 
@@ -304,7 +325,7 @@ proc ::prodera::measure::constraint_run {session cell context arc edge data cloc
             "echo \"stray = \$&pg\""
     }
     lappend commands "destroy all"
-    set values [::prodera::ngspice::run $session $commands]
+    set values [Simulate $session $commands]
     return [judge [dict get $plan kind] $values $expect $vdd $clock50 $reference]
 }
 
@@ -360,17 +381,32 @@ proc ::prodera::measure::reference {session cell context arc edge data clock loa
 # Search one constraint value (ns)
 #
 # start and step come from the nominal result where one is known; the search
-# widens its bracket from there until it straddles pass and fail.
+# widens its bracket from there until it straddles pass and fail. known holds
+# probes of this point already run, each {separation pass margin}.
 #
-# The margin is the time left to 1.1 times the reference delay, which moves
-# by roughly one ns a ns of separation near the limit, so the first stride
-# follows the first margin.
-proc ::prodera::measure::constraint_point {session cell context arc edge data clock load reference start step tolerance} {
+# The margin is the time left to 1.1 times the reference delay; slope is its
+# expected change a ns of separation near the limit, which places the second
+# probe.
+proc ::prodera::measure::constraint_point {session cell context arc edge data clock load reference start step tolerance {known ""} {slope 1.0}} {
+    return [::prodera::search::threshold [Evaluator $session $cell $context $arc $edge $data $clock $load $reference] \
+        $start $step $tolerance 24 $slope $known]
+}
+
+# Search one constraint value of a Monte Carlo draw (ns)
+#
+# The search starts at the nominal threshold and places its second probe by
+# the nominal margin slope, read from the trace of the nominal search.
+proc ::prodera::measure::constraint_draw {session cell context arc edge data clock load reference start trace step tolerance} {
+    return [::prodera::search::draw [Evaluator $session $cell $context $arc $edge $data $clock $load $reference] \
+        $start $trace $step $tolerance 16]
+}
+
+# Command that runs one probe of a constraint point at a separation
+proc ::prodera::measure::Evaluator {session cell context arc edge data clock load reference} {
     set evaluate [list ::prodera::measure::constraint_run $session $cell $context $arc $edge $data $clock $load]
-    set probe [list apply {{evaluate reference separation} {
+    return [list apply {{evaluate reference separation} {
         {*}$evaluate $separation $reference
     }} $evaluate $reference]
-    return [::prodera::search::threshold $probe $start $step $tolerance 24 1.0]
 }
 
 package provide prodera::measure 0.1

@@ -140,9 +140,17 @@ proc ::prodera::model::build {name corner set fits} {
     # Note how each index was refined
     dict for {key nominal} $nominals {
         set kind [lindex [split $key _] 0]
-        dict lappend model notes [format "%s index: %d by %d after %d rounds, worst midpoint %.2f %% (%.3f ps)" \
-            [string map {_ " pair "} $key] [llength [lindex [dict get $indexes $key] 0]] [llength [lindex [dict get $indexes $key] 1]] \
-            [dict get $nominal $kind.rounds] [dict get $nominal $kind.worst.percent] [expr {1000 * [dict get $nominal $kind.worst.absolute]}]]
+        set note [format "%s index: %d by %d after %d rounds" \
+            [string map {_ " pair "} $key] [llength [lindex [dict get $indexes $key] 0]] \
+            [llength [lindex [dict get $indexes $key] 1]] [dict get $nominal $kind.rounds]]
+        if {[dict exists $nominal $kind.verified] && [dict get $nominal $kind.verified]} {
+            append note ", [dict get $nominal $kind.verified] midpoints checked by two probes"
+        }
+        if {[dict exists $nominal $kind.worst.percent]} {
+            append note [format ", worst searched midpoint %.2f %% (%.3f ps)" \
+                [dict get $nominal $kind.worst.percent] [expr {1000 * [dict get $nominal $kind.worst.absolute]}]]
+        }
+        dict lappend model notes $note
     }
 
     # Collect pin capacitances

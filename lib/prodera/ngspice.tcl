@@ -70,8 +70,9 @@ proc ::prodera::ngspice::start {folder deck} {
     }
     fconfigure $channel -buffering line
     set id session[incr counter]
-    set sessions($id) [dict create channel $channel folder $folder \
-        log [open [file join $folder session.log] w] batches 0]
+    set log [open [file join $folder session.log] w]
+    fconfigure $log -buffering line
+    set sessions($id) [dict create channel $channel folder $folder log $log batches 0]
 
     # Read the start-up messages and refuse a deck that ngspice rejects
     set lines [ask $id {}]

@@ -1,6 +1,10 @@
 # Signed constraint search
 
-namespace eval ::prodera::search {}
+namespace eval ::prodera::search {
+    # Share of the tolerance by which a probe meant to pass lies past the
+    # estimated zero of the margin
+    variable aim 0.1
+}
 
 # Whether a value is a finite number
 proc ::prodera::search::Finite {value} {
@@ -40,109 +44,303 @@ proc ::prodera::search::Tried {state} {
     }] ", "]
 }
 
-# Least passing separation, bracketed from a start and narrowed
-#
-# slope, where given, is the expected change of the margin per unit of
-# separation near the limit; it sets the first stride.
-proc ::prodera::search::threshold {evaluate start step tolerance maxsteps {slope ""}} {
+# Check the common arguments of a search
+proc ::prodera::search::Arguments {start step tolerance maxsteps} {
     foreach {name value} [list start $start step $step tolerance $tolerance] {
         if {![Finite $value]} {
-            return -code error -errorcode {PRODERA INPUT} "threshold: $name is not a finite number: \"$value\""
+            return -code error -level 2 -errorcode {PRODERA INPUT} "search: $name is not a finite number: \"$value\""
         }
     }
     if {$step <= 0 || $tolerance <= 0} {
-        return -code error -errorcode {PRODERA INPUT}  "threshold: step and tolerance must be positive, got $step and $tolerance"
+        return -code error -level 2 -errorcode {PRODERA INPUT}  "search: step and tolerance must be positive, got $step and $tolerance"
     }
     if {![string is integer -strict $maxsteps] || $maxsteps < 2} {
-        return -code error -errorcode {PRODERA INPUT}  "threshold: maxsteps must be an integer of at least 2, got \"$maxsteps\""
+        return -code error -level 2 -errorcode {PRODERA INPUT}  "search: maxsteps must be an integer of at least 2, got \"$maxsteps\""
     }
-    set state [dict create steps 0 trace {}]
+}
 
+# Least passing separation, bracketed from a start and narrowed
+#
+# slope, where given, is the expected change of the margin per unit of
+# separation near the limit; it places the second probe.
+#
+# known is a list of probes already run, each {separation pass margin}; the
+# search then goes on from them instead of probing start first.
+proc ::prodera::search::threshold {evaluate start step tolerance maxsteps {slope ""} {known ""}} {
+    Arguments $start $step $tolerance $maxsteps
     if {$slope ne "" && (![Finite $slope] || $slope <= 0)} {
         return -code error -errorcode {PRODERA INPUT} "threshold: slope must be a positive number, got \"$slope\""
     }
-
-    # Widen from the start until pass and fail straddle
-    # With a slope of the margin, the first stride reaches a little past the
-    # zero that the first margin points to, within 8 steps.
-    set s [expr {double($start)}]
-    lassign [Probe $evaluate $s state] first margin
-    set direction [expr {$first ? -1.0 : 1.0}]
-    set stride [expr {double($step)}]
-    if {$slope ne "" && [Finite $margin] && ($margin >= 0) == $first} {
-        set stride [expr {min(8.0 * $step, max($tolerance, 1.25 * abs($margin) / $slope))}]
-    }
-    while 1 {
-        if {[dict get $state steps] >= $maxsteps} {
-            return -code error -errorcode {PRODERA STRADDLE}  "threshold: no pass and fail straddle after $maxsteps evaluations from $start, step $step: [Tried $state]"
+    foreach entry $known {
+        if {[llength $entry] != 3 || ![Finite [lindex $entry 0]] || [lindex $entry 1] ni {0 1}
+            || ([lindex $entry 2] ne "" && ![Finite [lindex $entry 2]])} {
+            return -code error -errorcode {PRODERA INPUT} "threshold: garbled known probe \"$entry\""
         }
-        set next [expr {$s + $direction * $stride}]
-        lassign [Probe $evaluate $next state] pass next_margin
-        if {$pass != $first} {
+    }
+    return [Run $evaluate $start $step $tolerance $maxsteps $slope $known]
+}
+
+# Least passing separation of one Monte Carlo draw
+#
+# The search starts at the nominal threshold and takes the nominal margin
+# slope there from the nominal search's trace, a list of {separation pass
+# margin}.
+proc ::prodera::search::draw {evaluate start trace step tolerance maxsteps} {
+    Arguments $start $step $tolerance $maxsteps
+    return [Run $evaluate $start $step $tolerance $maxsteps [slope $trace $start]]
+}
+
+# Slope of a nominal margin at its threshold, from the search trace
+#
+# Takes the secant through the nearest passing and the nearest failing probe
+# with a margin that lie at least span apart, so that the noise of a margin
+# (about 0.01 ps) does not set the slope.
+proc ::prodera::search::slope {trace value {span 0.001}} {
+    if {![Finite $value]} {
+        return -code error -errorcode {PRODERA TRACE} "slope: threshold is not a finite number: \"$value\""
+    }
+    if {[catch {llength $trace} length] || $length < 2} {
+        return -code error -errorcode {PRODERA TRACE} "slope: the nominal trace holds fewer than two probes: \"$trace\""
+    }
+    set below {}
+    set above {}
+    foreach entry $trace {
+        if {[catch {llength $entry} size] || $size != 3} {
+            return -code error -errorcode {PRODERA TRACE} "slope: garbled probe in the nominal trace: \"$entry\""
+        }
+        lassign $entry s pass margin
+        if {![Finite $s] || $pass ni {0 1} || ($margin ne "" && ![Finite $margin])} {
+            return -code error -errorcode {PRODERA TRACE} "slope: garbled probe in the nominal trace: \"$entry\""
+        }
+        if {$margin eq "" || ($pass && $margin < 0) || (!$pass && $margin > 0)} {
+            continue
+        }
+        if {$pass && $s >= $value} {
+            lappend above [list $s $margin]
+        } elseif {!$pass && $s < $value} {
+            lappend below [list $s $margin]
+        }
+    }
+    set above [lsort -real -increasing -index 0 $above]
+    set below [lsort -real -decreasing -index 0 $below]
+    if {![llength $above] || ![llength $below]} {
+        return -code error -errorcode {PRODERA TRACE} "slope: the nominal trace has no passing and failing probe with a margin around $value"
+    }
+
+    # Widen the pair of probes alternately until it spans enough
+    set i 0
+    set j 0
+    while 1 {
+        lassign [lindex $below $i] low lowMargin
+        lassign [lindex $above $j] high highMargin
+        if {$high - $low >= $span} {
             break
         }
-        set s $next
-        set margin $next_margin
-        set stride [expr {2.0 * $stride}]
+        if {$j + 1 < [llength $above] && ($j <= $i || $i + 1 >= [llength $below])} {
+            incr j
+        } elseif {$i + 1 < [llength $below]} {
+            incr i
+        } else {
+            break
+        }
     }
-    if {$first} {
-        lassign [list $next $next_margin $s $margin] lower low_margin upper up_margin
-    } else {
-        lassign [list $s $margin $next $next_margin] lower low_margin upper up_margin
+    if {$high <= $low} {
+        return -code error -errorcode {PRODERA TRACE} "slope: the nominal trace has no probes on both sides of $value"
     }
+    set result [expr {($highMargin - $lowMargin) / ($high - $low)}]
+    if {$result <= 0} {
+        return -code error -errorcode {PRODERA TRACE} "slope: the nominal margin does not rise through $value (slope $result)"
+    }
+    return $result
+}
 
-    # Narrow by Illinois regula falsi, or bisection without both margins
-    set low_weight $low_margin
-    set up_weight $up_margin
-    set moved ""
+# Estimated zero of the margin from one side
+#
+# Uses the secant of the two nearest probes of that side where both have a
+# margin and it rises, else the given slope.
+proc ::prodera::search::Extrapolate {side slope tolerance} {
+    lassign [lindex $side 0] s margin
+    if {$margin eq ""} {
+        return ""
+    }
+    set rate $slope
+    if {[llength $side] > 1} {
+        lassign [lindex $side 1] other otherMargin
+        if {$otherMargin ne "" && abs($s - $other) >= $tolerance / 4.0} {
+            set secant [expr {($margin - $otherMargin) / ($s - $other)}]
+            if {$secant > 0} {
+                set rate $secant
+            }
+        }
+    }
+    if {$rate eq ""} {
+        return ""
+    }
+    return [expr {$s - $margin / $rate}]
+}
+
+# Zero of the margin by inverse quadratic interpolation
+#
+# Fits the separation as a quadratic in the margin through the bracket's ends
+# and the nearer of the next probes on either side. The margin bends hard
+# near a setup or hold limit, and a straight chord then moves the estimate
+# only slowly toward it.
+proc ::prodera::search::Inverse {fails passes} {
+    set points [list [lindex $fails 0] [lindex $passes 0]]
+    set others {}
+    foreach side [list $fails $passes] {
+        if {[llength $side] > 1 && [lindex $side 1 1] ne ""} {
+            lappend others [lindex $side 1]
+        }
+    }
+    if {![llength $others]} {
+        return ""
+    }
+    set low [lindex $fails 0 0]
+    set high [lindex $passes 0 0]
+    set others [lsort -real -index 0 [lmap point $others {
+        list [expr {min(abs([lindex $point 0] - $low), abs([lindex $point 0] - $high))}] $point
+    }]]
+    lappend points [lindex $others 0 1]
+    set ordered [lsort -real -index 0 $points]
+    if {!([lindex $ordered 0 1] < [lindex $ordered 1 1] && [lindex $ordered 1 1] < [lindex $ordered 2 1])} {
+        return ""
+    }
+    lassign $points first second third
+    lassign $first s1 m1
+    lassign $second s2 m2
+    lassign $third s3 m3
+    if {$m1 == $m2 || $m1 == $m3 || $m2 == $m3} {
+        return ""
+    }
+    return [expr {$s1 * $m2 * $m3 / (($m1 - $m2) * ($m1 - $m3))
+        + $s2 * $m1 * $m3 / (($m2 - $m1) * ($m2 - $m3))
+        + $s3 * $m1 * $m2 / (($m3 - $m1) * ($m3 - $m2))}]
+}
+
+# Search loop shared by the nominal and the sample searches
+#
+# The search keeps the greatest failing and the least passing probe. Each
+# probe is aimed either half a tolerance below the estimated zero of the
+# margin, where it should fail, or a tenth of a tolerance above it, where it
+# should pass and close the bracket. The passing end is returned, so a value
+# never lies on the failing side, and it lies little past the zero because it
+# was aimed there.
+proc ::prodera::search::Run {evaluate start step tolerance maxsteps slope {known ""}} {
+    variable aim
+    set state [dict create steps 0 trace {}]
+    set past [expr {$aim * $tolerance}]
+
+    # Probes of each side, nearest to the limit first: {separation margin}
+    set fails {}
+    set passes {}
+    set stride [expr {double($step)}]
+    set reach [expr {8.0 * $step}]
     set widths [list Inf Inf]
-    while {$upper - $lower >= $tolerance} {
-        if {[dict get $state steps] >= $maxsteps} {
-            return -code error -errorcode {PRODERA SEARCH}  "threshold: bracket $lower (fail) to $upper (pass) is still wider than $tolerance after $maxsteps evaluations"
+    set s [expr {double($start)}]
+    while 1 {
+        if {[llength $known]} {
+            set known [lassign $known entry]
+            lassign $entry s pass margin
+            dict incr state steps
+            dict lappend state trace $entry
+            if {$margin ne "" && (($pass && $margin < 0) || (!$pass && $margin > 0))} {
+                set margin ""
+            }
+        } else {
+            lassign [Probe $evaluate $s state] pass margin
+        }
+        if {$pass} {
+            set passes [lsort -real -increasing -index 0 [linsert $passes 0 [list $s $margin]]]
+        } else {
+            set fails [lsort -real -decreasing -index 0 [linsert $fails 0 [list $s $margin]]]
+        }
+        if {[llength $known]} {
+            continue
         }
 
-        # Bisect when two probes did not halve the bracket
-        # A margin that bends hard on one side keeps regula falsi crawling
-        # along the other end by half a tolerance a probe.
+        # Stop on a passing and a failing probe within the tolerance
+        set straddle [expr {[llength $fails] && [llength $passes]}]
+        if {$straddle} {
+            lassign [lindex $fails 0] lower lowMargin
+            lassign [lindex $passes 0] upper upMargin
+            if {$upper - $lower <= $tolerance} {
+                break
+            }
+        }
+        if {[dict get $state steps] >= $maxsteps} {
+            if {!$straddle} {
+                return -code error -errorcode {PRODERA STRADDLE}  "search: no pass and fail straddle after $maxsteps evaluations from $start, step $step: [Tried $state]"
+            }
+            return -code error -errorcode {PRODERA SEARCH}  "search: bracket $lower (fail) to $upper (pass) is still wider than $tolerance after $maxsteps evaluations: [Tried $state]"
+        }
+
+        # Widen from one side: aim at the estimated zero, else stride out
+        if {!$straddle} {
+            if {[llength $fails]} {
+                set side $fails
+                set direction 1.0
+            } else {
+                set side $passes
+                set direction -1.0
+            }
+            set near [lindex $side 0 0]
+            set zero [Extrapolate $side $slope $tolerance]
+            if {$zero eq "" || ($zero - $near) * $direction <= 0} {
+                set s [expr {$near + $direction * $stride}]
+                set stride [expr {2.0 * $stride}]
+                continue
+            }
+            if {$direction > 0 && $zero - $near <= $tolerance - $past} {
+                set distance [expr {max($zero + $past - $near, $past)}]
+            } else {
+                set distance [expr {max(($zero - $tolerance / 2.0 - $near) * $direction, $tolerance / 2.0)}]
+            }
+
+            # Let an aimed stride grow at most fourfold, since a secant of two
+            # probes on the flat side of a margin points far too far
+            set distance [expr {min($distance, $reach)}]
+            set reach [expr {4.0 * max($distance, $tolerance / 2.0)}]
+            set s [expr {$near + $direction * $distance}]
+            continue
+        }
+
+        # Estimate the zero inside the bracket
         set width [expr {$upper - $lower}]
         set crawling [expr {$width > 0.5 * [lindex $widths 0]}]
         set widths [list [lindex $widths 1] $width]
-        set s [expr {($lower + $upper) / 2.0}]
-        if {!$crawling && $low_weight ne "" && $up_weight ne "" && $up_weight > $low_weight} {
-            set s [expr {$lower - $low_weight * ($upper - $lower) / ($up_weight - $low_weight)}]
-
-            # Keep the probe half a tolerance inside, so that the bracket closes
-            set s [expr {min(max($s, $lower + $tolerance / 2.0), $upper - $tolerance / 2.0)}]
-        }
-        lassign [Probe $evaluate $s state] pass margin
-        if {$pass} {
-            set upper $s
-            set up_margin $margin
-            set up_weight $margin
-            if {$moved eq "upper" && $low_weight ne ""} {
-                set low_weight [expr {$low_weight / 2.0}]
+        set zero ""
+        if {$lowMargin ne "" && $upMargin ne "" && $upMargin > $lowMargin} {
+            set zero [Inverse $fails $passes]
+            if {$zero eq "" || $zero <= $lower || $zero >= $upper} {
+                set zero [expr {$lower - $lowMargin * $width / ($upMargin - $lowMargin)}]
             }
-            set moved upper
+        } elseif {$upMargin ne ""} {
+            set zero [Extrapolate $passes $slope $tolerance]
+        } elseif {$lowMargin ne ""} {
+            set zero [Extrapolate $fails $slope $tolerance]
+        }
+        if {$zero ne "" && ($zero <= $lower || $zero >= $upper)} {
+            set zero ""
+        }
+
+        # Aim the next probe, or bisect
+        # An estimate from the passing side alone may lie deep in a failing
+        # region without margins, so it does not creep up from that end.
+        if {$zero eq "" || $crawling} {
+            set s [expr {($lower + $upper) / 2.0}]
+        } elseif {$lowMargin eq ""} {
+            set s [expr {max($zero - $tolerance / 2.0, $lower + $width / 4.0)}]
+        } elseif {$upper - $zero > 2.0 * $past && $zero - $lower <= $tolerance - $past} {
+            set s [expr {$zero + $past}]
         } else {
-            set lower $s
-            set low_margin $margin
-            set low_weight $margin
-            if {$moved eq "lower" && $up_weight ne ""} {
-                set up_weight [expr {$up_weight / 2.0}]
-            }
-            set moved lower
+            set s [expr {$zero - $tolerance / 2.0}]
         }
+        set inside [expr {min($tolerance, $width) / 8.0}]
+        set s [expr {min(max($s, $lower + $inside), $upper - $inside)}]
     }
-
-    # Report the zero of the margins, or else the least passing separation
-    set value $upper
-    if {$low_margin ne "" && $up_margin ne "" && $up_margin > $low_margin} {
-        set zero [expr {$lower - $low_margin * ($upper - $lower) / ($up_margin - $low_margin)}]
-        if {$zero >= $lower && $zero <= $upper} {
-            set value $zero
-        }
-    }
-    return [dict create value $value lower $lower upper $upper  steps [dict get $state steps] trace [dict get $state trace]]
+    return [dict create value $upper lower $lower upper $upper \
+        steps [dict get $state steps] trace [dict get $state trace]]
 }
 
 package provide prodera::search 0.1

@@ -137,6 +137,18 @@ proc ::prodera::table::Key {x y} {
     return [list [expr {double($x)}] [expr {double($y)}]]
 }
 
+# Points not yet evaluated, each once
+proc ::prodera::table::Missing {points cache} {
+    set wanted {}
+    foreach point $points {
+        set key [Key {*}$point]
+        if {![dict exists $cache $key] && $key ni $wanted} {
+            lappend wanted $key
+        }
+    }
+    return $wanted
+}
+
 # Evaluate the points not yet known
 proc ::prodera::table::Fill {evaluate points cacheName quantitiesName} {
     upvar 1 $cacheName cache $quantitiesName quantities
@@ -198,82 +210,220 @@ proc ::prodera::table::Tables {index1 index2 cache quantities} {
     return $tables
 }
 
+# Bound that a two-probe check must prove for an estimate
+#
+# A direct value within this of the estimate is within max(pct % of the
+# direct value, abs) of it, whichever side it lies on.
+proc ::prodera::table::bound {estimate pct abs} {
+    return [expr {max($pct * abs($estimate) / (100.0 + $pct), $abs)}]
+}
+
 # Compare one midpoint with interpolation
-proc ::prodera::table::Check {kind x y index1 index2 tables cache pct abs} {
-    set direct [dict get $cache [Key $x $y]]
+#
+# A quantity that a two-probe check proved within its bound has no direct
+# value; it passes with an unknown error and a score of 0.
+proc ::prodera::table::Check {kind x y index1 index2 tables cache checked pct abs} {
+    set key [Key $x $y]
+    set estimates [lmap table $tables {Bilinear $index1 $index2 $table $x $y}]
+    if {[dict exists $cache $key]} {
+        set direct [dict get $cache $key]
+    } else {
+        set direct [Record $checked $key $estimates]
+    }
     set worst {}
     set q 0
-    foreach value $direct table $tables {
-        set estimate [Bilinear $index1 $index2 $table $x $y]
-        set error [expr {abs($value - $estimate)}]
-        set allowed [expr {max($pct / 100.0 * abs($value), $abs)}]
-        if {$allowed > 0} {
-            set score [expr {$error / $allowed}]
+    foreach value $direct estimate $estimates {
+        if {$value eq "within"} {
+            set result [dict create kind $kind point [list $x $y] quantity $q  direct "" interpolated $estimate absolute "" percent ""  score 0.0 failed 0]
         } else {
-            set score [expr {$error > 0 ? Inf : 0.0}]
+            set error [expr {abs($value - $estimate)}]
+            set allowed [expr {max($pct / 100.0 * abs($value), $abs)}]
+            if {$allowed > 0} {
+                set score [expr {$error / $allowed}]
+            } else {
+                set score [expr {$error > 0 ? Inf : 0.0}]
+            }
+            if {$value != 0} {
+                set percent [expr {100.0 * $error / abs($value)}]
+            } else {
+                set percent [expr {$error > 0 ? Inf : 0.0}]
+            }
+            set result [dict create kind $kind point [list $x $y] quantity $q  direct $value interpolated $estimate absolute $error percent $percent  score $score failed [expr {$error > $allowed}]]
         }
-        if {$value != 0} {
-            set percent [expr {100.0 * $error / abs($value)}]
-        } else {
-            set percent [expr {$error > 0 ? Inf : 0.0}]
-        }
-        if {$worst eq "" || $score > [dict get $worst score]} {
-            set worst [dict create kind $kind point [list $x $y] quantity $q  direct $value interpolated $estimate absolute $error percent $percent  score $score failed [expr {$error > $allowed}]]
+        if {$worst eq "" || [dict get $result score] > [dict get $worst score]
+            || ([dict get $worst direct] eq "" && $value ne "within")} {
+            set worst $result
         }
         incr q
     }
     return $worst
 }
 
-# Refine an index by the midpoint rule
-proc ::prodera::table::refine {index1 index2 evaluate pct abs maxlen} {
+# Reply of the two-probe check of a point made for these estimates, or empty
+#
+# A point holds a list of {estimates reply} records, since a midpoint whose
+# neighbours change is checked again against its new estimates.
+proc ::prodera::table::Record {checked key estimates} {
+    if {[dict exists $checked $key]} {
+        foreach record [dict get $checked $key] {
+            if {[lindex $record 0] eq $estimates} {
+                return [lindex $record 1]
+            }
+        }
+    }
+    return ""
+}
+
+# Midpoints still to be checked by two probes: {x y estimates bounds}
+proc ::prodera::table::Items {points tables index1 index2 pct abs cache checked} {
+    set items {}
+    set seen {}
+    foreach point $points {
+        set key [Key {*}$point]
+        if {[dict exists $cache $key] || $key in $seen} {
+            continue
+        }
+        set estimates [lmap table $tables {Bilinear $index1 $index2 $table {*}$key}]
+        if {[Record $checked $key $estimates] ne ""} {
+            continue
+        }
+        lappend seen $key
+        lappend items [list {*}$key $estimates [lmap estimate $estimates {bound $estimate $pct $abs}]]
+    }
+    return $items
+}
+
+# Keep the reply of a two-probe check
+#
+# verify is called with a list of {x y estimates bounds}, one a midpoint, and
+# returns for each a list with one entry a quantity: the word within, where
+# the check proved the direct value within the bound of the estimate, or the
+# direct value found by a full search. A midpoint with every value found
+# joins the evaluated points.
+proc ::prodera::table::Merge {items reply cacheName checkedName} {
+    upvar 1 $cacheName cache $checkedName checked
+    if {[catch {llength $reply} length] || $length != [llength $items]} {
+        return -code error -errorcode {PRODERA EVALUATE}  "verify returned [expr {[string is list $reply] ? [llength $reply] : "an unreadable list of"}] results for [llength $items] points"
+    }
+    foreach item $items result $reply {
+        lassign $item x y estimates
+        if {[catch {llength $result} length] || $length != [llength $estimates]} {
+            return -code error -errorcode {PRODERA EVALUATE}  "verify returned \"$result\" for point {$x $y}, expected [llength $estimates] entries"
+        }
+        foreach value $result {
+            if {$value ne "within" && (![string is double -strict $value] || $value != $value || abs($value) == Inf)} {
+                return -code error -errorcode {PRODERA EVALUATE}  "verify returned a bad value at point {$x $y}: \"$value\""
+            }
+        }
+        dict lappend checked [Key $x $y] [list $estimates $result]
+        if {"within" ni $result} {
+            dict set cache [Key $x $y] $result
+        }
+    }
+    return [llength $items]
+}
+
+# Check the arguments of a refinement
+proc ::prodera::table::RefineArguments {index1Name index2Name pctName absName maxlen} {
+    upvar 1 $index1Name index1 $index2Name index2 $pctName pct $absName abs
     set index1 [Index $index1 index1]
     set index2 [Index $index2 index2]
     set pct [Number $pct pct]
     set abs [Number $abs abs]
     if {$pct < 0 || $abs < 0} {
-        return -code error -errorcode {PRODERA TABLE} "refine tolerances must not be negative: pct $pct, abs $abs"
+        return -code error -level 2 -errorcode {PRODERA TABLE} "refine tolerances must not be negative: pct $pct, abs $abs"
     }
     if {![string is integer -strict $maxlen]} {
-        return -code error -errorcode {PRODERA TABLE} "refine maxlen is not an integer: \"$maxlen\""
+        return -code error -level 2 -errorcode {PRODERA TABLE} "refine maxlen is not an integer: \"$maxlen\""
     }
     foreach index [list $index1 $index2] what {index1 index2} {
         if {[llength $index] < 2 || [llength $index] > $maxlen} {
-            return -code error -errorcode {PRODERA TABLE}  "refine $what has [llength $index] entries, needs 2 to maxlen $maxlen"
+            return -code error -level 2 -errorcode {PRODERA TABLE}  "refine $what has [llength $index] entries, needs 2 to maxlen $maxlen"
         }
     }
-    set cache {}
-    set quantities ""
-    set evaluated 0
-    set rounds 0
+}
 
+# Refine an index by the midpoint rule
+#
+# evaluate is called with a list of points and returns one list of values a
+# point. With verify (see Merge), midpoints are checked by two probes and only
+# grid points are evaluated in full.
+proc ::prodera::table::refine {index1 index2 evaluate pct abs maxlen {verify ""} {cache {}} {checked {}}} {
+    RefineArguments index1 index2 pct abs $maxlen
+    set quantities ""
+    if {[dict size $cache]} {
+        set quantities [llength [lindex [dict values $cache] 0]]
+    }
+    set evaluated 0
+    set verified 0
+    while 1 {
+        set work [plan $index1 $index2 $cache $checked $quantities $pct $abs $maxlen [expr {$verify ne ""}]]
+        switch -- [dict get $work action] {
+            evaluate {
+                incr evaluated [Fill $evaluate [dict get $work points] cache quantities]
+            }
+            verify {
+                set items [dict get $work items]
+                incr verified [Merge $items [uplevel #0 [linsert $verify end $items]] cache checked]
+            }
+            done {
+                return [dict merge [dict get $work result] [dict create evaluated $evaluated verified $verified]]
+            }
+        }
+    }
+}
+
+# Refine an index by the midpoint rule
+# Next work of a refinement from what is known so far
+#
+# Replays the rounds from the start index with the evaluated points in cache
+# and the two-probe checks in checked, and returns a dict whose action is
+# evaluate (with points), verify (with items, see Items) or done (with
+# result: index1, index2, values, rounds, worst and unmet). With checks 0,
+# midpoints are evaluated in full.
+proc ::prodera::table::plan {index1 index2 cache checked quantities pct abs maxlen checks} {
+    RefineArguments index1 index2 pct abs $maxlen
+    if {$quantities eq "" && [dict size $cache]} {
+        set quantities [llength [lindex [dict values $cache] 0]]
+    }
+    set rounds 0
     while 1 {
         incr rounds
         set middles1 [Midpoints $index1 index1]
         set middles2 [Midpoints $index2 index2]
 
         # Evaluate grid, edges and centres
-        set points {}
+        set grid {}
         foreach x $index1 {
             foreach y $index2 {
-                lappend points [list $x $y]
+                lappend grid [list $x $y]
             }
         }
+        set middles {}
         foreach x $middles1 {
             foreach y $index2 {
-                lappend points [list $x $y]
+                lappend middles [list $x $y]
             }
             foreach y $middles2 {
-                lappend points [list $x $y]
+                lappend middles [list $x $y]
             }
         }
         foreach x $index1 {
             foreach y $middles2 {
-                lappend points [list $x $y]
+                lappend middles [list $x $y]
             }
         }
-        incr evaluated [Fill $evaluate $points cache quantities]
+        set wanted [Missing [expr {$checks ? $grid : [concat $grid $middles]}] $cache]
+        if {[llength $wanted]} {
+            return [dict create action evaluate points $wanted rounds $rounds index1 $index1 index2 $index2]
+        }
         set tables [Tables $index1 $index2 $cache $quantities]
+        if {$checks} {
+            set items [Items $middles $tables $index1 $index2 $pct $abs $cache $checked]
+            if {[llength $items]} {
+                return [dict create action verify items $items rounds $rounds index1 $index1 index2 $index2]
+            }
+        }
 
         # Check index1 edges
         set results {}
@@ -285,7 +435,7 @@ proc ::prodera::table::refine {index1 index2 evaluate pct abs maxlen} {
         foreach x $middles1 {
             set j 0
             foreach y $index2 {
-                set result [Check index1 $x $y $index1 $index2 $tables $cache $pct $abs]
+                set result [Check index1 $x $y $index1 $index2 $tables $cache $checked $pct $abs]
                 set edge1($i,$j) [dict get $result failed]
                 lappend results $result
                 incr j
@@ -298,7 +448,7 @@ proc ::prodera::table::refine {index1 index2 evaluate pct abs maxlen} {
         foreach x $index1 {
             set j 0
             foreach y $middles2 {
-                set result [Check index2 $x $y $index1 $index2 $tables $cache $pct $abs]
+                set result [Check index2 $x $y $index1 $index2 $tables $cache $checked $pct $abs]
                 set edge2($i,$j) [dict get $result failed]
                 lappend results $result
                 incr j
@@ -311,7 +461,7 @@ proc ::prodera::table::refine {index1 index2 evaluate pct abs maxlen} {
         foreach x $middles1 {
             set j 0
             foreach y $middles2 {
-                set result [Check centre $x $y $index1 $index2 $tables $cache $pct $abs]
+                set result [Check centre $x $y $index1 $index2 $tables $cache $checked $pct $abs]
                 set edges [expr {$edge1($i,$j) || $edge1($i,[expr {$j + 1}])
                     || $edge2($i,$j) || $edge2([expr {$i + 1}],$j)}]
                 if {[dict get $result failed] && !$edges} {
@@ -326,7 +476,8 @@ proc ::prodera::table::refine {index1 index2 evaluate pct abs maxlen} {
 
         # Collect failures and the worst midpoint
         foreach result $results {
-            if {$worst eq "" || [dict get $result score] > [dict get $worst score]} {
+            if {$worst eq "" || [dict get $result score] > [dict get $worst score]
+                || ([dict get $worst direct] eq "" && [dict get $result direct] ne "")} {
                 set worst $result
             }
             if {[dict get $result failed]} {
@@ -354,7 +505,7 @@ proc ::prodera::table::refine {index1 index2 evaluate pct abs maxlen} {
         set index2 [lsort -real [concat $index2 $add2]]
     }
 
-    return [dict create index1 $index1 index2 $index2 values $tables  rounds $rounds worst $worst unmet $unmet evaluated $evaluated]
+    return [dict create action done result [dict create index1 $index1 index2 $index2 values $tables  rounds $rounds worst $worst unmet $unmet]]
 }
 
 package provide prodera::table 0.1
