@@ -176,6 +176,32 @@ test char-nearest-6 {midpoint on the clock axis} -body {
     format %.6f [lindex [::prodera::char::Nearest [dict create $low -0.02 $high 0.06] c.hold_rising.fall 0.3 0.4] 0]
 } -result 0.040000
 
+# Test the slope and shape taken from the nearest traced point
+puts "char: NearestShape"
+
+set near_trace {{0.05 0 -0.002} {0.0515 1 0.0001} {0.054 1 0.0026}}
+set far_trace {{0.30 0 -0.004} {0.3012 1 0.0002} {0.304 1 0.0058}}
+
+test char-shape-1 {nearest traced point, in both orders} -body {
+    set one [dict create c.setup_rising.rise@0.1@0.1 0.0515 trace.c.setup_rising.rise@0.1@0.1 $near_trace \
+        c.setup_rising.rise@1@1 0.3012 trace.c.setup_rising.rise@1@1 $far_trace]
+    set two [dict create c.setup_rising.rise@1@1 0.3012 trace.c.setup_rising.rise@1@1 $far_trace \
+        c.setup_rising.rise@0.1@0.1 0.0515 trace.c.setup_rising.rise@0.1@0.1 $near_trace]
+    lmap results [list $one $two] {
+        lassign [::prodera::char::NearestShape $results c.setup_rising.rise 0.15 0.15] slope shape
+        list [format %.4f $slope] [lindex $shape 1]
+    }
+} -result {{1.4000 0.0515} {1.4000 0.0515}}
+
+test char-shape-2 {no traced point} -body {
+    ::prodera::char::NearestShape [dict create c.setup_rising.rise@0.1@0.1 0.0515] c.setup_rising.rise 0.15 0.15
+} -result {1.0 {}}
+
+test char-shape-3 {garbled trace} -body {
+    set results [dict create c.setup_rising.rise@0.1@0.1 0.0515 trace.c.setup_rising.rise@0.1@0.1 {{0.05 maybe}}]
+    ::prodera::char::NearestShape $results c.setup_rising.rise 0.15 0.15
+} -result {1.0 {}}
+
 # Test the evaluated and checked points read back from results
 puts "char: Known"
 

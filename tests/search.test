@@ -272,6 +272,37 @@ test search-trace-3 {falling margin} -body {
     lindex [failure {::prodera::search::slope {{0.09 0 -0.001} {0.11 1 -0.002}} 0.1}] 0
 } -result {PRODERA TRACE}
 
+# Test the shape of a similar margin
+puts "search: shape"
+
+test search-shifted-1 {a probe placed by the shifted margin} -body {
+    format %.6f [::prodera::search::Shifted $::unit_trace 0.1001 0.2 0.005]
+} -result 0.195100
+
+test search-shifted-2 {a margin beyond the trace gives nothing} -body {
+    list [::prodera::search::Shifted $::unit_trace 0.1001 0.2 0.03] [::prodera::search::Shifted $::unit_trace 0.1001 0.2 -0.02]
+} -result {{} {}}
+
+test search-bounds-1 {the end nearer its limit gives the estimate, in both orders} -body {
+    # The lower end's margin -0.0005 is smaller than the upper end's 0.002
+    set one [::prodera::search::Bounds $::unit_trace 0.1001 0.15 -0.0005 0.2 0.002]
+    # Here the upper end's 0.0001 is the smaller
+    set two [::prodera::search::Bounds $::unit_trace 0.1001 0.15 -0.002 0.2 0.0001]
+    list [lmap value $one {format %.6f $value}] [lmap value $two {format %.6f $value}]
+} -result {{0.150000 0.200000 0.150600} {0.150000 0.200000 0.200000}}
+
+test search-bounds-2 {margins beyond the trace bound the zero by half their distance} -body {
+    # The largest margin 0.02 lies at 0.12, 0.0199 above the threshold; the
+    # smallest -0.01 at 0.09, 0.0101 below it
+    lassign [::prodera::search::Bounds $::unit_trace 0.1001 0.15 -0.05 0.3 0.05] low high estimate
+    list [format %.6f $low] [format %.6f $high] $estimate
+} -result {0.155050 0.290050 {}}
+
+test search-bounds-3 {bounds that cross are dropped} -body {
+    lassign [::prodera::search::Bounds $::unit_trace 0.1001 0.15 -0.05 0.152 0.05] low high estimate
+    list [format %.6f $low] [format %.6f $high] $estimate
+} -result {0.150000 0.152000 {}}
+
 # Test a search that goes on from probes already run
 puts "search: known probes"
 

@@ -75,8 +75,9 @@ proc ::prodera::char::read_results {path} {
 # body is a command prefix called with the session; it fills the namespace
 # variables results (a dict, which starts as inherited) and failures (a
 # list). The job folder then holds deck.sp, session.log, results.txt and
-# failures.txt.
-proc ::prodera::char::job {folder cell corner section plan body {inherited {}}} {
+# failures.txt; with delta, results.txt holds only what differs from
+# inherited.
+proc ::prodera::char::job {folder cell corner section plan body {inherited {}} {delta 0}} {
     variable results
     variable failures
     prepare $folder $cell $corner $section "[dict get $cell name] at $corner ($section)" $plan
@@ -101,6 +102,13 @@ proc ::prodera::char::job {folder cell corner section plan body {inherited {}}} 
         {*}$body $session
     } finally {
         ::prodera::ngspice::stop $session
+    }
+    # Keep only what a stage added or changed, so that no slice's copy of an
+    # inherited entry hides another slice's change when the stages are merged
+    if {$delta} {
+        set results [dict filter $results script {key value} {
+            expr {![dict exists $inherited $key] || [dict get $inherited $key] ne $value}
+        }]
     }
     write_results [file join $folder results.txt] $results
     set handle [open [file join $folder failures.txt] w]
@@ -300,7 +308,7 @@ proc ::prodera::char::nominal_constraint {name corner number {stage ""} {slice "
     set tag nominal-constraint-$number[expr {$stage eq "" ? "" : "-s$stage-$slice"}]
     return [job [folder $corner $name $tag] $cell $corner $section $plan \
         [list ::prodera::char::NominalConstraint $cell $corner [lindex $pairs $number] $start $load $stage $slice] \
-        $inherited]
+        $inherited [expr {$stage ne ""}]]
 }
 
 proc ::prodera::char::NominalConstraint {cell corner pair start load stage slice session} {
@@ -437,7 +445,7 @@ proc ::prodera::char::ConstraintPoints {session cell context pair load points} {
             }
             set found [::prodera::measure::constraint_point $session $cell $context $arc $arcEdge \
                 $data $clock $load $reference $guess $step [dict get $search nominal] $known \
-                [NearestSlope $results $name $data $clock]]
+                {*}[NearestShape $results $name $data $clock]]
             Found $name $data $clock $found
             lappend row [dict get $found value]
         }
@@ -498,7 +506,7 @@ proc ::prodera::char::ConstraintChecks {session cell context pair load items} {
             } else {
                 set found [::prodera::measure::constraint_point $session $cell $context $arc $arcEdge \
                     $data $clock $load $reference $estimate $bound [dict get $search nominal] $known \
-                    [NearestSlope $results $name $data $clock]]
+                    {*}[NearestShape $results $name $data $clock]]
                 Found $name $data $clock $found
                 set reply [dict get $found value]
             }
@@ -510,12 +518,14 @@ proc ::prodera::char::ConstraintChecks {session cell context pair load items} {
     return $rows
 }
 
-# Margin slope of the nearest point with a search trace, or 1
+# Margin slope and shape of the nearest point with a search trace
 #
-# The slope ranges from about 0.12 near a slow-data hold to about 4 near a
-# slow setup, so a neighbour's slope places the second probe far better than a
-# fixed one.
-proc ::prodera::char::NearestSlope {results name data clock} {
+# Returns {slope shape}, shape being {trace threshold} as
+# ::prodera::search::threshold takes it, or {1.0 {}} where no point has a
+# trace. The slope ranges from about 0.12 near a slow-data hold to about 4
+# near a slow setup, so a neighbour's slope and shape place the probes far
+# better than a fixed slope.
+proc ::prodera::char::NearestShape {results name data clock} {
     set pattern "^trace\\.[string map {. \\.} $name]@(\[^@\]+)@(\[^@\]+)\$"
     set best ""
     set distance Inf
@@ -529,9 +539,9 @@ proc ::prodera::char::NearestSlope {results name data clock} {
         }
     }
     if {$best eq "" || [catch {::prodera::search::slope {*}$best} slope]} {
-        return 1.0
+        return [list 1.0 {}]
     }
-    return $slope
+    return [list $slope $best]
 }
 
 # Start and step of a search from the points already found

@@ -386,10 +386,11 @@ proc ::prodera::measure::reference {session cell context arc edge data clock loa
 #
 # The margin is the time left to 1.1 times the reference delay; slope is its
 # expected change a ns of separation near the limit, which places the second
-# probe.
-proc ::prodera::measure::constraint_point {session cell context arc edge data clock load reference start step tolerance {known ""} {slope 1.0}} {
+# probe, and shape a similar search's {trace threshold} (see
+# ::prodera::search::Shifted).
+proc ::prodera::measure::constraint_point {session cell context arc edge data clock load reference start step tolerance {known ""} {slope 1.0} {shape ""}} {
     return [::prodera::search::threshold [Evaluator $session $cell $context $arc $edge $data $clock $load $reference] \
-        $start $step $tolerance 24 $slope $known]
+        $start $step $tolerance 24 $slope $known $shape]
 }
 
 # Search one constraint value of a Monte Carlo draw (ns)

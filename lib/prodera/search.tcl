@@ -65,8 +65,10 @@ proc ::prodera::search::Arguments {start step tolerance maxsteps} {
 # separation near the limit; it places the second probe.
 #
 # known is a list of probes already run, each {separation pass margin}; the
-# search then goes on from them instead of probing start first.
-proc ::prodera::search::threshold {evaluate start step tolerance maxsteps {slope ""} {known ""}} {
+# search then goes on from them instead of probing start first. shape, where
+# given, is {trace threshold} of a similar search whose margin is taken to
+# have the same shape (see Shifted).
+proc ::prodera::search::threshold {evaluate start step tolerance maxsteps {slope ""} {known ""} {shape ""}} {
     Arguments $start $step $tolerance $maxsteps
     if {$slope ne "" && (![Finite $slope] || $slope <= 0)} {
         return -code error -errorcode {PRODERA INPUT} "threshold: slope must be a positive number, got \"$slope\""
@@ -77,17 +79,21 @@ proc ::prodera::search::threshold {evaluate start step tolerance maxsteps {slope
             return -code error -errorcode {PRODERA INPUT} "threshold: garbled known probe \"$entry\""
         }
     }
-    return [Run $evaluate $start $step $tolerance $maxsteps $slope $known]
+    if {$shape ne "" && ([llength $shape] != 2 || ![Finite [lindex $shape 1]])} {
+        return -code error -errorcode {PRODERA INPUT} "threshold: shape is {trace threshold}, not \"$shape\""
+    }
+    return [Run $evaluate $start $step $tolerance $maxsteps $slope $known $shape]
 }
 
 # Least passing separation of one Monte Carlo draw
 #
 # The search starts at the nominal threshold and takes the nominal margin
 # slope there from the nominal search's trace, a list of {separation pass
-# margin}.
+# margin}. A probe on one side of the limit places the next by the shape of
+# the nominal margin (see Shifted).
 proc ::prodera::search::draw {evaluate start trace step tolerance maxsteps} {
     Arguments $start $step $tolerance $maxsteps
-    return [Run $evaluate $start $step $tolerance $maxsteps [slope $trace $start]]
+    return [Run $evaluate $start $step $tolerance $maxsteps [slope $trace $start] {} [list $trace $start]]
 }
 
 # Slope of a nominal margin at its threshold, from the search trace
@@ -156,12 +162,19 @@ proc ::prodera::search::slope {trace value {span 0.001}} {
 
 # Estimated zero of the margin from one side
 #
-# Uses the secant of the two nearest probes of that side where both have a
-# margin and it rises, else the given slope.
-proc ::prodera::search::Extrapolate {side slope tolerance} {
+# Uses the shape of a similar margin where one is given and covers the
+# probe's margin, else the secant of the two nearest probes of that side
+# where both have a margin and it rises, else the given slope.
+proc ::prodera::search::Extrapolate {side slope tolerance {shape ""}} {
     lassign [lindex $side 0] s margin
     if {$margin eq ""} {
         return ""
+    }
+    if {$shape ne ""} {
+        set zero [Shifted {*}$shape $s $margin]
+        if {$zero ne ""} {
+            return $zero
+        }
     }
     set rate $slope
     if {[llength $side] > 1} {
@@ -177,6 +190,96 @@ proc ::prodera::search::Extrapolate {side slope tolerance} {
         return ""
     }
     return [expr {$s - $margin / $rate}]
+}
+
+# Zero of a margin taken to be a similar margin shifted in separation
+#
+# A Monte Carlo draw moves the margin curve along the separation more than it
+# bends it, and far from the limit the curve flattens, so that a straight
+# line from one probe lands far off. The separation at which the similar
+# margin (its trace and threshold) takes the probe's margin is found by
+# linear interpolation between its probes, and the shift between the two
+# places the zero. Returns empty where the trace does not cover the margin.
+proc ::prodera::search::Shifted {trace threshold s margin} {
+    set points {}
+    foreach entry $trace {
+        lassign $entry at pass value
+        if {$value ne "" && [Finite $value] && (($pass && $value >= 0) || (!$pass && $value <= 0))} {
+            lappend points [list $at $value]
+        }
+    }
+    set points [lsort -real -index 0 $points]
+    set best ""
+    foreach low [lrange $points 0 end-1] high [lrange $points 1 end] {
+        lassign $low s1 m1
+        lassign $high s2 m2
+        if {$m2 <= $m1 || $margin < $m1 || $margin > $m2} {
+            continue
+        }
+        set at [expr {$s1 + ($margin - $m1) * ($s2 - $s1) / ($m2 - $m1)}]
+        if {$best eq "" || abs($at - $threshold) < abs($best - $threshold)} {
+            set best $at
+        }
+    }
+    if {$best eq ""} {
+        return ""
+    }
+    return [expr {$s - ($best - $threshold)}]
+}
+
+# Bounds and estimate of the zero from a bracket and a similar margin's shape
+#
+# Returns {low high estimate}. An end whose margin the trace covers gives an
+# estimate by Shifted; the end nearer its limit, by the size of its margin,
+# is taken. An end whose margin lies beyond every margin of the trace bounds
+# the zero: a passing probe past the trace's largest margin lies above the
+# zero by about as much as that probe of the trace lies above its threshold,
+# and a failing probe below the smallest margin about as far below. Half of
+# that distance is taken, since the draw's margin is only roughly the
+# similar one shifted.
+proc ::prodera::search::Bounds {trace threshold lower lowMargin upper upMargin} {
+    set largest ""
+    set smallest ""
+    foreach entry $trace {
+        lassign $entry at pass value
+        if {$value eq "" || ![Finite $value] || ($pass && $value < 0) || (!$pass && $value > 0)} {
+            continue
+        }
+        if {$largest eq "" || $value > [lindex $largest 1]} {
+            set largest [list $at $value]
+        }
+        if {$smallest eq "" || $value < [lindex $smallest 1]} {
+            set smallest [list $at $value]
+        }
+    }
+    set low $lower
+    set high $upper
+    set estimates {}
+    if {$upMargin ne ""} {
+        set zero [Shifted $trace $threshold $upper $upMargin]
+        if {$zero ne ""} {
+            lappend estimates [list [expr {abs($upMargin)}] $zero]
+        } elseif {$largest ne "" && $upMargin > [lindex $largest 1]} {
+            set high [expr {min($high, $upper - 0.5 * ([lindex $largest 0] - $threshold))}]
+        }
+    }
+    if {$lowMargin ne ""} {
+        set zero [Shifted $trace $threshold $lower $lowMargin]
+        if {$zero ne ""} {
+            lappend estimates [list [expr {abs($lowMargin)}] $zero]
+        } elseif {$smallest ne "" && $lowMargin < [lindex $smallest 1]} {
+            set low [expr {max($low, $lower - 0.5 * ([lindex $smallest 0] - $threshold))}]
+        }
+    }
+    if {$low >= $high} {
+        set low $lower
+        set high $upper
+    }
+    set estimate ""
+    if {[llength $estimates]} {
+        set estimate [lindex [lsort -real -index 0 $estimates] 0 1]
+    }
+    return [list $low $high $estimate]
 }
 
 # Zero of the margin by inverse quadratic interpolation
@@ -226,7 +329,7 @@ proc ::prodera::search::Inverse {fails passes} {
 # should pass and close the bracket. The passing end is returned, so a value
 # never lies on the failing side, and it lies little past the zero because it
 # was aimed there.
-proc ::prodera::search::Run {evaluate start step tolerance maxsteps slope {known ""}} {
+proc ::prodera::search::Run {evaluate start step tolerance maxsteps slope {known ""} {shape ""}} {
     variable aim
     set state [dict create steps 0 trace {}]
     set past [expr {$aim * $tolerance}]
@@ -236,7 +339,7 @@ proc ::prodera::search::Run {evaluate start step tolerance maxsteps slope {known
     set passes {}
     set stride [expr {double($step)}]
     set reach [expr {8.0 * $step}]
-    set widths [list Inf Inf]
+    set widths [list Inf Inf Inf]
     set s [expr {double($start)}]
     while 1 {
         if {[llength $known]} {
@@ -285,7 +388,7 @@ proc ::prodera::search::Run {evaluate start step tolerance maxsteps slope {known
                 set direction -1.0
             }
             set near [lindex $side 0 0]
-            set zero [Extrapolate $side $slope $tolerance]
+            set zero [Extrapolate $side $slope $tolerance $shape]
             if {$zero eq "" || ($zero - $near) * $direction <= 0} {
                 set s [expr {$near + $direction * $stride}]
                 set stride [expr {2.0 * $stride}]
@@ -306,21 +409,32 @@ proc ::prodera::search::Run {evaluate start step tolerance maxsteps slope {known
         }
 
         # Estimate the zero inside the bracket
+        # Away from the limit a similar margin's shape serves better than a
+        # chord, and a probe beyond its trace still bounds the zero.
         set width [expr {$upper - $lower}]
         set crawling [expr {$width > 0.5 * [lindex $widths 0]}]
-        set widths [list [lindex $widths 1] $width]
+        set widths [list {*}[lrange $widths 1 end] $width]
+        set low $lower
+        set high $upper
+        set shaped ""
+        if {$shape ne ""} {
+            lassign [Bounds {*}$shape $lower $lowMargin $upper $upMargin] low high shaped
+        }
+        set both [expr {$lowMargin ne "" && $upMargin ne "" && $upMargin > $lowMargin}]
         set zero ""
-        if {$lowMargin ne "" && $upMargin ne "" && $upMargin > $lowMargin} {
+        if {$both && ($width <= 4.0 * $tolerance || $shaped eq "")} {
             set zero [Inverse $fails $passes]
             if {$zero eq "" || $zero <= $lower || $zero >= $upper} {
                 set zero [expr {$lower - $lowMargin * $width / ($upMargin - $lowMargin)}]
             }
+        } elseif {$shaped ne ""} {
+            set zero $shaped
         } elseif {$upMargin ne ""} {
             set zero [Extrapolate $passes $slope $tolerance]
         } elseif {$lowMargin ne ""} {
             set zero [Extrapolate $fails $slope $tolerance]
         }
-        if {$zero ne "" && ($zero <= $lower || $zero >= $upper)} {
+        if {$zero ne "" && ($zero <= $low || $zero >= $high)} {
             set zero ""
         }
 
@@ -328,9 +442,9 @@ proc ::prodera::search::Run {evaluate start step tolerance maxsteps slope {known
         # An estimate from the passing side alone may lie deep in a failing
         # region without margins, so it does not creep up from that end.
         if {$zero eq "" || $crawling} {
-            set s [expr {($lower + $upper) / 2.0}]
+            set s [expr {($low + $high) / 2.0}]
         } elseif {$lowMargin eq ""} {
-            set s [expr {max($zero - $tolerance / 2.0, $lower + $width / 4.0)}]
+            set s [expr {max($zero - $tolerance / 2.0, $low + ($high - $low) / 4.0)}]
         } elseif {$upper - $zero > 2.0 * $past && $zero - $lower <= $tolerance - $past} {
             set s [expr {$zero + $past}]
         } else {
