@@ -197,3 +197,35 @@ A row whose part is not built yet names its pending row in
      - ``tests/char.test`` (search starts), ``tests/cache.test`` (same deck
        in two folders); ``reports/budget.md``
 
+   * - B8
+     - The Monte Carlo and the nominal constraint index of sg13g2_dfrbp_1 set
+       the cost of every build. At commit b53341d one sample took 81.3 s on
+       one core, about 72 s of it in 18 setup and hold draws of about 13
+       runs each, the two constraint refinements took 41.1 job-minutes with
+       one 21.9-minute job, and ``make check`` took 1:37:01 on two cores.
+     - high
+     - A draw's search starts at the nominal threshold, places its second
+       probe by the nominal margin slope and later ones by the shape of the
+       nominal margin, and aims its probes just below and just above the
+       estimated zero. Midpoints of the constraint index are checked by two
+       probes. The refinement runs in ten stages of two jobs.
+     - ``reports/draws.md`` (40 draws, both searches); ``make check`` (8 of
+       those draws); ``reports/budget.md`` (BUDGET_RUN)
+   * - B9
+     - A search returned the zero of its margin interpolated in its last
+       bracket, which lies on the failing side by up to the tolerance where
+       the passing margin is steeper than the failing one.
+     - medium
+     - A search returns its least passing probe, aimed a tenth of a
+       tolerance above the estimated zero.
+     - ``tests/search.test`` (search-least-1 to 4, kinked margins in both
+       orders, and the draw search cases)
+   * - B10
+     - ngspice 45 can stop a transient with "Timestep too small" at its very
+       end after the whole window was simulated (sg13g2_dfrbp_1, hold of
+       pair 1, clock and data at 1.263 ns, window 3.08992 ns), which failed a
+       whole nominal refinement job.
+     - medium
+     - Such a run is repeated once with the window 1 ps longer; a second
+       failure stands, and so does any other error.
+     - ``tests/measure.test`` (measure-simulate-1 to 3)

@@ -289,19 +289,19 @@ test search-bounds-1 {the end nearer its limit gives the estimate, in both order
     # Here the upper end's 0.0001 is the smaller
     set two [::prodera::search::Bounds $::unit_trace 0.1001 0.15 -0.002 0.2 0.0001]
     list [lmap value $one {format %.6f $value}] [lmap value $two {format %.6f $value}]
-} -result {{0.150000 0.200000 0.150600} {0.150000 0.200000 0.200000}}
+} -result {{0.150000 0.200000 0.150600 2.000000} {0.150000 0.200000 0.200000 2.000000}}
 
 test search-bounds-2 {margins beyond the trace bound the zero by half their distance} -body {
     # The largest margin 0.02 lies at 0.12, 0.0199 above the threshold; the
     # smallest -0.01 at 0.09, 0.0101 below it
-    lassign [::prodera::search::Bounds $::unit_trace 0.1001 0.15 -0.05 0.3 0.05] low high estimate
-    list [format %.6f $low] [format %.6f $high] $estimate
-} -result {0.155050 0.290050 {}}
+    lassign [::prodera::search::Bounds $::unit_trace 0.1001 0.15 -0.05 0.3 0.05] low high estimate covered
+    list [format %.6f $low] [format %.6f $high] $estimate $covered
+} -result {0.155050 0.290050 {} 0}
 
 test search-bounds-3 {bounds that cross are dropped} -body {
-    lassign [::prodera::search::Bounds $::unit_trace 0.1001 0.15 -0.05 0.152 0.05] low high estimate
-    list [format %.6f $low] [format %.6f $high] $estimate
-} -result {0.150000 0.152000 {}}
+    lassign [::prodera::search::Bounds $::unit_trace 0.1001 0.15 -0.05 0.152 0.05] low high estimate covered
+    list [format %.6f $low] [format %.6f $high] $estimate $covered
+} -result {0.150000 0.152000 {} 0}
 
 # Test a search that goes on from probes already run
 puts "search: known probes"

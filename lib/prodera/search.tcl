@@ -229,9 +229,9 @@ proc ::prodera::search::Shifted {trace threshold s margin} {
 
 # Bounds and estimate of the zero from a bracket and a similar margin's shape
 #
-# Returns {low high estimate}. An end whose margin the trace covers gives an
-# estimate by Shifted; the end nearer its limit, by the size of its margin,
-# is taken. An end whose margin lies beyond every margin of the trace bounds
+# Returns {low high estimate covered}. An end whose margin the trace covers
+# gives an estimate by Shifted; the end nearer its limit, by the size of its
+# margin, is taken, and covered counts such ends. An end whose margin lies beyond every margin of the trace bounds
 # the zero: a passing probe past the trace's largest margin lies above the
 # zero by about as much as that probe of the trace lies above its threshold,
 # and a failing probe below the smallest margin about as far below. Half of
@@ -279,7 +279,7 @@ proc ::prodera::search::Bounds {trace threshold lower lowMargin upper upMargin} 
     if {[llength $estimates]} {
         set estimate [lindex [lsort -real -index 0 $estimates] 0 1]
     }
-    return [list $low $high $estimate]
+    return [list $low $high $estimate [llength $estimates]]
 }
 
 # Zero of the margin by inverse quadratic interpolation
@@ -340,6 +340,9 @@ proc ::prodera::search::Run {evaluate start step tolerance maxsteps slope {known
     set stride [expr {double($step)}]
     set reach [expr {8.0 * $step}]
     set widths [list Inf Inf Inf]
+    set sides {}
+    set last ""
+    set previous ""
     set s [expr {double($start)}]
     while 1 {
         if {[llength $known]} {
@@ -358,6 +361,7 @@ proc ::prodera::search::Run {evaluate start step tolerance maxsteps slope {known
         } else {
             set fails [lsort -real -decreasing -index 0 [linsert $fails 0 [list $s $margin]]]
         }
+        lappend sides $pass
         if {[llength $known]} {
             continue
         }
@@ -401,9 +405,16 @@ proc ::prodera::search::Run {evaluate start step tolerance maxsteps slope {known
             }
 
             # Let an aimed stride grow at most fourfold, since a secant of two
-            # probes on the flat side of a margin points far too far
+            # probes on the flat side of a margin points far too far, and at
+            # least twofold where the last estimate fell short by more than
+            # two tolerances, since such an estimate tends to fall short again
+            if {$last ne "" && ($zero - $previous) * $direction > 2.0 * $tolerance} {
+                set distance [expr {max($distance, 2.0 * $last)}]
+            }
             set distance [expr {min($distance, $reach)}]
             set reach [expr {4.0 * max($distance, $tolerance / 2.0)}]
+            set last $distance
+            set previous $zero
             set s [expr {$near + $direction * $distance}]
             continue
         }
@@ -414,15 +425,24 @@ proc ::prodera::search::Run {evaluate start step tolerance maxsteps slope {known
         set width [expr {$upper - $lower}]
         set crawling [expr {$width > 0.5 * [lindex $widths 0]}]
         set widths [list {*}[lrange $widths 1 end] $width]
+
+        # Bisect after two probes on the same side in a row as well, since
+        # aimed probes alternate while the estimates hold
+        if {[llength $sides] >= 3 && [lindex $sides end] == [lindex $sides end-1]} {
+            set crawling 1
+        }
         set low $lower
         set high $upper
         set shaped ""
+        set covered 0
         if {$shape ne ""} {
-            lassign [Bounds {*}$shape $lower $lowMargin $upper $upMargin] low high shaped
+            lassign [Bounds {*}$shape $lower $lowMargin $upper $upMargin] low high shaped covered
         }
+
+        # Trust the draw's own margins wherever the trace covers both ends
         set both [expr {$lowMargin ne "" && $upMargin ne "" && $upMargin > $lowMargin}]
         set zero ""
-        if {$both && ($width <= 4.0 * $tolerance || $shaped eq "")} {
+        if {$both && ($width <= 4.0 * $tolerance || $shaped eq "" || $covered == 2)} {
             set zero [Inverse $fails $passes]
             if {$zero eq "" || $zero <= $lower || $zero >= $upper} {
                 set zero [expr {$lower - $lowMargin * $width / ($upMargin - $lowMargin)}]

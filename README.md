@@ -75,6 +75,10 @@ Thresholds, units and operating conditions are read from the header of the kit's
 
 The delay index starts from the kit's seven transitions and seven loads. Points are added until bilinear interpolation at every interval midpoint and cell centre agrees with a direct run within 2.5 % or 1 ps. Setup and hold start from the kit's four-point constraint index with 0.0966, 0.174 and 0.3294 ns added, and are refined by the same rule. A setup time is the least signed data-to-clock separation at which the new value is captured and the clock-to-output delay exceeds its value at a 2 ns separation by no more than 10 %. A hold time is the least separation after the clock edge at which the old value survives and the output strays by no more than 10 % of the supply.
 
+Every setup and hold value is the least passing separation that a search tried, with a failing one at most the search tolerance below it (0.5 ps nominal, 1 ps in a Monte Carlo sample), so a value never lies on the failing side. A search estimates the zero of its margin (the time left to 1.1 times the reference delay) and aims each probe either half a tolerance below the estimate, where it should fail, or a tenth of a tolerance above it, where it should pass and close the bracket. The constraint refinement checks a midpoint by two probes, at the interpolated value plus and minus the refinement bound. A pass at the upper probe and a fail at the lower one prove the midpoint within the bound, and only a midpoint that does not straddle gets a full search. The refinement of each setup and hold pair runs in ten stages (the grid points or the midpoint checks of one round each), every stage in two jobs, so that no job runs long.
+
+A Monte Carlo draw of a setup and hold pair is one reference run at a 2 ns separation and the two searches that share it. Each search starts at the nominal threshold and places its second probe by the nominal margin slope, read from the nominal search's trace. A probe far from the limit is placed by the shape of the nominal margin, taken as shifted by the draw. `make draws-report` searches 40 draws of sg13g2_dfrbp_1 (samples 0 to 9 of seed set A, setup and hold at the smallest and the largest transitions) both this way and by a full search at a 0.1 ps tolerance, and writes `reports/draws.md` with every draw's difference and the sigma of each point's 10 draws by either search. The two sigmas of a point must agree within 3 %. `make check` searches 8 of these draws both ways again and fails when a pair differs by more than the sample tolerance.
+
 Sigma comes from 100 Monte Carlo samples of the corner's mismatch section (`mos_tt_mismatch`), with a fresh mismatch draw for every measured point. The delay and transition sigma grid is 5 by 5 points of the refined index, the setup and hold grid 3 by 3. The variance of delay, setup and hold tables is fitted with a full quadratic in the two transitions, or transition and load, weighted by its sampling variance and accepted below the chi-square point of level 0.001 divided by the number of fits in the run. A rejected fit takes its arc out of the library. Transition sigma is taken point by point and interpolated, because no smooth form fits it (see `doc/design_review.rst`).
 
 Results are cached in `build/cache/`, keyed by the SHA-256 of the deck, every file that ngspice opens for it, the kit's OSDI binaries, `PDK_ROOT`, the output of `ngspice -v` and prodera's runner code, so that a change to the kit or to the code runs again.
