@@ -176,6 +176,14 @@ test char-nearest-6 {midpoint on the clock axis} -body {
     format %.6f [lindex [::prodera::char::Nearest [dict create $low -0.02 $high 0.06] c.hold_rising.fall 0.3 0.4] 0]
 } -result 0.040000
 
+# Test the aim of a draw's passing probe
+puts "char: sample_share"
+
+test char-share-1 {a tenth of the tolerance at fast ramps, 0.4 at slow ones} -body {
+    list [::prodera::char::sample_share 0.0186 0.0186] [::prodera::char::sample_share 2.5074 2.5074] \
+        [format %.4f [::prodera::char::sample_share 0.51636 0.51636]]
+} -result {0.1 0.4 0.1377}
+
 # Test the slope and shape taken from the nearest traced point
 puts "char: NearestShape"
 

@@ -244,6 +244,16 @@ test search-draw-10 {steeper failing margin, failing first probe} -body {
     list [dict get [kinked_check 0.104 1.0 3.0 $value] pass] [expr {$value - 0.104 <= 0.001}]
 } -result {1 1}
 
+test search-draw-14 {a passing probe aimed 0.4 of a tolerance past the zero} -body {
+    set result [::prodera::search::draw {sloped_check 0.1037 1.0} 0.1 $::unit_trace 0.003 0.001 16 0.4]
+    set error [expr {[dict get $result value] - 0.1037}]
+    list [format %.6f $error] [dict get $result steps]
+} -result {0.000400 3}
+
+test search-draw-15 {an aim beyond half a tolerance is refused} -body {
+    lindex [failure {::prodera::search::draw {sloped_check 0.1037 1.0} 0.1 $::unit_trace 0.003 0.001 16 0.6}] 0
+} -result {PRODERA INPUT}
+
 test search-draw-11 {missing nominal trace} -body {
     lindex [failure {::prodera::search::draw {linear_check 0.1} 0.1 {} 0.003 0.001 16}] 0
 } -result {PRODERA TRACE}
@@ -279,9 +289,11 @@ test search-shifted-1 {a probe placed by the shifted margin} -body {
     format %.6f [::prodera::search::Shifted $::unit_trace 0.1001 0.2 0.005]
 } -result 0.195100
 
-test search-shifted-2 {a margin beyond the trace gives nothing} -body {
-    list [::prodera::search::Shifted $::unit_trace 0.1001 0.2 0.03] [::prodera::search::Shifted $::unit_trace 0.1001 0.2 -0.02]
-} -result {{} {}}
+test search-shifted-2 {a margin above the trace gives nothing, one below follows the first chord} -body {
+    # The first chord, 0.09 to 0.0995, rises 1 ns a ns, so -0.02 lies at 0.08
+    list [::prodera::search::Shifted $::unit_trace 0.1001 0.2 0.03] \
+        [format %.6f [::prodera::search::Shifted $::unit_trace 0.1001 0.2 -0.02]]
+} -result {{} 0.220100}
 
 test search-bounds-1 {the end nearer its limit gives the estimate, in both orders} -body {
     # The lower end's margin -0.0005 is smaller than the upper end's 0.002
@@ -291,15 +303,23 @@ test search-bounds-1 {the end nearer its limit gives the estimate, in both order
     list [lmap value $one {format %.6f $value}] [lmap value $two {format %.6f $value}]
 } -result {{0.150000 0.200000 0.150600 2.000000} {0.150000 0.200000 0.200000 2.000000}}
 
-test search-bounds-2 {margins beyond the trace bound the zero by half their distance} -body {
+test search-bounds-2 {a passing margin above the trace bounds the zero by half its distance} -body {
     # The largest margin 0.02 lies at 0.12, 0.0199 above the threshold; the
-    # smallest -0.01 at 0.09, 0.0101 below it
+    # failing end's margin -0.05 is placed along the first chord at 0.05
     lassign [::prodera::search::Bounds $::unit_trace 0.1001 0.15 -0.05 0.3 0.05] low high estimate covered
-    list [format %.6f $low] [format %.6f $high] $estimate $covered
-} -result {0.155050 0.290050 {} 0}
+    list [format %.6f $low] [format %.6f $high] [format %.6f $estimate] $covered
+} -result {0.150000 0.290050 0.200100 1}
 
-test search-bounds-3 {bounds that cross are dropped} -body {
-    lassign [::prodera::search::Bounds $::unit_trace 0.1001 0.15 -0.05 0.152 0.05] low high estimate covered
+test search-bounds-3 {a failing margin below a trace with no failing margin bounds the zero} -body {
+    # The smallest margin 0.0001 lies at 0.1001, 0.0010 below the threshold 0.1011
+    set trace {{0.09 0 {}} {0.1001 1 0.0001} {0.102 1 0.002} {0.12 1 0.02}}
+    lassign [::prodera::search::Bounds $trace 0.1011 0.15 -0.05 0.2 0.05] low high estimate covered
+    list [format %.6f $low] [format %.6f $high] $estimate $covered
+} -result {0.150500 0.190550 {} 0}
+
+test search-bounds-4 {bounds that cross are dropped} -body {
+    set trace {{0.09 0 {}} {0.1001 1 0.0001} {0.102 1 0.002} {0.12 1 0.02}}
+    lassign [::prodera::search::Bounds $trace 0.1011 0.15 -0.05 0.152 0.05] low high estimate covered
     list [format %.6f $low] [format %.6f $high] $estimate $covered
 } -result {0.150000 0.152000 {} 0}
 

@@ -762,6 +762,21 @@ proc ::prodera::char::sample_step {data clock} {
     return [expr {max([dict get $search sample_step], [dict get $search ramp_share] * $ramps)}]
 }
 
+# Share of the sample tolerance by which a draw's passing probe is aimed
+# past the estimated zero
+#
+# It grows with the first stride, which grows with the ramps as the spread
+# of the draws does, from a tenth of the tolerance where the spread is a few
+# ps to 0.4 of it where the spread is some 50 ps; with the failing probe
+# aimed half a tolerance below, the pair then closes the bracket. An offset that the spread
+# dwarfs costs the sigma nothing and saves the probes that a tighter aim
+# spends on estimates that fall just short.
+proc ::prodera::char::sample_share {data clock} {
+    variable search
+    set share [expr {0.01 * [sample_step $data $clock] / [dict get $search sample]}]
+    return [expr {min(0.4, max(0.1, $share))}]
+}
+
 # Measure one point of one sample
 proc ::prodera::char::SamplePoint {session cell context load sample plan} {
     variable search
@@ -792,7 +807,7 @@ proc ::prodera::char::SamplePoint {session cell context load sample plan} {
         set name c.[dict get $arc type].$arcEdge
         set found [::prodera::measure::constraint_draw $session $cell $context $arc $arcEdge \
             $data $clock $load $reference [dict get $plan start $name] [dict get $plan trace $name] \
-            $step [dict get $search sample]]
+            $step [dict get $search sample] [sample_share $data $clock]]
         dict set results [at k$sample.$name $data $clock] [dict get $found value]
         incr runs [dict get $found steps]
     }

@@ -106,7 +106,7 @@ proc ::prodera::draws::run {name corner samples} {
                 try {
                     set fast [::prodera::measure::constraint_draw $session $cell $context $arc $arcEdge \
                         $data $clock $load $reference $start [dict get $plan trace $quantity] \
-                        $step [dict get $::prodera::char::search sample]]
+                        $step [dict get $::prodera::char::search sample] [::prodera::char::sample_share $data $clock]]
                     set full [::prodera::search::threshold [::prodera::measure::Evaluator $session $cell $context \
                         $arc $arcEdge $data $clock $load $reference] $start $step $fine 40 1.0]
                     dict set record fast [dict get $fast value]

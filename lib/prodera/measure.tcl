@@ -397,9 +397,9 @@ proc ::prodera::measure::constraint_point {session cell context arc edge data cl
 #
 # The search starts at the nominal threshold and places its second probe by
 # the nominal margin slope, read from the trace of the nominal search.
-proc ::prodera::measure::constraint_draw {session cell context arc edge data clock load reference start trace step tolerance} {
+proc ::prodera::measure::constraint_draw {session cell context arc edge data clock load reference start trace step tolerance {share ""}} {
     return [::prodera::search::draw [Evaluator $session $cell $context $arc $edge $data $clock $load $reference] \
-        $start $trace $step $tolerance 16]
+        $start $trace $step $tolerance 16 $share]
 }
 
 # Command that runs one probe of a constraint point at a separation

@@ -147,7 +147,8 @@ proc ::prodera::model::build {name corner set fits} {
             append note ", [dict get $nominal $kind.verified] midpoints checked by two probes"
         }
         if {[dict exists $nominal $kind.worst.percent]} {
-            append note [format ", worst searched midpoint %.2f %% (%.3f ps)" \
+            set which [expr {[dict exists $nominal $kind.verified] && [dict get $nominal $kind.verified] ? "worst searched midpoint" : "worst midpoint"}]
+            append note [format ", %s %.2f %% (%.3f ps)" $which \
                 [dict get $nominal $kind.worst.percent] [expr {1000 * [dict get $nominal $kind.worst.absolute]}]]
         }
         dict lappend model notes $note

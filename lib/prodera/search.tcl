@@ -90,10 +90,14 @@ proc ::prodera::search::threshold {evaluate start step tolerance maxsteps {slope
 # The search starts at the nominal threshold and takes the nominal margin
 # slope there from the nominal search's trace, a list of {separation pass
 # margin}. A probe on one side of the limit places the next by the shape of
-# the nominal margin (see Shifted).
-proc ::prodera::search::draw {evaluate start trace step tolerance maxsteps} {
+# the nominal margin (see Shifted). share, where given, replaces the share of
+# the tolerance by which a probe meant to pass lies past the estimated zero.
+proc ::prodera::search::draw {evaluate start trace step tolerance maxsteps {share ""}} {
     Arguments $start $step $tolerance $maxsteps
-    return [Run $evaluate $start $step $tolerance $maxsteps [slope $trace $start] {} [list $trace $start]]
+    if {$share ne "" && (![Finite $share] || $share <= 0 || $share > 0.5)} {
+        return -code error -errorcode {PRODERA INPUT} "draw: the share of the tolerance to aim past the zero is above 0 and at most 0.5, not \"$share\""
+    }
+    return [Run $evaluate $start $step $tolerance $maxsteps [slope $trace $start] {} [list $trace $start] $share]
 }
 
 # Slope of a nominal margin at its threshold, from the search trace
@@ -199,7 +203,9 @@ proc ::prodera::search::Extrapolate {side slope tolerance {shape ""}} {
 # line from one probe lands far off. The separation at which the similar
 # margin (its trace and threshold) takes the probe's margin is found by
 # linear interpolation between its probes, and the shift between the two
-# places the zero. Returns empty where the trace does not cover the margin.
+# places the zero. A margin below the trace's smallest is placed along the
+# trace's first chord; one above its largest gives empty, since the passing
+# margin flattens and may never reach it.
 proc ::prodera::search::Shifted {trace threshold s margin} {
     set points {}
     foreach entry $trace {
@@ -219,6 +225,17 @@ proc ::prodera::search::Shifted {trace threshold s margin} {
         set at [expr {$s1 + ($margin - $m1) * ($s2 - $s1) / ($m2 - $m1)}]
         if {$best eq "" || abs($at - $threshold) < abs($best - $threshold)} {
             set best $at
+        }
+    }
+
+    # Extend the failing end of the trace along its last chord
+    # The failing margin steepens away from the limit, so the chord places a
+    # deeper margin a little too far, which the next probe corrects.
+    if {$best eq "" && [llength $points] >= 2} {
+        lassign [lindex $points 0] s1 m1
+        lassign [lindex $points 1] s2 m2
+        if {$margin < $m1 && $m1 < 0 && $m2 > $m1} {
+            set best [expr {$s1 - ($m1 - $margin) * ($s2 - $s1) / ($m2 - $m1)}]
         }
     }
     if {$best eq ""} {
@@ -329,10 +346,10 @@ proc ::prodera::search::Inverse {fails passes} {
 # should pass and close the bracket. The passing end is returned, so a value
 # never lies on the failing side, and it lies little past the zero because it
 # was aimed there.
-proc ::prodera::search::Run {evaluate start step tolerance maxsteps slope {known ""} {shape ""}} {
+proc ::prodera::search::Run {evaluate start step tolerance maxsteps slope {known ""} {shape ""} {share ""}} {
     variable aim
     set state [dict create steps 0 trace {}]
-    set past [expr {$aim * $tolerance}]
+    set past [expr {($share eq "" ? $aim : $share) * $tolerance}]
 
     # Probes of each side, nearest to the limit first: {separation margin}
     set fails {}
@@ -341,6 +358,7 @@ proc ::prodera::search::Run {evaluate start step tolerance maxsteps slope {known
     set reach [expr {8.0 * $step}]
     set widths [list Inf Inf Inf]
     set sides {}
+    set narrowing 0
     set last ""
     set previous ""
     set s [expr {double($start)}]
@@ -361,7 +379,11 @@ proc ::prodera::search::Run {evaluate start step tolerance maxsteps slope {known
         } else {
             set fails [lsort -real -decreasing -index 0 [linsert $fails 0 [list $s $margin]]]
         }
-        lappend sides $pass
+        if {$narrowing} {
+            lappend sides $pass
+        } else {
+            set sides {}
+        }
         if {[llength $known]} {
             continue
         }
@@ -384,6 +406,7 @@ proc ::prodera::search::Run {evaluate start step tolerance maxsteps slope {known
 
         # Widen from one side: aim at the estimated zero, else stride out
         if {!$straddle} {
+            set narrowing 0
             if {[llength $fails]} {
                 set side $fails
                 set direction 1.0
@@ -426,11 +449,12 @@ proc ::prodera::search::Run {evaluate start step tolerance maxsteps slope {known
         set crawling [expr {$width > 0.5 * [lindex $widths 0]}]
         set widths [list {*}[lrange $widths 1 end] $width]
 
-        # Bisect after two probes on the same side in a row as well, since
-        # aimed probes alternate while the estimates hold
-        if {[llength $sides] >= 3 && [lindex $sides end] == [lindex $sides end-1]} {
+        # Bisect after two narrowing probes on the same side in a row as
+        # well, since aimed probes alternate while the estimates hold
+        if {[llength $sides] >= 2 && [lindex $sides end] == [lindex $sides end-1]} {
             set crawling 1
         }
+        set narrowing 1
         set low $lower
         set high $upper
         set shaped ""
@@ -439,10 +463,10 @@ proc ::prodera::search::Run {evaluate start step tolerance maxsteps slope {known
             lassign [Bounds {*}$shape $lower $lowMargin $upper $upMargin] low high shaped covered
         }
 
-        # Trust the draw's own margins wherever the trace covers both ends
+        # Trust the draw's own margins wherever both ends have one
         set both [expr {$lowMargin ne "" && $upMargin ne "" && $upMargin > $lowMargin}]
         set zero ""
-        if {$both && ($width <= 4.0 * $tolerance || $shaped eq "" || $covered == 2)} {
+        if {$both} {
             set zero [Inverse $fails $passes]
             if {$zero eq "" || $zero <= $lower || $zero >= $upper} {
                 set zero [expr {$lower - $lowMargin * $width / ($upMargin - $lowMargin)}]

@@ -63,7 +63,7 @@ The committed library `liberty/prodera_typ_1p20V_25C.lib` was built by `make rep
 | figure | value |
 |---|---|
 | median error of delays and slews against the kit's tables (1584 entries) | 4.1 % |
-| median error of setup and hold against the kit's tables, not judged | 5.6 % |
+| median error of setup and hold against the kit's tables, not judged | 5.5 % |
 | delay and slew items within 5 % or 2 ps of ngspice | 24 of 24 |
 | setup and hold items that hold when simulated again | 4 of 4 |
 
