@@ -210,6 +210,34 @@ test char-shape-3 {garbled trace} -body {
     ::prodera::char::NearestShape $results c.setup_rising.rise 0.15 0.15
 } -result {1.0 {}}
 
+# Test a job that keeps only what it changed
+puts "char: job"
+
+# Add one result and change another
+proc delta_body {session} {
+    dict set ::prodera::char::results new 2.0
+    dict set ::prodera::char::results changed 3.5
+}
+
+test char-job-1 {a stage job writes its changes and stores them under the deck's key} -setup {
+    set saved_cache [expr {[info exists ::env(PRODERA_CACHE)] ? $::env(PRODERA_CACHE) : ""}]
+    set ::env(PRODERA_CACHE) [scratch]
+    set saved_pdk [expr {[info exists ::env(PDK)] ? $::env(PDK) : ""}]
+    set ::env(PDK) ihp-sg13g2
+} -body {
+    set folder [file join [scratch] job]
+    set cell [::prodera::measure::cell sg13g2_inv_1]
+    set results [::prodera::char::job $folder $cell typ_1p20V_25C mos_tt "job test" delta_body \
+        [dict create kept 1.0 changed 3.0] 1]
+    set stored [glob -tails -directory $::env(PRODERA_CACHE) *]
+    list $results [::prodera::char::read_results [file join $folder results.txt]] \
+        [regexp {^[0-9a-f]{64}$} $stored]
+} -cleanup {
+    if {$saved_cache eq ""} {unset ::env(PRODERA_CACHE)} else {set ::env(PRODERA_CACHE) $saved_cache}
+    if {$saved_pdk eq ""} {unset ::env(PDK)} else {set ::env(PDK) $saved_pdk}
+    clean
+} -result {{changed 3.5 new 2.0} {changed 3.5 new 2.0} 1}
+
 # Test the evaluated and checked points read back from results
 puts "char: Known"
 

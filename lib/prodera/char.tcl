@@ -106,8 +106,8 @@ proc ::prodera::char::job {folder cell corner section plan body {inherited {}} {
     # Keep only what a stage added or changed, so that no slice's copy of an
     # inherited entry hides another slice's change when the stages are merged
     if {$delta} {
-        set results [dict filter $results script {key value} {
-            expr {![dict exists $inherited $key] || [dict get $inherited $key] ne $value}
+        set results [dict filter $results script {name value} {
+            expr {![dict exists $inherited $name] || [dict get $inherited $name] ne $value}
         }]
     }
     write_results [file join $folder results.txt] $results

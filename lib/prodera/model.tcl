@@ -143,11 +143,12 @@ proc ::prodera::model::build {name corner set fits} {
         set note [format "%s index: %d by %d after %d rounds" \
             [string map {_ " pair "} $key] [llength [lindex [dict get $indexes $key] 0]] \
             [llength [lindex [dict get $indexes $key] 1]] [dict get $nominal $kind.rounds]]
-        if {[dict exists $nominal $kind.verified] && [dict get $nominal $kind.verified]} {
-            append note ", [dict get $nominal $kind.verified] midpoints checked by two probes"
+        set checked [Checked $nominal]
+        if {$checked} {
+            append note ", $checked midpoints checked by two probes"
         }
         if {[dict exists $nominal $kind.worst.percent]} {
-            set which [expr {[dict exists $nominal $kind.verified] && [dict get $nominal $kind.verified] ? "worst searched midpoint" : "worst midpoint"}]
+            set which [expr {$checked ? "worst searched midpoint" : "worst midpoint"}]
             append note [format ", %s %.2f %% (%.3f ps)" $which \
                 [dict get $nominal $kind.worst.percent] [expr {1000 * [dict get $nominal $kind.worst.absolute]}]]
         }
@@ -162,6 +163,15 @@ proc ::prodera::model::build {name corner set fits} {
     }
     dict set model capacitance $pins
     return $model
+}
+
+# Number of points that a two-probe check reached in a nominal run
+proc ::prodera::model::Checked {nominal} {
+    set points [dict create]
+    foreach key [dict keys $nominal check.*] {
+        dict set points [join [lrange [split $key @] 1 end] @] 1
+    }
+    return [dict size $points]
 }
 
 # Readable name of a table

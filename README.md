@@ -41,11 +41,16 @@ You can also call the steps one at a time:
 |---|---|
 | `bin/prodera kit` | prints the kit folder, the corner table and the mismatch parameters with their values |
 | `bin/prodera nominal delay CELL CORNER` | nominal delay and transition tables on a refined index, and pin capacitances |
-| `bin/prodera nominal constraint CELL CORNER PAIR` | nominal setup and hold of one setup and hold pair on its own refined index |
+| `bin/prodera nominal constraint CELL CORNER PAIR STAGE SLICE` | one slice of one stage of that pair's refinement |
+| `bin/prodera nominal constraint CELL CORNER PAIR` | nominal setup and hold of one setup and hold pair on its own refined index, gathered from its stages |
 | `bin/prodera sample CELL CORNER SET FIRST COUNT` | Monte Carlo samples of seed set A or B |
 | `bin/prodera fit CELL CORNER SET RUNCELLS...` | sample statistics, variance fits and the cell report |
 | `bin/prodera liberty CELL CORNER` and `bin/prodera merge CORNER CELL...` | the single-cell and the merged Liberty files |
 | `bin/prodera study CORNER CELL...` | the time-step convergence study in `reports/convergence.md` |
+| `bin/prodera draws report CORNER CELL` | sample and full searches of 40 draws in `reports/draws.md` (`make draws-report`) |
+| `bin/prodera draws check CORNER CELL` | the same for 8 of those draws, each pair held within the sample tolerance (part of `make check`) |
+| `bin/prodera watch FILE COMMAND...` | runs a command and writes the peak of resident memory summed over its processes |
+| `bin/prodera budget CORNER TIMELOG MEMLOG RUNS CELL...` | the costs in `reports/budget.md` |
 
 prodera characterises the `ihp-sg13g2` kit only. The Makefile sets `PDK=ihp-sg13g2`; any other value stops every command with a message that names it.
 
