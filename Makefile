@@ -31,18 +31,21 @@ slice_numbers := $(shell seq 0 $$(($(SLICES) - 1)))
 # Run folders of one stage: $(1) corner, $(2) cell, $(3) pair, $(4) stage
 stage_results = $(foreach slice,$(slice_numbers),build/run/$(1)-$(2)-nominal-constraint-$(3)-s$(4)-$(slice)/results.txt)
 
-.PHONY: all check test ci-sample pending reports draws-report clean
+.PHONY: all check test ci-sample pending reports draws-report studies clean
 
 all: $(foreach corner,$(CORNERS),build/liberty/prodera_$(corner).lib)
 
 # Rules of one cell at one corner: $(1) cell, $(2) corner, $(3) cells of the run
 define cell_rules
-build/run/$(2)-$(1)-nominal-delay/results.txt: $(SOURCES) cells/$(1).tcl
+build/run/$(2)-$(1)-nominal-conditioning/results.txt: $(SOURCES) cells/$(1).tcl
+	$(PRODERA) nominal conditioning $(1) $(2)
+
+build/run/$(2)-$(1)-nominal-delay/results.txt: $(SOURCES) cells/$(1).tcl build/run/$(2)-$(1)-nominal-conditioning/results.txt
 	$(PRODERA) nominal delay $(1) $(2)
 
 $(foreach pair,$(call pairs,$(1)),
 $(foreach stage,$(stage_numbers),$(foreach slice,$(slice_numbers),
-build/run/$(2)-$(1)-nominal-constraint-$(pair)-s$(stage)-$(slice)/results.txt: $(SOURCES) cells/$(1).tcl $(if $(filter 1,$(stage)),,$(call stage_results,$(2),$(1),$(pair),$(shell expr $(stage) - 1)))
+build/run/$(2)-$(1)-nominal-constraint-$(pair)-s$(stage)-$(slice)/results.txt: $(SOURCES) cells/$(1).tcl build/run/$(2)-$(1)-nominal-conditioning/results.txt $(if $(filter 1,$(stage)),,$(call stage_results,$(2),$(1),$(pair),$(shell expr $(stage) - 1)))
 	$(PRODERA) nominal constraint $(1) $(2) $(pair) $(stage) $(slice)
 ))
 build/run/$(2)-$(1)-nominal-constraint-$(pair)/results.txt: $(call stage_results,$(2),$(1),$(pair),$(STAGES))
@@ -81,19 +84,30 @@ check: test
 test:
 	tclsh tests/all.tcl
 
-ci-sample: build/liberty/prodera_$(CI_CORNER).lib build/draws/$(CI_CORNER)-sg13g2_dfrbp_1.txt
+ci-sample: build/liberty/prodera_$(CI_CORNER).lib build/draws/$(CI_CORNER)-sg13g2_dfrbp_1.txt build/gate/$(CI_CORNER)-sg13g2_dfrbp_1.txt
+
+# Setup and hold of the written library held to direct searches off its index
+build/gate/%-sg13g2_dfrbp_1.txt: build/liberty/prodera_%.lib
+	$(PRODERA) gate $* sg13g2_dfrbp_1 $<
 
 # Sample searches of 8 fixed draws held to full searches of the same draws
 build/draws/%-sg13g2_dfrbp_1.txt: build/run/%-sg13g2_dfrbp_1-nominal-delay/results.txt $(foreach pair,$(call pairs,sg13g2_dfrbp_1),build/run/%-sg13g2_dfrbp_1-nominal-constraint-$(pair)/results.txt)
 	$(PRODERA) draws check $* sg13g2_dfrbp_1
 
 # The committed comparison of 40 draws
-draws-report: build/run/$(CI_CORNER)-sg13g2_dfrbp_1-nominal-delay/results.txt $(foreach pair,$(call pairs,sg13g2_dfrbp_1),build/run/$(CI_CORNER)-sg13g2_dfrbp_1-nominal-constraint-$(pair)/results.txt)
+FLOP_NOMINAL := build/run/$(CI_CORNER)-sg13g2_dfrbp_1-nominal-delay/results.txt $(foreach pair,$(call pairs,sg13g2_dfrbp_1),build/run/$(CI_CORNER)-sg13g2_dfrbp_1-nominal-constraint-$(pair)/results.txt)
+draws-report: $(FLOP_NOMINAL)
 	$(PRODERA) draws report $(CI_CORNER) sg13g2_dfrbp_1
+
+# The committed studies of the start state and the output loads
+studies: $(FLOP_NOMINAL)
+	$(PRODERA) starts $(CI_CORNER) sg13g2_dfrbp_1
+	$(PRODERA) loads $(CI_CORNER) sg13g2_dfrbp_1
+	$(PRODERA) draw-starts $(CI_CORNER) sg13g2_dfrbp_1
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
 
 clean:
-	rm -rf build/run build/char build/liberty build/signoff build/draws
+	rm -rf build/run build/char build/liberty build/signoff build/draws build/gate

@@ -48,8 +48,9 @@ A row whose part is not built yet names its pending row in
      - Constraint interpolation error inside the kit's first interval.
      - high
      - 0.0966, 0.174 and 0.3294 ns added on both axes, then the midpoint rule.
-     - ``prodera::char::nominal_constraint``; the direct search at an
-       off-grid point is ``prodera-plan:check/constraint-off-grid``.
+     - ``prodera::char::nominal_constraint``; the off-grid gate of ``make
+       check`` (direct searches at three points off the index, each value
+       within 5 % or 2 ps).
    * - 6
      - Negative setup and hold never found; zero variance in the fit.
      - high
@@ -229,3 +230,34 @@ A row whose part is not built yet names its pending row in
      - Such a run is repeated once with the window 1 ps longer; a second
        failure stands, and so does any other error.
      - ``tests/measure.test`` (measure-simulate-1 to 3)
+   * - B11
+     - The tables loaded every output of a case alike. For sg13g2_dfrbp_1 at
+       typ_1p20V_25C, CLK to Q with Q_N at the table load was 6 to 16 ps
+       faster than with Q_N unloaded, so the library was optimistic for the
+       common case of an unused Q_N, and signoff's between-grid CLK to Q
+       items read 3.1 ps above the table.
+     - high
+     - Each output is measured with the other outputs at the first load of
+       the index. The Monte Carlo runs keep one shared load and take their
+       mean shift against a nominal run loaded the same way.
+     - ``reports/loads.md`` (LOADS_RUN); ``tests/loads.test`` (the hand
+       check of one Q delay with Q_N at 1 fF and at the table load);
+       ``signoff`` check arcs
+   * - B12
+     - Runs started from an operating point with only the storage nodes
+       held. After a real clock edge net9, the floating node between XN5 and
+       XN6 of sg13g2_dfrbp_1, sits near -0.2 V, against +0.045 V from that
+       operating point, and direct searches from a clocked state found holds
+       2.9 to 21.5 ps later than the library, the worst at the slowest data
+       transition.
+     - high
+     - Every run of a sequential cell holds every node of the netlist at
+       its voltage 1 ns after a nominal conditioning clock pulse. The gap is
+       the latest start of a study of 1, 3 and 10 ns against the DC start.
+       Conditioning a draw on its own mismatch moved one of 40 draws by
+       1.553 ps, more than the 1 ps sample tolerance; that item stands open
+       as ``prodera-plan:check/draw-conditioning``.
+     - ``reports/conditioning.md``, ``reports/conditioning-draws.md``;
+       ``tests/start.test`` (node list, wrong end state); the off-grid gate
+       of ``make check``, whose runs hold the preceding clock cycle
+       themselves

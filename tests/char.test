@@ -228,7 +228,7 @@ test char-job-1 {a stage job writes its changes and stores them under the deck's
     set folder [file join [scratch] job]
     set cell [::prodera::measure::cell sg13g2_inv_1]
     set results [::prodera::char::job $folder $cell typ_1p20V_25C mos_tt "job test" delta_body \
-        [dict create kept 1.0 changed 3.0] 1]
+        [dict create kept 1.0 changed 3.0] 0 1]
     set stored [glob -tails -directory $::env(PRODERA_CACHE) *]
     list $results [::prodera::char::read_results [file join $folder results.txt]] \
         [regexp {^[0-9a-f]{64}$} $stored]

@@ -4,6 +4,8 @@ package require tcltest 2
 namespace import ::tcltest::*
 package require prodera::measure
 
+# Read the kit's netlists of the one kit prodera characterises
+set ::env(PDK) ihp-sg13g2
 set scratch_folders {}
 
 # Run a script that must raise
@@ -205,33 +207,41 @@ test measure-cell-4 {description of another cell} -body {
 # A 0.06 ns clock transition gives a 0.1 ns ramp around 0.5 ns.
 puts "measure: setup"
 
-test measure-setup-1 {every input, load and storage node} -body {
+test measure-setup-1 {every input, load and held node} -body {
     set cell [::prodera::measure::cell sg13g2_dfrbp_1]
-    ::prodera::measure::setup $cell $context {D 1 RESET_B 1} {CLK {{0.5 0.06 1}}} {net6 0 net5 1} 0.005
-} -result [list \
+    set commands [::prodera::measure::setup $cell $context {D 1 RESET_B 1} {CLK {{0.5 0.06 1}}} {xdut.net6 0.0 xdut.net5 1.2} 0.005]
+    list [lrange $commands 0 4] [llength $commands] [lsearch -all -inline $commands "alter @vinitlevel*"]
+} -result [list [list \
     {alter @vclk[pwl] = [ 0n 0 0.45n 0 0.55n 1.2 1000n 1.2 ]} \
     {alter @vd[pwl] = [ 0n 1.2 1000n 1.2 ]} \
     {alter @vreset_b[pwl] = [ 0n 1.2 1000n 1.2 ]} \
     {alter cload_q = 5e-15} \
-    {alter cload_q_n = 5e-15} \
-    {alter @vinitlevel0[pwl] = [ 0 0.0 1 0.0 ]} \
-    {alter @vinitlevel1[pwl] = [ 0 1.2 1 1.2 ]}]
+    {alter cload_q_n = 5e-15}] 39 \
+    [list {alter @vinitlevel0[pwl] = [ 0 0 1 0 ]} {alter @vinitlevel1[pwl] = [ 0 0 1 0 ]} \
+        {alter @vinitlevel2[pwl] = [ 0 1.2 1 1.2 ]} {alter @vinitlevel3[pwl] = [ 0 0 1 0 ]} \
+        {alter @vinitlevel4[pwl] = [ 0 0 1 0 ]} {alter @vinitlevel5[pwl] = [ 0 0 1 0 ]} \
+        {alter @vinitlevel6[pwl] = [ 0 0 1 0 ]} {alter @vinitlevel7[pwl] = [ 0 0 1 0 ]} \
+        {alter @vinitlevel8[pwl] = [ 0 0 1 0 ]} {alter @vinitlevel9[pwl] = [ 0 0 1 0 ]} \
+        {alter @vinitlevel10[pwl] = [ 0 0 1 0 ]} {alter @vinitlevel11[pwl] = [ 0 0 1 0 ]} \
+        {alter @vinitlevel12[pwl] = [ 0 0 1 0 ]} {alter @vinitlevel13[pwl] = [ 0 0 1 0 ]} \
+        {alter @vinitlevel14[pwl] = [ 0 0 1 0 ]} {alter @vinitlevel15[pwl] = [ 0 0 1 0 ]} \
+        {alter @vinitlevel16[pwl] = [ 0 0 1 0 ]}]]
 
 test measure-setup-2 {falling edge starts high} -body {
     set cell [::prodera::measure::cell sg13g2_dfrbp_1]
-    set commands [::prodera::measure::setup $cell $context {CLK 0 RESET_B 1} {D {{0.5 0.06 0}}} {net6 1 net5 0} 0.001]
+    set commands [::prodera::measure::setup $cell $context {CLK 0 RESET_B 1} {D {{0.5 0.06 0}}} {} 0.001]
     lindex $commands 1
 } -result {alter @vd[pwl] = [ 0n 1.2 0.45n 1.2 0.55n 0 1000n 0 ]}
 
 test measure-setup-3 {input without a level} -body {
     set cell [::prodera::measure::cell sg13g2_dfrbp_1]
-    lassign [failure {::prodera::measure::setup $cell $context {D 1} {CLK {{0.5 0.06 1}}} {net6 0 net5 0} 0.005}] code message
+    lassign [failure {::prodera::measure::setup $cell $context {D 1} {CLK {{0.5 0.06 1}}} {} 0.005}] code message
     list $code [string match *RESET_B* $message]
 } -result {{PRODERA CELL} 1}
 
-test measure-setup-4 {storage node without a level} -body {
-    set cell [::prodera::measure::cell sg13g2_dfrbp_1]
-    lassign [failure {::prodera::measure::setup $cell $context {D 1 RESET_B 1} {CLK {{0.5 0.06 1}}} {net6 0} 0.005}] code message
+test measure-setup-4 {DC start with a storage node without a level} -body {
+    set cell [dict replace [::prodera::measure::cell sg13g2_dfrbp_1] start dc]
+    lassign [failure {::prodera::measure::start $cell $context delay.clk_q_rise {net6 0}}] code message
     list $code [string match *net5* $message]
 } -result {{PRODERA CELL} 1}
 

@@ -5,9 +5,10 @@ package require prodera::ngspice
 
 namespace eval ::prodera::cache {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-    # Code whose change alters results: the parser, runner, stimuli, searches
-    # and the jobs that choose the points
-    variable code {ngspice.tcl deck.tcl search.tcl measure.tcl char.tcl cache.tcl}
+    # Code whose change alters results: the parser, runner, stimuli, searches,
+    # the jobs and the refinement that choose the points, and the netlist
+    # reader that names the held nodes
+    variable code {ngspice.tcl deck.tcl search.tcl measure.tcl char.tcl cache.tcl table.tcl kit.tcl}
 }
 
 # SHA-256 of a file

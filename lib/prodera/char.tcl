@@ -27,6 +27,10 @@ namespace eval ::prodera::char {
     # Stages and slices of a nominal constraint refinement; a stage is the
     # grid or the midpoint checks of one round
     variable stages {count 10 slices 2}
+
+    # Clock pulse of a conditioning run and the gap after it (ns), from the
+    # study in reports/conditioning.md
+    variable conditioning {pulse 0.5 gap 1.0}
 }
 
 # Run folder of a job
@@ -77,9 +81,12 @@ proc ::prodera::char::read_results {path} {
 # list). The job folder then holds deck.sp, session.log, results.txt and
 # failures.txt; with delta, results.txt holds only what differs from
 # inherited.
-proc ::prodera::char::job {folder cell corner section plan body {inherited {}} {delta 0}} {
+proc ::prodera::char::job {folder cell corner section plan body {inherited {}} {all 0} {delta 0}} {
     variable results
     variable failures
+    if {[dict exists $cell starts]} {
+        lappend plan starts [::prodera::cache::text_hash [dict get $cell starts]]
+    }
     prepare $folder $cell $corner $section "[dict get $cell name] at $corner ($section)" $plan
 
     # Reuse stored results
@@ -98,7 +105,7 @@ proc ::prodera::char::job {folder cell corner section plan body {inherited {}} {
     set results $inherited
     set failures {}
     try {
-        ::prodera::ngspice::run $session [list [::prodera::measure::saved $cell]]
+        ::prodera::ngspice::run $session [list [::prodera::measure::saved $cell $all]]
         {*}$body $session
     } finally {
         ::prodera::ngspice::stop $session
@@ -129,10 +136,94 @@ proc ::prodera::char::prepare {folder cell corner section title plan} {
     close $handle
 }
 
+# Start levels of every run case of a cell: {key case levels}
+#
+# key is delay.CASE, capacitance.INDEX or constraint.TYPE.EDGE as
+# ::prodera::measure::start takes it; case holds the state and the history
+# of the conditioning run; levels holds every input's level before the
+# measured edges.
+proc ::prodera::char::cases {cell} {
+    set found {}
+    dict for {name entry} [dict get $cell cases] {
+        set levels [dict get $entry levels]
+        dict set levels [dict get $entry related] [expr {[dict get $entry edge] eq "rise" ? 0 : 1}]
+        lappend found [list delay.$name $entry $levels]
+    }
+    set index 0
+    foreach entry [dict get $cell capacitance] {
+        set levels [dict get $entry levels]
+        dict set levels [dict get $entry pin] [expr {[dict get $entry edge] eq "rise" ? 0 : 1}]
+        lappend found [list capacitance.$index $entry $levels]
+        incr index
+    }
+    foreach arc [dict get $cell constraints] {
+        foreach edge {rise fall} {
+            set levels [dict get $arc levels]
+            dict set levels [dict get $arc related] [expr {[string match *_rising [dict get $arc type]] ? 0 : 1}]
+            dict set levels [dict get $arc pin] [expr {$edge eq "rise" ? 0 : 1}]
+            lappend found [list constraint.[dict get $arc type].$edge [dict get $arc $edge] $levels]
+        }
+    }
+    return $found
+}
+
+# Nominal conditioning job: the start voltages of every case of a sequential cell
+#
+# A cell without storage gets an empty job, so that every cell has one.
+proc ::prodera::char::nominal_conditioning {name corner} {
+    variable conditioning
+    set cell [::prodera::measure::cell $name]
+    set plan [list nominal conditioning $name $corner conditioning $conditioning]
+    set section [dict get [::prodera::kit::corner $corner] section]
+    return [job [folder $corner $name nominal-conditioning] $cell $corner $section $plan \
+        [list ::prodera::char::Conditioning $cell $corner [dict get $conditioning gap]] {} 1]
+}
+
+proc ::prodera::char::Conditioning {cell corner gap session} {
+    variable conditioning
+    variable results
+    if {![llength [dict get $cell storage]]} {
+        return
+    }
+    set context [::prodera::measure::context $corner]
+    foreach entry [cases $cell] {
+        lassign $entry key case levels
+        set voltages [::prodera::measure::condition $session $cell $context $case $levels \
+            [dict get $context first_transition] [dict get $conditioning pulse] $gap]
+        dict for {node volts} $voltages {
+            dict set results start.$key.$node $volts
+        }
+    }
+}
+
+# Attach the start voltages of the conditioning job to a sequential cell
+#
+# A cell without storage is returned as it is.
+proc ::prodera::char::conditioned {cell corner} {
+    if {![llength [dict get $cell storage]]} {
+        return $cell
+    }
+    set results [read_results [file join [folder $corner [dict get $cell name] nominal-conditioning] results.txt]]
+    set starts [dict create]
+    set nodes [lmap entry [::prodera::deck::held $cell] {lindex $entry 1}]
+    foreach entry [cases $cell] {
+        set key [lindex $entry 0]
+        foreach node $nodes {
+            if {![dict exists $results start.$key.$node]} {
+                return -code error -errorcode {PRODERA RESULTS} \
+                    "the conditioning run of [dict get $cell name] at $corner has no start.$key.$node"
+            }
+            dict set starts $key $node [dict get $results start.$key.$node]
+        }
+    }
+    dict set cell starts $starts
+    return $cell
+}
+
 # Nominal job of delays, transitions and pin capacitances
 proc ::prodera::char::nominal_delay {name corner} {
     variable refine
-    set cell [::prodera::measure::cell $name]
+    set cell [conditioned [::prodera::measure::cell $name] $corner]
     set template [::prodera::kit::template $corner TIMING_DELAY_7x7ds1]
     set plan [list nominal delay $name $corner \
         index_1 [dict get $template index_1] index_2 [dict get $template index_2] refine $refine]
@@ -162,9 +253,39 @@ proc ::prodera::char::NominalDelay {cell corner template session} {
     set refined [::prodera::table::refine $index1 $index2 $evaluate \
         [dict get $refine pct] [dict get $refine abs] [dict get $refine delay]]
     Refined delay $refined
+    SharedPoints $session $cell $context
+}
+
+# Nominal runs of the sigma grid with every output at the same load
+#
+# The Monte Carlo runs load all outputs of a case equally, so that one run
+# measures them all; their mean shift is taken against these runs (s.*), not
+# against the tables, which load the other outputs with the first load.
+# Cases with one output need none.
+proc ::prodera::char::SharedPoints {session cell context} {
+    variable results
+    variable grids
+    set transitions [::prodera::table::subset [index $results delay 1] [dict get $grids delay]]
+    set loads [::prodera::table::subset [index $results delay 2] [dict get $grids delay]]
+    dict for {case entry} [dict get $cell cases] {
+        if {[llength [dict get $entry outputs]] < 4} {
+            continue
+        }
+        foreach transition $transitions {
+            foreach load $loads {
+                set values [::prodera::measure::delay_point $session $cell $context $case $transition $load]
+                dict for {key value} $values {
+                    dict set results [at s.$case.$key $transition $load] $value
+                }
+            }
+        }
+    }
 }
 
 # Evaluate delay points for refinement, keeping every figure in the results
+#
+# Each output is measured in its own run, with the other outputs at the first
+# load of the index.
 proc ::prodera::char::DelayPoints {session cell context points} {
     variable results
     puts "[dict get $cell name]: [llength $points] delay points"
@@ -173,11 +294,11 @@ proc ::prodera::char::DelayPoints {session cell context points} {
         lassign $point transition load
         set row {}
         dict for {case entry} [dict get $cell cases] {
-            set values [::prodera::measure::delay_point $session $cell $context $case $transition $load]
-            dict for {key value} $values {
-                dict set results [at d.$case.$key $transition $load] $value
-            }
             foreach {pin direction} [dict get $entry outputs] {
+                set values [::prodera::measure::delay_point $session $cell $context $case $transition $load "" $pin]
+                dict for {key value} $values {
+                    dict set results [at d.$case.$key $transition $load] $value
+                }
                 lappend row [dict get $values $pin.delay] [dict get $values $pin.transition]
             }
         }
@@ -261,6 +382,13 @@ proc ::prodera::char::pairs {cell} {
     return $found
 }
 
+# Start index of a constraint refinement: the kit's constraint index with
+# the kit's delay transitions below 0.51636 ns added
+proc ::prodera::char::constraint_start {corner} {
+    set template [::prodera::kit::template $corner CONSTRAINT_4x4]
+    return [lsort -real -unique [concat [dict get $template index_1] {0.0966 0.174 0.3294}]]
+}
+
 # Nominal job of one setup and hold pair, or of one stage of it
 #
 # Each pair refines its own index, and the setup and hold of a pair share
@@ -273,7 +401,7 @@ proc ::prodera::char::nominal_constraint {name corner number {stage ""} {slice "
     variable refine
     variable search
     variable stages
-    set cell [::prodera::measure::cell $name]
+    set cell [conditioned [::prodera::measure::cell $name] $corner]
     set pairs [pairs $cell]
     if {![string is integer -strict $number] || $number < 0 || $number >= [llength $pairs]} {
         return -code error -errorcode {PRODERA INPUT} "$name has constraint pairs 0 to [expr {[llength $pairs] - 1}], not $number"
@@ -284,11 +412,8 @@ proc ::prodera::char::nominal_constraint {name corner number {stage ""} {slice "
         || ![string is integer -strict $slice] || $slice < 0 || $slice >= $slices)} {
         return -code error -errorcode {PRODERA INPUT} "stages run from 1 to $count and slices from 0 to [expr {$slices - 1}], not stage $stage slice $slice"
     }
-    set template [::prodera::kit::template $corner CONSTRAINT_4x4]
     set delays [::prodera::kit::template $corner TIMING_DELAY_7x7ds1]
-
-    # Add the kit's delay transitions below 0.51636 ns to both axes
-    set start [lsort -real -unique [concat [dict get $template index_1] {0.0966 0.174 0.3294}]]
+    set start [constraint_start $corner]
     set load [lindex [dict get $delays index_2] 0]
 
     # Gather the results of the earlier stages
@@ -308,7 +433,7 @@ proc ::prodera::char::nominal_constraint {name corner number {stage ""} {slice "
     set tag nominal-constraint-$number[expr {$stage eq "" ? "" : "-s$stage-$slice"}]
     return [job [folder $corner $name $tag] $cell $corner $section $plan \
         [list ::prodera::char::NominalConstraint $cell $corner [lindex $pairs $number] $start $load $stage $slice] \
-        $inherited [expr {$stage ne ""}]]
+        $inherited 0 [expr {$stage ne ""}]]
 }
 
 proc ::prodera::char::NominalConstraint {cell corner pair start load stage slice session} {
@@ -661,7 +786,7 @@ proc ::prodera::char::sample {name corner set first count} {
     variable seeds
     variable search
     variable grids
-    set cell [::prodera::measure::cell $name]
+    set cell [conditioned [::prodera::measure::cell $name] $corner]
     if {![dict exists $seeds $set]} {
         return -code error -errorcode {PRODERA INPUT} "no seed set $set; the sets are [dict keys $seeds]"
     }
@@ -822,7 +947,7 @@ package provide prodera::char 0.1
 # in use and with half of it, and returns one row a measured figure:
 # {kind point figure value half change}, times in ns.
 proc ::prodera::char::study {name corner} {
-    set cell [::prodera::measure::cell $name]
+    set cell [conditioned [::prodera::measure::cell $name] $corner]
     set context [::prodera::measure::context $corner]
     set delays [::prodera::kit::template $corner TIMING_DELAY_7x7ds1]
     set index1 [dict get $delays index_1]
@@ -908,7 +1033,7 @@ proc ::prodera::char::study {name corner} {
 # and the whole of sample 0 of seed set A. Runs outside the cache.
 proc ::prodera::char::cost {name corner} {
     variable seeds
-    set cell [::prodera::measure::cell $name]
+    set cell [conditioned [::prodera::measure::cell $name] $corner]
     set context [::prodera::measure::context $corner]
     set delay [read_results [file join [folder $corner $name nominal-delay] results.txt]]
     set constraint [nominal_pairs $cell $corner]

@@ -81,6 +81,55 @@ proc ::prodera::deck::alter_source {pin words} {
     return "alter @v[node $pin]\[pwl\] = \[ [join $words] \]"
 }
 
+# Nodes held through the operating point: {netlist node, deck node} pairs
+#
+# A cell with storage holds every node of its netlist but the supplies and
+# the inputs, which the sources drive. Internal nodes are reached inside the
+# instance and outputs at the top level.
+proc ::prodera::deck::held {cell} {
+    if {![llength [dict get $cell storage]]} {
+        return {}
+    }
+    set subckt [::prodera::kit::subckt [dict get $cell name]]
+    set supplies [Supplies $cell [dict get $subckt ports]]
+    set found {}
+    foreach node [::prodera::kit::nodes [dict get $subckt text]] {
+        if {$node in [dict get $cell inputs] || $node in $supplies} {
+            continue
+        }
+        if {$node in [dict get $cell outputs]} {
+            lappend found [list $node [node $node]]
+        } else {
+            lappend found [list $node xdut.[node $node]]
+        }
+    }
+    set missing [uncovered [::prodera::kit::nodes [dict get $subckt text]] \
+        [lmap entry $found {lindex $entry 0}] [dict get $cell inputs] $supplies]
+    if {[llength $missing]} {
+        return -code error -errorcode {PRODERA CELL} \
+            "[dict get $cell name]: the held nodes leave out [join $missing {, }]"
+    }
+    return $found
+}
+
+# Ports of a subcircuit that are neither inputs nor outputs
+proc ::prodera::deck::Supplies {cell ports} {
+    return [lmap port $ports {
+        if {$port in [dict get $cell inputs] || $port in [dict get $cell outputs]} continue
+        set port
+    }]
+}
+
+# Nodes of a netlist that a list of held nodes leaves out
+#
+# Every node must be held, driven as an input or be a supply.
+proc ::prodera::deck::uncovered {nodes held inputs supplies} {
+    return [lmap node $nodes {
+        if {$node in $held || $node in $inputs || $node in $supplies} continue
+        set node
+    }]
+}
+
 # Circuit fields of the cell template for one corner and cell
 proc ::prodera::deck::circuit {cell corner section title plan} {
     set entry [::prodera::kit::corner $corner]
@@ -102,9 +151,11 @@ proc ::prodera::deck::circuit {cell corner section title plan} {
     }
     set init {}
     set count 0
-    foreach node [dict get $cell storage] {
-        lappend init "vinitlevel$count initlevel$count 0 pwl(0 0 1 0)"
-        lappend init "binit$count xdut.$node 0 i=v(initgate)*(v(xdut.$node)-v(initlevel$count))"
+    foreach pair [held $cell] {
+        set node [lindex $pair 1]
+        lappend init "vinitlevel$count initlevel$count 0 pwl(0 0 1 0)" \
+            "vinitgate$count initgate$count 0 pwl(0 0 1 0)" \
+            "binit$count $node 0 i=v(initgate$count)*(v($node)-v(initlevel$count))"
         incr count
     }
     set planText [join [lmap line [split $plan \n] {string cat "* plan: " $line}] \n]

@@ -64,7 +64,7 @@ proc ::prodera::draws::expected {name corner samples} {
 # has an empty fast and full and its message under error.
 proc ::prodera::draws::run {name corner samples} {
     variable fine
-    set cell [::prodera::measure::cell $name]
+    set cell [::prodera::char::conditioned [::prodera::measure::cell $name] $corner]
     set context [::prodera::measure::context $corner]
     set delay [::prodera::char::read_results [file join [::prodera::char::folder $corner $name nominal-delay] results.txt]]
     set constraint [::prodera::char::nominal_pairs $cell $corner]

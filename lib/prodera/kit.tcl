@@ -5,7 +5,7 @@ package provide prodera::kit 0.1
 
 namespace eval ::prodera::kit {
     namespace export home corners corner paths path header thresholds \
-        mismatch mismatch_text area subckt
+        mismatch mismatch_text area subckt nodes
 
     variable kit ihp-sg13g2
 
@@ -599,3 +599,46 @@ proc ::prodera::kit::subckt {cell} {
     return [dict create ports $ports text [join [lrange $lines $start $end] \n]]
 }
 
+
+# Nodes of a subcircuit's devices, in order of first use
+#
+# Reads X, M, R and C lines, continuation lines joined; an X line's last
+# word before its parameters names the subcircuit or model, not a node.
+proc ::prodera::kit::nodes {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*\+(.*)$} $line -> more] && [llength $lines]} {
+            lset lines end "[lindex $lines end] $more"
+        } else {
+            lappend lines $line
+        }
+    }
+    set found {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} [lindex [split $line ";"] 0]]
+        if {![llength $words]} {
+            continue
+        }
+        switch -regexp -- [string tolower [lindex $words 0]] {
+            {^x} {
+                set terminals {}
+                foreach word [lrange $words 1 end] {
+                    if {[string first = $word] >= 0} {
+                        break
+                    }
+                    lappend terminals $word
+                }
+                set terminals [lrange $terminals 0 end-1]
+            }
+            {^m} {set terminals [lrange $words 1 4]}
+            {^[rc]} {set terminals [lrange $words 1 2]}
+            default {continue}
+        }
+        foreach node $terminals {
+            if {$node ni $found} {
+                lappend found $node
+            }
+        }
+    }
+    return $found
+}

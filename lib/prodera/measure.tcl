@@ -66,6 +66,11 @@ proc ::prodera::measure::context {corner} {
         dict set context $name [expr {$vdd * [dict get $thresholds $key] / 100.0}]
     }
     dict set context derate [dict get $thresholds slew_derate_from_library]
+
+    # Take the first transition and load of the kit's delay index
+    set template [::prodera::kit::template $corner TIMING_DELAY_7x7ds1]
+    dict set context first_transition [lindex [dict get $template index_1] 0]
+    dict set context first_load [lindex [dict get $template index_2] 0]
     return $context
 }
 
@@ -80,12 +85,42 @@ proc ::prodera::measure::level {context value} {
     return [expr {$value ? [dict get $context vdd] : 0.0}]
 }
 
+# Voltages that a run of a case holds through the operating point
+#
+# A cell whose job attached start voltages (see ::prodera::char::starts)
+# takes those of the case; a cell with start dc holds only its storage nodes,
+# at the case's logic levels. key names the case: delay.CASE,
+# capacitance.INDEX or constraint.TYPE.EDGE.
+proc ::prodera::measure::start {cell context key state} {
+    if {![llength [dict get $cell storage]]} {
+        return {}
+    }
+    if {[dict exists $cell starts $key]} {
+        return [dict get $cell starts $key]
+    }
+    if {![dict exists $cell start] || [dict get $cell start] ne "dc"} {
+        return -code error -errorcode {PRODERA CELL} \
+            "[dict get $cell name]: no start voltages for $key from a conditioning run"
+    }
+    set volts [dict create]
+    foreach node [dict get $cell storage] {
+        if {![dict exists $state $node]} {
+            return -code error -errorcode {PRODERA CELL} \
+                "[dict get $cell name]: the case gives no level for storage node $node"
+        }
+        dict set volts xdut.[::prodera::deck::node $node] [level $context [dict get $state $node]]
+    }
+    return $volts
+}
+
 # Commands that set every source, load and held node of one run
 #
 # edges is a dict pin -> list of {time transition level}; other inputs stay
-# at their level in levels. Every run sets all of them, so a run never
-# depends on the one before.
-proc ::prodera::measure::setup {cell context levels edges state load} {
+# at their level in levels. loads is a dict output -> load (pF), or one load
+# for every output. held is a dict deck node -> volts of the nodes held
+# through the operating point; the other held nodes are let free. Every run
+# sets all of them, so a run never depends on the one before.
+proc ::prodera::measure::setup {cell context levels edges held loads} {
     set commands {}
     foreach pin [dict get $cell inputs] {
         if {[dict exists $edges $pin]} {
@@ -106,17 +141,30 @@ proc ::prodera::measure::setup {cell context levels edges state load} {
             [::prodera::deck::pwl [level $context $start] $voltEdges]]
     }
     foreach pin [dict get $cell outputs] {
+        set load [expr {[llength $loads] == 1 ? $loads : [dict get $loads $pin]}]
         lappend commands "alter cload_[::prodera::deck::node $pin] = [format %.6g [expr {$load * 1e-12}]]"
     }
     set count 0
-    foreach node [dict get $cell storage] {
-        if {![dict exists $state $node]} {
-            return -code error -errorcode {PRODERA CELL} \
-                "[dict get $cell name]: the case gives no level for storage node $node"
+    set nodes {}
+    foreach entry [::prodera::deck::held $cell] {
+        set node [lindex $entry 1]
+        lappend nodes $node
+        if {[dict exists $held $node]} {
+            set volts [format %.6g [dict get $held $node]]
+            set gate 1
+        } else {
+            set volts 0
+            set gate 0
         }
-        set volts [level $context [dict get $state $node]]
-        lappend commands "alter @vinitlevel$count\[pwl\] = \[ 0 $volts 1 $volts \]"
+        lappend commands "alter @vinitlevel$count\[pwl\] = \[ 0 $volts 1 $volts \]" \
+            "alter @vinitgate$count\[pwl\] = \[ 0 $gate 2e-12 $gate 6e-12 0 1 0 \]"
         incr count
+    }
+    foreach node [dict keys $held] {
+        if {$node ni $nodes} {
+            return -code error -errorcode {PRODERA CELL} \
+                "[dict get $cell name]: $node is not a held node of the cell"
+        }
     }
     return $commands
 }
@@ -142,16 +190,103 @@ proc ::prodera::measure::Simulate {session commands} {
     return [::prodera::ngspice::run $session $commands]
 }
 
-# Nodes that a cell's runs save
-proc ::prodera::measure::saved {cell} {
+# Nodes that a cell's runs save, with the held nodes where all is 1
+proc ::prodera::measure::saved {cell {all 0}} {
     set nodes {}
     foreach pin [concat [dict get $cell inputs] [dict get $cell outputs]] {
         lappend nodes [::prodera::deck::node $pin]
+    }
+    if {$all} {
+        foreach entry [::prodera::deck::held $cell] {
+            if {[lindex $entry 1] ni $nodes} {
+                lappend nodes [lindex $entry 1]
+            }
+        }
     }
     foreach pin [dict get $cell inputs] {
         lappend nodes "v[::prodera::deck::node $pin]#branch"
     }
     return "save [join $nodes]"
+}
+
+# Stimulus of a conditioning clock cycle
+#
+# The cycle starts with the storage nodes held at the case's logic levels
+# and the inputs at their history levels (the case's start levels where
+# history names none). The clock pulses high for pulse ns; 0.2 ns after it
+# falls, every input whose start level differs from its history level
+# switches to it, the clock too where it starts high. All edges have the
+# given transition. Returns a dict: offset (the end of the gap after the
+# pulse, ns), edges and steady levels as setup takes them, and held.
+proc ::prodera::measure::history {cell context case levels transition pulse gap} {
+    variable lead
+    set clock [dict get $cell clock]
+    set rise [expr {$lead + 0.2}]
+    set fall [expr {$rise + $pulse}]
+    set switch [expr {$fall + 0.2}]
+    set offset [expr {$fall + $gap}]
+    if {$switch >= $offset} {
+        return -code error -errorcode {PRODERA INPUT} "conditioning gap $gap ns ends before the inputs switch"
+    }
+    set before [expr {[dict exists $case history] ? [dict get $case history] : {}}]
+    set edges [dict create $clock [list [list $rise $transition 1] [list $fall $transition 0]]]
+    if {[dict get $levels $clock]} {
+        dict lappend edges $clock [list $switch $transition 1]
+    }
+    set steady [dict create]
+    dict for {pin value} $levels {
+        if {$pin eq $clock} {
+            continue
+        }
+        set old [expr {[dict exists $before $pin] ? [dict get $before $pin] : $value}]
+        if {$old != $value} {
+            dict set edges $pin [list [list $switch $transition $value]]
+        } else {
+            dict set steady $pin $value
+        }
+    }
+    set held [dict create]
+    foreach node [dict get $cell storage] {
+        dict set held xdut.[::prodera::deck::node $node] [level $context [dict get $case state $node]]
+    }
+    return [dict create offset $offset edges $edges steady $steady held $held]
+}
+
+# Conditioning run of one case: the voltage of every held node after a clock cycle
+#
+# The voltages are read at the end of the gap (see history), and the storage
+# nodes must then hold the case's levels within 10 % of the supply.
+proc ::prodera::measure::condition {session cell context case levels transition pulse gap} {
+    set cycle [history $cell $context $case $levels $transition $pulse $gap]
+    set stop [dict get $cycle offset]
+    set commands [setup $cell $context [dict get $cycle steady] [dict get $cycle edges] [dict get $cycle held] \
+        [dict get $context first_load]]
+    lappend commands [format "tran 1p %.6gn 0 %.6gn" $stop [step delay]]
+    set at [format %.6gn [expr {$stop - 0.001}]]
+    set nodes [lmap entry [::prodera::deck::held $cell] {lindex $entry 1}]
+    set count 0
+    foreach node $nodes {
+        lappend commands "meas tran ph$count find v($node) at=$at" "echo \"$node = \$&ph$count\""
+        incr count
+    }
+    lappend commands "destroy all"
+    set values [Simulate $session $commands]
+    set voltages [dict create]
+    foreach node $nodes {
+        dict set voltages $node [::prodera::ngspice::value $values $node]
+    }
+
+    # Refuse a run that did not write the case's state
+    set vdd [dict get $context vdd]
+    foreach node [dict get $cell storage] {
+        set want [level $context [dict get $case state $node]]
+        set got [dict get $voltages xdut.[::prodera::deck::node $node]]
+        if {abs($got - $want) > 0.1 * $vdd} {
+            return -code error -errorcode {PRODERA STATE} \
+                [format "%s: the conditioning run ends with %s at %.3f V, not %.3f V" [dict get $cell name] $node $got $want]
+        }
+    }
+    return $voltages
 }
 
 # Thresholds of an output edge: {start middle end} volts in time order
@@ -166,13 +301,15 @@ proc ::prodera::measure::marks {context edge} {
 
 # One delay run: an edge on the related pin, every output of the case measured
 #
-# Returns a dict with, for each output, OUT.delay, OUT.transition and
-# OUT.finish (the last threshold crossing after the input's 50 %), and the
+# Returns a dict with, for each output measured, OUT.delay, OUT.transition
+# and OUT.finish (the last threshold crossing after the input's 50 %), and the
 # charge drawn from the related pin's source. window is the time after the
-# input's 50 % crossing that the run covers (ns).
-proc ::prodera::measure::delay_run {session cell context name transition load window} {
+# input's 50 % crossing that the run covers (ns). With pin, only that output
+# is measured (see Loads).
+proc ::prodera::measure::delay_run {session cell context name transition load window {pin ""}} {
     variable lead
     set case [dict get $cell cases $name]
+    set loads [Loads $cell $context $case $load $pin]
     set related [dict get $case related]
     set edge [dict get $case edge]
     set ramp [::prodera::deck::ramp_length $transition]
@@ -181,14 +318,19 @@ proc ::prodera::measure::delay_run {session cell context name transition load wi
     set final [expr {$edge eq "rise"}]
 
     set commands [setup $cell $context [dict get $case levels] \
-        [dict create $related [list [list $middle $transition $final]]] [dict get $case state] $load]
+        [dict create $related [list [list $middle $transition $final]]] \
+        [start $cell $context delay.$name [dict get $case state]] $loads]
     lappend commands [format "tran 1p %.6gn 0 %.6gn" $stop [step delay]]
 
     # Measure each output against the input's 50 % crossing
     set input [dict get $context input]
     set node [::prodera::deck::node $related]
     set names {}
-    foreach {pin direction} [dict get $case outputs] {
+    set outputs [dict get $case outputs]
+    if {$pin ne ""} {
+        set outputs [list $pin [dict get $outputs $pin]]
+    }
+    foreach {pin direction} $outputs {
         lassign [marks $context $direction] first half last
         set out [::prodera::deck::node $pin]
         set fall [expr {$direction eq "rise" ? "rise" : "fall"}]
@@ -221,17 +363,36 @@ proc ::prodera::measure::delay_run {session cell context name transition load wi
     return $result
 }
 
+# Load of every output of a delay run
+#
+# With pin, that output carries load and every other output the first load of
+# the index, as a timer looks a pin's delay up from its own load alone.
+# Without, every output carries load.
+proc ::prodera::measure::Loads {cell context case load pin} {
+    if {$pin eq ""} {
+        return $load
+    }
+    if {![dict exists [dict get $case outputs] $pin]} {
+        return -code error -errorcode {PRODERA CELL} "[dict get $cell name]: the case does not measure output $pin"
+    }
+    set loads [dict create]
+    foreach output [dict get $cell outputs] {
+        dict set loads $output [expr {$output eq $pin ? $load : [dict get $context first_load]}]
+    }
+    return $loads
+}
+
 # Delay run that widens its window until every output finishes
 #
 # Without a window from the nominal run, the window starts from a guess that
 # grows with ramp and load. It doubles at most three times.
-proc ::prodera::measure::delay_point {session cell context name transition load {window ""}} {
+proc ::prodera::measure::delay_point {session cell context name transition load {window ""} {pin ""}} {
     if {$window eq ""} {
         set window [expr {[::prodera::deck::ramp_length $transition] / 2.0 + 0.2 + 8.0 * $load}]
     }
     for {set attempt 0} {$attempt < 4} {incr attempt} {
         try {
-            return [delay_run $session $cell $context $name $transition $load $window]
+            return [delay_run $session $cell $context $name $transition $load $window $pin]
         } trap {PRODERA VALUE} {message} {
             set window [expr {2.0 * $window}]
         }
@@ -251,7 +412,8 @@ proc ::prodera::measure::capacitance_point {session cell context index transitio
     set stop [expr {$middle + $ramp + 0.5}]
 
     set commands [setup $cell $context [dict get $case levels] \
-        [dict create $pin [list [list $middle $transition [expr {$edge eq "rise"}]]]] [dict get $case state] $load]
+        [dict create $pin [list [list $middle $transition [expr {$edge eq "rise"}]]]] \
+        [start $cell $context capacitance.$index [dict get $case state]] $load]
     set node [::prodera::deck::node $pin]
     lappend commands \
         [format "tran 1p %.6gn 0 %.6gn" $stop [step capacitance]] \
@@ -289,10 +451,30 @@ proc ::prodera::measure::constraint_edges {cell arc edge data clock separation} 
 # when the output reaches the old value as early, settles within 5 % of its
 # rail, and afterwards never strays from that rail by more than 10 % of the
 # supply.
-proc ::prodera::measure::constraint_run {session cell context arc edge data clock load separation reference} {
+proc ::prodera::measure::constraint_run {session cell context arc edge data clock load separation reference {cycle ""}} {
     set plan [constraint_edges $cell $arc $edge $data $clock $separation]
     set side [dict get $arc $edge]
     set expect [dict get $side expect]
+    set levels [dict get $arc levels]
+
+    # Put a conditioning clock cycle ahead of the measured edges
+    if {$cycle eq ""} {
+        set held [start $cell $context constraint.[dict get $arc type].$edge [dict get $side state]]
+    } else {
+        set offset [dict get $cycle offset]
+        set edges [dict get $cycle edges]
+        dict for {pin pinEdges} [dict get $plan edges] {
+            foreach entry $pinEdges {
+                lassign $entry time transition value
+                dict lappend edges $pin [list [expr {$time + $offset}] $transition $value]
+            }
+        }
+        dict set plan edges $edges
+        dict set plan clock50 [expr {[dict get $plan clock50] + $offset}]
+        dict set plan data50 [expr {[dict get $plan data50] + $offset}]
+        set levels [dict merge $levels [dict get $cycle steady]]
+        set held [dict get $cycle held]
+    }
     set clock50 [dict get $plan clock50]
     set data50 [dict get $plan data50]
     set vdd [dict get $context vdd]
@@ -305,7 +487,7 @@ proc ::prodera::measure::constraint_run {session cell context arc edge data cloc
                             $data50 + $dataRamp / 2.0 + 0.3)}]
     }
 
-    set commands [setup $cell $context [dict get $arc levels] [dict get $plan edges] [dict get $side state] $load]
+    set commands [setup $cell $context $levels [dict get $plan edges] $held $load]
     lappend commands [format "tran 1p %.6gn 0 %.6gn" $stop [step constraint]]
     set out [::prodera::deck::node [dict get $arc observe]]
     set direction [expr {$expect ? "rise" : "fall"}]
@@ -367,10 +549,10 @@ proc ::prodera::measure::judge {kind values expect vdd clock50 reference} {
 }
 
 # Reference delay of a setup arc: data edge 2 ns before the clock
-proc ::prodera::measure::reference {session cell context arc edge data clock load} {
+proc ::prodera::measure::reference {session cell context arc edge data clock load {cycle ""}} {
     variable reference
     set guess [expr {[::prodera::deck::ramp_length $clock] / 2.0 + 1.0}]
-    set result [constraint_run $session $cell $context $arc $edge $data $clock $load $reference $guess]
+    set result [constraint_run $session $cell $context $arc $edge $data $clock $load $reference $guess $cycle]
     if {[dict get $result delay] eq ""} {
         return -code error -errorcode {PRODERA VALUE} \
             "[dict get $cell name] [dict get $arc type] $edge: no output edge at a $reference ns separation"
@@ -387,9 +569,10 @@ proc ::prodera::measure::reference {session cell context arc edge data clock loa
 # The margin is the time left to 1.1 times the reference delay; slope is its
 # expected change a ns of separation near the limit, which places the second
 # probe, and shape a similar search's {trace threshold} (see
-# ::prodera::search::Shifted).
-proc ::prodera::measure::constraint_point {session cell context arc edge data clock load reference start step tolerance {known ""} {slope 1.0} {shape ""}} {
-    return [::prodera::search::threshold [Evaluator $session $cell $context $arc $edge $data $clock $load $reference] \
+# ::prodera::search::Shifted). cycle, where given, is a conditioning clock
+# cycle that every run puts ahead of its measured edges (see history).
+proc ::prodera::measure::constraint_point {session cell context arc edge data clock load reference start step tolerance {known ""} {slope 1.0} {shape ""} {cycle ""}} {
+    return [::prodera::search::threshold [Evaluator $session $cell $context $arc $edge $data $clock $load $reference $cycle] \
         $start $step $tolerance 24 $slope $known $shape]
 }
 
@@ -403,11 +586,11 @@ proc ::prodera::measure::constraint_draw {session cell context arc edge data clo
 }
 
 # Command that runs one probe of a constraint point at a separation
-proc ::prodera::measure::Evaluator {session cell context arc edge data clock load reference} {
+proc ::prodera::measure::Evaluator {session cell context arc edge data clock load reference {cycle ""}} {
     set evaluate [list ::prodera::measure::constraint_run $session $cell $context $arc $edge $data $clock $load]
-    return [list apply {{evaluate reference separation} {
-        {*}$evaluate $separation $reference
-    }} $evaluate $reference]
+    return [list apply {{evaluate reference cycle separation} {
+        {*}$evaluate $separation $reference $cycle
+    }} $evaluate $reference $cycle]
 }
 
 package provide prodera::measure 0.1

@@ -199,7 +199,13 @@ proc ::prodera::model::Table {entry nominal results index1 index2 size count fit
             }
             set variance [::prodera::stats::variance $values]
             set mean [::prodera::stats::mean $values]
+
+            # Take the shift against the nominal run loaded as the samples were
             set key [::prodera::char::at $quantity $x $y]
+            set shared [::prodera::char::at [regsub {^d\.} $quantity s.] $x $y]
+            if {[dict exists $nominal $shared]} {
+                set key $shared
+            }
             if {![dict exists $nominal $key]} {
                 return -code error -errorcode {PRODERA MODEL} "the nominal run has no $key"
             }

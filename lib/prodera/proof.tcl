@@ -1,0 +1,432 @@
+# Studies and checks of the start state and the output loads
+
+package require prodera::char
+package require prodera::stats
+package require prodera::lookup
+package require prodera::draws
+
+namespace eval ::prodera::proof {
+    # Gaps of the start study (ns)
+    variable gaps {1.0 3.0 10.0}
+
+    # Points of the off-grid constraint gate: {data clock} in ns, in the first
+    # interval, inside and in the last interval of both axes
+    variable gate_points {{0.03 0.04} {0.8 0.25} {2.2 2.3}}
+
+    # Bound of the gate: 5 % of the direct value or 2 ps, whichever is larger
+    variable gate_bound {pct 5.0 abs 0.002}
+}
+
+# Start voltages of every case after conditioning runs with one gap
+proc ::prodera::proof::Starts {session cell context gap} {
+    set starts [dict create]
+    foreach entry [::prodera::char::cases $cell] {
+        lassign $entry key case levels
+        dict set starts $key [::prodera::measure::condition $session $cell $context $case $levels \
+            [dict get $context first_transition] [dict get $::prodera::char::conditioning pulse] $gap]
+    }
+    return $starts
+}
+
+# Points of the start study: the corners and the centre of the constraint start index
+proc ::prodera::proof::StudyPoints {corner} {
+    set index [::prodera::char::constraint_start $corner]
+    set first [lindex $index 0]
+    set last [lindex $index end]
+    set centre [lindex $index [expr {[llength $index] / 2}]]
+    return [list [list $first $first] [list $first $last] [list $last $first] [list $last $last] [list $centre $centre]]
+}
+
+# Setup and hold of every pair at the study points, from one start
+#
+# Returns a dict {quantity data clock} -> value (ns).
+proc ::prodera::proof::Thresholds {session cell context load points} {
+    set found [dict create]
+    foreach pair [::prodera::char::pairs $cell] {
+        lassign [lindex $pair 0] setup edge
+        foreach point $points {
+            lassign $point data clock
+            set reference [::prodera::measure::reference $session $cell $context $setup $edge $data $clock $load]
+            foreach member [lsearch -all -inline -not -exact $pair {}] {
+                lassign $member arc arcEdge
+                set guess [expr {[string match setup* [dict get $arc type]] ? 0.1 : 0.0}]
+                set result [::prodera::measure::constraint_point $session $cell $context $arc $arcEdge \
+                    $data $clock $load $reference $guess 0.02 [dict get $::prodera::char::search nominal]]
+                dict set found [list c.[dict get $arc type].$arcEdge $data $clock] [dict get $result value]
+            }
+        }
+    }
+    return $found
+}
+
+# Study of the start state: the DC start against conditioning gaps
+#
+# Returns a dict: starts (their names in order), values ({quantity data
+# clock} -> {start -> value}) and choice (the start to characterise from, or
+# a list of two starts whose later value is written).
+proc ::prodera::proof::start_study {name corner} {
+    variable gaps
+    set cell [::prodera::measure::cell $name]
+    set context [::prodera::measure::context $corner]
+    set load [dict get $context first_load]
+    set points [StudyPoints $corner]
+    set folder [::prodera::char::folder $corner $name start-study]
+    ::prodera::char::prepare $folder $cell $corner [dict get [::prodera::kit::corner $corner] section] \
+        "$name start study" start-study
+    set session [::prodera::ngspice::start $folder deck.sp]
+    set values [dict create]
+    set names {}
+    try {
+        ::prodera::ngspice::run $session [list [::prodera::measure::saved $cell 1]]
+        set variants [list dc [dict replace $cell start dc]]
+        foreach gap $gaps {
+            lappend variants "$gap ns" [dict replace $cell starts [Starts $session $cell $context $gap]]
+        }
+        foreach {label variant} $variants {
+            lappend names $label
+            puts "start study: $label"
+            dict for {key value} [Thresholds $session $variant $context $load $points] {
+                dict set values $key $label $value
+            }
+        }
+    } finally {
+        ::prodera::ngspice::stop $session
+    }
+    return [dict create starts $names values $values \
+        choice [latest $values $names [dict get $::prodera::char::search nominal]]]
+}
+
+# Start that is latest at every point, or the two to run together
+#
+# A start is latest at a point when no other start's value there exceeds its
+# own by more than the tolerance. The first start, in the given order, that
+# is latest everywhere is chosen; where none is, the two starts that are
+# latest at the most points are returned.
+proc ::prodera::proof::latest {values starts tolerance} {
+    if {![dict size $values]} {
+        return -code error -errorcode {PRODERA STUDY} "the start study has no values"
+    }
+    set counts [dict create]
+    foreach start $starts {
+        dict set counts $start 0
+    }
+    dict for {key row} $values {
+        foreach start $starts {
+            if {![dict exists $row $start] || ![::prodera::stats::finite [dict get $row $start]]} {
+                return -code error -errorcode {PRODERA STUDY} "the start study has no value of $key from $start"
+            }
+        }
+        set top [tcl::mathfunc::max {*}[dict values $row]]
+        foreach start $starts {
+            if {$top - [dict get $row $start] <= $tolerance} {
+                dict incr counts $start
+            }
+        }
+    }
+    foreach start $starts {
+        if {[dict get $counts $start] == [dict size $values]} {
+            return [list $start]
+        }
+    }
+    set ranked [lsort -stride 2 -index 1 -integer -decreasing $counts]
+    return [list [lindex $ranked 0] [lindex $ranked 2]]
+}
+
+# Direct nominal searches of setup and hold at the gate points
+#
+# Each run holds the preceding clock cycle itself: it starts with only the
+# storage nodes held, pulses the clock as a conditioning run does, and waits
+# the characterisation's gap before the measured edges. Returns one dict a
+# value: quantity, data, clock and direct (empty, with error, where the search
+# failed).
+proc ::prodera::proof::gate_direct {name corner library} {
+    variable gate_points
+    set cell [::prodera::measure::cell $name]
+    set context [::prodera::measure::context $corner]
+    set load [dict get $context first_load]
+    set conditioning $::prodera::char::conditioning
+    set cases [dict create]
+    foreach entry [::prodera::char::cases $cell] {
+        dict set cases [lindex $entry 0] [lrange $entry 1 2]
+    }
+    set folder [::prodera::char::folder $corner $name gate]
+    ::prodera::char::prepare $folder $cell $corner [dict get [::prodera::kit::corner $corner] section] \
+        "$name off-grid constraint gate" gate
+    set session [::prodera::ngspice::start $folder deck.sp]
+    set records {}
+    try {
+        ::prodera::ngspice::run $session [list [::prodera::measure::saved $cell]]
+        foreach pair [::prodera::char::pairs $cell] {
+            set members [lsearch -all -inline -not -exact $pair {}]
+            foreach point $gate_points {
+                lassign $point data clock
+                set cycles [dict create]
+                foreach member $members {
+                    lassign $member arc edge
+                    lassign [dict get $cases constraint.[dict get $arc type].$edge] case levels
+                    dict set cycles $member [::prodera::measure::history $cell $context $case $levels \
+                        [dict get $context first_transition] [dict get $conditioning pulse] [dict get $conditioning gap]]
+                }
+                lassign [lindex $members 0] setup setupEdge
+                set reference [::prodera::measure::reference $session $cell $context $setup $setupEdge \
+                    $data $clock $load [dict get $cycles [lindex $members 0]]]
+                foreach member $members {
+                    lassign $member arc edge
+                    set quantity c.[dict get $arc type].$edge
+                    set record [dict create quantity $quantity data $data clock $clock direct "" error ""]
+                    try {
+                        set guess [Lookup $library $cell $arc $edge $data $clock]
+                        set found [::prodera::measure::constraint_point $session $cell $context $arc $edge \
+                            $data $clock $load $reference $guess 0.002 [dict get $::prodera::char::search nominal] \
+                            {} 1.0 {} [dict get $cycles $member]]
+                        dict set record direct [dict get $found value]
+                    } trap {PRODERA} {message} {
+                        dict set record error $message
+                    }
+                    puts [format "gate: %s at %s, %s: direct %s" $quantity $data $clock [dict get $record direct]]
+                    lappend records $record
+                }
+            }
+        }
+    } finally {
+        ::prodera::ngspice::stop $session
+    }
+    return $records
+}
+
+# Interpolated Liberty value of a constraint arc at a point
+proc ::prodera::proof::Lookup {library cell arc edge data clock} {
+    lassign [::prodera::lookup::table $library [dict get $cell name] [dict get $arc pin] [dict get $arc related] \
+        [dict get $arc type] ${edge}_constraint] index1 index2 values
+    return [::prodera::table::interpolate $index1 $index2 $values $data $clock]
+}
+
+# Hold each direct value to the interpolated Liberty value
+#
+# expected is a list of {quantity data clock}; liberty maps each such key to
+# the interpolated value. Returns a dict: failed (a count) and lines, one a
+# value, each starting with pass or FAIL.
+proc ::prodera::proof::gate_judge {records expected liberty} {
+    variable gate_bound
+    set lines {}
+    set failed 0
+    foreach key $expected {
+        lassign $key quantity data clock
+        set label "$quantity at $data, $clock ns"
+        set record ""
+        foreach candidate $records {
+            if {[dict get $candidate quantity] eq $quantity && [dict get $candidate data] == $data
+                && [dict get $candidate clock] == $clock} {
+                set record $candidate
+            }
+        }
+        if {$record eq "" || ![::prodera::stats::finite [dict get $record direct]]} {
+            set reason [expr {$record eq "" ? "no direct search" : "no direct value ([dict get $record error])"}]
+            lappend lines "FAIL $label: $reason"
+            incr failed
+            continue
+        }
+        if {![dict exists $liberty $key] || ![::prodera::stats::finite [dict get $liberty $key]]} {
+            lappend lines "FAIL $label: no Liberty value"
+            incr failed
+            continue
+        }
+        set direct [dict get $record direct]
+        set value [dict get $liberty $key]
+        set allowed [expr {max([dict get $gate_bound pct] / 100.0 * abs($direct), [dict get $gate_bound abs])}]
+        set error [expr {$value - $direct}]
+        set verdict [expr {abs($error) <= $allowed ? "pass" : "FAIL"}]
+        if {$verdict eq "FAIL"} {
+            incr failed
+        }
+        lappend lines [format "%s %s: Liberty %.2f ps, direct %.2f ps, error %+.2f ps, allowed %.2f ps" \
+            $verdict $label [expr {1000 * $value}] [expr {1000 * $direct}] [expr {1000 * $error}] [expr {1000 * $allowed}]]
+    }
+    return [dict create failed $failed lines $lines]
+}
+
+# Run the off-grid constraint gate of a cell against a Liberty file
+proc ::prodera::proof::gate {name corner path} {
+    variable gate_points
+    set library [::prodera::lookup::read $path]
+    set cell [::prodera::measure::cell $name]
+    set pairs [::prodera::char::pairs $cell]
+
+    # Refuse a gate point that lies on an index
+    set expected {}
+    set liberty [dict create]
+    foreach pair $pairs {
+        foreach member [lsearch -all -inline -not -exact $pair {}] {
+            lassign $member arc edge
+            lassign [::prodera::lookup::table $library $name [dict get $arc pin] [dict get $arc related] \
+                [dict get $arc type] ${edge}_constraint] index1 index2
+            foreach point $gate_points {
+                lassign $point data clock
+                if {$data in $index1 || $clock in $index2} {
+                    return -code error -errorcode {PRODERA GATE} "gate point $data, $clock lies on the index of [dict get $arc type] $edge"
+                }
+                set key [list c.[dict get $arc type].$edge $data $clock]
+                lappend expected $key
+                dict set liberty $key [Lookup $library $cell $arc $edge $data $clock]
+            }
+        }
+    }
+    return [gate_judge [gate_direct $name $corner $library] $expected $liberty]
+}
+
+# Sigma of each output with the others loaded alike and at the first load
+#
+# At two points of the delay sigma grid (the first and the last transition,
+# both at the last load), every draw of samples is measured three ways with
+# the same mismatch: all outputs at the point's load, as the Monte Carlo jobs
+# run, and each output alone at that load with the others at the first load,
+# as the tables are made. Returns one dict a point, case and output: the
+# sample sigma and mean of both ways (ns), and the nominal delay both ways.
+proc ::prodera::proof::loads {name corner samples} {
+    set cell [::prodera::char::conditioned [::prodera::measure::cell $name] $corner]
+    set context [::prodera::measure::context $corner]
+    set delay [::prodera::char::read_results [file join [::prodera::char::folder $corner $name nominal-delay] results.txt]]
+    set grid [dict get $::prodera::char::grids delay]
+    set transitions [::prodera::table::subset [::prodera::char::index $delay delay 1] $grid]
+    set load [lindex [::prodera::table::subset [::prodera::char::index $delay delay 2] $grid] end]
+    set points [list [list [lindex $transitions 0] $load] [list [lindex $transitions end] $load]]
+    set base [dict get $::prodera::char::seeds A]
+
+    set folder [::prodera::char::folder $corner $name loads]
+    set found {}
+    foreach section [list [dict get [::prodera::kit::corner $corner] section] [dict get [::prodera::kit::corner $corner] mismatch_section]] {
+        ::prodera::char::prepare $folder $cell $corner $section "$name output loads ($section)" loads
+        set session [::prodera::ngspice::start $folder deck.sp]
+        try {
+            ::prodera::ngspice::run $session [list [::prodera::measure::saved $cell]]
+            set draws [expr {[string match *mismatch $section] ? $samples : {nominal}}]
+            foreach point $points {
+                lassign $point transition pointLoad
+                dict for {case entry} [dict get $cell cases] {
+                    set outputs [dict keys [dict get $entry outputs]]
+                    set position [lsearch -exact [::prodera::char::sample_points $cell $delay [::prodera::char::nominal_pairs $cell $corner]] \
+                        [list delay $case $transition $pointLoad]]
+                    foreach draw $draws {
+                        if {$draw ne "nominal"} {
+                            ::prodera::ngspice::run $session [list "setseed [expr {$base + 1000 * $draw + $position}]" \
+                                mc_source [::prodera::measure::saved $cell]]
+                        }
+                        set shared [::prodera::measure::delay_point $session $cell $context $case $transition $pointLoad]
+                        foreach pin $outputs {
+                            set alone [::prodera::measure::delay_point $session $cell $context $case $transition $pointLoad "" $pin]
+                            dict lappend values [list $transition $pointLoad $case $pin $draw] \
+                                [dict get $shared $pin.delay] [dict get $alone $pin.delay]
+                        }
+                    }
+                }
+            }
+        } finally {
+            ::prodera::ngspice::stop $session
+        }
+    }
+
+    # Reduce the draws of each point, case and output
+    foreach point $points {
+        lassign $point transition pointLoad
+        dict for {case entry} [dict get $cell cases] {
+            foreach {pin direction} [dict get $entry outputs] {
+                set shared {}
+                set alone {}
+                foreach draw $samples {
+                    lassign [dict get $values [list $transition $pointLoad $case $pin $draw]] one two
+                    lappend shared $one
+                    lappend alone $two
+                }
+                lassign [dict get $values [list $transition $pointLoad $case $pin nominal]] nominalShared nominalAlone
+                lappend found [dict create transition $transition load $pointLoad case $case pin $pin direction $direction \
+                    shared [::prodera::stats::sigma $shared] alone [::prodera::stats::sigma $alone] \
+                    shared_mean [::prodera::stats::mean $shared] alone_mean [::prodera::stats::mean $alone] \
+                    nominal_shared $nominalShared nominal_alone $nominalAlone]
+            }
+        }
+    }
+    return $found
+}
+
+# Thresholds of Monte Carlo draws from nominal and from their own conditioning
+#
+# At each point, every draw of samples (seed set A, the pair's position in a
+# sample) is searched twice at the full search's tolerance: from the start
+# voltages of the nominal conditioning run, as characterisation does, and
+# from those of a conditioning run with the draw's own mismatch. Returns one
+# dict a draw and quantity: quantity, data, clock, sample, nominal and own.
+proc ::prodera::proof::draw_starts {name corner points samples} {
+    set cell [::prodera::char::conditioned [::prodera::measure::cell $name] $corner]
+    set context [::prodera::measure::context $corner]
+    set load [dict get $context first_load]
+    set delay [::prodera::char::read_results [file join [::prodera::char::folder $corner $name nominal-delay] results.txt]]
+    set constraint [::prodera::char::nominal_pairs $cell $corner]
+    set sampled [::prodera::char::sample_points $cell $delay $constraint]
+    set base [dict get $::prodera::char::seeds A]
+    set conditioning $::prodera::char::conditioning
+    set cases [dict create]
+    foreach entry [::prodera::char::cases $cell] {
+        dict set cases [lindex $entry 0] [lrange $entry 1 2]
+    }
+    set folder [::prodera::char::folder $corner $name draw-starts]
+    ::prodera::char::prepare $folder $cell $corner [dict get [::prodera::kit::corner $corner] mismatch_section] \
+        "$name draws from their own conditioning" draw-starts
+    set session [::prodera::ngspice::start $folder deck.sp]
+    set records {}
+    try {
+        ::prodera::ngspice::run $session [list [::prodera::measure::saved $cell 1]]
+        set number 0
+        foreach pair [::prodera::char::pairs $cell] {
+            set members [lsearch -all -inline -not -exact $pair {}]
+            lassign [lindex $members 0] setup setupEdge
+            foreach point $points {
+                lassign $point data clock
+                set position [lsearch -exact $sampled [list constraint $number $data $clock]]
+                if {$position < 0} {
+                    return -code error -errorcode {PRODERA PROOF} "$data, $clock is no constraint point of a sample"
+                }
+                set plan [::prodera::char::PointPlan $cell [list constraint $number $data $clock] $delay $constraint]
+                foreach sample $samples {
+                    set seed [expr {$base + 1000 * $sample + $position}]
+                    ::prodera::ngspice::run $session [list "setseed $seed" mc_source [::prodera::measure::saved $cell 1]]
+
+                    # Condition every case of the pair again with this draw
+                    set own $cell
+                    foreach member $members {
+                        lassign $member arc edge
+                        set key constraint.[dict get $arc type].$edge
+                        lassign [dict get $cases $key] case levels
+                        dict set own starts $key [::prodera::measure::condition $session $cell $context $case $levels \
+                            [dict get $context first_transition] [dict get $conditioning pulse] [dict get $conditioning gap]]
+                    }
+                    set found [dict create]
+                    foreach {label variant} [list nominal $cell own $own] {
+                        set reference [::prodera::measure::reference $session $variant $context $setup $setupEdge $data $clock $load]
+                        foreach member $members {
+                            lassign $member arc edge
+                            set quantity c.[dict get $arc type].$edge
+                            set result [::prodera::measure::constraint_point $session $variant $context $arc $edge \
+                                $data $clock $load $reference [dict get $plan start $quantity] \
+                                [::prodera::char::sample_step $data $clock] $::prodera::draws::fine {} \
+                                [::prodera::search::slope [dict get $plan trace $quantity] [dict get $plan start $quantity]] \
+                                [list [dict get $plan trace $quantity] [dict get $plan start $quantity]]]
+                            dict set found $quantity $label [dict get $result value]
+                        }
+                    }
+                    dict for {quantity both} $found {
+                        lappend records [dict create quantity $quantity data $data clock $clock sample $sample seed $seed \
+                            nominal [dict get $both nominal] own [dict get $both own]]
+                        puts [format "draw start: %s at %s, %s sample %d: nominal %.4f ps, own %.4f ps" $quantity $data $clock $sample \
+                            [expr {1000 * [dict get $both nominal]}] [expr {1000 * [dict get $both own]}]]
+                    }
+                }
+            }
+            incr number
+        }
+    } finally {
+        ::prodera::ngspice::stop $session
+    }
+    return $records
+}
+
+package provide prodera::proof 0.1

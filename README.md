@@ -40,6 +40,7 @@ You can also call the steps one at a time:
 | command | does |
 |---|---|
 | `bin/prodera kit` | prints the kit folder, the corner table and the mismatch parameters with their values |
+| `bin/prodera nominal conditioning CELL CORNER` | the start voltages of every case of a sequential cell, from nominal conditioning runs |
 | `bin/prodera nominal delay CELL CORNER` | nominal delay and transition tables on a refined index, and pin capacitances |
 | `bin/prodera nominal constraint CELL CORNER PAIR STAGE SLICE` | one slice of one stage of that pair's refinement |
 | `bin/prodera nominal constraint CELL CORNER PAIR` | nominal setup and hold of one setup and hold pair on its own refined index, gathered from its stages |
@@ -51,6 +52,10 @@ You can also call the steps one at a time:
 | `bin/prodera draws check CORNER CELL` | the same for 8 of those draws, each pair held within the sample tolerance (part of `make check`) |
 | `bin/prodera watch FILE COMMAND...` | runs a command and writes the peak of resident memory summed over its processes |
 | `bin/prodera budget CORNER TIMELOG MEMLOG RUNS CELL...` | the costs in `reports/budget.md` |
+| `bin/prodera starts CORNER CELL` | the study of the start state in `reports/conditioning.md` |
+| `bin/prodera loads CORNER CELL` | sigma with the outputs loaded alike and apart in `reports/loads.md` |
+| `bin/prodera draw-starts CORNER CELL` | draws searched from nominal and from their own conditioning in `reports/conditioning-draws.md` |
+| `bin/prodera gate CORNER CELL LIBERTY` | the off-grid constraint gate (part of `make check`) |
 
 prodera characterises the `ihp-sg13g2` kit only. The Makefile sets `PDK=ihp-sg13g2`; any other value stops every command with a message that names it.
 
@@ -67,8 +72,8 @@ The committed library `liberty/prodera_typ_1p20V_25C.lib` was built by `make rep
 
 | figure | value |
 |---|---|
-| median error of delays and slews against the kit's tables (1584 entries) | 4.1 % |
-| median error of setup and hold against the kit's tables, not judged | 5.5 % |
+| median error of delays and slews against the kit's tables (1584 entries) | 3.8 % |
+| median error of setup and hold against the kit's tables, not judged | 6.9 % |
 | delay and slew items within 5 % or 2 ps of ngspice | 24 of 24 |
 | setup and hold items that hold when simulated again | 4 of 4 |
 
@@ -84,6 +89,12 @@ Every setup and hold value is the least passing separation that a search tried, 
 
 A Monte Carlo draw of a setup and hold pair is one reference run at a 2 ns separation and the two searches that share it. Each search starts at the nominal threshold and places its second probe by the nominal margin slope, read from the nominal search's trace. A probe far from the limit is placed by the shape of the nominal margin, taken as shifted by the draw. `make draws-report` searches 40 draws of sg13g2_dfrbp_1 (samples 0 to 9 of seed set A, setup and hold at the smallest and the largest transitions) both this way and by a full search at a 0.1 ps tolerance, and writes `reports/draws.md` with every draw's difference and the sigma of each point's 10 draws by either search. The two sigmas of a point must agree within 3 %. `make check` searches 8 of these draws both ways again and fails when a pair differs by more than the sample tolerance.
 
+`make check` also holds the written setup and hold to direct nominal searches at three points off the constraint index in both axes (0.03 and 0.04 ns in the first interval, 0.8 and 0.25 ns inside, 2.2 and 2.3 ns in the last interval), setup and hold, rise and fall. Each run of these searches holds the preceding clock cycle itself instead of starting from held voltages. The interpolated Liberty value must lie within 5 % or 2 ps of the direct value, and a miss fails `make check`.
+
+A flip-flop in a design is clocked every cycle, and its floating stack nodes carry the charge that the last clock edge left (net9 of sg13g2_dfrbp_1 sits near -0.2 V after a clock edge, while an operating point with only the storage nodes held puts it near +0.05 V). Every run of a sequential cell therefore starts from the state of a clocked cell. A nominal conditioning run, one a case and corner, pulses the clock for 0.5 ns with the case's old data (`history` in the cell description), switches the inputs to the case's start levels 0.2 ns after the clock falls, and runs on for a gap of 1 ns after the pulse ends, all edges at the first index transition. The voltage of every node of the cell's netlist but the supplies and the inputs at the end of that gap is held through the operating point of every run of the case, nominal and Monte Carlo, and let go 6 ps into the transient. A conditioning run that does not end in the case's state stops the job. The gap comes from `reports/conditioning.md`, which searches setup and hold at the corners and the centre of the constraint index from the DC start and from gaps of 1, 3 and 10 ns; the 1 ns gap gives the latest value at every point. `reports/conditioning-draws.md` searches 40 Monte Carlo draws both from the nominal start voltages and from a conditioning run with each draw's own mismatch. 39 of them move by 0.4 ps or less, but one slow-data hold moves by 1.55 ps, more than the sample tolerance of 1 ps, so that item stands on the pending list.
+
+Each output is measured with the other outputs at the first load of the index (1 fF), because a timer looks a pin's delay up from that pin's load alone. The Monte Carlo runs load all outputs of a case alike, so that one run measures them all, and their mean shift is taken against a nominal run loaded the same way. `reports/loads.md` shows, on the same draws, that this loading changes no output's sigma by 3 % or more.
+
 Sigma comes from 100 Monte Carlo samples of the corner's mismatch section (`mos_tt_mismatch`), with a fresh mismatch draw for every measured point. The delay and transition sigma grid is 5 by 5 points of the refined index, the setup and hold grid 3 by 3. The variance of delay, setup and hold tables is fitted with a full quadratic in the two transitions, or transition and load, weighted by its sampling variance and accepted below the chi-square point of level 0.001 divided by the number of fits in the run. A rejected fit takes its arc out of the library. Transition sigma is taken point by point and interpolated, because no smooth form fits it (see `doc/design_review.rst`).
 
 Results are cached in `build/cache/`, keyed by the SHA-256 of the deck, every file that ngspice opens for it, the kit's OSDI binaries, `PDK_ROOT`, the output of `ngspice -v` and prodera's runner code, so that a change to the kit or to the code runs again.
@@ -93,7 +104,7 @@ Results are cached in `build/cache/`, keyed by the SHA-256 of the deck, every fi
 | path | contents |
 |---|---|
 | `bin/prodera` | command line |
-| `lib/prodera/` | Tcl packages: kit, deck, ngspice, cache, stats, fit, table, search, measure, char, model, liberty |
+| `lib/prodera/` | Tcl packages: kit, deck, ngspice, cache, stats, fit, table, search, measure, char, model, liberty, draws, proof, lookup |
 | `cells/` | one description a cell: ports, function, storage nodes, stimulus cases and arcs |
 | `decks/cell.sp` | the ngspice deck template |
 | `signoff/` | sign-off configuration, the locked limits files and the pending list |
