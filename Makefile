@@ -31,7 +31,7 @@ slice_numbers := $(shell seq 0 $$(($(SLICES) - 1)))
 # Run folders of one stage: $(1) corner, $(2) cell, $(3) pair, $(4) stage
 stage_results = $(foreach slice,$(slice_numbers),build/run/$(1)-$(2)-nominal-constraint-$(3)-s$(4)-$(slice)/results.txt)
 
-.PHONY: all check test ci-sample pending reports draws-report studies clean
+.PHONY: all check test ci-sample pending reports draws-report studies seed-check benches release clean
 
 all: $(foreach corner,$(CORNERS),build/liberty/prodera_$(corner).lib)
 
@@ -55,13 +55,32 @@ build/run/$(2)-$(1)-nominal-constraint-$(pair)/results.txt: $(call stage_results
 $(foreach first,$(FIRSTS),
 build/run/$(2)-$(1)-sample-A-$(first)/results.txt: build/run/$(2)-$(1)-nominal-delay/results.txt $(foreach pair,$(call pairs,$(1)),build/run/$(2)-$(1)-nominal-constraint-$(pair)/results.txt)
 	$(PRODERA) sample $(1) $(2) A $(first) $(CHUNK)
+
+build/run/$(2)-$(1)-sample-B-delay-$(first)/results.txt: build/run/$(2)-$(1)-nominal-delay/results.txt $(foreach pair,$(call pairs,$(1)),build/run/$(2)-$(1)-nominal-constraint-$(pair)/results.txt)
+	$(PRODERA) sample $(1) $(2) B $(first) $(CHUNK) delay
+
+build/run/$(2)-$(1)-sample-B-$(first)/results.txt: build/run/$(2)-$(1)-nominal-delay/results.txt $(foreach pair,$(call pairs,$(1)),build/run/$(2)-$(1)-nominal-constraint-$(pair)/results.txt)
+	$(PRODERA) sample $(1) $(2) B $(first) $(CHUNK)
 )
 
 build/char/$(2)/$(1).A.tcl: $(foreach first,$(FIRSTS),build/run/$(2)-$(1)-sample-A-$(first)/results.txt)
 	$(PRODERA) fit $(1) $(2) A $(3)
 
-build/liberty/$(2)/$(1).lib: build/char/$(2)/$(1).A.tcl
+build/char/$(2)/$(1).B.tcl: $(foreach first,$(FIRSTS),build/run/$(2)-$(1)-sample-B-delay-$(first)/results.txt)
+	$(PRODERA) fit $(1) $(2) B $(3)
+
+build/char/$(2)/$(1).seed.tcl: build/char/$(2)/$(1).A.tcl build/char/$(2)/$(1).B.tcl signoff/pending
+	$(PRODERA) seed-check $(2) $(1) delay
+
+build/liberty/$(2)/$(1).lib: build/char/$(2)/$(1).A.tcl build/char/$(2)/$(1).seed.tcl
 	$(PRODERA) liberty $(1) $(2)
+
+# Seed set B on every table of the cell, for a release
+seed-check-$(2)-$(1): $(foreach first,$(FIRSTS),build/run/$(2)-$(1)-sample-B-$(first)/results.txt) build/char/$(2)/$(1).A.tcl
+	$(PRODERA) fit $(1) $(2) B $(3)
+	$(PRODERA) seed-check $(2) $(1) all
+	mkdir -p reports/$(2)
+	cp build/char/$(2)/$(1).seed.md reports/$(2)/$(1).seed.md
 endef
 
 $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(eval $(call cell_rules,$(cell),$(corner),$(CELLS)))))
@@ -84,7 +103,22 @@ check: test
 test:
 	tclsh tests/all.tcl
 
-ci-sample: build/liberty/prodera_$(CI_CORNER).lib build/draws/$(CI_CORNER)-sg13g2_dfrbp_1.txt build/gate/$(CI_CORNER)-sg13g2_dfrbp_1.txt
+# The independent sigma benches and the sign-off configurations with their bounds
+benches: build/liberty/prodera_$(CI_CORNER).lib
+	$(PRODERA) benches $(CI_CORNER)
+
+# The release sign-off of every cell and corner built
+release: all
+	signoff run signoff/prodera.toml
+
+# Seed set B on every table of every cell and corner built
+seed-check: $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),seed-check-$(corner)-$(cell)))
+
+ci-sample: build/liberty/prodera_$(CI_CORNER).lib build/draws/$(CI_CORNER)-sg13g2_dfrbp_1.txt build/gate/$(CI_CORNER)-sg13g2_dfrbp_1.txt build/hand/$(CI_CORNER).txt
+
+# Hand checks of a sample sigma and of a pin capacitance
+build/hand/%.txt: build/liberty/prodera_%.lib
+	$(PRODERA) hand $* $<
 
 # Setup and hold of the written library held to direct searches off its index
 build/gate/%-sg13g2_dfrbp_1.txt: build/liberty/prodera_%.lib
@@ -110,4 +144,4 @@ pending:
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
 
 clean:
-	rm -rf build/run build/char build/liberty build/signoff build/draws build/gate
+	rm -rf build/run build/char build/liberty build/signoff build/draws build/gate build/hand

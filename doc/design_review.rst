@@ -36,14 +36,18 @@ A row whose part is not built yet names its pending row in
      - high
      - Independent draws a grid point, 5 by 5 and 3 by 3 sigma grids pooled by
        the variance fit.
-     - ``lib/prodera/char.tcl`` (one ``setseed`` and ``mc_source`` a point).
-       The seed set B check is ``prodera-plan:check/seed-set-B``.
+     - ``lib/prodera/char.tcl`` (one ``setseed`` and ``mc_source`` a point);
+       the seed check of ``make check`` on every delay and transition table
+       of the CI sample, and ``make seed-check`` on every table, with the
+       predicted chance of a false fail in ``reports/typ_1p20V_25C/``
+       (SEED_RUN); ``tests/seed.test``.
    * - 4
      - A fixed 0.1 % acceptance rejects correct fits when there are many.
      - high
      - Test level 0.001/F, F the number of fits in the run.
      - ``tests/fit.test`` (cases just over and just under the limit);
-       ``bin/prodera fit`` counts F from the cells of the run.
+       ``bin/prodera fit`` counts F from the cells of the run; every fit of
+       the cell reports of ``make reports`` at typ_1p20V_25C was accepted.
    * - 5
      - Constraint interpolation error inside the kit's first interval.
      - high

@@ -782,13 +782,19 @@ proc ::prodera::char::sample_points {cell delay constraint} {
 }
 
 # Monte Carlo job: samples first to first+count-1 of a seed set
-proc ::prodera::char::sample {name corner set first count} {
+#
+# kinds all measures every point of a sample; kinds delay only its delay
+# points, each with the seed that it has among all points.
+proc ::prodera::char::sample {name corner set first count {kinds all}} {
     variable seeds
     variable search
     variable grids
     set cell [conditioned [::prodera::measure::cell $name] $corner]
     if {![dict exists $seeds $set]} {
         return -code error -errorcode {PRODERA INPUT} "no seed set $set; the sets are [dict keys $seeds]"
+    }
+    if {$kinds ni {all delay}} {
+        return -code error -errorcode {PRODERA INPUT} "sample kinds are all or delay, not \"$kinds\""
     }
     ::prodera::kit::mismatch
 
@@ -801,10 +807,11 @@ proc ::prodera::char::sample {name corner set first count} {
         lappend starts [PointPlan $cell $point $delay $constraint]
     }
     set plan [list sample $name $corner set $set base [dict get $seeds $set] first $first count $count \
-        search $search grids $grids mismatch [::prodera::kit::mismatch] points $starts]
+        kinds $kinds search $search grids $grids mismatch [::prodera::kit::mismatch] points $starts]
     set section [dict get [::prodera::kit::corner $corner] mismatch_section]
-    return [job [folder $corner $name sample-$set-$first] $cell $corner $section $plan \
-        [list ::prodera::char::Samples $cell $corner [dict get $seeds $set] $first $count $starts]]
+    set tag sample-$set-[expr {$kinds eq "all" ? "" : "$kinds-"}]$first
+    return [job [folder $corner $name $tag] $cell $corner $section $plan \
+        [list ::prodera::char::Samples $cell $corner [dict get $seeds $set] $first $count $starts $kinds]]
 }
 
 # Nominal results of every constraint pair of a cell, by pair number
@@ -856,7 +863,7 @@ proc ::prodera::char::PointPlan {cell point delay constraint} {
 # Every point of every sample is a fresh mismatch draw: setseed, then
 # mc_source, which parses the deck again and draws every agauss anew. Sources
 # and loads are then set by alter, which keeps the draw.
-proc ::prodera::char::Samples {cell corner base first count plans session} {
+proc ::prodera::char::Samples {cell corner base first count plans kinds session} {
     variable failures
     set context [::prodera::measure::context $corner]
     set load [lindex [index [read_results [file join [folder $corner [dict get $cell name] nominal-delay] results.txt]] delay 2] 0]
@@ -865,6 +872,9 @@ proc ::prodera::char::Samples {cell corner base first count plans session} {
         foreach plan $plans {
             set seed [expr {$base + 1000 * $sample + $position}]
             incr position
+            if {$kinds eq "delay" && [lindex [dict get $plan point] 0] ne "delay"} {
+                continue
+            }
             ::prodera::ngspice::run $session [list "setseed $seed" mc_source [::prodera::measure::saved $cell]]
             set point [dict get $plan point]
             try {
@@ -1065,7 +1075,7 @@ proc ::prodera::char::cost {name corner} {
         set results [dict create]
         set failures {}
         set start [clock microseconds]
-        Samples $cell $corner [dict get $seeds A] 0 1 $plans $session
+        Samples $cell $corner [dict get $seeds A] 0 1 $plans all $session
         set sample [expr {([clock microseconds] - $start) / 1e6}]
     } finally {
         ::prodera::ngspice::stop $session

@@ -4,6 +4,7 @@ package require prodera::char
 package require prodera::stats
 package require prodera::lookup
 package require prodera::draws
+package require prodera::model
 
 namespace eval ::prodera::proof {
     # Gaps of the start study (ns)
@@ -427,6 +428,196 @@ proc ::prodera::proof::draw_starts {name corner points samples} {
         ::prodera::ngspice::stop $session
     }
     return $records
+}
+
+# Sample sigma of one point from the raw results lines, by awk
+#
+# Reads every line "kN.QUANTITY@X@Y = VALUE" of the given results files and
+# returns {count sigma}, sigma with n-1 in the denominator, from a two-pass
+# calculation that shares no code with prodera's statistics.
+proc ::prodera::proof::raw_sigma {files quantity x y} {
+    if {![llength $files]} {
+        return -code error -errorcode {PRODERA HAND} "no results files to read"
+    }
+    set pattern "^k\[0-9\]+\\.[string map {. \\.} [::prodera::char::at $quantity $x $y]]\$"
+    set program {
+        $1 ~ pattern && $2 == "=" { values[n++] = $3 }
+        END {
+            if (n < 2) { print n, "none"; exit }
+            for (i = 0; i < n; i++) total += values[i]
+            mean = total / n
+            for (i = 0; i < n; i++) squares += (values[i] - mean) ^ 2
+            printf "%d %.12g\n", n, sqrt(squares / (n - 1))
+        }
+    }
+    set program [string map [list pattern "/$pattern/"] $program]
+    set reply [exec awk $program {*}$files]
+    lassign $reply count sigma
+    if {$sigma eq "none"} {
+        return -code error -errorcode {PRODERA HAND} "the results hold $count values of [::prodera::char::at $quantity $x $y]"
+    }
+    return [list $count $sigma]
+}
+
+# Verdicts of the hand check of a sample sigma
+#
+# The recomputed sigma must equal the model's sample sigma at the point
+# within one part in a million, and the written sigma must lie within 20 %
+# of it, which a factor of 2 or the other edge's sigma would not.
+proc ::prodera::proof::sigma_verdict {label raw model written} {
+    set lines {}
+    set failed 0
+    foreach {name value} [list "the model's sample sigma" $model "the written sigma" $written] {
+        if {![::prodera::stats::finite $value] || $value <= 0} {
+            lappend lines "FAIL $label: $name is missing or not positive: \"$value\""
+            incr failed
+        }
+    }
+    if {![::prodera::stats::finite $raw] || $raw <= 0} {
+        lappend lines "FAIL $label: no sigma recomputed from the raw lines"
+        return [dict create failed [incr failed] lines $lines]
+    }
+    if {$failed} {
+        return [dict create failed $failed lines $lines]
+    }
+    set same [expr {abs($model - $raw) <= 1e-6 * $raw}]
+    set near [expr {abs($written - $raw) <= 0.2 * $raw}]
+    lappend lines [format "%s %s: recomputed %.4f ps, model %.4f ps" [expr {$same ? "pass" : "FAIL"}] $label \
+        [expr {1000 * $raw}] [expr {1000 * $model}]]
+    lappend lines [format "%s %s: written %.4f ps, %+.1f %% from the recomputed sigma (20 %% allowed)" \
+        [expr {$near ? "pass" : "FAIL"}] $label [expr {1000 * $written}] [expr {100 * ($written / $raw - 1)}]]
+    return [dict create failed [expr {!$same + !$near}] lines $lines]
+}
+
+# Gate capacitance of a cell's transistors from their sizes (pF)
+#
+# Sums eps0 * epsr / toxo * W * (L + 2 * lov) over the devices of the netlist
+# that a pin drives, with toxo and lov of each device type.
+proc ::prodera::proof::gate_capacitance {text pin parameters} {
+    set total 0.0
+    set found 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {![string match -nocase x* [lindex $words 0]] || [lindex $words 2] ne $pin} {
+            continue
+        }
+        set model [lindex $words 5]
+        if {![dict exists $parameters $model]} {
+            return -code error -errorcode {PRODERA HAND} "no oxide parameters of $model"
+        }
+        if {![regexp {\mw=([0-9.]+)(n|u)\M} $line -> w wunit] || ![regexp {\ml=([0-9.]+)(n|u)\M} $line -> l lunit]} {
+            return -code error -errorcode {PRODERA HAND} "no w and l in \"$line\""
+        }
+        set width [expr {$w * ($wunit eq "u" ? 1e-6 : 1e-9)}]
+        set length [expr {$l * ($lunit eq "u" ? 1e-6 : 1e-9)}]
+        dict with parameters $model {}
+        set total [expr {$total + 8.8541878e-12 * $epsr / $toxo * $width * ($length + 2.0 * $lov)}]
+        incr found
+    }
+    if {!$found} {
+        return -code error -errorcode {PRODERA HAND} "no transistor gate on $pin"
+    }
+    return [expr {$total * 1e12}]
+}
+
+# Oxide parameters of the kit's low-voltage transistors from its model file
+proc ::prodera::proof::oxide {text} {
+    set found [dict create]
+    foreach {model name} {sg13_lv_nmos nmos sg13_lv_pmos pmos} {
+        if {![regexp "toxo\\s*=\\s*'(\[0-9.e+-\]+)\\*sg13g2_lv_${name}_toxo'\\s+epsroxo\\s*=\\s*(\[0-9.e+-\]+)" $text -> toxo epsr]} {
+            return -code error -errorcode {PRODERA HAND} "the model file gives no toxo and epsroxo of $model"
+        }
+        set start [string first "sg13g2_lv_${name}_toxo" $text]
+        if {![regexp -start $start {lov\s*=\s*'([0-9.e+-]+)} $text -> lov]} {
+            return -code error -errorcode {PRODERA HAND} "the model file gives no lov of $model"
+        }
+        dict set found $model [dict create toxo $toxo epsr $epsr lov $lov]
+    }
+    return $found
+}
+
+# Bound of the pin capacitance hand check: the measured capacitance over the
+# gate capacitance from the sizes. The input cannot draw more charge than
+# fills both gates over their area and overlaps, and each transistor is
+# inverted over about half of the swing.
+namespace eval ::prodera::proof {
+    variable capacitance_share {0.5 1.0}
+}
+
+# Verdict of the pin capacitance hand check
+proc ::prodera::proof::capacitance_verdict {label measured estimate} {
+    variable capacitance_share
+    lassign $capacitance_share least most
+    foreach {name value} [list "measured capacitance" $measured "gate capacitance" $estimate] {
+        if {![::prodera::stats::finite $value] || $value <= 0} {
+            return [dict create failed 1 lines [list "FAIL $label: the $name is missing or not positive: \"$value\""]]
+        }
+    }
+    set share [expr {$measured / $estimate}]
+    set verdict [expr {$share >= $least && $share <= $most ? "pass" : "FAIL"}]
+    return [dict create failed [expr {$verdict eq "FAIL"}] lines [list [format \
+        "%s %s: pin capacitance %.4f fF, gate capacitance from the sizes %.4f fF, share %.3f (%.1f to %.1f allowed)" \
+        $verdict $label [expr {1000 * $measured}] [expr {1000 * $estimate}] $share $least $most]]]
+}
+
+# Hand checks of the written library that signoff does not re-simulate
+#
+# The sample sigma of sg13g2_dfrbp_1 CLK to Q, rise and fall, at the first
+# point of the sigma grid, recomputed from the raw results lines; and the pin
+# capacitance of sg13g2_inv_1 A against its transistors' gate capacitance.
+proc ::prodera::proof::hand {corner path} {
+    set library [::prodera::lookup::read $path]
+    set lines {}
+    set failed 0
+    set name sg13g2_dfrbp_1
+    set cell [::prodera::measure::cell $name]
+    set model [::prodera::model::load [file join $::prodera::char::root build char $corner $name.A.tcl]]
+    set index [dict get $model indexes delay]
+    set x [lindex $index 0 0]
+    set y [lindex $index 1 0]
+    set files [glob -nocomplain [file join $::prodera::char::root build run $corner-$name-sample-A-\[0-9\]*/results.txt]]
+    foreach {case table} {clk_q_rise ocv_sigma_cell_rise clk_q_fall ocv_sigma_cell_fall} {
+        set quantity d.$case.Q.delay
+        set label "$name CLK to Q $table at $x ns, $y pF"
+        set raw ""
+        set sampled ""
+        set written ""
+        catch {set raw [lindex [raw_sigma $files $quantity $x $y] 1]}
+        foreach entry [dict get $model tables] {
+            if {[dict get $entry quantity] eq $quantity} {
+                foreach point [dict get $entry fit points] {
+                    if {[dict get $point x] == $x && [dict get $point y] == $y} {
+                        set sampled [expr {sqrt([dict get $point variance])}]
+                    }
+                }
+            }
+        }
+        catch {
+            lassign [::prodera::lookup::table $library $name Q CLK rising_edge $table] index1 index2 values
+            set written [::prodera::table::interpolate $index1 $index2 $values $x $y]
+        }
+        set verdict [sigma_verdict $label $raw $sampled $written]
+        incr failed [dict get $verdict failed]
+        lappend lines {*}[dict get $verdict lines]
+    }
+
+    # Compare the inverter's pin capacitance with its gates
+    set handle [open [file join [dict get [::prodera::kit::paths] models] sg13g2_moslv_parm.lib]]
+    set text [read $handle]
+    close $handle
+    set estimate [gate_capacitance [dict get [::prodera::kit::subckt sg13g2_inv_1] text] A [oxide $text]]
+    set measured ""
+    foreach cellGroup [::prodera::lookup::Children $library cell sg13g2_inv_1] {
+        foreach pin [::prodera::lookup::Children $cellGroup pin A] {
+            if {[dict exists $pin attributes capacitance]} {
+                set measured [dict get $pin attributes capacitance]
+            }
+        }
+    }
+    set verdict [capacitance_verdict "sg13g2_inv_1 A" $measured $estimate]
+    incr failed [dict get $verdict failed]
+    lappend lines {*}[dict get $verdict lines]
+    return [dict create failed $failed lines $lines]
 }
 
 package provide prodera::proof 0.1

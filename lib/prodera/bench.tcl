@@ -1,0 +1,145 @@
+# Independent Monte Carlo benches for signoff and their bounds
+
+package require prodera::char
+package require prodera::lookup
+package require prodera::stats
+
+namespace eval ::prodera::bench {
+    # Samples of each bench, and the bound on its sigma: 20 % of the written
+    # sigma or 0.5 ps, whichever is larger
+    variable samples {clk_q 300 setup 100}
+    variable bound {pct 20.0 abs 0.5}
+
+    # Half width of the setup bench's bisection, in written sigmas, and its
+    # least value (ns)
+    variable reach {sigmas 6.0 least 0.05}
+
+    # Benches that the CI configuration runs
+    variable ci {clk_q_rise}
+}
+
+# Centre of a sigma grid drawn from an index
+proc ::prodera::bench::centre {index count} {
+    set grid [::prodera::table::subset $index $count]
+    return [lindex $grid [expr {[llength $grid] / 2}]]
+}
+
+# Value of a Liberty table at a point
+proc ::prodera::bench::Lookup {library cell pin related type table x y} {
+    lassign [::prodera::lookup::table $library $cell $pin $related $type $table] index1 index2 values
+    if {$x ni $index1 || $y ni $index2} {
+        return -code error -errorcode {PRODERA BENCH} "$x, $y is not a grid point of the $table table of $cell/$pin $type"
+    }
+    return [lindex $values [lsearch -exact -real $index1 $x] [lsearch -exact -real $index2 $y]]
+}
+
+# Lower and upper bound of a bench's sigma (ps) from the written sigma (ns)
+proc ::prodera::bench::limits {sigma} {
+    variable bound
+    if {![::prodera::stats::finite $sigma] || $sigma <= 0} {
+        return -code error -errorcode {PRODERA BENCH} "the written sigma is not a positive number: \"$sigma\""
+    }
+    set written [expr {1000.0 * $sigma}]
+    set allowed [expr {max([dict get $bound pct] / 100.0 * $written, [dict get $bound abs])}]
+    return [list [expr {$written - $allowed}] [expr {$written + $allowed}]]
+}
+
+# Conditioning edges of a case as template fields, in ns
+proc ::prodera::bench::History {cell context key} {
+    set entry [lsearch -inline -index 0 [::prodera::char::cases $cell] $key]
+    if {$entry eq ""} {
+        return -code error -errorcode {PRODERA BENCH} "[dict get $cell name] has no case $key"
+    }
+    lassign $entry -> case levels
+    set cycle [::prodera::measure::history $cell $context $case $levels [dict get $context first_transition] \
+        [dict get $::prodera::char::conditioning pulse] [dict get $::prodera::char::conditioning gap]]
+    set ramp [::prodera::deck::ramp_length [dict get $context first_transition]]
+    lassign [dict get $cycle edges [dict get $cell clock]] rise fall
+    set fields [dict create \
+        RISE_START [Time [expr {[lindex $rise 0] - $ramp / 2.0}]] RISE_END [Time [expr {[lindex $rise 0] + $ramp / 2.0}]] \
+        FALL_START [Time [expr {[lindex $fall 0] - $ramp / 2.0}]] FALL_END [Time [expr {[lindex $fall 0] + $ramp / 2.0}]] \
+        START [Time [expr {[dict get $cycle offset] + $::prodera::measure::lead}]]]
+    if {[dict exists $cycle edges D]} {
+        set switch [lindex [dict get $cycle edges D] 0 0]
+        dict set fields SWITCH_START [Time [expr {$switch - $ramp / 2.0}]]
+        dict set fields SWITCH_END [Time [expr {$switch + $ramp / 2.0}]]
+    }
+    return $fields
+}
+
+# A time in ns for a deck
+proc ::prodera::bench::Time {value} {
+    return [format %.6g $value]
+}
+
+# Write the benches of sg13g2_dfrbp_1 from a written library
+#
+# Returns one spec row a bench, a dict: name, figure, samples, min, max and
+# about. The CLK to Q bench sits at the centre of the delay sigma grid, the
+# setup bench at the centre of the setup and hold sigma grid of the first
+# pair; their written sigma sets the bounds, and the written setup and sigma
+# place the setup bench's bisection.
+proc ::prodera::bench::write {corner path} {
+    variable samples
+    variable reach
+    set name sg13g2_dfrbp_1
+    set library [::prodera::lookup::read $path]
+    set cell [::prodera::measure::cell $name]
+    set context [::prodera::measure::context $corner]
+    set grids $::prodera::char::grids
+    set delay [::prodera::char::read_results [file join [::prodera::char::folder $corner $name nominal-delay] results.txt]]
+    set constraint [::prodera::char::read_results [file join [::prodera::char::folder $corner $name nominal-constraint-0] results.txt]]
+    set rows {}
+
+    # Write the CLK to Q bench
+    set transition [centre [::prodera::char::index $delay delay 1] [dict get $grids delay]]
+    set load [centre [::prodera::char::index $delay delay 2] [dict get $grids delay]]
+    set sigma [Lookup $library $name Q CLK rising_edge ocv_sigma_cell_rise $transition $load]
+    set fields [History $cell $context delay.clk_q_rise]
+    set ramp [::prodera::deck::ramp_length $transition]
+    dict set fields TRANSITION $transition
+    dict set fields LOAD $load
+    dict set fields FIRST_LOAD [dict get $context first_load]
+    dict set fields STOP [Time [expr {[dict get $fields START] + $ramp + 1.0 + 10.0 * $load}]]
+    dict set fields STEP [::prodera::measure::step delay]
+    Render bench_clk_q.sp clk_q_rise.sp $fields
+    lassign [limits $sigma] low high
+    lappend rows [dict create name clk_q_rise_sigma figure clk_q_rise.delay samples [dict get $samples clk_q] \
+        min $low max $high about "sigma of sg13g2_dfrbp_1 CLK to Q rise at $transition ns, $load pF; written [format %.3f [expr {1000 * $sigma}]] ps"]
+
+    # Write the setup bench
+    set data [centre [::prodera::char::index $constraint constraint 1] [dict get $grids constraint]]
+    set clock [centre [::prodera::char::index $constraint constraint 2] [dict get $grids constraint]]
+    set sigma [Lookup $library $name D CLK setup_rising ocv_sigma_rise_constraint $data $clock]
+    set setup [Lookup $library $name D CLK setup_rising rise_constraint $data $clock]
+    set half [expr {max([dict get $reach sigmas] * $sigma, [dict get $reach least])}]
+    set fields [History $cell $context constraint.setup_rising.rise]
+    set dataRamp [::prodera::deck::ramp_length $data]
+    set clockRamp [::prodera::deck::ramp_length $clock]
+    set start [expr {[dict get $fields START] + 2.0 + $dataRamp / 2.0 + $clockRamp / 2.0}]
+    dict set fields DATA $data
+    dict set fields CLOCK $clock
+    dict set fields MEASURE [Time $start]
+    dict set fields STOP [Time [expr {$start + 1.5}]]
+    dict set fields STEP [::prodera::measure::step constraint]
+    dict set fields LOWER [Time [expr {$setup - $half}]]
+    dict set fields UPPER [Time [expr {$setup + $half}]]
+    dict set fields LOAD [dict get $context first_load]
+    Render bench_setup.sp setup_rise.sp $fields
+    lassign [limits $sigma] low high
+    lappend rows [dict create name setup_rise_sigma figure setup_rise.setup samples [dict get $samples setup] \
+        min $low max $high about "sigma of sg13g2_dfrbp_1 D setup_rising rise at data $data ns, clock $clock ns; written [format %.3f [expr {1000 * $sigma}]] ps"]
+    return $rows
+}
+
+# Render a bench template from decks/ into benches/
+proc ::prodera::bench::Render {template target fields} {
+    set text [::prodera::deck::render $template $fields]
+    set folder [file join $::prodera::char::root benches]
+    file mkdir $folder
+    set handle [open [file join $folder $target] w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+package provide prodera::bench 0.1

@@ -1,0 +1,60 @@
+# Bench bound generator tests
+
+package require tcltest 2
+namespace import ::tcltest::*
+package require prodera::bench
+
+# Run a script that must raise
+proc failure {script} {
+    if {![catch {uplevel 1 $script} message options]} {
+        return [list none "no error: $message"]
+    }
+    return [list [dict get $options -errorcode] $message]
+}
+
+set library [::prodera::lookup::read [file join $::prodera_tests cases lookup.lib]]
+
+# Test the bounds drawn from a written sigma
+puts "bench: bounds"
+
+test bench-limits-1 {20 % of the written sigma above 2.5 ps} -body {
+    lmap value [::prodera::bench::limits 0.006645] {format %.4f $value}
+} -result {5.3160 7.9740}
+
+test bench-limits-2 {the 0.5 ps floor below 2.5 ps} -body {
+    lmap value [::prodera::bench::limits 0.001] {format %.4f $value}
+} -result {0.5000 1.5000}
+
+test bench-limits-3 {a sigma of zero} -body {
+    lindex [failure {::prodera::bench::limits 0}] 0
+} -result {PRODERA BENCH}
+
+test bench-limits-4 {a garbled sigma} -body {
+    lindex [failure {::prodera::bench::limits 6.6x}] 0
+} -result {PRODERA BENCH}
+
+# Test the lookup of a bench's written values
+puts "bench: lookup"
+
+test bench-lookup-1 {a grid point of a table whose corners all differ} -body {
+    list [::prodera::bench::Lookup $library flop D CLK setup_rising rise_constraint 0.5 0.1] \
+        [::prodera::bench::Lookup $library flop D CLK setup_rising rise_constraint 1.3 0.02]
+} -result {0.13 0.30}
+
+test bench-lookup-2 {a point off the grid in the first axis} -body {
+    lindex [failure {::prodera::bench::Lookup $library flop D CLK setup_rising rise_constraint 0.4 0.1}] 0
+} -result {PRODERA BENCH}
+
+test bench-lookup-3 {a point off the grid in the second axis} -body {
+    lindex [failure {::prodera::bench::Lookup $library flop D CLK setup_rising rise_constraint 0.5 0.2}] 0
+} -result {PRODERA BENCH}
+
+test bench-lookup-4 {a missing table} -body {
+    lindex [failure {::prodera::bench::Lookup $library flop D CLK setup_rising ocv_sigma_rise_constraint 0.5 0.1}] 0
+} -result {PRODERA LIBERTY}
+
+test bench-centre-1 {the middle point of a sigma grid} -body {
+    ::prodera::bench::centre {0.01 0.02 0.04 0.08 0.16} 3
+} -result 0.04
+
+cleanupTests

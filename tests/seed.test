@@ -1,0 +1,125 @@
+# Seed check tests
+
+package require tcltest 2
+namespace import ::tcltest::*
+package require prodera::seed
+
+# Run a script that must raise
+proc failure {script} {
+    if {![catch {uplevel 1 $script} message options]} {
+        return [list none "no error: $message"]
+    }
+    return [list [dict get $options -errorcode] $message]
+}
+
+# A table of sigmas (ns) on a 2 by 2 index, fitted point by point
+proc sigma_table {kind arc name rows} {
+    set variance [lmap row $rows {lmap value $row {expr {$value * $value}}}]
+    set fit [dict create form points index1 {0.0186 2.5074} index2 {0.001 0.3} variance $variance \
+        samples 100 accepted 1 chi2 "" limit "" dof ""]
+    dict create kind $kind arc $arc index $kind table $name sigma $rows fit $fit
+}
+
+# A model of the inverter holding tables
+proc inverter_model {tables} {
+    dict create name sg13g2_inv_1 indexes {delay {{0.0186 2.5074} {0.001 0.3}}} tables $tables failed {}
+}
+
+set base {{0.002 0.010} {0.006 0.030}}
+
+# Scale a table's entries
+proc scaled {rows factor} {
+    lmap row $rows {lmap value $row {expr {$value * $factor}}}
+}
+
+# Test the comparison of one table
+puts "seed: compare"
+
+test seed-compare-1 {equal tables pass} -body {
+    set a [sigma_table delay 0 cell_rise $base]
+    set result [::prodera::seed::compare {{0.0186 2.5074} {0.001 0.3}} $a $a]
+    list [dict get $result entries] [dict get $result failed] [format %.3f [dict get $result worst ratio]]
+} -result {4 0 1.000}
+
+test seed-compare-2 {seed set A just past 20 % above seed set B} -body {
+    set a [sigma_table delay 0 cell_rise [scaled $base 1.2001]]
+    set b [sigma_table delay 0 cell_rise $base]
+    dict get [::prodera::seed::compare {{0.0186 2.5074} {0.001 0.3}} $a $b] failed
+} -result 3
+
+test seed-compare-3 {seed set A just past 20 % below seed set B} -body {
+    set a [sigma_table delay 0 cell_rise [scaled $base 0.7999]]
+    set b [sigma_table delay 0 cell_rise $base]
+    dict get [::prodera::seed::compare {{0.0186 2.5074} {0.001 0.3}} $a $b] failed
+} -result 3
+
+test seed-compare-4 {just inside 20 %} -body {
+    set a [sigma_table delay 0 cell_rise [scaled $base 1.1999]]
+    set b [sigma_table delay 0 cell_rise $base]
+    dict get [::prodera::seed::compare {{0.0186 2.5074} {0.001 0.3}} $a $b] failed
+} -result 0
+
+test seed-compare-5 {0.5 ps floor below 2.5 ps} -body {
+    # 2 ps and 2.49 ps differ by 0.49 ps, inside the floor though over 20 %
+    # of neither; 2.51 ps would be past it
+    set a [sigma_table delay 0 cell_rise {{0.00249 0.010} {0.006 0.030}}]
+    set b [sigma_table delay 0 cell_rise $base]
+    set c [sigma_table delay 0 cell_rise {{0.00251 0.010} {0.006 0.030}}]
+    list [dict get [::prodera::seed::compare {{0.0186 2.5074} {0.001 0.3}} $a $b] failed] \
+        [dict get [::prodera::seed::compare {{0.0186 2.5074} {0.001 0.3}} $c $b] failed]
+} -result {0 1}
+
+test seed-compare-6 {the worst entry, unequal values in both orders} -body {
+    set b [sigma_table delay 0 cell_rise $base]
+    set one [sigma_table delay 0 cell_rise {{0.002 0.011} {0.006 0.034}}]
+    set two [sigma_table delay 0 cell_rise {{0.002 0.0124} {0.006 0.031}}]
+    lmap a [list $one $two] {
+        set worst [dict get [::prodera::seed::compare {{0.0186 2.5074} {0.001 0.3}} $a $b] worst]
+        list [dict get $worst x] [dict get $worst y] [format %.3f [dict get $worst ratio]]
+    }
+} -result {{2.5074 0.3 1.133} {0.0186 0.3 1.240}}
+
+test seed-compare-7 {the predicted chance grows as the bound shrinks against the errors} -body {
+    set a [sigma_table delay 0 cell_rise $base]
+    set result [::prodera::seed::compare {{0.0186 2.5074} {0.001 0.3}} $a $a]
+    # Each entry's error is sigma/sqrt(198), and two of them differ by
+    # sigma/9.95. 20 % of sigma is then 1.99 of their spread, a 4.66 % chance,
+    # at 10, 6 and 30 ps; at 2 ps the 0.5 ps floor is 2.49 of it, 1.28 %
+    format %.3f [dict get $result chance]
+} -result 0.153
+
+test seed-compare-8 {garbled table} -body {
+    set a [dict replace [sigma_table delay 0 cell_rise $base] sigma {{0.002 x} {0.006 0.030}}]
+    set b [sigma_table delay 0 cell_rise $base]
+    lindex [failure {::prodera::seed::compare {{0.0186 2.5074} {0.001 0.3}} $a $b}] 0
+} -result {PRODERA SEED}
+
+test seed-compare-9 {ragged table} -body {
+    set a [dict replace [sigma_table delay 0 cell_rise $base] sigma {{0.002} {0.006 0.030}}]
+    set b [sigma_table delay 0 cell_rise $base]
+    lindex [failure {::prodera::seed::compare {{0.0186 2.5074} {0.001 0.3}} $a $b}] 0
+} -result {PRODERA SEED}
+
+# Test the check of whole models
+puts "seed: check"
+
+test seed-check-1 {a table missing from seed set B} -body {
+    set a [inverter_model [list [sigma_table delay 0 cell_rise $base] [sigma_table delay 0 cell_fall $base]]]
+    set b [inverter_model [list [sigma_table delay 0 cell_rise $base]]]
+    lmap result [::prodera::seed::check $a $b delay] {
+        list [dict get $result table] [::prodera::seed::missed $result]
+    }
+} -result {{cell_rise 0} {cell_fall 1}}
+
+test seed-check-2 {only the wanted kinds} -body {
+    set a [inverter_model [list [sigma_table delay 0 cell_rise $base] [sigma_table constraint 0 rise_constraint $base]]]
+    set b [inverter_model [list [sigma_table delay 0 cell_rise $base]]]
+    llength [::prodera::seed::check $a $b delay]
+} -result 1
+
+test seed-check-3 {unknown kinds} -body {
+    set a [inverter_model [list [sigma_table delay 0 cell_rise $base]]]
+    lindex [failure {::prodera::seed::check $a $a timing}] 0
+} -result {PRODERA INPUT}
+
+cleanupTests

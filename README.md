@@ -56,6 +56,9 @@ You can also call the steps one at a time:
 | `bin/prodera loads CORNER CELL` | sigma with the outputs loaded alike and apart in `reports/loads.md` |
 | `bin/prodera draw-starts CORNER CELL` | draws searched from nominal and from their own conditioning in `reports/conditioning-draws.md` |
 | `bin/prodera gate CORNER CELL LIBERTY` | the off-grid constraint gate (part of `make check`) |
+| `bin/prodera seed-check CORNER CELL KINDS` | seed set A's sigma held to seed set B, on the delay tables or on all tables |
+| `bin/prodera hand CORNER LIBERTY` | the hand checks of a sample sigma and a pin capacitance (part of `make check`) |
+| `bin/prodera benches CORNER` | the benches and sign-off configurations (`make benches`) |
 
 prodera characterises the `ihp-sg13g2` kit only. The Makefile sets `PDK=ihp-sg13g2`; any other value stops every command with a message that names it.
 
@@ -97,6 +100,14 @@ Each output is measured with the other outputs at the first load of the index (1
 
 Sigma comes from 100 Monte Carlo samples of the corner's mismatch section (`mos_tt_mismatch`), with a fresh mismatch draw for every measured point. The delay and transition sigma grid is 5 by 5 points of the refined index, the setup and hold grid 3 by 3. The variance of delay, setup and hold tables is fitted with a full quadratic in the two transitions, or transition and load, weighted by its sampling variance and accepted below the chi-square point of level 0.001 divided by the number of fits in the run. A rejected fit takes its arc out of the library. Transition sigma is taken point by point and interpolated, because no smooth form fits it (see `doc/design_review.rst`).
 
+## How the tables are proved
+
+Seed set A writes the library, and seed set B (100 samples from seed base 50000001, so that no seed is shared) is its second run. The seed check holds every entry of each compared `ocv_sigma` table of seed set A to seed set B's fitted value, within 20 % of seed set B's value or 0.5 ps, whichever is larger, and prints for each table its worst entry, the ratio there and the predicted chance that a correct table fails. A table that misses is left out of the written library, and the check fails unless it stands in `signoff/pending` as `prodera-plan:seed/CELL/ARC/TABLE`. `make check` runs seed set B on the delay points only and checks every delay and transition table of sg13g2_inv_1 and sg13g2_dfrbp_1. Seed set B of the setup and hold tables would add about 40 core-minutes to `make check`, and a single constraint point's 100-sample sigma has a 7.1 % standard error, so that a check of a few points alone would fail a correct table too often. Constraint sigma is covered in CI instead by the comparison of the sample search with the full one and by the independent benches below. `make seed-check` runs seed set B on every table of every cell and corner built, as part of each release, and writes `reports/CORNER/CELL.seed.md`.
+
+`signoff` runs two independent Monte Carlo benches on the kit's mismatch section with its own seeds, each starting sg13g2_dfrbp_1 from a clocked cycle in the run itself. CLK to Q rise at the centre of the delay sigma grid, 300 samples, runs in `make check`; D setup rise at the centre of the setup and hold sigma grid, 100 samples, each searched by bisection with the project's criterion, runs in the release configuration `signoff/prodera.toml`, since it took about 7.5 minutes on two cores against the 5 that CI allows it. Each sample sigma must lie within 20 % or 0.5 ps of the written sigma there. `make benches` writes both decks under `benches/` and both sign-off configurations with their bounds from the written library.
+
+`make check` also recomputes by hand two figures that `signoff` does not simulate again. The sample sigma of sg13g2_dfrbp_1 CLK to Q, rise and fall, at the first point of the sigma grid is recomputed by awk from the raw results lines; it must equal the model's within one part in a million, and the written sigma must lie within 20 % of it, which the other edge's sigma (half the rise sigma there) or a factor of 2 would not. The pin capacitance of sg13g2_inv_1 A must lie between half and all of the gate capacitance of its two transistors computed from their sizes, the kit's oxide thickness and overlap length.
+
 Results are cached in `build/cache/`, keyed by the SHA-256 of the deck, every file that ngspice opens for it, the kit's OSDI binaries, `PDK_ROOT`, the output of `ngspice -v` and prodera's runner code, so that a change to the kit or to the code runs again.
 
 ## Layout
@@ -104,7 +115,8 @@ Results are cached in `build/cache/`, keyed by the SHA-256 of the deck, every fi
 | path | contents |
 |---|---|
 | `bin/prodera` | command line |
-| `lib/prodera/` | Tcl packages: kit, deck, ngspice, cache, stats, fit, table, search, measure, char, model, liberty, draws, proof, lookup |
+| `lib/prodera/` | Tcl packages: kit, deck, ngspice, cache, stats, fit, table, search, measure, char, model, liberty, draws, proof, lookup, seed, bench |
+| `benches/` | the independent sigma benches, generated by `make benches` |
 | `cells/` | one description a cell: ports, function, storage nodes, stimulus cases and arcs |
 | `decks/cell.sp` | the ngspice deck template |
 | `signoff/` | sign-off configuration, the locked limits files and the pending list |
