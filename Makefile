@@ -64,10 +64,10 @@ build/run/$(2)-$(1)-sample-B-$(first)/results.txt: build/run/$(2)-$(1)-nominal-d
 )
 
 build/char/$(2)/$(1).A.tcl: $(foreach first,$(FIRSTS),build/run/$(2)-$(1)-sample-A-$(first)/results.txt)
-	$(PRODERA) fit $(1) $(2) A $(3)
+	$(PRODERA) fit $(1) $(2) A all $(3)
 
 build/char/$(2)/$(1).B.tcl: $(foreach first,$(FIRSTS),build/run/$(2)-$(1)-sample-B-delay-$(first)/results.txt)
-	$(PRODERA) fit $(1) $(2) B $(3)
+	$(PRODERA) fit $(1) $(2) B delay $(3)
 
 build/char/$(2)/$(1).seed.tcl: build/char/$(2)/$(1).A.tcl build/char/$(2)/$(1).B.tcl signoff/pending
 	$(PRODERA) seed-check $(2) $(1) delay
@@ -77,7 +77,7 @@ build/liberty/$(2)/$(1).lib: build/char/$(2)/$(1).A.tcl build/char/$(2)/$(1).see
 
 # Seed set B on every table of the cell, for a release
 seed-check-$(2)-$(1): $(foreach first,$(FIRSTS),build/run/$(2)-$(1)-sample-B-$(first)/results.txt) build/char/$(2)/$(1).A.tcl
-	$(PRODERA) fit $(1) $(2) B $(3)
+	$(PRODERA) fit $(1) $(2) B all $(3)
 	$(PRODERA) seed-check $(2) $(1) all
 	mkdir -p reports/$(2)
 	cp build/char/$(2)/$(1).seed.md reports/$(2)/$(1).seed.md

@@ -106,6 +106,49 @@ test model-fits-1 {fitted tables of the inverter and the flip-flop, transitions 
     ::prodera::model::fits {sg13g2_inv_1 sg13g2_dfrbp_1}
 } -result 10
 
+# Test which Monte Carlo jobs a fit reads
+puts "model: samples"
+
+# Write a job folder with one result under a scratch root
+proc job_folder {root tag value} {
+    set folder [file join $root build run typ_1p20V_25C-sg13g2_inv_1-$tag]
+    file mkdir $folder
+    set handle [open [file join $folder results.txt] w]
+    puts $handle "k0.$tag = $value"
+    close $handle
+    close [open [file join $folder failures.txt] w]
+}
+
+test model-samples-1 {the jobs of every point and of the delay points are read apart} -setup {
+    set saved $::prodera::char::root
+    set ::prodera::char::root [scratch]
+    job_folder $::prodera::char::root sample-B-0 1
+    job_folder $::prodera::char::root sample-B-5 2
+    job_folder $::prodera::char::root sample-B-delay-0 3
+    job_folder $::prodera::char::root sample-A-0 4
+} -body {
+    list [dict keys [lindex [::prodera::model::samples sg13g2_inv_1 typ_1p20V_25C B all] 0]] \
+        [dict keys [lindex [::prodera::model::samples sg13g2_inv_1 typ_1p20V_25C B delay] 0]]
+} -cleanup {
+    set ::prodera::char::root $saved
+    clean
+} -result {{k0.sample-B-0 k0.sample-B-5} k0.sample-B-delay-0}
+
+test model-samples-2 {no jobs of the asked kinds} -setup {
+    set saved $::prodera::char::root
+    set ::prodera::char::root [scratch]
+    job_folder $::prodera::char::root sample-B-0 1
+} -body {
+    lindex [failure {::prodera::model::samples sg13g2_inv_1 typ_1p20V_25C B delay}] 0
+} -cleanup {
+    set ::prodera::char::root $saved
+    clean
+} -result {PRODERA RESULTS}
+
+test model-samples-3 {unknown kinds} -body {
+    lindex [failure {::prodera::model::samples sg13g2_inv_1 typ_1p20V_25C B constraint}] 0
+} -result {PRODERA INPUT}
+
 # Test the sample spread
 puts "model: spread"
 

@@ -67,11 +67,25 @@ proc ::prodera::model::fits {names} {
 }
 
 # Results of every Monte Carlo job of a seed set, checked for completeness
-proc ::prodera::model::samples {name corner set} {
+#
+# kinds all reads the jobs of every point (sample-SET-FIRST), kinds delay the
+# jobs of the delay points alone (sample-SET-delay-FIRST).
+proc ::prodera::model::samples {name corner set {kinds all}} {
+    if {$kinds ni {all delay}} {
+        return -code error -errorcode {PRODERA INPUT} "sample kinds are all or delay, not \"$kinds\""
+    }
+    set tag [expr {$kinds eq "all" ? "" : "$kinds-"}]
     set pattern [file join [file dirname [::prodera::char::folder $corner $name x]] "$corner-$name-sample-$set-*"]
-    set folders [lsort [glob -nocomplain -type d $pattern]]
+    set folders {}
+    set prefix "$corner-$name-sample-$set-$tag"
+    foreach folder [lsort [glob -nocomplain -type d $pattern]] {
+        set tail [file tail $folder]
+        if {[string first $prefix $tail] == 0 && [string is digit -strict [string range $tail [string length $prefix] end]]} {
+            lappend folders $folder
+        }
+    }
     if {![llength $folders]} {
-        return -code error -errorcode {PRODERA RESULTS} "no Monte Carlo jobs of $name at $corner, seed set $set"
+        return -code error -errorcode {PRODERA RESULTS} "no Monte Carlo jobs of $name at $corner, seed set $set, kinds $kinds"
     }
     set results [dict create]
     set failures {}
@@ -104,12 +118,12 @@ proc ::prodera::model::spread {results quantity x y count} {
 }
 
 # Build the model of one cell at one corner from seed set
-proc ::prodera::model::build {name corner set fits} {
+proc ::prodera::model::build {name corner set fits {kinds all}} {
     set cell [::prodera::measure::cell $name]
     set count $::prodera::char::samples
     set delay [::prodera::char::read_results [file join [::prodera::char::folder $corner $name nominal-delay] results.txt]]
     set pairs [::prodera::char::nominal_pairs $cell $corner]
-    lassign [samples $name $corner $set] results failures
+    lassign [samples $name $corner $set $kinds] results failures
     set nominals [dict create delay $delay]
     set indexes [dict create delay [list [::prodera::char::index $delay delay 1] [::prodera::char::index $delay delay 2]]]
     dict for {number constraint} $pairs {

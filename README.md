@@ -45,7 +45,7 @@ You can also call the steps one at a time:
 | `bin/prodera nominal constraint CELL CORNER PAIR STAGE SLICE` | one slice of one stage of that pair's refinement |
 | `bin/prodera nominal constraint CELL CORNER PAIR` | nominal setup and hold of one setup and hold pair on its own refined index, gathered from its stages |
 | `bin/prodera sample CELL CORNER SET FIRST COUNT` | Monte Carlo samples of seed set A or B |
-| `bin/prodera fit CELL CORNER SET RUNCELLS...` | sample statistics, variance fits and the cell report |
+| `bin/prodera fit CELL CORNER SET KINDS RUNCELLS...` | sample statistics, variance fits and the cell report |
 | `bin/prodera liberty CELL CORNER` and `bin/prodera merge CORNER CELL...` | the single-cell and the merged Liberty files |
 | `bin/prodera study CORNER CELL...` | the time-step convergence study in `reports/convergence.md` |
 | `bin/prodera draws report CORNER CELL` | sample and full searches of 40 draws in `reports/draws.md` (`make draws-report`) |
