@@ -84,9 +84,18 @@ test seed-compare-7 {the predicted chance grows as the bound shrinks against the
     set result [::prodera::seed::compare {{0.0186 2.5074} {0.001 0.3}} $a $a]
     # Each entry's error is sigma/sqrt(198), and two of them differ by
     # sigma/9.95. 20 % of sigma is then 1.99 of their spread, a 4.66 % chance,
-    # at 10, 6 and 30 ps; at 2 ps the 0.5 ps floor is 2.49 of it, 1.28 %
+    # at 10, 6 and 30 ps; at 2 ps the 0.5 ps floor is 2.49 of it, 1.28 %.
+    # One less 0.9534^3 times 0.9871 is 0.145
     format %.3f [dict get $result chance]
-} -result 0.153
+} -result 0.145
+
+test seed-grid-1 {the sigma grid of a fitted table is its points} -body {
+    ::prodera::seed::Grid [dict create form quadratic points {{x 0.1 y 0.01 variance 1} {x 0.5 y 0.02 variance 2}}]
+} -result {0.1 0.01 0.5 0.02}
+
+test seed-grid-2 {a fitted table without its points} -body {
+    lindex [failure {::prodera::seed::Grid [dict create form quadratic points {}]}] 0
+} -result {PRODERA SEED}
 
 test seed-compare-8 {garbled table} -body {
     set a [dict replace [sigma_table delay 0 cell_rise $base] sigma {{0.002 x} {0.006 0.030}}]

@@ -25,10 +25,14 @@ proc ::prodera::seed::wanted {table kinds} {
 # index is {index1 index2} of the table, a and b the table dicts of the two
 # models. Returns a dict: entries, failed (entries past the bound), worst
 # (x, y, a, b, ratio a/b and score, the error over the bound) and chance,
-# the predicted chance that a correct table fails, taken as the sum over the
-# entries of the chance that two correct sigmas differ by more than the
-# bound, with the standard errors that the fits' leverage gives. The sum is
-# an upper bound, since neighbouring entries of a fitted table move together.
+# the predicted chance that a correct table fails. At each point of seed set
+# A's sigma grid, where the samples were drawn, the chance that two correct
+# sigmas differ by more than the bound follows from the standard errors that
+# the fits' leverage gives; the table's chance is one less the product of
+# the chances that each point passes. For errors that are jointly normal
+# this is an upper bound whatever their correlation (Sidak's inequality),
+# and it is exact for a point-by-point table, whose points are independent
+# draws. Entries between the grid points are not counted in it.
 proc ::prodera::seed::compare {index a b} {
     variable bound
     lassign $index index1 index2
@@ -44,7 +48,6 @@ proc ::prodera::seed::compare {index a b} {
     set worst ""
     set failed 0
     set entries 0
-    set chance 0.0
     foreach x $index1 row $sigmas {
         if {[llength $row] != [llength $index2]} {
             return -code error -errorcode {PRODERA SEED} "the table of seed set A has a row of [llength $row] entries for [llength $index2] index_2 entries"
@@ -54,11 +57,8 @@ proc ::prodera::seed::compare {index a b} {
                 return -code error -errorcode {PRODERA SEED} "seed set A gives no sigma at $x, $y: \"$value\""
             }
             set other [::prodera::model::Sigma [dict get $b fit] $x $y]
-            set allowed [expr {max([dict get $bound pct] / 100.0 * $other, [dict get $bound abs])}]
+            set allowed [Allowed $other]
             set score [expr {abs($value - $other) / $allowed}]
-            set spread [expr {hypot([::prodera::model::SigmaError [dict get $a fit] $x $y],
-                                    [::prodera::model::SigmaError [dict get $b fit] $x $y])}]
-            set chance [expr {$chance + 2.0 * (1.0 - [::prodera::stats::normal_cdf [expr {$allowed / $spread}]])}]
             incr entries
             if {$score > 1.0} {
                 incr failed
@@ -68,7 +68,39 @@ proc ::prodera::seed::compare {index a b} {
             }
         }
     }
-    return [dict create entries $entries failed $failed worst $worst chance [expr {min(1.0, $chance)}]]
+
+    # Predict the chance of a false fail on the sigma grid
+    set passing 1.0
+    foreach {x y} [Grid [dict get $a fit]] {
+        set allowed [Allowed [::prodera::model::Sigma [dict get $b fit] $x $y]]
+        set spread [expr {hypot([::prodera::model::SigmaError [dict get $a fit] $x $y],
+                                [::prodera::model::SigmaError [dict get $b fit] $x $y])}]
+        set passing [expr {$passing * (2.0 * [::prodera::stats::normal_cdf [expr {$allowed / $spread}]] - 1.0)}]
+    }
+    return [dict create entries $entries failed $failed worst $worst chance [expr {1.0 - $passing}]]
+}
+
+# Allowed difference from seed set B's sigma (ns)
+proc ::prodera::seed::Allowed {other} {
+    variable bound
+    return [expr {max([dict get $bound pct] / 100.0 * $other, [dict get $bound abs])}]
+}
+
+# Points of a fit's sigma grid, as a flat list x y x y ...
+proc ::prodera::seed::Grid {fit} {
+    if {[dict get $fit form] eq "points"} {
+        set points {}
+        foreach x [dict get $fit index1] {
+            foreach y [dict get $fit index2] {
+                lappend points $x $y
+            }
+        }
+        return $points
+    }
+    if {![dict exists $fit points] || ![llength [dict get $fit points]]} {
+        return -code error -errorcode {PRODERA SEED} "the fit holds no points of its sigma grid"
+    }
+    return [concat {*}[lmap point [dict get $fit points] {list [dict get $point x] [dict get $point y]}]]
 }
 
 # Compare every wanted table of two models of a cell
