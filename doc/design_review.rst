@@ -244,8 +244,8 @@ A row whose part is not built yet names its pending row in
      - Each output is measured with the other outputs at the first load of
        the index. The Monte Carlo runs keep one shared load and take their
        mean shift against a nominal run loaded the same way.
-     - ``reports/loads.md`` (LOADS_RUN); ``tests/loads.test`` (the hand
-       check of one Q delay with Q_N at 1 fF and at the table load);
+     - ``reports/loads.md`` (``bin/prodera loads`` at commit 5e5069f);
+       ``tests/loads.test`` (the hand check of one Q delay with Q_N at 1 fF and at the table load);
        ``signoff`` check arcs
    * - B12
      - Runs started from an operating point with only the storage nodes
