@@ -265,3 +265,20 @@ A row whose part is not built yet names its pending row in
        ``tests/start.test`` (node list, wrong end state); the off-grid gate
        of ``make check``, whose runs hold the preceding clock cycle
        themselves
+   * - B13
+     - The seed check holds every entry to 20 % of seed set B's value, but a
+       transition sigma is taken point by point from 100 samples, where two
+       correct values differ by more than 20 % at a point about 4.7 % of the
+       time. On a 5 by 5 grid a correct transition table then fails about
+       half the time (49.9 to 55.5 % predicted in the CI sample's reports),
+       while a fitted delay table fails at most 1.7 %. Three of the eight
+       delay and transition tables of sg13g2_dfrbp_1 missed, all transition
+       tables, at worst ratios 0.789 to 1.223.
+     - medium
+     - None at the cause yet: the transition fit stands open as
+       ``prodera-plan:fit/transition``. A table that misses loses its
+       ``ocv_sigma`` group alone and stands in ``signoff/pending`` by name
+       with its ratio; before, a failed table took its whole arc out.
+     - ``reports/typ_1p20V_25C/*.seed.md`` (``make seed-check``);
+       ``tests/seed.test`` (the predicted chance by hand);
+       ``tests/liberty.test`` (liberty-text-5, liberty-sta-3)

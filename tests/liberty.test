@@ -100,6 +100,12 @@ dict set failed_model failed [list [dict create arc 0 kind delay table cell_fall
     label "sg13g2_inv_1 A to Y combinational cell_fall" \
     reason "variance fit rejected: chi-square 41.3 over the limit 36.1 (4 degrees of freedom)"]]
 
+# Mark rise_transition as a table that missed the seed check
+set seed_model $model
+dict set seed_model failed [list [dict create arc 0 kind delay table rise_transition \
+    label "sg13g2_inv_1 A to Y combinational rise_transition" \
+    reason "seed check: 2 entries past the bound, worst ratio 1.212 at 2.5074, 0.039" scope sigma]]
+
 # Test the values attribute
 puts "liberty: values"
 
@@ -160,6 +166,19 @@ test liberty-text-4 {an arc with a failed table is left out whole and named} -se
         [expr {[string first "Left out: sg13g2_inv_1 A to Y combinational cell_fall: variance fit rejected" $comment] >= 0}]
 } -cleanup clean -result {-1 -1 0 0 1}
 
+test liberty-text-5 {a seed check miss loses its sigma alone and is named} -setup {
+    set env(PDK) ihp-sg13g2
+} -body {
+    set text [::prodera::liberty::library [list $seed_model] typ_1p20V_25C prodera_test]
+    set comment [string range $text 0 [string first "*/" $text]]
+    list [expr {[string first "rise_transition (" $text] >= 0}] \
+        [expr {[string first "ocv_mean_shift_rise_transition" $text] >= 0}] \
+        [string first "ocv_sigma_rise_transition" $text] \
+        [expr {[string first "ocv_sigma_cell_rise" $text] >= 0}] \
+        [expr {[string first "ocv_sigma_fall_transition" $text] >= 0}] \
+        [expr {[string first "Left out: the ocv_sigma table of sg13g2_inv_1 A to Y combinational rise_transition: seed check" $comment] >= 0}]
+} -cleanup clean -result {1 1 -1 1 1 1}
+
 # Test the library in OpenSTA and Yosys
 puts "liberty: readers"
 
@@ -177,6 +196,15 @@ test liberty-sta-2 {OpenSTA reads a library with a failed cell_fall fit without 
 } -body {
     set work [scratch]
     set output [sta_read $work [write_library $work [list $failed_model]]]
+    list [lsearch -all -inline -regexp [split $output \n] {(?i)warning|error}] \
+        [regexp -line {^lib cells 1$} $output]
+} -cleanup clean -result {{} 1}
+
+test liberty-sta-3 {OpenSTA reads a library with a sigma left out by the seed check without warning} -setup {
+    set env(PDK) ihp-sg13g2
+} -body {
+    set work [scratch]
+    set output [sta_read $work [write_library $work [list $seed_model]]]
     list [lsearch -all -inline -regexp [split $output \n] {(?i)warning|error}] \
         [regexp -line {^lib cells 1$} $output]
 } -cleanup clean -result {{} 1}

@@ -96,8 +96,10 @@ proc ::prodera::liberty::table {model table indent} {
     set lines [list "$indent$name ($template) \{" [values [dict get $table mean] "$indent  "] "$indent\}"]
     lappend lines "${indent}ocv_mean_shift_$name ($template) \{" \
         [values [dict get $table shift_table] "$indent  "] "$indent\}"
-    lappend lines "${indent}ocv_sigma_$name ($template) \{" "$indent  sigma_type : early_and_late;" \
-        [values [dict get $table sigma] "$indent  "] "$indent\}"
+    if {[llength [dict get $table sigma]]} {
+        lappend lines "${indent}ocv_sigma_$name ($template) \{" "$indent  sigma_type : early_and_late;" \
+            [values [dict get $table sigma] "$indent  "] "$indent\}"
+    }
     return $lines
 }
 
@@ -187,17 +189,28 @@ proc ::prodera::liberty::cell {model} {
 # Tables of one arc, or none when any of its tables failed
 #
 # A table whose sigma fit or samples failed takes its whole arc out of the
-# library, since an arc with a delay but no matching transition misleads.
+# library, since an arc with a delay but no matching transition misleads. A
+# table that missed the seed check (scope sigma) loses its ocv_sigma group
+# alone: its nominal table and mean shift stand, and the arc's other tables
+# keep their sigma.
 proc ::prodera::liberty::Tables {model kind number} {
+    set bare {}
     foreach failed [dict get $model failed] {
         if {[dict get $failed kind] eq $kind && [dict get $failed arc] == $number} {
-            return {}
+            if {[dict exists $failed scope] && [dict get $failed scope] eq "sigma"} {
+                lappend bare [dict get $failed table]
+            } else {
+                return {}
+            }
         }
     }
     set tables [dict get $model tables]
     set found {}
     foreach table $tables {
         if {[dict get $table kind] eq $kind && [dict get $table arc] == $number} {
+            if {[dict get $table table] in $bare} {
+                dict set table sigma {}
+            }
             lappend found $table
         }
     }
@@ -224,7 +237,9 @@ proc ::prodera::liberty::comment {models corner} {
     }
     foreach model $models {
         foreach failed [dict get $model failed] {
-            lappend lines "Left out: [dict get $failed label]: [dict get $failed reason]"
+            set what [expr {[dict exists $failed scope] && [dict get $failed scope] eq "sigma"
+                ? "the ocv_sigma table of " : ""}]
+            lappend lines "Left out: $what[dict get $failed label]: [dict get $failed reason]"
         }
     }
     return [join $lines \n]
