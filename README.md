@@ -67,18 +67,20 @@ prodera characterises the `ihp-sg13g2` kit only. The Makefile sets `PDK=ihp-sg13
 | cell | arcs written |
 |---|---|
 | sg13g2_inv_1 | A to Y (combinational) |
-| sg13g2_dfrbp_1 | CLK to Q and Q_N (rising_edge), D setup_rising and hold_rising |
+| sg13g2_dfrbp_1 | CLK to Q and Q_N (rising_edge), D setup_rising and hold_rising; the `ocv_sigma` tables of CLK to Q rise_transition and of CLK to Q_N rise_transition and fall_transition are left out, since they missed the seed check (see below) |
 
 Only the typical corner, typ_1p20V_25C (mos_tt, 1.20 V, 25 C), is built so far. The other cells, arcs and corners of the specification stand in `signoff/pending` with their reasons.
 
-The committed library `liberty/prodera_typ_1p20V_25C.lib` was built by `make reports`, and `signoff run signoff/prodera-ci.toml` on it ended with SIGNOFF PASS. That run found these figures:
+The committed library `liberty/prodera_typ_1p20V_25C.lib` was built by `make reports` at commit b065ebf, and `signoff run signoff/prodera-ci.toml` on it at that commit ended with SIGNOFF PASS. That run found these figures:
 
 | figure | value |
 |---|---|
-| median error of delays and slews against the kit's tables (1584 entries) | 3.8 % |
+| median error of delays and slews against the kit's tables | 3.8 % |
 | median error of setup and hold against the kit's tables, not judged | 6.9 % |
 | delay and slew items within 5 % or 2 ps of ngspice | 24 of 24 |
 | setup and hold items that hold when simulated again | 4 of 4 |
+| pin capacitance items against charge over swing in ngspice | 4 of 4 |
+| sigma of sg13g2_dfrbp_1 CLK to Q rise at 0.3294 ns, 0.039 pF from 300 samples of signoff's own, against 6.645 ps written | 7.113 ps (5.316 to 7.974 allowed) |
 
 The cell reports in `reports/typ_1p20V_25C/` give each table's fit, and `reports/convergence.md` the time-step study.
 
