@@ -40,7 +40,9 @@ A row whose part is not built yet names its pending row in
        the seed check of ``make check`` on every delay and transition table
        of the CI sample, and ``make seed-check`` on every table, with the
        predicted chance of a false fail in ``reports/typ_1p20V_25C/``
-       (SEED_RUN); ``tests/seed.test``.
+       (``bin/prodera seed-check`` at commit 67da1ed: 4 of 4 tables of
+       sg13g2_inv_1 and 7 of 12 of sg13g2_dfrbp_1 within the bound, the
+       misses in row B13); ``tests/seed.test``.
    * - 4
      - A fixed 0.1 % acceptance rejects correct fits when there are many.
      - high
@@ -273,7 +275,11 @@ A row whose part is not built yet names its pending row in
        half the time (49.9 to 55.5 % predicted in the CI sample's reports),
        while a fitted delay table fails at most 1.7 %. Three of the eight
        delay and transition tables of sg13g2_dfrbp_1 missed, all transition
-       tables, at worst ratios 0.789 to 1.223.
+       tables, at worst ratios 0.789 to 1.223. The check of every table
+       found two more, the setup_rising and hold_rising rise_constraint
+       tables (1.264 and 1.325, predicted 14.7 and 15.8 %), both from one
+       grid point whose seed set A sigma is 24 and 29 % above seed set B's
+       on the same draws, with no outlying draw.
      - medium
      - None at the cause yet: the transition fit stands open as
        ``prodera-plan:fit/transition``. A table that misses loses its

@@ -71,7 +71,7 @@ prodera characterises the `ihp-sg13g2` kit only. The Makefile sets `PDK=ihp-sg13
 
 Only the typical corner, typ_1p20V_25C (mos_tt, 1.20 V, 25 C), is built so far. The other cells, arcs and corners of the specification stand in `signoff/pending` with their reasons.
 
-The committed library `liberty/prodera_typ_1p20V_25C.lib` was built by `make reports` at commit b065ebf, and `signoff run signoff/prodera-ci.toml` on it at that commit ended with SIGNOFF PASS. That run found these figures:
+The committed library `liberty/prodera_typ_1p20V_25C.lib` was built at commit 67da1ed by `make reports` and the seed check of every table, and `signoff run signoff/prodera-ci.toml` on it at commit ff65cbe ended with SIGNOFF PASS. That run found these figures:
 
 | figure | value |
 |---|---|
