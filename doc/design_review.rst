@@ -217,7 +217,11 @@ A row whose part is not built yet names its pending row in
        estimated zero. Midpoints of the constraint index are checked by two
        probes. The refinement runs in ten stages of two jobs.
      - ``reports/draws.md`` (40 draws, both searches); ``make check`` (8 of
-       those draws); ``reports/budget.md`` (BUDGET_RUN)
+       those draws); ``reports/budget.md`` (``bin/prodera budget`` on the
+       ``make check`` of commit 20e9ab5: 11.41 runs a draw against 5 to 7,
+       65.1 job-minutes for the constraint index against 16, 2:48:29 on two
+       cores to a stop at the seed check; the three stand open in
+       ``signoff/pending``)
    * - B9
      - A search returned the zero of its margin interpolated in its last
        bracket, which lies on the failing side by up to the tolerance where
