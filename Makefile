@@ -9,8 +9,12 @@ export PDK := ihp-sg13g2
 PRODERA := tclsh bin/prodera
 JOBS ?= $(shell nproc)
 
-# Cells and corners built so far; the rest stand in signoff/pending
-CELLS := sg13g2_inv_1 sg13g2_dfrbp_1
+# Cells and corners built so far; the rest stand in signoff/pending. The CI
+# sample is CI_CELLS (build/liberty/prodera_CORNER.lib); make builds every
+# cell of CELLS into the release library build/liberty/release/prodera_CORNER.lib
+CI_CELLS := sg13g2_inv_1 sg13g2_dfrbp_1
+RELEASE_CELLS := sg13g2_dfrbp_2
+CELLS := $(CI_CELLS) $(RELEASE_CELLS)
 CORNERS := typ_1p20V_25C
 CI_CORNER := typ_1p20V_25C
 
@@ -33,9 +37,11 @@ stage_results = $(foreach slice,$(slice_numbers),build/run/$(1)-$(2)-nominal-con
 
 .PHONY: all check test ci-sample pending reports draws-report studies seed-check benches release clean
 
-all: $(foreach corner,$(CORNERS),build/liberty/prodera_$(corner).lib)
+all: $(foreach corner,$(CORNERS),build/liberty/prodera_$(corner).lib build/liberty/release/prodera_$(corner).lib)
 
-# Rules of one cell at one corner: $(1) cell, $(2) corner, $(3) cells of the run
+# Rules of one cell at one corner: $(1) cell, $(2) corner, $(3) cells of the
+# library whose fits set the acceptance level (the CI sample for its cells,
+# every cell built for the others)
 define cell_rules
 build/run/$(2)-$(1)-nominal-conditioning/results.txt: $(SOURCES) cells/$(1).tcl
 	$(PRODERA) nominal conditioning $(1) $(2)
@@ -83,16 +89,21 @@ seed-check-$(2)-$(1): $(foreach first,$(FIRSTS),build/run/$(2)-$(1)-sample-B-$(f
 	cp build/char/$(2)/$(1).seed.md reports/$(2)/$(1).seed.md
 endef
 
-$(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(eval $(call cell_rules,$(cell),$(corner),$(CELLS)))))
+$(foreach corner,$(CORNERS),$(foreach cell,$(CI_CELLS),$(eval $(call cell_rules,$(cell),$(corner),$(CI_CELLS)))))
+$(foreach corner,$(CORNERS),$(foreach cell,$(RELEASE_CELLS),$(eval $(call cell_rules,$(cell),$(corner),$(CELLS)))))
 
-build/liberty/prodera_%.lib: $(foreach cell,$(CELLS),build/liberty/%/$(cell).lib)
-	$(PRODERA) merge $* $(CELLS)
+build/liberty/prodera_%.lib: $(foreach cell,$(CI_CELLS),build/liberty/%/$(cell).lib)
+	$(PRODERA) merge $* $(CI_CELLS)
+
+build/liberty/release/prodera_%.lib: $(foreach cell,$(CELLS),build/liberty/%/$(cell).lib)
+	$(PRODERA) merge-release $* $(CELLS)
 
 # Copy the cell reports and the built library to their committed places
 reports: all
-	mkdir -p $(foreach corner,$(CORNERS),reports/$(corner))
+	mkdir -p $(foreach corner,$(CORNERS),reports/$(corner)) liberty/release
 	$(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),cp build/char/$(corner)/$(cell).A.md reports/$(corner)/;))
 	$(foreach corner,$(CORNERS),cp build/liberty/prodera_$(corner).lib liberty/;)
+	$(foreach corner,$(CORNERS),cp build/liberty/release/prodera_$(corner).lib liberty/release/;)
 
 # Unit tests, the CI sample and its sign-off
 check: test
