@@ -931,7 +931,7 @@ proc ::prodera::char::SamplePoint {session cell context load sample plan} {
     lassign [lindex $pair 0] setup edge
     set reference [::prodera::measure::reference $session $cell $context $setup $edge $data $clock $load]
     dict set results [at k$sample.ref.$edge $data $clock] $reference
-    set runs 1
+    set runs [expr {$reference eq "none" ? 0 : 1}]
 
     set step [sample_step $data $clock]
     foreach member $pair {

@@ -110,6 +110,11 @@ proc ::prodera::liberty::cell {model} {
     set corner [dict get $model corner]
     set tables [dict get $model tables]
     set lines [list "  cell ($name) \{" "    area : [number [dict get $model area]];"]
+    if {[dict exists $cell attributes]} {
+        dict for {key value} [dict get $cell attributes] {
+            lappend lines "    $key : \"$value\";"
+        }
+    }
     lappend lines "    pg_pin (VDD) \{" "      pg_type : primary_power;" "      voltage_name : VDD;" "    \}"
     lappend lines "    pg_pin (VSS) \{" "      pg_type : primary_ground;" "      voltage_name : VSS;" "    \}"
     set group [dict get $cell group]
@@ -121,8 +126,22 @@ proc ::prodera::liberty::cell {model} {
             lappend lines "      $key : \"$value\";"
         }
         lappend lines "    \}"
-        if {[dict exists $attributes clocked_on]} {
-            lappend clocks [dict get $attributes clocked_on]
+        foreach key {clocked_on enable} {
+            if {[dict exists $attributes $key]} {
+                lappend clocks [dict get $attributes $key]
+            }
+        }
+    }
+    if {[dict exists $cell pins]} {
+        dict for {pin attributes} [dict get $cell pins] {
+            if {[dict exists $attributes clock] && [dict get $attributes clock] eq "true"} {
+                lappend clocks $pin
+            }
+        }
+    }
+    if {[dict exists $cell internal]} {
+        foreach pin [dict get $cell internal] {
+            lappend lines "    pin ($pin) \{" "      direction : internal;" "      internal_node : \"$pin\";" "    \}"
         }
     }
 
@@ -134,6 +153,7 @@ proc ::prodera::liberty::cell {model} {
         if {$pin in $clocks} {
             lappend lines "      clock : true;"
         }
+        lappend lines {*}[PinAttributes $cell $pin]
         set capacitance [dict get $model capacitance $pin]
         set rise [dict get $capacitance rise_capacitance]
         set fall [dict get $capacitance fall_capacitance]
@@ -161,8 +181,11 @@ proc ::prodera::liberty::cell {model} {
     # Write outputs with their arcs
     set heaviest [lindex [dict get $model indexes delay] 1 end]
     foreach pin [dict get $cell outputs] {
-        lappend lines "    pin ($pin) \{" "      direction : output;" \
-            "      function : \"[dict get $cell functions $pin]\";" \
+        lappend lines "    pin ($pin) \{" "      direction : output;"
+        if {[dict exists $cell functions $pin]} {
+            lappend lines "      function : \"[dict get $cell functions $pin]\";"
+        }
+        lappend lines {*}[PinAttributes $cell $pin] \
             "      related_power_pin : VDD;" "      related_ground_pin : VSS;" \
             "      max_capacitance : [number $heaviest];"
         set number 0
@@ -184,6 +207,26 @@ proc ::prodera::liberty::cell {model} {
     }
     lappend lines "  \}"
     return [join $lines \n]
+}
+
+# Attribute lines of a pin from the cell's pins entry: true stays bare,
+# every other value is quoted
+proc ::prodera::liberty::PinAttributes {cell pin} {
+    set lines {}
+    if {![dict exists $cell pins $pin]} {
+        return $lines
+    }
+    dict for {key value} [dict get $cell pins $pin] {
+        if {$key eq "clock"} {
+            continue
+        }
+        if {$value eq "true"} {
+            lappend lines "      $key : true;"
+        } else {
+            lappend lines "      $key : \"$value\";"
+        }
+    }
+    return $lines
 }
 
 # Tables of one arc, or none when any of its tables failed

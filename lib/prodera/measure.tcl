@@ -17,6 +17,14 @@ namespace eval ::prodera::measure {
 
     # Separation of the setup reference run (ns)
     variable reference 2.0
+
+    # Time that the clock of a clock-gate run stays at its high rail between
+    # the end of its rising ramp and the start of its falling ramp (ns)
+    variable high 0.5
+
+    # Time after the closing edge of a latch at which Q must hold the
+    # captured value (ns), from the latch criterion of the specification
+    variable latched 1.0
 }
 
 # Read a cell description from cells/
@@ -453,6 +461,10 @@ proc ::prodera::measure::constraint_edges {cell arc edge data clock separation} 
 # supply.
 proc ::prodera::measure::constraint_run {session cell context arc edge data clock load separation reference {cycle ""}} {
     set plan [constraint_edges $cell $arc $edge $data $clock $separation]
+    set criterion [criterion $arc]
+    if {$criterion eq "gate"} {
+        set plan [GateFall $arc $plan $clock]
+    }
     set side [dict get $arc $edge]
     set expect [dict get $side expect]
     set levels [dict get $arc levels]
@@ -472,8 +484,14 @@ proc ::prodera::measure::constraint_run {session cell context arc edge data cloc
         dict set plan edges $edges
         dict set plan clock50 [expr {[dict get $plan clock50] + $offset}]
         dict set plan data50 [expr {[dict get $plan data50] + $offset}]
+        if {[dict exists $plan fall]} {
+            dict set plan fall [expr {[dict get $plan fall] + $offset}]
+        }
         set levels [dict merge $levels [dict get $cycle steady]]
         set held [dict get $cycle held]
+    }
+    if {$criterion ne "flop"} {
+        return [OtherRun $session $cell $context $arc $criterion $expect $plan $levels $held $data $clock $load $reference]
     }
     set clock50 [dict get $plan clock50]
     set data50 [dict get $plan data50]
@@ -548,9 +566,181 @@ proc ::prodera::measure::judge {kind values expect vdd clock50 reference} {
     return [dict create pass [expr {$margin >= 0 && $ended}] margin $margin delay $delay]
 }
 
+# Criterion of a constraint arc: flop (the default), latch or gate
+proc ::prodera::measure::criterion {arc} {
+    if {![dict exists $arc criterion]} {
+        return flop
+    }
+    set criterion [dict get $arc criterion]
+    if {$criterion ni {flop latch gate}} {
+        return -code error -errorcode {PRODERA CELL} "constraint criterion is flop, latch or gate, not \"$criterion\""
+    }
+    return $criterion
+}
+
+# Add the falling clock edge of a clock-gate run to its stimulus
+#
+# The clock stays high for the time high between its ramps, so that a run
+# covers the whole high phase; plan gains fall (the start of the falling
+# ramp, ns).
+proc ::prodera::measure::GateFall {arc plan clock} {
+    variable high
+    set ramp [::prodera::deck::ramp_length $clock]
+    set clock50 [dict get $plan clock50]
+    set fall50 [expr {$clock50 + $ramp + $high}]
+    set related [dict get $arc related]
+    set edges [dict get $plan edges]
+    dict lappend edges $related [list $fall50 $clock 0]
+    dict set plan edges $edges
+    dict set plan fall [expr {$fall50 - $ramp / 2.0}]
+    return $plan
+}
+
+# One run of a latch or clock-gate constraint search; returns a dict {pass margin delay}
+#
+# plan holds the stimulus with the conditioning cycle already put ahead.
+# See judge_latch and judge_gate for the criteria.
+proc ::prodera::measure::OtherRun {session cell context arc criterion expect plan levels held data clock load reference} {
+    variable latched
+    set clock50 [dict get $plan clock50]
+    set data50 [dict get $plan data50]
+    set kind [dict get $plan kind]
+    set vdd [dict get $context vdd]
+    set dataRamp [::prodera::deck::ramp_length $data]
+    set clockRamp [::prodera::deck::ramp_length $clock]
+    set out [::prodera::deck::node [dict get $arc observe]]
+    set half [dict get $context output]
+    set direction [expr {$expect ? "rise" : "fall"}]
+    set clockStart [expr {$clock50 - $clockRamp / 2.0}]
+    set commands {}
+    if {$criterion eq "latch"} {
+        if {$kind eq "setup"} {
+            set stop [expr {max($clock50 + $latched, $data50 + 1.1 * $reference) + 0.1}]
+            set start [format %.6gn [expr {$data50 - $dataRamp / 2.0}]]
+            lappend commands \
+                "meas tran pc when v($out)=$half $direction=1 td=$start" \
+                "echo \"cross = \$&pc\"" \
+                "meas tran pl find v($out) at=[format %.6gn [expr {$clock50 + $latched}]]" \
+                "echo \"late = \$&pl\""
+        } else {
+            set stop [expr {max($clock50 + $latched, $data50 + $dataRamp / 2.0 + 2.0 * $reference)}]
+            set far [expr {$expect ? "min" : "max"}]
+            lappend commands \
+                "meas tran pg $far v($out) from=[format %.6gn $clockStart] to=[format %.6gn $stop]" \
+                "echo \"stray = \$&pg\""
+        }
+    } else {
+        set fall [dict get $plan fall]
+        set stop [expr {$fall + 0.05}]
+        set from [format %.6gn $clockStart]
+        set to [format %.6gn $fall]
+        if {$expect} {
+            lappend commands \
+                "meas tran pc when v($out)=$half rise=1 td=$from" \
+                "echo \"cross = \$&pc\"" \
+                "meas tran pt when v($out)=[expr {0.9 * $vdd}] rise=1 td=$from" \
+                "echo \"top = \$&pt\"" \
+                "meas tran pm min v($out) from=\$&pt to=$to" \
+                "echo \"dip = \$&pm\""
+        }
+        lappend commands \
+            "meas tran pp max v($out) from=$from to=$to" \
+            "echo \"peak = \$&pp\""
+    }
+    set run [setup $cell $context $levels [dict get $plan edges] $held $load]
+    lappend run [format "tran 1p %.6gn 0 %.6gn" $stop [step constraint]] {*}$commands "destroy all"
+    set values [Simulate $session $run]
+    if {$criterion eq "latch"} {
+        set trigger [expr {$kind eq "setup" ? $data50 : $clock50}]
+        return [judge_latch $kind $values $expect $vdd $trigger $reference]
+    }
+    return [judge_gate $kind $values $expect $vdd $clock50 $reference]
+}
+
+# Pass, margin and delay of one latch constraint run
+#
+# Setup: the data edge comes separation before the closing edge of the
+# enable. It passes when Q crosses 50 % toward the new value no later than
+# 1.1 times the reference data-to-output delay after the data edge's 50 %
+# point (trigger), and still lies within 10 % of the supply of the new
+# value's rail at the time latched after the closing edge (late). The margin
+# is the time left to that bound; a run whose Q does not hold has none.
+# values holds cross (seconds) and late (volts).
+#
+# Hold: the data edge comes separation after the closing edge, and Q, which
+# already shows the stored value, passes while it strays from that rail by no
+# more than 10 % of the supply (stray, the farthest value after the closing
+# edge). The margin is what is left of those 10 %, in volts. The delay is
+# empty, since Q does not move.
+proc ::prodera::measure::judge_latch {kind values expect vdd trigger reference} {
+    if {$kind ni {setup hold}} {
+        return -code error -errorcode {PRODERA INPUT} "judge_latch: kind is setup or hold, not $kind"
+    }
+    set rail [expr {$expect ? $vdd : 0.0}]
+    if {$kind eq "hold"} {
+        set stray [expr {abs([::prodera::ngspice::value $values stray] - $rail)}]
+        set margin [expr {0.1 * $vdd - $stray}]
+        return [dict create pass [expr {$margin >= 0}] margin $margin delay ""]
+    }
+    set late [::prodera::ngspice::value $values late]
+    if {![dict exists $values cross] || ![string is double -strict [dict get $values cross]]} {
+        return [dict create pass 0 margin "" delay ""]
+    }
+    set delay [expr {[dict get $values cross] * 1e9 - $trigger}]
+    if {abs($late - $rail) > 0.1 * $vdd} {
+        return [dict create pass 0 margin "" delay $delay]
+    }
+    set margin [expr {1.1 * $reference - $delay}]
+    return [dict create pass [expr {$margin >= 0}] margin $margin delay $delay]
+}
+
+# Pass, margin and delay of one clock-gate constraint run
+#
+# An enabled gate (expect 1) must raise the gated clock through 50 % no
+# later than 1.1 times the reference delay after the clock's 50 % point, and
+# keep it at or above 90 % of the supply from its first crossing of 90 %
+# (top) until the clock starts to fall (dip, the least value there), so
+# that a pulse cut short in the high phase fails. The margin is the time
+# left to the delay bound, and a run whose pulse is cut short or never
+# reaches 90 % has none; held says whether the high phase held. A disabled
+# gate (expect 0) must keep the gated clock at or below 10 %
+# of the supply from the start of the clock's rise to the start of its fall;
+# the margin is what is left of those 10 %, in volts, and the reference is
+# none.
+proc ::prodera::measure::judge_gate {kind values expect vdd clock50 reference} {
+    if {$kind ni {setup hold}} {
+        return -code error -errorcode {PRODERA INPUT} "judge_gate: kind is setup or hold, not $kind"
+    }
+    set peak [::prodera::ngspice::value $values peak]
+    if {!$expect} {
+        set margin [expr {0.1 * $vdd - $peak}]
+        return [dict create pass [expr {$margin >= 0}] margin $margin delay ""]
+    }
+    set crossed [expr {[dict exists $values cross] && [string is double -strict [dict get $values cross]]}]
+    set topped [expr {[dict exists $values top] && [string is double -strict [dict get $values top]]}]
+    set delay [expr {$crossed ? [dict get $values cross] * 1e9 - $clock50 : ""}]
+    set timely [expr {$crossed && 1.1 * $reference - $delay >= 0}]
+    set held 0
+    if {$topped} {
+        set dip [::prodera::ngspice::value $values dip]
+        set held [expr {$dip >= 0.9 * $vdd * (1 - 1e-9)}]
+    }
+    set pass [expr {$timely && $held}]
+    if {!$crossed || !$held} {
+        return [dict create pass 0 margin "" delay $delay held $held]
+    }
+    return [dict create pass $pass margin [expr {1.1 * $reference - $delay}] delay $delay held $held]
+}
+
 # Reference delay of a setup arc: data edge 2 ns before the clock
+#
+# A disabled clock-gate side has no delay to refer to: its reference is
+# none, and no run is made.
 proc ::prodera::measure::reference {session cell context arc edge data clock load {cycle ""}} {
     variable reference
+    if {[criterion $arc] eq "gate" && ![dict get $arc $edge expect]} {
+        return none
+    }
     set guess [expr {[::prodera::deck::ramp_length $clock] / 2.0 + 1.0}]
     set result [constraint_run $session $cell $context $arc $edge $data $clock $load $reference $guess $cycle]
     if {[dict get $result delay] eq ""} {

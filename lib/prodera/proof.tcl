@@ -620,4 +620,65 @@ proc ::prodera::proof::hand {corner path} {
     return [dict create failed $failed lines $lines]
 }
 
+# Study of the clock gate's full-high-phase rule
+#
+# Searches every enabled setup and hold side of a clock gate at the corners
+# and the centre of the constraint start index twice: by the full clock-gate
+# criterion, and by its rise alone (a 50 % crossing within 1.1 times the
+# reference delay), which a pulse cut short in the high phase passes.
+# Returns a list of rows {quantity data clock full rise}, values in ns.
+proc ::prodera::proof::pulse_study {name corner} {
+    set cell [::prodera::char::conditioned [::prodera::measure::cell $name] $corner]
+    set context [::prodera::measure::context $corner]
+    set load [dict get $context first_load]
+    set tolerance [dict get $::prodera::char::search nominal]
+    set folder [::prodera::char::folder $corner $name pulse-study]
+    ::prodera::char::prepare $folder $cell $corner [dict get [::prodera::kit::corner $corner] section] \
+        "$name pulse study" pulse-study
+    set session [::prodera::ngspice::start $folder deck.sp]
+    set rows {}
+    try {
+        ::prodera::ngspice::run $session [list [::prodera::measure::saved $cell]]
+        foreach pair [::prodera::char::pairs $cell] {
+            lassign [lindex $pair 0] setup edge
+            if {[::prodera::measure::criterion $setup] ne "gate" || ![dict get $setup $edge expect]} {
+                continue
+            }
+            foreach point [StudyPoints $corner] {
+                lassign $point data clock
+                set reference [::prodera::measure::reference $session $cell $context $setup $edge $data $clock $load]
+                foreach member [lsearch -all -inline -not -exact $pair {}] {
+                    lassign $member arc arcEdge
+                    set guess [expr {[string match setup* [dict get $arc type]] ? 0.1 : 0.0}]
+                    set full [::prodera::measure::constraint_point $session $cell $context $arc $arcEdge \
+                        $data $clock $load $reference $guess 0.02 $tolerance]
+                    set evaluate [list ::prodera::proof::RiseAlone \
+                        [::prodera::measure::Evaluator $session $cell $context $arc $arcEdge $data $clock $load $reference] \
+                        $reference]
+                    set rise [::prodera::search::threshold $evaluate $guess 0.02 $tolerance 24 1.0]
+                    lappend rows [list c.[dict get $arc pin].[dict get $arc type].$arcEdge $data $clock \
+                        [dict get $full value] [dict get $rise value]]
+                }
+            }
+        }
+    } finally {
+        ::prodera::ngspice::stop $session
+    }
+    if {![llength $rows]} {
+        return -code error -errorcode {PRODERA STUDY} "$name has no enabled clock-gate constraint"
+    }
+    return $rows
+}
+
+# Judge an enabled clock-gate run by its rise alone
+proc ::prodera::proof::RiseAlone {evaluate reference separation} {
+    set result [{*}$evaluate $separation]
+    set delay [dict get $result delay]
+    if {$delay eq ""} {
+        return [dict create pass 0 margin "" delay ""]
+    }
+    set margin [expr {1.1 * $reference - $delay}]
+    return [dict create pass [expr {$margin >= 0}] margin $margin delay $delay]
+}
+
 package provide prodera::proof 0.1
