@@ -75,19 +75,19 @@ puts "criteria: latch hold"
 
 test criteria-latch-8 {high Q strays just under 10 %} -body {
     verdict judge_latch hold [dict create stray [expr {$vdd - 0.119}]] 1
-} -result {1 positive 0.001000}
+} -result {1 none}
 
 test criteria-latch-9 {high Q strays just over 10 %} -body {
     verdict judge_latch hold [dict create stray [expr {$vdd - 0.121}]] 1
-} -result {0 negative -0.001000}
+} -result {0 none}
 
 test criteria-latch-10 {low Q strays just under 10 %} -body {
     verdict judge_latch hold [dict create stray 0.119] 0
-} -result {1 positive 0.001000}
+} -result {1 none}
 
 test criteria-latch-11 {low Q strays just over 10 %} -body {
     verdict judge_latch hold [dict create stray 0.121] 0
-} -result {0 negative -0.001000}
+} -result {0 none}
 
 test criteria-latch-12 {missing stray value} -body {
     lindex [failure {::prodera::measure::judge_latch hold {} 1 $vdd $trigger $reference}] 0
@@ -135,13 +135,13 @@ puts "criteria: clock gate disabled"
 
 test criteria-gate-6 {gated clock stays low, peak just under 10 %} -body {
     set result [::prodera::measure::judge_gate hold [dict create peak 0.119] 0 $vdd $trigger none]
-    list [dict get $result pass] [format %.6f [dict get $result margin]]
-} -result {1 0.001000}
+    list [dict get $result pass] [dict get $result margin]
+} -result {1 {}}
 
 test criteria-gate-7 {glitch just over 10 %} -body {
     set result [::prodera::measure::judge_gate setup [dict create peak 0.121] 0 $vdd $trigger none]
-    list [dict get $result pass] [format %.6f [dict get $result margin]]
-} -result {0 -0.001000}
+    list [dict get $result pass] [dict get $result margin]
+} -result {0 {}}
 
 test criteria-gate-8 {missing peak} -body {
     lindex [failure {::prodera::measure::judge_gate setup {} 0 $vdd $trigger none}] 0

@@ -217,4 +217,96 @@ test liberty-yosys-1 {Yosys reads the library} -setup {
     exec yosys -q -p "read_liberty -lib $path" 2>@1
 } -cleanup clean -result {}
 
+# Test the latch, the clock gate and the scan flip-flop
+source [file join [file dirname [info script]] cases synthetic_model.tcl]
+package require prodera::model
+puts "liberty: cells"
+
+# Lines of one pin group of a written cell
+proc pin_text {text cell pin} {
+    set start [string first "  cell ($cell) \{" $text]
+    set start [string first "    pin ($pin) \{" $text $start]
+    if {$start < 0} {
+        return ""
+    }
+    set end [string first "\n    \}" $text $start]
+    return [string range $text $start $end]
+}
+
+test liberty-cells-1 {the clock gate's statetable, internal node and pin attributes} -setup {
+    set env(PDK) ihp-sg13g2
+} -body {
+    set text [::prodera::liberty::library [list [synthetic_model sg13g2_slgcp_1]] typ_1p20V_25C prodera_test]
+    set gclk [pin_text $text sg13g2_slgcp_1 GCLK]
+    list [expr {[string first "clock_gating_integrated_cell : \"latch_posedge_precontrol\";" $text] >= 0}] \
+        [expr {[string first "statetable (\"CLK GATE SCE\", \"int_GATE\")" $text] >= 0}] \
+        [expr {[string first "direction : internal;" [pin_text $text sg13g2_slgcp_1 int_GATE]] >= 0}] \
+        [expr {[string first "clock : true;" [pin_text $text sg13g2_slgcp_1 CLK]] >= 0}] \
+        [expr {[string first "clock_gate_clock_pin : true;" [pin_text $text sg13g2_slgcp_1 CLK]] >= 0}] \
+        [expr {[string first "clock_gate_enable_pin : true;" [pin_text $text sg13g2_slgcp_1 GATE]] >= 0}] \
+        [expr {[string first "clock_gate_test_pin : true;" [pin_text $text sg13g2_slgcp_1 SCE]] >= 0}] \
+        [expr {[string first "state_function : \"CLK * int_GATE\";" $gclk] >= 0}] \
+        [string first "function :" [string map {state_function state} $gclk]] \
+        [regexp -all {timing_type : setup_rising;} $text] [regexp -all {timing_type : hold_rising;} $text]
+} -cleanup clean -result {1 1 1 1 1 1 1 1 -1 2 2}
+
+test liberty-cells-2 {the latch group and its falling-edge constraints} -setup {
+    set env(PDK) ihp-sg13g2
+} -body {
+    set text [::prodera::liberty::library [list [synthetic_model sg13g2_dlhrq_1]] typ_1p20V_25C prodera_test]
+    list [expr {[string first "latch (IQ, IQN) \{" $text] >= 0}] \
+        [expr {[string first "enable : \"GATE\";" $text] >= 0}] \
+        [expr {[string first "data_in : \"D\";" $text] >= 0}] \
+        [expr {[string first "clock : true;" [pin_text $text sg13g2_dlhrq_1 GATE]] >= 0}] \
+        [string first "clock : true;" [pin_text $text sg13g2_dlhrq_1 D]] \
+        [regexp -all {timing_type : setup_falling;} [pin_text $text sg13g2_dlhrq_1 D]] \
+        [regexp -all {timing_type : hold_falling;} [pin_text $text sg13g2_dlhrq_1 D]] \
+        [regexp -all {timing_type : combinational;} [pin_text $text sg13g2_dlhrq_1 Q]] \
+        [regexp -all {timing_type : rising_edge;} [pin_text $text sg13g2_dlhrq_1 Q]]
+} -cleanup clean -result {1 1 1 1 -1 1 1 1 1}
+
+test liberty-cells-3 {the scan flip-flop's arcs of both scan modes} -setup {
+    set env(PDK) ihp-sg13g2
+} -body {
+    set text [::prodera::liberty::library [list [synthetic_model sg13g2_sdfbbp_1]] typ_1p20V_25C prodera_test]
+    set q [pin_text $text sg13g2_sdfbbp_1 Q]
+    list [regexp -all {when : "!SCE";} $q] [regexp -all {when : "SCE";} $q] \
+        [regexp -all {sdf_cond : "SCE == 1'b1";} $q] \
+        [expr {[string first "next_state : \"(SCE*SCD)+(!SCE*D)\";" $text] >= 0}] \
+        [expr {[string first "preset : \"!SET_B\";" $text] >= 0}] \
+        [regexp -all {timing_type : setup_rising;} [pin_text $text sg13g2_sdfbbp_1 SCE]]
+} -cleanup clean -result {1 1 1 1 1 1}
+
+test liberty-cells-4 {a failed D to Q measurement leaves out that arc alone} -setup {
+    set env(PDK) ihp-sg13g2
+} -body {
+    set model [synthetic_model sg13g2_dlhrq_1]
+    dict set model failed [list [dict create arc 1 kind delay table cell_rise \
+        label "sg13g2_dlhrq_1 D to Q combinational cell_rise" \
+        reason "sample 7 seed 7003 delay d_q_rise 0.0186 0.001: no output crossing"]]
+    set text [::prodera::liberty::library [list $model] typ_1p20V_25C prodera_test]
+    set q [pin_text $text sg13g2_dlhrq_1 Q]
+    list [regexp -all {related_pin : "D";} $q] [regexp -all {related_pin : "GATE";} $q] \
+        [regexp -all {timing_type : setup_falling;} $text] [regexp -all {timing_type : hold_falling;} $text] \
+        [expr {[string first "Left out: sg13g2_dlhrq_1 D to Q combinational cell_rise" $text] >= 0}]
+} -cleanup clean -result {0 1 1 1 1}
+
+test liberty-cells-5 {OpenSTA reads the three cells without warning} -setup {
+    set env(PDK) ihp-sg13g2
+} -body {
+    set work [scratch]
+    set models [lmap name {sg13g2_slgcp_1 sg13g2_dlhrq_1 sg13g2_sdfbbp_1} {synthetic_model $name}]
+    set output [sta_read $work [write_library $work $models]]
+    list [lsearch -all -inline -regexp [split $output \n] {(?i)warning|error}] \
+        [regexp -line {^lib cells 3$} $output]
+} -cleanup clean -result {{} 1}
+
+test liberty-cells-6 {Yosys reads the three cells} -setup {
+    set env(PDK) ihp-sg13g2
+} -body {
+    set work [scratch]
+    set models [lmap name {sg13g2_slgcp_1 sg13g2_dlhrq_1 sg13g2_sdfbbp_1} {synthetic_model $name}]
+    exec yosys -q -p "read_liberty -lib [write_library $work $models]" 2>@1
+} -cleanup clean -result {}
+
 cleanupTests

@@ -266,6 +266,28 @@ test search-draw-13 {nominal trace with no failing margin} -body {
     lindex [failure {::prodera::search::draw {linear_check 0.1} 0.1 {{0.09 0 {}} {0.1001 1 0.0001} {0.12 1 0.02}} 0.003 0.001 16}] 0
 } -result {PRODERA TRACE}
 
+# Trace of a nominal search by a criterion without a margin through 0.1 ns
+set blind_trace {{0.09 0 {}} {0.0995 0 {}} {0.1001 1 {}} {0.12 1 {}}}
+
+test search-draw-14 {a nominal trace without margins: the draw strides and bisects, threshold above} -body {
+    set result [::prodera::search::draw {blind_check 0.1052} 0.1001 $::blind_trace 0.003 0.001 16]
+    set value [dict get $result value]
+    list [dict get [blind_check 0.1052 $value] pass] [expr {$value - 0.1052 <= 0.001}] \
+        [expr {[dict get $result upper] - [dict get $result lower] <= 0.001}]
+} -result {1 1 1}
+
+test search-draw-15 {a nominal trace without margins: the draw strides and bisects, threshold below} -body {
+    set result [::prodera::search::draw {blind_check 0.0931} 0.1001 $::blind_trace 0.003 0.001 16]
+    set value [dict get $result value]
+    list [dict get [blind_check 0.0931 $value] pass] [expr {$value - 0.0931 <= 0.001}] \
+        [expr {[dict get $result upper] - [dict get $result lower] <= 0.001}]
+} -result {1 1 1}
+
+test search-draw-16 {a trace with one margin still needs a slope} -body {
+    set trace {{0.09 0 {}} {0.0995 0 {}} {0.1001 1 0.0001} {0.12 1 {}}}
+    lindex [failure {::prodera::search::draw {blind_check 0.1} 0.1001 $trace 0.003 0.001 16}] 0
+} -result {PRODERA TRACE}
+
 # Test the slope read from a trace
 puts "search: slope from a trace"
 

@@ -195,6 +195,11 @@ proc ::prodera::liberty::cell {model} {
                 if {[llength $mine]} {
                     lappend lines "      timing () \{" "        related_pin : \"[dict get $arc related]\";" \
                         "        timing_sense : [dict get $arc sense];" "        timing_type : [dict get $arc type];"
+                    foreach key {when sdf_cond} {
+                        if {[dict exists $arc $key]} {
+                            lappend lines "        $key : \"[dict get $arc $key]\";"
+                        }
+                    }
                     foreach table $mine {
                         lappend lines {*}[table $model $table "        "]
                     }

@@ -670,8 +670,10 @@ proc ::prodera::measure::OtherRun {session cell context arc criterion expect pla
 # Hold: the data edge comes separation after the closing edge, and Q, which
 # already shows the stored value, passes while it strays from that rail by no
 # more than 10 % of the supply (stray, the farthest value after the closing
-# edge). The margin is what is left of those 10 %, in volts. The delay is
-# empty, since Q does not move.
+# edge). It gives no margin: the stray stays near zero on the passing side and
+# near the whole swing once Q flips, and a search placed by such a margin
+# crawled (see doc/design_review.rst). The delay is empty, since Q does not
+# move.
 proc ::prodera::measure::judge_latch {kind values expect vdd trigger reference} {
     if {$kind ni {setup hold}} {
         return -code error -errorcode {PRODERA INPUT} "judge_latch: kind is setup or hold, not $kind"
@@ -679,8 +681,7 @@ proc ::prodera::measure::judge_latch {kind values expect vdd trigger reference} 
     set rail [expr {$expect ? $vdd : 0.0}]
     if {$kind eq "hold"} {
         set stray [expr {abs([::prodera::ngspice::value $values stray] - $rail)}]
-        set margin [expr {0.1 * $vdd - $stray}]
-        return [dict create pass [expr {$margin >= 0}] margin $margin delay ""]
+        return [dict create pass [expr {$stray <= 0.1 * $vdd}] margin "" delay ""]
     }
     set late [::prodera::ngspice::value $values late]
     if {![dict exists $values cross] || ![string is double -strict [dict get $values cross]]} {
@@ -705,16 +706,15 @@ proc ::prodera::measure::judge_latch {kind values expect vdd trigger reference} 
 # reaches 90 % has none; held says whether the high phase held. A disabled
 # gate (expect 0) must keep the gated clock at or below 10 %
 # of the supply from the start of the clock's rise to the start of its fall;
-# the margin is what is left of those 10 %, in volts, and the reference is
-# none.
+# it gives no margin, for the reason the latch hold gives none, and its
+# reference is none.
 proc ::prodera::measure::judge_gate {kind values expect vdd clock50 reference} {
     if {$kind ni {setup hold}} {
         return -code error -errorcode {PRODERA INPUT} "judge_gate: kind is setup or hold, not $kind"
     }
     set peak [::prodera::ngspice::value $values peak]
     if {!$expect} {
-        set margin [expr {0.1 * $vdd - $peak}]
-        return [dict create pass [expr {$margin >= 0}] margin $margin delay ""]
+        return [dict create pass [expr {$peak <= 0.1 * $vdd}] margin "" delay ""]
     }
     set crossed [expr {[dict exists $values cross] && [string is double -strict [dict get $values cross]]}]
     set topped [expr {[dict exists $values top] && [string is double -strict [dict get $values top]]}]

@@ -92,12 +92,33 @@ proc ::prodera::search::threshold {evaluate start step tolerance maxsteps {slope
 # margin}. A probe on one side of the limit places the next by the shape of
 # the nominal margin (see Shifted). share, where given, replaces the share of
 # the tolerance by which a probe meant to pass lies past the estimated zero.
+#
+# A criterion without a margin (the latch hold, the disabled clock gate)
+# leaves the nominal trace without one; such a draw strides out from the
+# nominal threshold and bisects, as a nominal search without margins does.
 proc ::prodera::search::draw {evaluate start trace step tolerance maxsteps {share ""}} {
     Arguments $start $step $tolerance $maxsteps
     if {$share ne "" && (![Finite $share] || $share <= 0 || $share > 0.5)} {
         return -code error -errorcode {PRODERA INPUT} "draw: the share of the tolerance to aim past the zero is above 0 and at most 0.5, not \"$share\""
     }
-    return [Run $evaluate $start $step $tolerance $maxsteps [slope $trace $start] {} [list $trace $start] $share]
+    if {![Marginless $trace]} {
+        return [Run $evaluate $start $step $tolerance $maxsteps [slope $trace $start] {} [list $trace $start] $share]
+    }
+    return [Run $evaluate $start $step $tolerance $maxsteps "" {} "" $share]
+}
+
+# Whether a well-formed trace holds no probe with a margin
+proc ::prodera::search::Marginless {trace} {
+    if {[catch {llength $trace} length] || !$length} {
+        return 0
+    }
+    foreach entry $trace {
+        if {[catch {llength $entry} size] || $size != 3 || ![Finite [lindex $entry 0]]
+            || [lindex $entry 1] ni {0 1} || [lindex $entry 2] ne ""} {
+            return 0
+        }
+    }
+    return 1
 }
 
 # Slope of a nominal margin at its threshold, from the search trace
