@@ -26,7 +26,9 @@ CHUNK := 5
 SOURCES := $(wildcard lib/prodera/*.tcl) decks/cell.sp bin/prodera
 
 # Setup and hold pairs of a cell, each refined in STAGES stages of SLICES jobs
-pairs = $(shell tclsh bin/prodera pairs $(1))
+# (read once a cell, since the rules ask for them many times)
+$(foreach cell,$(CELLS),$(eval PAIRS_$(cell) := $(shell tclsh bin/prodera pairs $(cell))))
+pairs = $(PAIRS_$(1))
 STAGES := $(word 1,$(shell tclsh bin/prodera stages))
 SLICES := $(word 2,$(shell tclsh bin/prodera stages))
 stage_numbers := $(shell seq 1 $(STAGES))
@@ -128,9 +130,13 @@ test:
 benches: build/liberty/prodera_$(CI_CORNER).lib
 	$(PRODERA) benches $(CI_CORNER)
 
-# The release sign-off of every cell and corner built
-release: all
+# The release sign-off of every cell and corner built, after the off-grid
+# constraint gate of every cell outside the CI sample
+RELEASE_GATES := $(foreach cell,$(RELEASE_CELLS),build/gate/$(CI_CORNER)-$(cell).txt)
+release: all $(RELEASE_GATES)
 	signoff run signoff/prodera.toml
+
+$(foreach cell,$(RELEASE_CELLS),$(eval build/gate/$(CI_CORNER)-$(cell).txt: build/liberty/release/prodera_$(CI_CORNER).lib ; $(PRODERA) gate $(CI_CORNER) $(cell) $$<))
 
 # Seed set B on every table of every cell and corner built
 seed-check: $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),seed-check-$(corner)-$(cell)))
