@@ -292,3 +292,37 @@ A row whose part is not built yet names its pending row in
      - ``reports/typ_1p20V_25C/*.seed.md`` (``make seed-check``);
        ``tests/seed.test`` (the predicted chance by hand);
        ``tests/liberty.test`` (liberty-text-5, liberty-sta-3)
+   * - B14
+     - Second review, case 1: a clock-gate hold search that tests only the
+       rise of the gated clock accepts an enabling pulse cut short in the
+       high phase, when GATE falls before the gate's latch has closed and
+       GCLK drops after rising in time; a window that ends soon after the
+       crossing does not even simulate the drop. For sg13g2_slgcp_1 at
+       typ_1p20V_25C the rise alone gave holds 3.27 ps (GATE) and 4.43 ps
+       (SCE) smaller than the full rule at 0.3294 ns on both axes, and the
+       same value at the four corners of the constraint index, where the
+       delay bound binds first.
+     - high
+     - An enabled clock gate must also keep GCLK at or above 90 % of the
+       supply from its rise until the clock starts to fall, and every
+       clock-gate run simulates the whole high phase (the clock stays high
+       0.5 ns between its ramps). A disabled gate must keep GCLK at or
+       below 10 % of the supply over the same phase.
+     - ``reports/clock-gate-pulse.md`` (``bin/prodera pulse`` at commit
+       0c23137, both rules at five points); ``tests/criteria.test``
+       (criteria-gate-3, a pulse in time that drops below 90 %;
+       criteria-gate-6 and 7, a gated clock that stays low)
+   * - B15
+     - The latch hold and the disabled clock gate first gave a margin in
+       volts (10 % of the supply less the output's excursion). That margin
+       saturates on both sides: near 0.12 V wherever the output barely
+       moves and near -1.08 V once it flips. The refinement's searches,
+       placed by a neighbour's margin shape, then crept by about 0.4 ps a
+       probe and failed after 24 probes (sg13g2_dlhrq_1 and sg13g2_slgcp_1,
+       first stage of the first build).
+     - medium
+     - These two criteria give no margin; their searches stride out and
+       bisect, and a Monte Carlo draw whose nominal trace holds no margin
+       does the same from the nominal threshold.
+     - ``tests/search.test`` (search-draw-14 to 16); ``tests/criteria.test``
+       (criteria-latch-8 to 11)

@@ -25,7 +25,7 @@ To build the library of every characterised cell at every built corner, run:
 make -j8
 ```
 
-The result is `build/liberty/prodera_CORNER.lib`, one file a corner, merged from the single-cell files in `build/liberty/CORNER/`. Each cell also gets a short report in `build/char/CORNER/CELL.A.md` with the chi-square of each sigma fit, the largest standard error of the fitted sigma and the largest mean shift.
+The result is two libraries a corner, merged from the single-cell files in `build/liberty/CORNER/`: `build/liberty/prodera_CORNER.lib` holds the CI sample (sg13g2_inv_1 and sg13g2_dfrbp_1), which `make check` builds and signs off, and `build/liberty/release/prodera_CORNER.lib` holds every characterised cell, which the release configuration `signoff/prodera.toml` signs off (`make release`). Each cell also gets a short report in `build/char/CORNER/CELL.A.md` with the chi-square of each sigma fit, the largest standard error of the fitted sigma and the largest mean shift.
 
 To run the tests, build the CI sample from scratch and sign it off, run:
 
@@ -46,7 +46,7 @@ You can also call the steps one at a time:
 | `bin/prodera nominal constraint CELL CORNER PAIR` | nominal setup and hold of one setup and hold pair on its own refined index, gathered from its stages |
 | `bin/prodera sample CELL CORNER SET FIRST COUNT` | Monte Carlo samples of seed set A or B |
 | `bin/prodera fit CELL CORNER SET KINDS RUNCELLS...` | sample statistics, variance fits and the cell report |
-| `bin/prodera liberty CELL CORNER` and `bin/prodera merge CORNER CELL...` | the single-cell and the merged Liberty files |
+| `bin/prodera liberty CELL CORNER`, `bin/prodera merge CORNER CELL...` and `bin/prodera merge-release CORNER CELL...` | the single-cell Liberty files, the CI sample's library and the release library |
 | `bin/prodera study CORNER CELL...` | the time-step convergence study in `reports/convergence.md` |
 | `bin/prodera draws report CORNER CELL` | sample and full searches of 40 draws in `reports/draws.md` (`make draws-report`) |
 | `bin/prodera draws check CORNER CELL` | the same for 8 of those draws, each pair held within the sample tolerance (part of `make check`) |
@@ -54,6 +54,7 @@ You can also call the steps one at a time:
 | `bin/prodera budget CORNER TIMELOG MEMLOG RUNS CELL...` | the costs in `reports/budget.md` |
 | `bin/prodera starts CORNER CELL` | the study of the start state in `reports/conditioning.md` |
 | `bin/prodera loads CORNER CELL` | sigma with the outputs loaded alike and apart in `reports/loads.md` |
+| `bin/prodera pulse CORNER CELL` | enabled clock-gate setup and hold by the full criterion and by the rise alone in `reports/clock-gate-pulse.md` |
 | `bin/prodera draw-starts CORNER CELL` | draws searched from nominal and from their own conditioning in `reports/conditioning-draws.md` |
 | `bin/prodera gate CORNER CELL LIBERTY` | the off-grid constraint gate (part of `make check`) |
 | `bin/prodera seed-check CORNER CELL KINDS` | seed set A's sigma held to seed set B, on the delay tables or on all tables |
@@ -89,6 +90,8 @@ The cell reports in `reports/typ_1p20V_25C/` give each table's fit, and `reports
 Thresholds, units and operating conditions are read from the header of the kit's Liberty file of the same corner and written back unchanged: delays at 50 % of the supply, transitions from 20 to 80 %, time in ns and capacitance in pF. The kit's files have no `voltage_map`, so prodera writes `voltage_map (VDD, ...)` from its own corner table. The input source is a straight ramp whose 20 to 80 % time equals the table's transition.
 
 The delay index starts from the kit's seven transitions and seven loads. Points are added until bilinear interpolation at every interval midpoint and cell centre agrees with a direct run within 2.5 % or 1 ps. Setup and hold start from the kit's four-point constraint index with 0.0966, 0.174 and 0.3294 ns added, and are refined by the same rule. A setup time is the least signed data-to-clock separation at which the new value is captured and the clock-to-output delay exceeds its value at a 2 ns separation by no more than 10 %. A hold time is the least separation after the clock edge at which the old value survives and the output strays by no more than 10 % of the supply.
+
+A latch's setup and hold are taken against the closing edge of its enable (sg13g2_dlhrq_1: GATE falling). Its Q already follows D while the latch is transparent, so a setup run passes when Q crosses 50 % toward the new value no later than 1.1 times its data-to-output delay at a 2 ns separation, counted from the data edge, and Q still lies within 10 % of the supply of the new value's rail 1 ns after GATE falls. A hold run passes while Q, which shows the stored value, strays from its rail by no more than 10 % of the supply. A clock gate's setup and hold are taken against the rising clock (sg13g2_slgcp_1: GATE and SCE against CLK), and every run simulates the whole high phase: the clock stays at its rail for 0.5 ns between its ramps and the run lasts until the clock starts to fall. An enabled gate passes when the gated clock crosses 50 % no later than 1.1 times its delay at a 2 ns separation and stays at or above 90 % of the supply from its first crossing of 90 % until the clock starts to fall, so that a pulse cut short in the high phase fails (`reports/clock-gate-pulse.md` shows where that rule moves the hold). A disabled gate passes while the gated clock stays at or below 10 % of the supply from the start of the clock's rise to the start of its fall; it needs no reference run. The latch hold and the disabled gate give the search no margin, since their output either barely moves or flips whole, so their searches stride out and bisect.
 
 Every setup and hold value is the least passing separation that a search tried, with a failing one at most the search tolerance below it (0.5 ps nominal, 1 ps in a Monte Carlo sample), so a value never lies on the failing side. A search estimates the zero of its margin (the time left to 1.1 times the reference delay) and aims each probe either half a tolerance below the estimate, where it should fail, or a tenth of a tolerance above it, where it should pass and close the bracket. The constraint refinement checks a midpoint by two probes, at the interpolated value plus and minus the refinement bound. A pass at the upper probe and a fail at the lower one prove the midpoint within the bound, and only a midpoint that does not straddle gets a full search. The refinement of each setup and hold pair runs in ten stages (the grid points or the midpoint checks of one round each), every stage in two jobs, so that no job runs long.
 
