@@ -245,7 +245,7 @@ proc ::prodera::liberty::Tables {model kind number} {
     set bare {}
     foreach failed [dict get $model failed] {
         if {[dict get $failed kind] eq $kind && [dict get $failed arc] == $number} {
-            if {[dict exists $failed scope] && [dict get $failed scope] eq "sigma"} {
+            if {[SigmaOnly $failed]} {
                 lappend bare [dict get $failed table]
             } else {
                 return {}
@@ -263,6 +263,11 @@ proc ::prodera::liberty::Tables {model kind number} {
         }
     }
     return $found
+}
+
+# Whether a failure takes out a table's ocv_sigma group alone (scope sigma)
+proc ::prodera::liberty::SigmaOnly {failed} {
+    return [expr {[dict exists $failed scope] && [dict get $failed scope] eq "sigma"}]
 }
 
 # Comment at the top of a written file
@@ -285,8 +290,7 @@ proc ::prodera::liberty::comment {models corner} {
     }
     foreach model $models {
         foreach failed [dict get $model failed] {
-            set what [expr {[dict exists $failed scope] && [dict get $failed scope] eq "sigma"
-                ? "the ocv_sigma table of " : ""}]
+            set what [expr {[SigmaOnly $failed] ? "the ocv_sigma table of " : ""}]
             lappend lines "Left out: $what[dict get $failed label]: [dict get $failed reason]"
         }
     }
