@@ -192,7 +192,8 @@ proc ::prodera::model::Checked {nominal} {
 proc ::prodera::model::Label {cell entry} {
     set key [expr {[dict get $entry kind] eq "delay" ? "arcs" : "constraints"}]
     set arc [lindex [dict get $cell $key] [dict get $entry arc]]
-    return "[dict get $cell name] [dict get $arc related] to [dict get $arc pin] [dict get $arc type] [dict get $entry table]"
+    set when [expr {[dict exists $arc when] ? " when [dict get $arc when]" : ""}]
+    return "[dict get $cell name] [dict get $arc related] to [dict get $arc pin] [dict get $arc type]$when [dict get $entry table]"
 }
 
 # Mean and sigma of one table on its full index
