@@ -129,6 +129,17 @@ test criteria-gate-5 {no pulse} -body {
     verdict judge_gate setup [dict create cross "" top "" dip "" peak 0.01] 1
 } -result {0 none}
 
+test criteria-gate-10 {gated clock reaches 90 % only after the clock starts to fall} -body {
+    set cross [expr {($trigger + 0.5 * $reference) * 1e-9}]
+    set result [::prodera::measure::judge_gate setup [dict create cross $cross top 1.61e-9 dip "" peak 1.2] 1 $vdd $trigger $reference 1.6]
+    list [dict get $result pass] [dict get $result margin] [dict get $result held]
+} -result {0 {} 0}
+
+test criteria-gate-11 {gated clock reaches 90 % before the fall, dip empty} -body {
+    set cross [expr {($trigger + 0.5 * $reference) * 1e-9}]
+    lindex [failure {::prodera::measure::judge_gate setup [dict create cross $cross top 1.59e-9 dip "" peak 1.2] 1 $vdd $trigger $reference 1.6}] 0
+} -result {PRODERA VALUE GARBLED}
+
 # Clock gate, disabled: the gated clock must stay at or below 10 % of the
 # supply through the high phase; the reference is none
 puts "criteria: clock gate disabled"

@@ -654,7 +654,7 @@ proc ::prodera::measure::OtherRun {session cell context arc criterion expect pla
         set trigger [expr {$kind eq "setup" ? $data50 : $clock50}]
         return [judge_latch $kind $values $expect $vdd $trigger $reference]
     }
-    return [judge_gate $kind $values $expect $vdd $clock50 $reference]
+    return [judge_gate $kind $values $expect $vdd $clock50 $reference [dict get $plan fall]]
 }
 
 # Pass, margin and delay of one latch constraint run
@@ -703,12 +703,13 @@ proc ::prodera::measure::judge_latch {kind values expect vdd trigger reference} 
 # (top) until the clock starts to fall (dip, the least value there), so
 # that a pulse cut short in the high phase fails. The margin is the time
 # left to the delay bound, and a run whose pulse is cut short or never
-# reaches 90 % has none; held says whether the high phase held. A disabled
+# reaches 90 % before the clock starts to fall (fall, ns) has none; held
+# says whether the high phase held. A disabled
 # gate (expect 0) must keep the gated clock at or below 10 %
 # of the supply from the start of the clock's rise to the start of its fall;
 # it gives no margin, for the reason the latch hold gives none, and its
 # reference is none.
-proc ::prodera::measure::judge_gate {kind values expect vdd clock50 reference} {
+proc ::prodera::measure::judge_gate {kind values expect vdd clock50 reference {fall Inf}} {
     if {$kind ni {setup hold}} {
         return -code error -errorcode {PRODERA INPUT} "judge_gate: kind is setup or hold, not $kind"
     }
@@ -721,7 +722,7 @@ proc ::prodera::measure::judge_gate {kind values expect vdd clock50 reference} {
     set delay [expr {$crossed ? [dict get $values cross] * 1e9 - $clock50 : ""}]
     set timely [expr {$crossed && 1.1 * $reference - $delay >= 0}]
     set held 0
-    if {$topped} {
+    if {$topped && [dict get $values top] * 1e9 < $fall} {
         set dip [::prodera::ngspice::value $values dip]
         set held [expr {$dip >= 0.9 * $vdd * (1 - 1e-9)}]
     }
