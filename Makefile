@@ -37,7 +37,7 @@ slice_numbers := $(shell seq 0 $$(($(SLICES) - 1)))
 # Run folders of one stage: $(1) corner, $(2) cell, $(3) pair, $(4) stage
 stage_results = $(foreach slice,$(slice_numbers),build/run/$(1)-$(2)-nominal-constraint-$(3)-s$(4)-$(slice)/results.txt)
 
-.PHONY: all check test ci-sample pending reports draws-report studies seed-check benches release clean
+.PHONY: all check test ci-sample pending reports draws-report studies seed-check benches release release-report clean
 
 all: $(foreach corner,$(CORNERS),build/liberty/prodera_$(corner).lib build/liberty/release/prodera_$(corner).lib)
 
@@ -135,6 +135,11 @@ benches: build/liberty/prodera_$(CI_CORNER).lib
 RELEASE_GATES := $(foreach cell,$(RELEASE_CELLS),build/gate/$(CI_CORNER)-$(cell).txt)
 release: all $(RELEASE_GATES)
 	signoff run signoff/prodera.toml
+
+# The committed log of the release sign-off of the typical corner's models
+release-report: all $(RELEASE_GATES)
+	set -o pipefail; { echo "# signoff run signoff/prodera.toml --only liberty,reference,arcs,logic -v, prodera commit $$(git rev-parse --short=12 HEAD)"; \
+		signoff run signoff/prodera.toml --only liberty,reference,arcs,logic -v; } 2>&1 | tee reports/release-$(CI_CORNER).txt
 
 $(foreach cell,$(RELEASE_CELLS),$(eval build/gate/$(CI_CORNER)-$(cell).txt: build/liberty/release/prodera_$(CI_CORNER).lib ; $(PRODERA) gate $(CI_CORNER) $(cell) $$<))
 

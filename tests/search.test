@@ -262,9 +262,12 @@ test search-draw-12 {garbled probe in the nominal trace} -body {
     lindex [failure {::prodera::search::draw {linear_check 0.1} 0.1 {{0.09 0 -0.01} {0.1001 yes 0.0001}} 0.003 0.001 16}] 0
 } -result {PRODERA TRACE}
 
-test search-draw-13 {nominal trace with no failing margin} -body {
-    lindex [failure {::prodera::search::draw {linear_check 0.1} 0.1 {{0.09 0 {}} {0.1001 1 0.0001} {0.12 1 0.02}} 0.003 0.001 16}] 0
-} -result {PRODERA TRACE}
+test search-draw-13 {nominal trace with no failing margin: the draw strides and bisects} -body {
+    set result [::prodera::search::draw {linear_check 0.1043} 0.1001 {{0.09 0 {}} {0.1001 1 0.0001} {0.12 1 0.02}} 0.003 0.001 16]
+    set value [dict get $result value]
+    list [dict get [linear_check 0.1043 $value] pass] [expr {$value - 0.1043 <= 0.001}] \
+        [expr {[dict get $result upper] - [dict get $result lower] <= 0.001}] [lindex [dict get $result trace] 1 0]
+} -result {1 1 1 0.1031}
 
 # Trace of a nominal search by a criterion without a margin through 0.1 ns
 set blind_trace {{0.09 0 {}} {0.0995 0 {}} {0.1001 1 {}} {0.12 1 {}}}
@@ -283,9 +286,13 @@ test search-draw-15 {a nominal trace without margins: the draw strides and bisec
         [expr {[dict get $result upper] - [dict get $result lower] <= 0.001}]
 } -result {1 1 1}
 
-test search-draw-16 {a trace with one margin still needs a slope} -body {
-    set trace {{0.09 0 {}} {0.0995 0 {}} {0.1001 1 0.0001} {0.12 1 {}}}
+test search-draw-16 {a trace with a garbled margin is refused} -body {
+    set trace {{0.09 0 {}} {0.0995 0 {}} {0.1001 1 small} {0.12 1 {}}}
     lindex [failure {::prodera::search::draw {blind_check 0.1} 0.1001 $trace 0.003 0.001 16}] 0
+} -result {PRODERA TRACE}
+
+test search-draw-17 {a trace of one probe is refused} -body {
+    lindex [failure {::prodera::search::draw {blind_check 0.1} 0.1001 {{0.1001 1 {}}} 0.003 0.001 16}] 0
 } -result {PRODERA TRACE}
 
 # Test the slope read from a trace

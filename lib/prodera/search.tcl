@@ -93,28 +93,33 @@ proc ::prodera::search::threshold {evaluate start step tolerance maxsteps {slope
 # the nominal margin (see Shifted). share, where given, replaces the share of
 # the tolerance by which a probe meant to pass lies past the estimated zero.
 #
-# A criterion without a margin (the latch hold, the disabled clock gate)
-# leaves the nominal trace without one; such a draw strides out from the
-# nominal threshold and bisects, as a nominal search without margins does.
+# A criterion whose failing runs give no margin (a clock-gate pulse cut
+# short, a latch hold) can leave the nominal trace without a passing and a
+# failing probe with a margin around the threshold. Such a draw strides out
+# from the nominal threshold and bisects, as a nominal search without
+# margins does.
 proc ::prodera::search::draw {evaluate start trace step tolerance maxsteps {share ""}} {
     Arguments $start $step $tolerance $maxsteps
     if {$share ne "" && (![Finite $share] || $share <= 0 || $share > 0.5)} {
         return -code error -errorcode {PRODERA INPUT} "draw: the share of the tolerance to aim past the zero is above 0 and at most 0.5, not \"$share\""
     }
-    if {![Marginless $trace]} {
-        return [Run $evaluate $start $step $tolerance $maxsteps [slope $trace $start] {} [list $trace $start] $share]
+    if {![Wellformed $trace]} {
+        return -code error -errorcode {PRODERA TRACE} "draw: the nominal trace is not a list of two or more probes {separation pass margin}: \"$trace\""
     }
-    return [Run $evaluate $start $step $tolerance $maxsteps "" {} "" $share]
+    if {[catch {slope $trace $start} rate]} {
+        return [Run $evaluate $start $step $tolerance $maxsteps "" {} "" $share]
+    }
+    return [Run $evaluate $start $step $tolerance $maxsteps $rate {} [list $trace $start] $share]
 }
 
-# Whether a well-formed trace holds no probe with a margin
-proc ::prodera::search::Marginless {trace} {
-    if {[catch {llength $trace} length] || !$length} {
+# Whether a trace is a list of two or more probes {separation pass margin}
+proc ::prodera::search::Wellformed {trace} {
+    if {[catch {llength $trace} length] || $length < 2} {
         return 0
     }
     foreach entry $trace {
         if {[catch {llength $entry} size] || $size != 3 || ![Finite [lindex $entry 0]]
-            || [lindex $entry 1] ni {0 1} || [lindex $entry 2] ne ""} {
+            || [lindex $entry 1] ni {0 1} || ([lindex $entry 2] ne "" && ![Finite [lindex $entry 2]])} {
             return 0
         }
     }
