@@ -43,11 +43,7 @@ all: $(foreach corner,$(CORNERS),build/liberty/prodera_$(corner).lib build/liber
 
 # Rules of one cell at one corner: $(1) cell, $(2) corner, $(3) cells of the
 # library whose fits set the acceptance level (the CI sample for its cells,
-# every cell built for the others), $(4) the tables whose seed check the
-# written library waits for: delay for the CI sample, whose seed set B runs
-# on the delay points alone, all for the other cells, which are built for a
-# release
-b_tag = $(if $(filter delay,$(1)),sample-B-delay-,sample-B-)
+# every cell built for the others)
 define cell_rules
 build/run/$(2)-$(1)-nominal-conditioning/results.txt: $(SOURCES) cells/$(1).tcl
 	$(PRODERA) nominal conditioning $(1) $(2)
@@ -78,31 +74,25 @@ build/run/$(2)-$(1)-sample-B-$(first)/results.txt: build/run/$(2)-$(1)-nominal-d
 build/char/$(2)/$(1).A.tcl: $(foreach first,$(FIRSTS),build/run/$(2)-$(1)-sample-A-$(first)/results.txt)
 	$(PRODERA) fit $(1) $(2) A all $(3)
 
-build/char/$(2)/$(1).B.tcl: $(foreach first,$(FIRSTS),build/run/$(2)-$(1)-$(call b_tag,$(4))$(first)/results.txt)
-	$(PRODERA) fit $(1) $(2) B $(4) $(3)
+build/char/$(2)/$(1).B.tcl: $(foreach first,$(FIRSTS),build/run/$(2)-$(1)-sample-B-delay-$(first)/results.txt)
+	$(PRODERA) fit $(1) $(2) B delay $(3)
 
 build/char/$(2)/$(1).seed.tcl: build/char/$(2)/$(1).A.tcl build/char/$(2)/$(1).B.tcl signoff/pending
-	$(PRODERA) seed-check $(2) $(1) $(4)
+	$(PRODERA) seed-check $(2) $(1) delay
 
 build/liberty/$(2)/$(1).lib: build/char/$(2)/$(1).A.tcl build/char/$(2)/$(1).seed.tcl
 	$(PRODERA) liberty $(1) $(2)
 
 # Seed set B on every table of the cell, for a release
-$(if $(filter delay,$(4)),
 seed-check-$(2)-$(1): $(foreach first,$(FIRSTS),build/run/$(2)-$(1)-sample-B-$(first)/results.txt) build/char/$(2)/$(1).A.tcl
 	$(PRODERA) fit $(1) $(2) B all $(3)
 	$(PRODERA) seed-check $(2) $(1) all
 	mkdir -p reports/$(2)
 	cp build/char/$(2)/$(1).seed.md reports/$(2)/$(1).seed.md
-,
-seed-check-$(2)-$(1): build/char/$(2)/$(1).seed.tcl
-	mkdir -p reports/$(2)
-	cp build/char/$(2)/$(1).seed.md reports/$(2)/$(1).seed.md
-)
 endef
 
-$(foreach corner,$(CORNERS),$(foreach cell,$(CI_CELLS),$(eval $(call cell_rules,$(cell),$(corner),$(CI_CELLS),delay))))
-$(foreach corner,$(CORNERS),$(foreach cell,$(RELEASE_CELLS),$(eval $(call cell_rules,$(cell),$(corner),$(CELLS),all))))
+$(foreach corner,$(CORNERS),$(foreach cell,$(CI_CELLS),$(eval $(call cell_rules,$(cell),$(corner),$(CI_CELLS)))))
+$(foreach corner,$(CORNERS),$(foreach cell,$(RELEASE_CELLS),$(eval $(call cell_rules,$(cell),$(corner),$(CELLS)))))
 
 build/liberty/prodera_%.lib: $(foreach cell,$(CI_CELLS),build/liberty/%/$(cell).lib)
 	$(PRODERA) merge $* $(CI_CELLS)
