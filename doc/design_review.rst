@@ -319,10 +319,19 @@ A row whose part is not built yet names its pending row in
        moves and near -1.08 V once it flips. The refinement's searches,
        placed by a neighbour's margin shape, then crept by about 0.4 ps a
        probe and failed after 24 probes (sg13g2_dlhrq_1 and sg13g2_slgcp_1,
-       first stage of the first build).
+       first stage of the first build). The enabled clock gate's margin, the
+       time left to its delay bound, is flat too, since the gated clock's
+       delay does not move while the enable settles before the clock edge,
+       and its failing runs give none. Its Monte Carlo draws first stopped
+       on a nominal trace without a failing margin, and then crept by 0.77
+       ps a probe and failed after 16 probes (3 of the first 80 samples of
+       seed set A).
      - medium
-     - These two criteria give no margin; their searches stride out and
-       bisect, and a Monte Carlo draw whose nominal trace holds no margin
-       does the same from the nominal threshold.
-     - ``tests/search.test`` (search-draw-14 to 16); ``tests/criteria.test``
-       (criteria-latch-8 to 11)
+     - The latch hold and both clock-gate criteria give no margin; their
+       searches stride out and bisect. A Monte Carlo draw whose nominal
+       trace has no passing and failing probe with a margin around the
+       threshold does the same from the nominal threshold.
+     - ``tests/search.test`` (search-draw-13 to 17); ``tests/criteria.test``
+       (criteria-latch-8 to 11, criteria-gate-1 and 2); samples 2 to 4 of
+       seed set A of sg13g2_slgcp_1, which had failed, ran without a
+       failure after the change

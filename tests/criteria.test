@@ -108,12 +108,12 @@ puts "criteria: clock gate enabled"
 test criteria-gate-1 {full pulse within the bound} -body {
     set cross [expr {($trigger + 1.099 * $reference) * 1e-9}]
     verdict judge_gate setup [dict create cross $cross top 1.3e-9 dip 1.081 peak 1.2] 1
-} -result {1 positive 0.000200}
+} -result {1 none}
 
 test criteria-gate-2 {full pulse just past the bound} -body {
     set cross [expr {($trigger + 1.101 * $reference) * 1e-9}]
     verdict judge_gate hold [dict create cross $cross top 1.3e-9 dip 1.081 peak 1.2] 1
-} -result {0 negative -0.000200}
+} -result {0 none}
 
 test criteria-gate-3 {pulse in time that drops just below 90 % in the high phase} -body {
     set cross [expr {($trigger + 0.5 * $reference) * 1e-9}]

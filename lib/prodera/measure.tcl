@@ -701,14 +701,17 @@ proc ::prodera::measure::judge_latch {kind values expect vdd trigger reference} 
 # later than 1.1 times the reference delay after the clock's 50 % point, and
 # keep it at or above 90 % of the supply from its first crossing of 90 %
 # (top) until the clock starts to fall (dip, the least value there), so
-# that a pulse cut short in the high phase fails. The margin is the time
-# left to the delay bound, and a run whose pulse is cut short or never
-# reaches 90 % before the clock starts to fall (fall, ns) has none; held
-# says whether the high phase held. A disabled
-# gate (expect 0) must keep the gated clock at or below 10 %
-# of the supply from the start of the clock's rise to the start of its fall;
-# it gives no margin, for the reason the latch hold gives none, and its
-# reference is none.
+# that a pulse cut short in the high phase fails; a gated clock that reaches
+# 90 % only after the clock starts to fall (fall, ns) has not held. held
+# says whether the high phase held. A disabled gate (expect 0) must keep the
+# gated clock at or below 10 % of the supply from the start of the clock's
+# rise to the start of its fall, and its reference is none.
+#
+# Neither gives a margin. The gated clock's delay does not move while the
+# enable settles before the clock edge, and the run fails at once when it
+# does not (the pulse is cut short or never comes), so the time left to the
+# delay bound says nothing of the distance to the limit, and Monte Carlo
+# searches placed by it crept along (see doc/design_review.rst).
 proc ::prodera::measure::judge_gate {kind values expect vdd clock50 reference {fall Inf}} {
     if {$kind ni {setup hold}} {
         return -code error -errorcode {PRODERA INPUT} "judge_gate: kind is setup or hold, not $kind"
@@ -726,11 +729,7 @@ proc ::prodera::measure::judge_gate {kind values expect vdd clock50 reference {f
         set dip [::prodera::ngspice::value $values dip]
         set held [expr {$dip >= 0.9 * $vdd * (1 - 1e-9)}]
     }
-    set pass [expr {$timely && $held}]
-    if {!$crossed || !$held} {
-        return [dict create pass 0 margin "" delay $delay held $held]
-    }
-    return [dict create pass $pass margin [expr {1.1 * $reference - $delay}] delay $delay held $held]
+    return [dict create pass [expr {$timely && $held}] margin "" delay $delay held $held]
 }
 
 # Reference delay of a setup arc: data edge 2 ns before the clock

@@ -109,6 +109,8 @@ Sigma comes from 100 Monte Carlo samples of the corner's mismatch section (`mos_
 
 Seed set A writes the library, and seed set B (100 samples from seed base 50000001, so that no seed is shared) is its second run. The seed check holds every entry of each compared `ocv_sigma` table of seed set A to seed set B's fitted value, within 20 % of seed set B's value or 0.5 ps, whichever is larger, and prints for each table its worst entry, the ratio there and the predicted chance that a correct table fails. That chance is taken at the points of the sigma grid from the standard errors of both fits; it is an upper bound for a fitted table and about one half for a transition table, whose sigma is taken point by point, so that a transition table that misses is as likely a chance event as a wrong table until the transition fit exists (`prodera-plan:fit/transition`). A table that misses is written without its `ocv_sigma` group, its nominal table and mean shift standing, and the check fails unless it stands in `signoff/pending` as `prodera-plan:seed/CELL/ARC/TABLE`; a table on that list loses its sigma in every build, so that a miss that the release's check of every table finds also holds in `make check`. `make check` runs seed set B on the delay points only and checks every delay and transition table of sg13g2_inv_1 and sg13g2_dfrbp_1. Seed set B of the setup and hold tables would add about 40 core-minutes to `make check`, and a single constraint point's 100-sample sigma has a 7.1 % standard error, so that a check of a few points alone would fail a correct table too often. Constraint sigma is covered in CI instead by the comparison of the sample search with the full one and by the independent benches below. `make seed-check` runs seed set B on every table of every cell and corner built, as part of each release, and writes `reports/CORNER/CELL.seed.md`.
 
+The release cells (sg13g2_dfrbp_2, sg13g2_dlhrq_1 and sg13g2_slgcp_1) are built the same way, with seed set B on their delay points. Seed set B of their setup and hold tables is not run yet and stands in `signoff/pending`. `make release` holds every release cell's setup and hold to direct searches at the three off-grid points of the CI sample's gate, writing `build/gate/CORNER-CELL.txt`, and then runs `signoff/prodera.toml`. `make release-report` runs the models checks of that configuration and keeps their log in `reports/release-CORNER.txt`.
+
 `signoff` runs two independent Monte Carlo benches on the kit's mismatch section with its own seeds, each starting sg13g2_dfrbp_1 from a clocked cycle in the run itself. CLK to Q rise at the centre of the delay sigma grid, 300 samples, runs in `make check`; D setup rise at the centre of the setup and hold sigma grid, 100 samples, each searched by bisection with the project's criterion, runs in the release configuration `signoff/prodera.toml`, since it took about 7.5 minutes on two cores against the 5 that CI allows it. While the setup_rising rise_constraint sigma stands left out by the seed check, `make benches` fails for want of its bound, and `signoff/prodera.toml` keeps the bounds it wrote before (`prodera-plan:check/setup-bench`). Each sample sigma must lie within 20 % or 0.5 ps of the written sigma there. `make benches` writes both decks under `benches/` and both sign-off configurations with their bounds from the written library.
 
 `make check` also recomputes two figures that `signoff` does not simulate again, each by a calculation of its own that does not go through the model or the Liberty writer (the hand checks). The sample sigma of sg13g2_dfrbp_1 CLK to Q, rise and fall, at the first point of the sigma grid is recomputed by awk from the raw results lines; it must equal the model's within one part in a million, and the written sigma must lie within 20 % of it, which the other edge's sigma (2.0 ps against 3.9 ps for the rise there, in the run of `make check` at commit 2bf77c6) or a factor of 2 would not. The pin capacitance of sg13g2_inv_1 A must lie between half and all of the gate capacitance of its two transistors computed from their sizes, the kit's oxide thickness and overlap length.
