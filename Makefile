@@ -13,7 +13,7 @@ JOBS ?= $(shell nproc)
 # sample is CI_CELLS (build/liberty/prodera_CORNER.lib); make builds every
 # cell of CELLS into the release library build/liberty/release/prodera_CORNER.lib
 CI_CELLS := sg13g2_inv_1 sg13g2_dfrbp_1
-RELEASE_CELLS := sg13g2_dfrbp_2 sg13g2_dlhrq_1 sg13g2_slgcp_1 sg13g2_sdfbbp_1
+RELEASE_CELLS := sg13g2_dfrbp_2 sg13g2_dlhrq_1
 CELLS := $(CI_CELLS) $(RELEASE_CELLS)
 CORNERS := typ_1p20V_25C
 CI_CORNER := typ_1p20V_25C
@@ -156,10 +156,11 @@ draws-report: $(FLOP_NOMINAL)
 	$(PRODERA) draws report $(CI_CORNER) sg13g2_dfrbp_1
 
 # The committed studies of the start state and the output loads
-studies: $(FLOP_NOMINAL) build/run/$(CI_CORNER)-sg13g2_slgcp_1-nominal-conditioning/results.txt
+studies: $(FLOP_NOMINAL)
 	$(PRODERA) starts $(CI_CORNER) sg13g2_dfrbp_1
 	$(PRODERA) loads $(CI_CORNER) sg13g2_dfrbp_1
 	$(PRODERA) draw-starts $(CI_CORNER) sg13g2_dfrbp_1
+	$(PRODERA) nominal conditioning sg13g2_slgcp_1 $(CI_CORNER)
 	$(PRODERA) pulse $(CI_CORNER) sg13g2_slgcp_1
 
 pending:

@@ -70,7 +70,10 @@ prodera characterises the `ihp-sg13g2` kit only. The Makefile sets `PDK=ihp-sg13
 | sg13g2_inv_1 | A to Y (combinational) |
 | sg13g2_dfrbp_1 | CLK to Q and Q_N (rising_edge), D setup_rising and hold_rising; the `ocv_sigma` tables of CLK to Q rise_transition, of CLK to Q_N rise_transition and fall_transition and of D setup_rising and hold_rising rise_constraint are left out, since they missed the seed check (see below) |
 
-Only the typical corner, typ_1p20V_25C (mos_tt, 1.20 V, 25 C), is built so far. The other cells, arcs and corners of the specification stand in `signoff/pending` with their reasons.
+| sg13g2_dfrbp_2 | as sg13g2_dfrbp_1 (release library only) |
+| sg13g2_dlhrq_1 | GATE to Q (rising_edge), D to Q (combinational, GATE high), D setup_falling and hold_falling (release library only) |
+
+Only the typical corner, typ_1p20V_25C (mos_tt, 1.20 V, 25 C), is built so far. sg13g2_slgcp_1 is described in `cells/` (CLK to GCLK, GATE and SCE setup_rising and hold_rising, the `statetable` and `clock_gating_integrated_cell : "latch_posedge_precontrol"`) and was characterised, but it is left out of the library: its GATE and SCE arcs share a timing type, under which the engine names their results alike, so their Monte Carlo values collided (see `signoff/pending`). sg13g2_sdfbbp_1 is described in `cells/` (both scan modes, written with `when` on SCE, and the setup and hold of D, SCD and SCE) but not characterised yet, and needs the same fix. The other cells, arcs and corners of the specification stand in `signoff/pending` with their reasons.
 
 The committed library `liberty/prodera_typ_1p20V_25C.lib` was built at commit 67da1ed by `make reports` and the seed check of every table, and `signoff run signoff/prodera-ci.toml` on it at commit ff65cbe ended with SIGNOFF PASS. That run found these figures:
 
@@ -82,6 +85,8 @@ The committed library `liberty/prodera_typ_1p20V_25C.lib` was built at commit 67
 | setup and hold items that hold when simulated again | 4 of 4 |
 | pin capacitance items against charge over swing in ngspice | 4 of 4 |
 | sigma of sg13g2_dfrbp_1 CLK to Q rise at 0.3294 ns, 0.039 pF from 300 samples of signoff's own, against 6.645 ps written | 7.113 ps (5.316 to 7.974 allowed) |
+
+The committed release library `liberty/release/prodera_typ_1p20V_25C.lib` holds four cells. Its sg13g2_inv_1 and sg13g2_dfrbp_1 come from the build of commit e9c4f87, whose tables `make check` builds again and compares with the committed CI library. The nominal runs of sg13g2_dfrbp_2 and sg13g2_dlhrq_1 were made at commits 0c23137 and cee3359, and their Monte Carlo runs at cee3359. The code changes between those commits and the library's own commit touch only the clock-gate criterion and the search of a Monte Carlo draw whose nominal trace has no failing margin, which neither cell uses, so their results were kept rather than run again. RELEASE_SUMMARY
 
 The cell reports in `reports/typ_1p20V_25C/` give each table's fit, and `reports/convergence.md` the time-step study.
 
@@ -109,7 +114,7 @@ Sigma comes from 100 Monte Carlo samples of the corner's mismatch section (`mos_
 
 Seed set A writes the library, and seed set B (100 samples from seed base 50000001, so that no seed is shared) is its second run. The seed check holds every entry of each compared `ocv_sigma` table of seed set A to seed set B's fitted value, within 20 % of seed set B's value or 0.5 ps, whichever is larger, and prints for each table its worst entry, the ratio there and the predicted chance that a correct table fails. That chance is taken at the points of the sigma grid from the standard errors of both fits; it is an upper bound for a fitted table and about one half for a transition table, whose sigma is taken point by point, so that a transition table that misses is as likely a chance event as a wrong table until the transition fit exists (`prodera-plan:fit/transition`). A table that misses is written without its `ocv_sigma` group, its nominal table and mean shift standing, and the check fails unless it stands in `signoff/pending` as `prodera-plan:seed/CELL/ARC/TABLE`; a table on that list loses its sigma in every build, so that a miss that the release's check of every table finds also holds in `make check`. `make check` runs seed set B on the delay points only and checks every delay and transition table of sg13g2_inv_1 and sg13g2_dfrbp_1. Seed set B of the setup and hold tables would add about 40 core-minutes to `make check`, and a single constraint point's 100-sample sigma has a 7.1 % standard error, so that a check of a few points alone would fail a correct table too often. Constraint sigma is covered in CI instead by the comparison of the sample search with the full one and by the independent benches below. `make seed-check` runs seed set B on every table of every cell and corner built, as part of each release, and writes `reports/CORNER/CELL.seed.md`.
 
-The release cells (sg13g2_dfrbp_2, sg13g2_dlhrq_1 and sg13g2_slgcp_1) are built the same way, with seed set B on their delay points. Seed set B of their setup and hold tables is not run yet and stands in `signoff/pending`. `make release` holds every release cell's setup and hold to direct searches at the three off-grid points of the CI sample's gate, writing `build/gate/CORNER-CELL.txt`, and then runs `signoff/prodera.toml`. `make release-report` runs the models checks of that configuration and keeps their log in `reports/release-CORNER.txt`.
+The release cells (sg13g2_dfrbp_2 and sg13g2_dlhrq_1) are built the same way, with seed set B on their delay points. Seed set B of their setup and hold tables is not run yet and stands in `signoff/pending`. `make release` holds every release cell's setup and hold to direct searches at the three off-grid points of the CI sample's gate, writing `build/gate/CORNER-CELL.txt`, and then runs `signoff/prodera.toml`. `make release-report` runs the models checks of that configuration and keeps their log in `reports/release-CORNER.txt`.
 
 `signoff` runs two independent Monte Carlo benches on the kit's mismatch section with its own seeds, each starting sg13g2_dfrbp_1 from a clocked cycle in the run itself. CLK to Q rise at the centre of the delay sigma grid, 300 samples, runs in `make check`; D setup rise at the centre of the setup and hold sigma grid, 100 samples, each searched by bisection with the project's criterion, runs in the release configuration `signoff/prodera.toml`, since it took about 7.5 minutes on two cores against the 5 that CI allows it. While the setup_rising rise_constraint sigma stands left out by the seed check, `make benches` fails for want of its bound, and `signoff/prodera.toml` keeps the bounds it wrote before (`prodera-plan:check/setup-bench`). Each sample sigma must lie within 20 % or 0.5 ps of the written sigma there. `make benches` writes both decks under `benches/` and both sign-off configurations with their bounds from the written library.
 
