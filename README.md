@@ -86,7 +86,7 @@ The committed library `liberty/prodera_typ_1p20V_25C.lib` was built at commit 67
 | pin capacitance items against charge over swing in ngspice | 4 of 4 |
 | sigma of sg13g2_dfrbp_1 CLK to Q rise at 0.3294 ns, 0.039 pF from 300 samples of signoff's own, against 6.645 ps written | 7.113 ps (5.316 to 7.974 allowed) |
 
-The committed release library `liberty/release/prodera_typ_1p20V_25C.lib` holds four cells. Its sg13g2_inv_1 and sg13g2_dfrbp_1 come from the build of commit e9c4f87, whose tables `make check` builds again and compares with the committed CI library. The nominal runs of sg13g2_dfrbp_2 and sg13g2_dlhrq_1 were made at commits 0c23137 and cee3359, and their Monte Carlo runs at cee3359. The code changes between those commits and the library's own commit touch only the clock-gate criterion and the search of a Monte Carlo draw whose nominal trace has no failing margin, which neither cell uses, so their results were kept rather than run again. RELEASE_SUMMARY
+The committed release library `liberty/release/prodera_typ_1p20V_25C.lib` holds four cells. Its sg13g2_inv_1 and sg13g2_dfrbp_1 come from the build of commit e9c4f87, whose tables `make check` builds again and compares with the committed CI library. The nominal runs of sg13g2_dfrbp_2 and sg13g2_dlhrq_1 were made at commits 0c23137 and cee3359, and their Monte Carlo runs at cee3359. The code changes between those commits and the library's own commit touch only the clock-gate criterion and the search of a Monte Carlo draw whose nominal trace has no failing margin, which neither cell uses, so their results were kept rather than run again. `signoff run signoff/prodera.toml --only liberty,reference,arcs,logic -v` on it at commit 05edeaf (`reports/release-typ_1p20V_25C.txt`) passed every item of sg13g2_dfrbp_2 and sg13g2_dlhrq_1: 78 of 78 arc items of the four cells, the logic of every output, a median error of delays and slews against the kit's tables of 3.1 % (constraints 7.4 %, not judged). Its liberty check fails on the two cells and the two corners not built yet. It also flags the pending rows of the slow and fast corners as covering nothing, although its note lists both corners as having no library; that is not resolved yet. The off-grid gate of `make release` (`bin/prodera gate` on the same library) held 12 of 12 setup and hold values of each of sg13g2_dfrbp_2 and sg13g2_dlhrq_1 within 5 % or 2 ps of direct searches. The seed check of their delay and transition tables passed 7 of 8 tables each; the transition table that missed stands in `signoff/pending`.
 
 The cell reports in `reports/typ_1p20V_25C/` give each table's fit, and `reports/convergence.md` the time-step study.
 
@@ -96,7 +96,7 @@ Thresholds, units and operating conditions are read from the header of the kit's
 
 The delay index starts from the kit's seven transitions and seven loads. Points are added until bilinear interpolation at every interval midpoint and cell centre agrees with a direct run within 2.5 % or 1 ps. Setup and hold start from the kit's four-point constraint index with 0.0966, 0.174 and 0.3294 ns added, and are refined by the same rule. A setup time is the least signed data-to-clock separation at which the new value is captured and the clock-to-output delay exceeds its value at a 2 ns separation by no more than 10 %. A hold time is the least separation after the clock edge at which the old value survives and the output strays by no more than 10 % of the supply.
 
-A latch's setup and hold are taken against the closing edge of its enable (sg13g2_dlhrq_1: GATE falling). Its Q already follows D while the latch is transparent, so a setup run passes when Q crosses 50 % toward the new value no later than 1.1 times its data-to-output delay at a 2 ns separation, counted from the data edge, and Q still lies within 10 % of the supply of the new value's rail 1 ns after GATE falls. A hold run passes while Q, which shows the stored value, strays from its rail by no more than 10 % of the supply. A clock gate's setup and hold are taken against the rising clock (sg13g2_slgcp_1: GATE and SCE against CLK), and every run simulates the whole high phase: the clock stays at its rail for 0.5 ns between its ramps and the run lasts until the clock starts to fall. An enabled gate passes when the gated clock crosses 50 % no later than 1.1 times its delay at a 2 ns separation and stays at or above 90 % of the supply from its first crossing of 90 % until the clock starts to fall, so that a pulse cut short in the high phase fails (`reports/clock-gate-pulse.md` shows where that rule moves the hold). A disabled gate passes while the gated clock stays at or below 10 % of the supply from the start of the clock's rise to the start of its fall; it needs no reference run. The latch hold and the disabled gate give the search no margin, since their output either barely moves or flips whole, so their searches stride out and bisect.
+A latch's setup and hold are taken against the closing edge of its enable (sg13g2_dlhrq_1: GATE falling). Its Q already follows D while the latch is transparent, so a setup run passes when Q crosses 50 % toward the new value no later than 1.1 times its data-to-output delay at a 2 ns separation, counted from the data edge, and Q still lies within 10 % of the supply of the new value's rail 1 ns after GATE falls. A hold run passes while Q, which shows the stored value, strays from its rail by no more than 10 % of the supply. A clock gate's setup and hold are taken against the rising clock (sg13g2_slgcp_1: GATE and SCE against CLK), and every run simulates the whole high phase: the clock stays at its rail for 0.5 ns between its ramps and the run lasts until the clock starts to fall. An enabled gate passes when the gated clock crosses 50 % no later than 1.1 times its delay at a 2 ns separation and stays at or above 90 % of the supply from its first crossing of 90 % until the clock starts to fall, so that a pulse cut short in the high phase fails (`reports/clock-gate-pulse.md` shows where that rule moves the hold). A disabled gate passes while the gated clock stays at or below 10 % of the supply from the start of the clock's rise to the start of its fall; it needs no reference run. The latch hold and both clock-gate criteria give the search no margin, since the output either barely moves or flips whole and the gated clock's delay does not move while the enable settles, so their searches stride out and bisect.
 
 Every setup and hold value is the least passing separation that a search tried, with a failing one at most the search tolerance below it (0.5 ps nominal, 1 ps in a Monte Carlo sample), so a value never lies on the failing side. A search estimates the zero of its margin (the time left to 1.1 times the reference delay) and aims each probe either half a tolerance below the estimate, where it should fail, or a tenth of a tolerance above it, where it should pass and close the bracket. The constraint refinement checks a midpoint by two probes, at the interpolated value plus and minus the refinement bound. A pass at the upper probe and a fail at the lower one prove the midpoint within the bound, and only a midpoint that does not straddle gets a full search. The refinement of each setup and hold pair runs in ten stages (the grid points or the midpoint checks of one round each), every stage in two jobs, so that no job runs long.
 
