@@ -335,3 +335,18 @@ A row whose part is not built yet names its pending row in
        (criteria-latch-8 to 11, criteria-gate-1 and 2); samples 2 to 4 of
        seed set A of sg13g2_slgcp_1, which had failed, ran without a
        failure after the change
+   * - B16
+     - A cell with two constraint arcs of one timing type (sg13g2_slgcp_1:
+       GATE and SCE setup_rising and hold_rising) gets both pins' results
+       under one name, since a constraint's results are named by timing
+       type and edge alone. Their Monte Carlo values overwrote each other at
+       shared grid points, and the model took both pins' tables from one
+       pair: the fit report of the release build gave identical GATE and
+       SCE rows.
+     - high
+     - None yet: sg13g2_slgcp_1 is left out of the release library and
+       stands in ``signoff/pending`` until the names carry the pin and its
+       Monte Carlo runs again. sg13g2_sdfbbp_1 (D, SCD and SCE) needs the
+       same fix before it is characterised.
+     - The fit report of sg13g2_slgcp_1 in the release build of commit
+       75deeab; no test yet
