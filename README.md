@@ -86,7 +86,7 @@ The committed library `liberty/prodera_typ_1p20V_25C.lib` was built at commit 67
 | pin capacitance items against charge over swing in ngspice | 4 of 4 |
 | sigma of sg13g2_dfrbp_1 CLK to Q rise at 0.3294 ns, 0.039 pF from 300 samples of signoff's own, against 6.645 ps written | 7.113 ps (5.316 to 7.974 allowed) |
 
-The committed release library `liberty/release/prodera_typ_1p20V_25C.lib` holds four cells. Its sg13g2_inv_1 and sg13g2_dfrbp_1 come from the build of commit e9c4f87, whose tables `make check` builds again and compares with the committed CI library. The nominal runs of sg13g2_dfrbp_2 and sg13g2_dlhrq_1 were made at commits 0c23137 and cee3359, and their Monte Carlo runs at cee3359. The code changes between those commits and the library's own commit touch only the clock-gate criterion and the search of a Monte Carlo draw whose nominal trace has no failing margin, which neither cell uses, so their results were kept rather than run again. `signoff run signoff/prodera.toml --only liberty,reference,arcs,logic -v` on it at commit 05edeaf (`reports/release-typ_1p20V_25C.txt`) passed every item of sg13g2_dfrbp_2 and sg13g2_dlhrq_1: 78 of 78 arc items of the four cells, the logic of every output, a median error of delays and slews against the kit's tables of 3.1 % (constraints 7.4 %, not judged). Its liberty check fails on the two cells and the two corners not built yet. It also flags the pending rows of the slow and fast corners as covering nothing, although its note lists both corners as having no library; that is not resolved yet. The off-grid gate of `make release` (`bin/prodera gate` on the same library) held 12 of 12 setup and hold values of each of sg13g2_dfrbp_2 and sg13g2_dlhrq_1 within 5 % or 2 ps of direct searches. The seed check of their delay and transition tables passed 7 of 8 tables each; the transition table that missed stands in `signoff/pending`.
+The committed release library `liberty/release/prodera_typ_1p20V_25C.lib` holds four cells. Its sg13g2_inv_1 and sg13g2_dfrbp_1 come from the build of commit e9c4f87, whose tables `make check` builds again and compares with the committed CI library. The nominal runs of sg13g2_dfrbp_2 and sg13g2_dlhrq_1 were made at commits 0c23137 and cee3359, and their Monte Carlo runs at cee3359. The code changes between those commits and the library's own commit touch only the clock-gate criterion and the search of a Monte Carlo draw whose nominal trace has no failing margin, which neither cell uses, so their results were kept rather than run again. `signoff run signoff/prodera.toml --only liberty,reference,arcs,logic -v` on it at commit 05edeaf (`reports/release-typ_1p20V_25C.txt`) passed every item of sg13g2_dfrbp_2 and sg13g2_dlhrq_1: 78 of 78 arc items of the four cells, the logic of every output, a median error of delays and slews against the kit's tables of 3.1 % (constraints 7.4 %, not judged). Its liberty check fails on the two cells and the two corners not built yet. It also flags the pending rows of the slow and fast corners as covering nothing, although its note lists both corners as having no library; that is not resolved yet. The off-grid gate of `make release` (`bin/prodera gate`, run at commit cee3359 on a release library with the same tables of these two cells) held 12 of 12 setup and hold values of each of sg13g2_dfrbp_2 and sg13g2_dlhrq_1 within 5 % or 2 ps of direct searches. The seed check of their delay and transition tables passed 7 of 8 tables each; the transition table that missed stands in `signoff/pending`.
 
 The cell reports in `reports/typ_1p20V_25C/` give each table's fit, and `reports/convergence.md` the time-step study.
 
