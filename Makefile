@@ -37,7 +37,7 @@ slice_numbers := $(shell seq 0 $$(($(SLICES) - 1)))
 # Run folders of one stage: $(1) corner, $(2) cell, $(3) pair, $(4) stage
 stage_results = $(foreach slice,$(slice_numbers),build/run/$(1)-$(2)-nominal-constraint-$(3)-s$(4)-$(slice)/results.txt)
 
-.PHONY: all check test ci-sample pending reports draws-report studies seed-check benches release release-report clean
+.PHONY: all check test ci-sample pending reports draws-report studies seed-check benches release release-gates release-report clean
 
 all: $(foreach corner,$(CORNERS),build/liberty/prodera_$(corner).lib build/liberty/release/prodera_$(corner).lib)
 
@@ -121,17 +121,22 @@ benches: build/liberty/prodera_$(CI_CORNER).lib
 	$(PRODERA) benches $(CI_CORNER)
 
 # The release sign-off of every cell and corner built, after the off-grid
-# constraint gate of every cell outside the CI sample
-RELEASE_GATES := $(foreach cell,$(RELEASE_CELLS),build/gate/$(CI_CORNER)-$(cell).txt)
-release: all $(RELEASE_GATES)
+# constraint gate of every cell outside the CI sample, whose records go
+# under reports/ to be committed with the library. signoff 1.6c fails no
+# item for a declared corner without a library, so the release stops on one
+# itself.
+release: all release-gates
+	$(PRODERA) corners signoff/prodera.toml
 	signoff run signoff/prodera.toml
 
+release-gates: build/liberty/release/prodera_$(CI_CORNER).lib
+	mkdir -p reports/$(CI_CORNER)
+	$(foreach cell,$(RELEASE_CELLS),$(PRODERA) gate $(CI_CORNER) $(cell) $< reports/$(CI_CORNER)/$(cell).gate.txt &&) true
+
 # The committed log of the release sign-off of the typical corner's models
-release-report: all $(RELEASE_GATES)
+release-report: all release-gates
 	set -o pipefail; { echo "# signoff run signoff/prodera.toml --only liberty,reference,arcs,logic -v, prodera commit $$(git rev-parse --short=12 HEAD)"; \
 		signoff run signoff/prodera.toml --only liberty,reference,arcs,logic -v; } 2>&1 | tee reports/release-$(CI_CORNER).txt
-
-$(foreach cell,$(RELEASE_CELLS),$(eval build/gate/$(CI_CORNER)-$(cell).txt: build/liberty/release/prodera_$(CI_CORNER).lib ; $(PRODERA) gate $(CI_CORNER) $(cell) $$<))
 
 # Seed set B on every table of every cell and corner built
 seed-check: $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),seed-check-$(corner)-$(cell)))

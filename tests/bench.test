@@ -57,4 +57,34 @@ test bench-centre-1 {the middle point of a sigma grid} -body {
     ::prodera::bench::centre {0.01 0.02 0.04 0.08 0.16} 3
 } -result 0.04
 
+# Test the corners of a sign-off configuration
+puts "bench: corners"
+
+set project [file dirname $::prodera_tests]
+
+test bench-corners-1 {every declared corner has its library} -body {
+    list [::prodera::bench::unbuilt tests/cases/corners/both.toml $project] \
+        [dict keys [::prodera::bench::corners tests/cases/corners/both.toml $project]]
+} -result {{} {typ_1p20V_25C slow_1p08V_125C}}
+
+test bench-corners-2 {a corner of the limits without a lib} -body {
+    ::prodera::bench::unbuilt tests/cases/corners/one.toml $project
+} -result {{slow_1p08V_125C: no lib in the configuration}}
+
+test bench-corners-3 {a lib that is not built} -body {
+    ::prodera::bench::unbuilt tests/cases/corners/absent.toml $project
+} -result {{slow_1p08V_125C: tests/cases/corners/nothere.lib is missing}}
+
+test bench-corners-4 {a garbled line} -body {
+    lindex [failure {::prodera::bench::unbuilt tests/cases/corners/garbled.toml $project}] 0
+} -result {PRODERA BENCH}
+
+test bench-corners-5 {a missing included file} -body {
+    lindex [failure {::prodera::bench::unbuilt tests/cases/corners/noinclude.toml $project}] 0
+} -result {PRODERA BENCH}
+
+test bench-corners-6 {the release configuration declares the three corners} -body {
+    dict keys [::prodera::bench::corners signoff/prodera.toml $project]
+} -result {typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C}
+
 cleanupTests

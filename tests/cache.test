@@ -3,6 +3,7 @@
 package require tcltest 2
 namespace import ::tcltest::*
 package require prodera::cache
+package require prodera::char
 
 # Remember the environment
 set saved_environment {}
@@ -200,6 +201,93 @@ test cache-opened-2 {include of a missing file} -setup {
     lassign [failure {::prodera::cache::key $run deck.sp}] code message
     list $code [string match *sg13g2_nothere.spice* $message]
 } -cleanup clean -result {{PRODERA CACHE} 1}
+
+# Test the inputs of a job beside its deck
+puts "cache: job inputs"
+
+# A copy of the cell descriptions that the char package reads instead of the project's
+proc copy_cells {} {
+    set copy [scratch]
+    file copy [file join [file dirname $::prodera_tests] cells] [file join $copy cells]
+    set ::prodera::char::root $copy
+    return $copy
+}
+
+# Edit a case of the copied sg13g2_dfrbp_1 description
+proc edit_cell {copy pattern replacement} {
+    set path [file join $copy cells sg13g2_dfrbp_1.tcl]
+    set text [slurp $path]
+    if {![regsub -line $pattern $text $replacement edited]} {
+        error "pattern $pattern does not occur in $path"
+    }
+    spill $path $edited
+}
+
+# Put the char package's project root back
+proc clean_cells {} {
+    set ::prodera::char::root [file dirname $::prodera_tests]
+    clean
+}
+
+test cache-key-7 {edited history of a case misses the cache} -setup {
+    set env(PDK) ihp-sg13g2
+} -body {
+    set copy [copy_cells]
+    set run [run_folder]
+    set plan {nominal conditioning sg13g2_dfrbp_1 typ_1p20V_25C}
+    set first [::prodera::char::key $run sg13g2_dfrbp_1 $plan]
+    set again [::prodera::char::key $run sg13g2_dfrbp_1 $plan]
+    edit_cell $copy {^(\s*clk_q_rise .*)history \{D 0\}} {\1history {D 1}}
+    list [expr {$first eq $again}] [expr {[::prodera::char::key $run sg13g2_dfrbp_1 $plan] ne $first}]
+} -cleanup clean_cells -result {1 1}
+
+test cache-key-8 {edited levels of a case misses the cache} -setup {
+    set env(PDK) ihp-sg13g2
+} -body {
+    set copy [copy_cells]
+    set run [run_folder]
+    set plan {nominal conditioning sg13g2_dfrbp_1 typ_1p20V_25C}
+    set first [::prodera::char::key $run sg13g2_dfrbp_1 $plan]
+    edit_cell $copy {^(\s*clk_q_rise .*)levels \{D 1 RESET_B 1\}} {\1levels {D 1 RESET_B 0}}
+    expr {[::prodera::char::key $run sg13g2_dfrbp_1 $plan] ne $first}
+} -cleanup clean_cells -result 1
+
+test cache-key-9 {other job arguments miss the cache} -setup {
+    set env(PDK) ihp-sg13g2
+} -body {
+    set run [run_folder]
+    set first [::prodera::char::key $run sg13g2_dfrbp_1 {sample sg13g2_dfrbp_1 typ_1p20V_25C set A first 0 count 5}]
+    set other [::prodera::char::key $run sg13g2_dfrbp_1 {sample sg13g2_dfrbp_1 typ_1p20V_25C set A first 5 count 5}]
+    expr {$first ne $other}
+} -cleanup clean -result 1
+
+test cache-key-10 {a committed index of the cell is a job input} -setup {
+    set env(PDK) ihp-sg13g2
+} -body {
+    set copy [copy_cells]
+    set run [run_folder]
+    set plan {nominal delay sg13g2_dfrbp_1 typ_1p20V_25C}
+    set first [::prodera::char::key $run sg13g2_dfrbp_1 $plan]
+    file mkdir [file join $copy cells index]
+    spill [file join $copy cells index sg13g2_dfrbp_1.typ_1p20V_25C.tcl] "index {0.0186 2.5074}\n"
+    set inputs [lmap path [::prodera::char::inputs sg13g2_dfrbp_1] {file tail $path}]
+    list $inputs [expr {[::prodera::char::key $run sg13g2_dfrbp_1 $plan] ne $first}]
+} -cleanup clean_cells -result {{sg13g2_dfrbp_1.tcl sg13g2_dfrbp_1.typ_1p20V_25C.tcl} 1}
+
+test cache-key-11 {a missing cell description fails the key} -setup {
+    set env(PDK) ihp-sg13g2
+} -body {
+    set run [run_folder]
+    lindex [failure {::prodera::char::key $run sg13g2_nothere_1 {}}] 0
+} -cleanup clean -result {PRODERA CELL}
+
+test cache-code-1 {the job code is the char package and all it requires} -body {
+    lmap path [::prodera::cache::code] {file tail $path}
+} -result {cache.tcl char.tcl deck.tcl kit.tcl measure.tcl ngspice.tcl search.tcl table.tcl}
+
+test cache-code-2 {a package without a file fails} -body {
+    lindex [failure {::prodera::cache::code nothere}] 0
+} -result {PRODERA CACHE}
 
 # Test the store
 puts "cache: store and lookup"

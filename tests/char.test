@@ -245,18 +245,18 @@ set flop_pair [lindex [::prodera::char::pairs [::prodera::measure::cell sg13g2_d
 
 test char-known-1 {values and two check records of a point} -body {
     set results [dict create \
-        c.setup_rising.rise@0.0186@0.0186 0.1201 c.hold_rising.fall@0.0186@0.0186 -0.0234 \
-        check.c.setup_rising.rise@0.0576@0.0186 {{0.11 within {}} {0.112 0.1131 {}}} \
-        check.c.hold_rising.fall@0.0576@0.0186 {{-0.03 within {}} {-0.031 within {}}} \
-        c.setup_rising.rise@0.0576@0.0186 0.1131]
+        c.D.setup_rising.rise@0.0186@0.0186 0.1201 c.D.hold_rising.fall@0.0186@0.0186 -0.0234 \
+        check.c.D.setup_rising.rise@0.0576@0.0186 {{0.11 within {}} {0.112 0.1131 {}}} \
+        check.c.D.hold_rising.fall@0.0576@0.0186 {{-0.03 within {}} {-0.031 within {}}} \
+        c.D.setup_rising.rise@0.0576@0.0186 0.1131]
     lassign [::prodera::char::Known $results $flop_pair] cache checked
     list $cache $checked
 } -result [list {{0.0186 0.0186} {0.1201 -0.0234}} {{0.0576 0.0186} {{{0.11 -0.03} {within within}} {{0.112 -0.031} {0.1131 within}}}}]
 
 test char-known-2 {members checked unequally often} -body {
     set results [dict create \
-        check.c.setup_rising.rise@0.0576@0.0186 {{0.11 within {}} {0.112 0.1131 {}}} \
-        check.c.hold_rising.fall@0.0576@0.0186 {{-0.03 within {}}}]
+        check.c.D.setup_rising.rise@0.0576@0.0186 {{0.11 within {}} {0.112 0.1131 {}}} \
+        check.c.D.hold_rising.fall@0.0576@0.0186 {{-0.03 within {}}}]
     lindex [failure {::prodera::char::Known $results $flop_pair}] 0
 } -result {PRODERA RESULTS}
 

@@ -87,10 +87,45 @@ proc model_rows {model name field} {
     }
 }
 
-# Read the synthetic model
+# Run a script that must raise
+proc failure {script} {
+    if {![catch {uplevel 1 $script} message options]} {
+        return [list none "no error: $message"]
+    }
+    return [list [dict get $options -errorcode] $message]
+}
+
+# Lines of one pin group of a written cell
+proc pin_text {text cell pin} {
+    set start [string first "  cell ($cell) \{" $text]
+    set start [string first "    pin ($pin) \{" $text $start]
+    if {$start < 0} {
+        return ""
+    }
+    set end [string first "\n    \}" $text $start]
+    return [string range $text $start $end]
+}
+
+# The synthetic latch with its D to Q arc failed at cell_fall
+proc latch_failed_model {} {
+    set latch [synthetic_model sg13g2_dlhrq_1]
+    dict set latch tables [lmap table [dict get $latch tables] {
+        if {[dict get $table kind] eq "delay" && [dict get $table arc] == 1 && [dict get $table table] eq "cell_fall"} continue
+        set table
+    }]
+    dict set latch failed [list [dict create arc 1 kind delay table cell_fall \
+        label "sg13g2_dlhrq_1 D to Q combinational cell_fall" \
+        reason "variance fit rejected: chi-square 41.3 over the limit 36.1 (4 degrees of freedom)"]]
+    return $latch
+}
+
+# Read the synthetic models
+source [file join [file dirname [info script]] cases synthetic_model.tcl]
+package require prodera::model
 set model [source [file join [file dirname [info script]] cases liberty_model.tcl]]
 
-# Drop cell_fall from the model as a failed fit
+# Drop cell_fall from the model as a failed fit, which takes the
+# inverter's only arc
 set failed_model $model
 dict set failed_model tables [lmap table [dict get $model tables] {
     if {[dict get $table table] eq "cell_fall"} continue
@@ -158,13 +193,13 @@ test liberty-text-3 {cell_rise values in row order} -setup {
 test liberty-text-4 {an arc with a failed table is left out whole and named} -setup {
     set env(PDK) ihp-sg13g2
 } -body {
-    set text [::prodera::liberty::library [list $failed_model] typ_1p20V_25C prodera_test]
+    set text [::prodera::liberty::library [list [latch_failed_model]] typ_1p20V_25C prodera_test]
     set comment [string range $text 0 [string first "*/" $text]]
-    list [string first "cell_fall (" $text] [string first "ocv_sigma_cell_fall" $text] \
-        [expr {[string first "ocv_sigma_cell_rise" $text] >= 0}] \
-        [expr {[string first "fall_transition (" $text] >= 0}] \
-        [expr {[string first "Left out: sg13g2_inv_1 A to Y combinational cell_fall: variance fit rejected" $comment] >= 0}]
-} -cleanup clean -result {-1 -1 0 0 1}
+    set q [pin_text $text sg13g2_dlhrq_1 Q]
+    list [regexp -all {related_pin : "D";} $q] [regexp -all {related_pin : "GATE";} $q] \
+        [regexp -all {\scell_fall \(} $q] [regexp -all {ocv_sigma_cell_rise \(} $q] \
+        [expr {[string first "Left out: sg13g2_dlhrq_1 D to Q combinational cell_fall: variance fit rejected" $comment] >= 0}]
+} -cleanup clean -result {0 1 1 1 1}
 
 test liberty-text-5 {a seed check miss loses its sigma alone and is named} -setup {
     set env(PDK) ihp-sg13g2
@@ -179,6 +214,24 @@ test liberty-text-5 {a seed check miss loses its sigma alone and is named} -setu
         [expr {[string first "Left out: the ocv_sigma table of sg13g2_inv_1 A to Y combinational rise_transition: seed check" $comment] >= 0}]
 } -cleanup clean -result {1 1 -1 1 1 1}
 
+test liberty-text-6 {a cell whose only arc failed is refused by name} -setup {
+    set env(PDK) ihp-sg13g2
+} -body {
+    failure {::prodera::liberty::library [list $failed_model] typ_1p20V_25C prodera_test}
+} -cleanup clean -result {{PRODERA LIBERTY} {cell sg13g2_inv_1 has no timing group: the model holds 3 tables and 1 failures}}
+
+test liberty-text-7 {a model without tables is refused by name} -setup {
+    set env(PDK) ihp-sg13g2
+} -body {
+    failure {::prodera::liberty::library [list [dict replace $model tables {}]] typ_1p20V_25C prodera_test}
+} -cleanup clean -result {{PRODERA LIBERTY} {cell sg13g2_inv_1 has no timing group: the model holds 0 tables and 0 failures}}
+
+test liberty-text-8 {a library refuses a cell without timing among others} -setup {
+    set env(PDK) ihp-sg13g2
+} -body {
+    lindex [failure {::prodera::liberty::library [list [latch_failed_model] [dict replace $model tables {}]] typ_1p20V_25C prodera_test}] 0
+} -cleanup clean -result {PRODERA LIBERTY}
+
 # Test the library in OpenSTA and Yosys
 puts "liberty: readers"
 
@@ -191,11 +244,11 @@ test liberty-sta-1 {OpenSTA reads the library} -setup {
         [regexp -line {^lib cells 1$} $output]
 } -cleanup clean -result {{} 1}
 
-test liberty-sta-2 {OpenSTA reads a library with a failed cell_fall fit without warning} -setup {
+test liberty-sta-2 {OpenSTA reads a library with a failed D to Q fit without warning} -setup {
     set env(PDK) ihp-sg13g2
 } -body {
     set work [scratch]
-    set output [sta_read $work [write_library $work [list $failed_model]]]
+    set output [sta_read $work [write_library $work [list [latch_failed_model]]]]
     list [lsearch -all -inline -regexp [split $output \n] {(?i)warning|error}] \
         [regexp -line {^lib cells 1$} $output]
 } -cleanup clean -result {{} 1}
@@ -218,20 +271,7 @@ test liberty-yosys-1 {Yosys reads the library} -setup {
 } -cleanup clean -result {}
 
 # Test the latch, the clock gate and the scan flip-flop
-source [file join [file dirname [info script]] cases synthetic_model.tcl]
-package require prodera::model
 puts "liberty: cells"
-
-# Lines of one pin group of a written cell
-proc pin_text {text cell pin} {
-    set start [string first "  cell ($cell) \{" $text]
-    set start [string first "    pin ($pin) \{" $text $start]
-    if {$start < 0} {
-        return ""
-    }
-    set end [string first "\n    \}" $text $start]
-    return [string range $text $start $end]
-}
 
 test liberty-cells-1 {the clock gate's statetable, internal node and pin attributes} -setup {
     set env(PDK) ihp-sg13g2

@@ -78,10 +78,10 @@ test model-tables-3 {constraint tables name their pair} -body {
     }
     join $rows \n
 } -result [join {
-    {0 constraint_0 rise_constraint c.setup_rising.rise}
-    {0 constraint_1 fall_constraint c.setup_rising.fall}
-    {1 constraint_1 rise_constraint c.hold_rising.rise}
-    {1 constraint_0 fall_constraint c.hold_rising.fall}
+    {0 constraint_0 rise_constraint c.D.setup_rising.rise}
+    {0 constraint_1 fall_constraint c.D.setup_rising.fall}
+    {1 constraint_1 rise_constraint c.D.hold_rising.rise}
+    {1 constraint_0 fall_constraint c.D.hold_rising.fall}
 } \n]
 
 test model-tables-4 {each named pair holds its edge} -body {

@@ -109,16 +109,24 @@ test seed-compare-9 {ragged table} -body {
     lindex [failure {::prodera::seed::compare {{0.0186 2.5074} {0.001 0.3}} $a $b}] 0
 } -result {PRODERA SEED}
 
+test seed-compare-10 {a table on an empty index} -body {
+    set a [dict replace [sigma_table delay 0 cell_rise $base] sigma {}]
+    lindex [failure {::prodera::seed::compare {{} {}} $a $a}] 0
+} -result {PRODERA SEED}
+
 # Test the check of whole models
 puts "seed: check"
 
-test seed-check-1 {a table missing from seed set B} -body {
+test seed-check-1 {a table that seed set B failed is a miss} -body {
     set a [inverter_model [list [sigma_table delay 0 cell_rise $base] [sigma_table delay 0 cell_fall $base]]]
     set b [inverter_model [list [sigma_table delay 0 cell_rise $base]]]
+    dict set b failed [list [dict create arc 0 kind delay table cell_fall \
+        label "sg13g2_inv_1 A to Y combinational cell_fall" reason "variance fit rejected"]]
     lmap result [::prodera::seed::check $a $b delay] {
-        list [dict get $result table] [::prodera::seed::missed $result]
+        list [dict get $result table] [::prodera::seed::missed $result] \
+            [expr {[dict exists $result error] ? [dict get $result error] : ""}]
     }
-} -result {{cell_rise 0} {cell_fall 1}}
+} -result {{cell_rise 0 {}} {cell_fall 1 {seed set B left it out: variance fit rejected}}}
 
 test seed-check-2 {only the wanted kinds} -body {
     set a [inverter_model [list [sigma_table delay 0 cell_rise $base] [sigma_table constraint 0 rise_constraint $base]]]
@@ -130,5 +138,36 @@ test seed-check-3 {unknown kinds} -body {
     set a [inverter_model [list [sigma_table delay 0 cell_rise $base]]]
     lindex [failure {::prodera::seed::check $a $a timing}] 0
 } -result {PRODERA INPUT}
+
+test seed-check-4 {a model with no tables fails} -body {
+    set full [inverter_model [list [sigma_table delay 0 cell_rise $base]]]
+    set empty [inverter_model {}]
+    list [failure {::prodera::seed::check $empty $full delay}] [failure {::prodera::seed::check $full $empty delay}]
+} -result {{{PRODERA SEED} {the model of seed set A of sg13g2_inv_1 holds no table}} {{PRODERA SEED} {the model of seed set B of sg13g2_inv_1 holds no table}}}
+
+test seed-check-5 {a table missing from seed set B fails} -body {
+    set a [inverter_model [list [sigma_table delay 0 cell_rise $base] [sigma_table delay 0 cell_fall $base]]]
+    set b [inverter_model [list [sigma_table delay 0 cell_rise $base]]]
+    failure {::prodera::seed::check $a $b delay}
+} -result {{PRODERA SEED} {tables missing from a seed set: seed set B has no sg13g2_inv_1 A to Y combinational cell_fall}}
+
+test seed-check-6 {a table missing from seed set A fails} -body {
+    set a [inverter_model [list [sigma_table delay 0 cell_rise $base]]]
+    set b [inverter_model [list [sigma_table delay 0 cell_rise $base] [sigma_table delay 0 fall_transition $base]]]
+    failure {::prodera::seed::check $a $b delay}
+} -result {{PRODERA SEED} {tables missing from a seed set: seed set A has no sg13g2_inv_1 A to Y combinational fall_transition}}
+
+test seed-check-7 {a check that compares no table fails} -body {
+    set a [inverter_model [list [sigma_table constraint 0 rise_constraint $base]]]
+    set lost [dict replace [sigma_table delay 0 cell_rise $base] sigma {}]
+    list [lindex [failure {::prodera::seed::check $a $a delay}] 0] \
+        [failure {::prodera::seed::check [inverter_model [list $lost]] [inverter_model [list $lost]] delay}]
+} -result {{PRODERA SEED} {{PRODERA SEED} {the seed check of sg13g2_inv_1 compared no table of kinds delay; wanted tables that failed first: 1}}}
+
+test seed-check-8 {a garbled model fails} -body {
+    set a [inverter_model [list [sigma_table delay 0 cell_rise $base]]]
+    list [lindex [failure {::prodera::seed::check [dict remove $a tables] $a delay}] 0] \
+        [lindex [failure {::prodera::seed::check $a [dict replace $a name sg13g2_dfrbp_1] delay}] 0]
+} -result {{PRODERA SEED} {PRODERA SEED}}
 
 cleanupTests

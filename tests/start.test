@@ -105,7 +105,7 @@ puts "start: cases"
 
 test start-cases-1 {every case of the flip-flop with its start levels} -body {
     lmap entry [::prodera::char::cases $flop] {list [lindex $entry 0] [lindex $entry 2]}
-} -result {{delay.clk_q_rise {D 1 RESET_B 1 CLK 0}} {delay.clk_q_fall {D 0 RESET_B 1 CLK 0}} {capacitance.0 {D 1 RESET_B 1 CLK 0}} {capacitance.1 {D 1 RESET_B 1 CLK 1}} {capacitance.2 {CLK 0 RESET_B 1 D 0}} {capacitance.3 {CLK 0 RESET_B 1 D 1}} {capacitance.4 {CLK 0 D 0 RESET_B 0}} {capacitance.5 {CLK 0 D 0 RESET_B 1}} {constraint.setup_rising.rise {RESET_B 1 CLK 0 D 0}} {constraint.setup_rising.fall {RESET_B 1 CLK 0 D 1}} {constraint.hold_rising.rise {RESET_B 1 CLK 0 D 0}} {constraint.hold_rising.fall {RESET_B 1 CLK 0 D 1}}}
+} -result {{delay.clk_q_rise {D 1 RESET_B 1 CLK 0}} {delay.clk_q_fall {D 0 RESET_B 1 CLK 0}} {capacitance.0 {D 1 RESET_B 1 CLK 0}} {capacitance.1 {D 1 RESET_B 1 CLK 1}} {capacitance.2 {CLK 0 RESET_B 1 D 0}} {capacitance.3 {CLK 0 RESET_B 1 D 1}} {capacitance.4 {CLK 0 D 0 RESET_B 0}} {capacitance.5 {CLK 0 D 0 RESET_B 1}} {constraint.D.setup_rising.rise {RESET_B 1 CLK 0 D 0}} {constraint.D.setup_rising.fall {RESET_B 1 CLK 0 D 1}} {constraint.D.hold_rising.rise {RESET_B 1 CLK 0 D 0}} {constraint.D.hold_rising.fall {RESET_B 1 CLK 0 D 1}}}
 
 test start-history-1 {clock pulse, then D to its start level} -body {
     lassign [lindex [::prodera::char::cases $flop] 10] key case levels

@@ -27,9 +27,9 @@ proc clean {} {
     set ::scratch_folders {}
 }
 
-# A copy of the project's code with one saved model and a pending list,
-# and the Liberty file that bin/prodera liberty writes from them
-proc written {name pending} {
+# A copy of the project's code with one saved model of seed set A and a
+# pending list
+proc project {name pending} {
     set root [scratch]
     set project [file dirname $::prodera_tests]
     foreach folder {bin lib cells} {
@@ -40,6 +40,30 @@ proc written {name pending} {
     puts $handle $pending
     close $handle
     ::prodera::model::save [synthetic_model $name] [file join $root build char typ_1p20V_25C $name.A.tcl]
+    return $root
+}
+
+# Write a seed check record of lines after its heading
+proc record {root name lines} {
+    set handle [open [file join $root build char typ_1p20V_25C $name.seed.tcl] w]
+    puts $handle "# tables left out by the seed check, written by bin/prodera seed-check"
+    foreach line $lines {
+        puts $handle $line
+    }
+    close $handle
+}
+
+# Run bin/prodera in a copy; returns its exit status and its output
+proc prodera {root args} {
+    set status [catch {exec tclsh [file join $root bin prodera] {*}$args 2>@1} output]
+    return [list $status [regsub {\nchild process exited abnormally$} $output {}]]
+}
+
+# The Liberty file that bin/prodera liberty writes from a copy with an
+# empty seed check record
+proc written {name pending} {
+    set root [project $name $pending]
+    record $root $name {}
     exec tclsh [file join $root bin prodera] liberty $name typ_1p20V_25C
     set handle [open [file join $root build liberty typ_1p20V_25C $name.lib]]
     set text [read $handle]
@@ -85,5 +109,70 @@ test written-5 {no saved model fails} -body {
     list [catch {exec tclsh [file join $root bin prodera] liberty sg13g2_inv_1 typ_1p20V_25C} message] \
         [string match "*sg13g2_inv_1.A.tcl*" $message]
 } -cleanup clean -result {1 1}
+
+puts "written: pending row reasons"
+
+test written-6 {a reason after a tab on the key's line leaves the sigma out} -body {
+    set text [written sg13g2_inv_1 "prodera-plan:seed/sg13g2_inv_1/A-Y-combinational/cell_rise\ta test row"]
+    list [groups $text cell_rise] [expr {[string first "stands in signoff/pending: a test row" $text] >= 0}]
+} -cleanup clean -result {0 1}
+
+test written-7 {a bare key line, a blank line and a comment fail} -body {
+    set root [project sg13g2_inv_1 "prodera-plan:seed/sg13g2_inv_1/A-Y-combinational/cell_rise\n\n# a comment"]
+    record $root sg13g2_inv_1 {}
+    prodera $root liberty sg13g2_inv_1 typ_1p20V_25C
+} -cleanup clean -result {1 {prodera: signoff/pending lists prodera-plan:seed/sg13g2_inv_1/A-Y-combinational/cell_rise without a reason on its line}}
+
+test written-8 {a key with trailing spaces alone fails} -body {
+    set root [project sg13g2_inv_1 "prodera-plan:seed/sg13g2_inv_1/A-Y-combinational/cell_rise   \nprodera-plan:other   a test row"]
+    record $root sg13g2_inv_1 {}
+    prodera $root liberty sg13g2_inv_1 typ_1p20V_25C
+} -cleanup clean -result {1 {prodera: signoff/pending lists prodera-plan:seed/sg13g2_inv_1/A-Y-combinational/cell_rise without a reason on its line}}
+
+puts "written: seed check record"
+
+test written-9 {a missing seed check record fails, naming the file} -body {
+    set root [project sg13g2_inv_1 ""]
+    lassign [prodera $root liberty sg13g2_inv_1 typ_1p20V_25C] status output
+    list $status [string match "prodera: no seed check record */build/char/typ_1p20V_25C/sg13g2_inv_1.seed.tcl:*" $output] \
+        [file exists [file join $root build liberty typ_1p20V_25C sg13g2_inv_1.lib]]
+} -cleanup clean -result {1 1 0}
+
+test written-10 {a missing record fails the merged library too} -body {
+    set root [project sg13g2_inv_1 ""]
+    lassign [prodera $root merge typ_1p20V_25C sg13g2_inv_1] status output
+    list $status [string match "*sg13g2_inv_1.seed.tcl*" $output]
+} -cleanup clean -result {1 1}
+
+test written-11 {a garbled record line fails} -body {
+    set root [project sg13g2_inv_1 ""]
+    record $root sg13g2_inv_1 {{arc 0 kind delay table cell_rise}}
+    lassign [prodera $root liberty sg13g2_inv_1 typ_1p20V_25C] status output
+    list $status [string match "prodera: line 2 of *sg13g2_inv_1.seed.tcl is no seed check miss: *" $output]
+} -cleanup clean -result {1 1}
+
+test written-12 {a record line leaves its sigma out} -body {
+    set root [project sg13g2_inv_1 ""]
+    record $root sg13g2_inv_1 [list [list arc 0 kind delay table cell_fall \
+        label "sg13g2_inv_1 A to Y combinational cell_fall" reason "seed check: a test miss" scope sigma]]
+    prodera $root liberty sg13g2_inv_1 typ_1p20V_25C
+    set handle [open [file join $root build liberty typ_1p20V_25C sg13g2_inv_1.lib]]
+    set text [read $handle]
+    close $handle
+    list [groups $text cell_rise] [groups $text cell_fall]
+} -cleanup clean -result {1 0}
+
+puts "written: seed check command"
+
+test written-13 {seed-check of models without tables fails and leaves no record} -body {
+    set root [project sg13g2_inv_1 ""]
+    set folder [file join $root build char typ_1p20V_25C]
+    foreach set {A B} {
+        ::prodera::model::save [dict replace [synthetic_model sg13g2_inv_1] set $set tables {}] [file join $folder sg13g2_inv_1.$set.tcl]
+    }
+    record $root sg13g2_inv_1 {}
+    lassign [prodera $root seed-check typ_1p20V_25C sg13g2_inv_1 delay] status output
+    list $status $output [file exists [file join $folder sg13g2_inv_1.seed.tcl]]
+} -cleanup clean -result {1 {prodera: the model of seed set A of sg13g2_inv_1 holds no table} 0}
 
 cleanupTests

@@ -18,6 +18,97 @@ namespace eval ::prodera::bench {
     variable ci {clk_q_rise}
 }
 
+# Corners of a sign-off configuration and its included files: name -> libs
+#
+# Reads only what it needs (include, and name and lib of each [[corner]])
+# but refuses a line that is not a table header, a comment or a key, so that
+# a garbled file never reads as a corner without a library.
+proc ::prodera::bench::corners {path {root ""}} {
+    if {$root eq ""} {
+        set root [pwd]
+    }
+    set corners [dict create]
+    set pending [list $path]
+    while {[llength $pending]} {
+        set pending [lassign $pending file]
+        set full [file join $root $file]
+        if {![file readable $full]} {
+            return -code error -errorcode {PRODERA BENCH} "sign-off configuration $full is missing"
+        }
+        set handle [open $full]
+        set lines [split [read $handle] \n]
+        close $handle
+        set section ""
+        set corner ""
+        set number 0
+        foreach line $lines {
+            incr number
+            set line [string trim $line]
+            if {$line eq "" || [string index $line 0] eq "#"} {
+                continue
+            }
+            if {[regexp {^\[\[?([\w.]+)\]\]?$} $line -> section]} {
+                set corner ""
+                continue
+            }
+            if {![regexp {^(\w+)\s*=\s*(.+)$} $line -> key value]} {
+                return -code error -errorcode {PRODERA BENCH} "$full line $number is no TOML key: \"$line\""
+            }
+            if {$section eq "" && $key eq "include"} {
+                lappend pending [String $full $number $value]
+            } elseif {$section eq "corner" && $key eq "name"} {
+                set corner [String $full $number $value]
+                if {![dict exists $corners $corner]} {
+                    dict set corners $corner {}
+                }
+            } elseif {$section eq "corner" && $key eq "lib"} {
+                if {$corner eq ""} {
+                    return -code error -errorcode {PRODERA BENCH} "$full line $number: lib before the corner's name"
+                }
+                if {![regexp {^\[(.*)\]$} $value -> items]} {
+                    return -code error -errorcode {PRODERA BENCH} "$full line $number: lib is not a list"
+                }
+                foreach item [split $items ,] {
+                    if {[string trim $item] ne ""} {
+                        dict lappend corners $corner [String $full $number [string trim $item]]
+                    }
+                }
+            }
+        }
+    }
+    if {![dict size $corners]} {
+        return -code error -errorcode {PRODERA BENCH} "$path declares no corner"
+    }
+    return $corners
+}
+
+# Text of a TOML basic string
+proc ::prodera::bench::String {path number value} {
+    if {![regexp {^"([^"\\]*)"$} [string trim $value] -> text]} {
+        return -code error -errorcode {PRODERA BENCH} "$path line $number: $value is no plain string"
+    }
+    return $text
+}
+
+# Declared corners without a built library, each with its reason
+proc ::prodera::bench::unbuilt {path {root ""}} {
+    if {$root eq ""} {
+        set root [pwd]
+    }
+    set missing {}
+    dict for {corner libs} [corners $path $root] {
+        if {![llength $libs]} {
+            lappend missing "$corner: no lib in the configuration"
+        }
+        foreach lib $libs {
+            if {![file readable [file join $root $lib]]} {
+                lappend missing "$corner: $lib is missing"
+            }
+        }
+    }
+    return $missing
+}
+
 # Centre of a sigma grid drawn from an index
 proc ::prodera::bench::centre {index count} {
     set grid [::prodera::table::subset $index $count]
@@ -113,7 +204,7 @@ proc ::prodera::bench::write {corner path} {
     set sigma [Lookup $library $name D CLK setup_rising ocv_sigma_rise_constraint $data $clock]
     set setup [Lookup $library $name D CLK setup_rising rise_constraint $data $clock]
     set half [expr {max([dict get $reach sigmas] * $sigma, [dict get $reach least])}]
-    set fields [History $cell $context constraint.setup_rising.rise]
+    set fields [History $cell $context constraint.D.setup_rising.rise]
     set dataRamp [::prodera::deck::ramp_length $data]
     set clockRamp [::prodera::deck::ramp_length $clock]
     set start [expr {[dict get $fields START] + 2.0 + $dataRamp / 2.0 + $clockRamp / 2.0}]

@@ -5,10 +5,36 @@ package require prodera::ngspice
 
 namespace eval ::prodera::cache {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-    # Code whose change alters results: the parser, runner, stimuli, searches,
-    # the jobs and the refinement that choose the points, and the netlist
-    # reader that names the held nodes
-    variable code {ngspice.tcl deck.tcl search.tcl measure.tcl char.tcl cache.tcl table.tcl kit.tcl}
+
+    # Package whose code, with every prodera package it requires, shapes the
+    # commands of a job and reads its results
+    variable jobs char
+}
+
+# Files of a prodera package and of every prodera package it requires
+proc ::prodera::cache::code {{package ""}} {
+    variable root
+    variable jobs
+    if {$package eq ""} {
+        set package $jobs
+    }
+    set pending [list $package]
+    set found [dict create]
+    while {[llength $pending]} {
+        set pending [lassign $pending name]
+        if {[dict exists $found $name]} {
+            continue
+        }
+        set path [file join $root lib prodera $name.tcl]
+        if {![file readable $path]} {
+            return -code error -errorcode {PRODERA CACHE} "prodera package $name has no file $path"
+        }
+        dict set found $name $path
+        foreach {-> required} [regexp -all -inline -line {^\s*package\s+require\s+prodera::(\w+)} [read_file $path]] {
+            lappend pending $required
+        }
+    }
+    return [lsort [dict values $found]]
 }
 
 # SHA-256 of a file
@@ -86,9 +112,13 @@ proc ::prodera::cache::osdi {spiceinit} {
 }
 
 # Key of a rendered deck in its run folder
-proc ::prodera::cache::key {folder deck} {
+#
+# inputs are the project files that the job reads besides its deck (the cell
+# description, a committed index) and arguments the job's own arguments.
+# Both count because a job's control commands come from them, not from the
+# deck.
+proc ::prodera::cache::key {folder deck {inputs {}} {arguments ""}} {
     variable root
-    variable code
     set paths [::prodera::kit::paths]
     set folders [list [dict get $paths models] [file dirname [dict get $paths spice]]]
 
@@ -107,8 +137,15 @@ proc ::prodera::cache::key {folder deck} {
     }
     lappend parts "pdk_root [file normalize $::env(PDK_ROOT)]"
     lappend parts "ngspice [text_hash [::prodera::ngspice::version]]"
-    foreach name $code {
-        lappend parts "code $name [file_hash [file join $root lib prodera $name]]"
+    foreach path $inputs {
+        if {![file readable $path]} {
+            return -code error -errorcode {PRODERA CACHE} "job input $path is missing"
+        }
+        lappend parts "input [file tail $path] [file_hash $path]"
+    }
+    lappend parts "arguments [text_hash $arguments]"
+    foreach path [code] {
+        lappend parts "code [file tail $path] [file_hash $path]"
     }
     return [text_hash [join $parts \n]]
 }

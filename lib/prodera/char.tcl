@@ -90,7 +90,7 @@ proc ::prodera::char::job {folder cell corner section plan body {inherited {}} {
     prepare $folder $cell $corner $section "[dict get $cell name] at $corner ($section)" $plan
 
     # Reuse stored results
-    set key [::prodera::cache::key $folder deck.sp]
+    set key [key $folder [dict get $cell name] $plan]
     set stored [::prodera::cache::lookup $key]
     if {$stored ne ""} {
         foreach name {results.txt failures.txt} {
@@ -127,6 +127,23 @@ proc ::prodera::char::job {folder cell corner section plan body {inherited {}} {
     return $results
 }
 
+# Project files that a job of a cell reads besides its deck
+#
+# The description and any committed index of the cell under cells/index/.
+proc ::prodera::char::inputs {name} {
+    variable root
+    set path [file join $root cells $name.tcl]
+    if {![file readable $path]} {
+        return -code error -errorcode {PRODERA CELL} "no description of $name in $path"
+    }
+    return [concat [list $path] [lsort [glob -nocomplain -type f [file join $root cells index $name.*]]]]
+}
+
+# Cache key of a job of a cell in its prepared run folder
+proc ::prodera::char::key {folder name plan} {
+    return [::prodera::cache::key $folder deck.sp [inputs $name] $plan]
+}
+
 # Make a run folder afresh with its start-up file and rendered deck.sp
 proc ::prodera::char::prepare {folder cell corner section title plan} {
     file delete -force $folder
@@ -138,10 +155,10 @@ proc ::prodera::char::prepare {folder cell corner section title plan} {
 
 # Start levels of every run case of a cell: {key case levels}
 #
-# key is delay.CASE, capacitance.INDEX or constraint.TYPE.EDGE as
-# ::prodera::measure::start takes it; case holds the state and the history
-# of the conditioning run; levels holds every input's level before the
-# measured edges.
+# key is delay.CASE, capacitance.INDEX or constraint.NAME.EDGE as
+# ::prodera::measure::start takes it, NAME from ::prodera::measure::arc_name;
+# case holds the state and the history of the conditioning run; levels holds
+# every input's level before the measured edges.
 proc ::prodera::char::cases {cell} {
     set found {}
     dict for {name entry} [dict get $cell cases] {
@@ -161,7 +178,7 @@ proc ::prodera::char::cases {cell} {
             set levels [dict get $arc levels]
             dict set levels [dict get $arc related] [expr {[string match *_rising [dict get $arc type]] ? 0 : 1}]
             dict set levels [dict get $arc pin] [expr {$edge eq "rise" ? 0 : 1}]
-            lappend found [list constraint.[dict get $arc type].$edge [dict get $arc $edge] $levels]
+            lappend found [list constraint.[::prodera::measure::arc_name $arc].$edge [dict get $arc $edge] $levels]
         }
     }
     return $found
@@ -363,9 +380,10 @@ proc ::prodera::char::pairs {cell} {
                 if {[string match hold* [dict get $hold type]]
                     && [dict get $hold pin] eq [dict get $setup pin]
                     && [dict get $hold related] eq [dict get $setup related]
+                    && [When $hold] eq [When $setup]
                     && [dict get $hold $other expect] == [dict get $setup $edge expect]} {
                     set partner [list $hold $other]
-                    lappend used "[dict get $hold type] $other"
+                    lappend used "[::prodera::measure::arc_name $hold] $other"
                 }
             }
             lappend found [list [list $setup $edge] $partner]
@@ -373,13 +391,18 @@ proc ::prodera::char::pairs {cell} {
     }
     foreach hold $arcs {
         foreach edge {rise fall} {
-            if {[string match hold* [dict get $hold type]] && "[dict get $hold type] $edge" ni $used} {
+            if {[string match hold* [dict get $hold type]] && "[::prodera::measure::arc_name $hold] $edge" ni $used} {
                 return -code error -errorcode {PRODERA CELL} \
-                    "[dict get $cell name]: [dict get $hold type] $edge has no setup arc to share a reference run with"
+                    "[dict get $cell name]: [::prodera::measure::arc_name $hold] $edge has no setup arc to share a reference run with"
             }
         }
     }
     return $found
+}
+
+# Condition of an arc, empty where it has none
+proc ::prodera::char::When {arc} {
+    return [expr {[dict exists $arc when] ? [dict get $arc when] : ""}]
 }
 
 # Start index of a constraint refinement: the kit's constraint index with
@@ -498,7 +521,7 @@ proc ::prodera::char::Share {entries slice slices} {
 # every member.
 proc ::prodera::char::Known {results pair} {
     set names [lmap member [lsearch -all -inline -not -exact $pair {}] {
-        string cat c.[dict get [lindex $member 0] type].[lindex $member 1]
+        string cat c.[::prodera::measure::arc_name [lindex $member 0]].[lindex $member 1]
     }]
     set points [dict create]
     dict for {key value} $results {
@@ -559,7 +582,7 @@ proc ::prodera::char::ConstraintPoints {session cell context pair load points} {
                 continue
             }
             lassign $member arc arcEdge
-            set name c.[dict get $arc type].$arcEdge
+            set name c.[::prodera::measure::arc_name $arc].$arcEdge
 
             # Go on from the probes of a midpoint check that is now a grid point
             set known {}
@@ -616,7 +639,7 @@ proc ::prodera::char::ConstraintChecks {session cell context pair load items} {
         set row {}
         foreach member [lsearch -all -inline -not -exact $pair {}] estimate $estimates bound $bounds {
             lassign $member arc arcEdge
-            set name c.[dict get $arc type].$arcEdge
+            set name c.[::prodera::measure::arc_name $arc].$arcEdge
             set known {}
             foreach separation [list [expr {$estimate + $bound}] [expr {$estimate - $bound}]] {
                 set probe [::prodera::measure::constraint_run $session $cell $context $arc $arcEdge \
@@ -743,7 +766,7 @@ proc ::prodera::char::Nearest {results name data clock} {
         }
     }
     if {$best eq ""} {
-        set guess [expr {[string match c.setup* $name] ? 0.1 : 0.0}]
+        set guess [expr {[string match setup* [lindex [split $name .] end-1]] ? 0.1 : 0.0}]
         return [list $guess [expr {4 * [dict get $search step]}]]
     }
     return [list $best [dict get $search step]]
@@ -844,7 +867,7 @@ proc ::prodera::char::PointPlan {cell point delay constraint} {
         foreach member $pair {
             if {$member ne ""} {
                 lassign $member arc arcEdge
-                set name c.[dict get $arc type].$arcEdge
+                set name c.[::prodera::measure::arc_name $arc].$arcEdge
                 foreach {part key} [list start $name trace trace.$name] {
                     if {![dict exists $nominal [at $key $data $clock]]} {
                         return -code error -errorcode {PRODERA RESULTS} \
@@ -939,7 +962,7 @@ proc ::prodera::char::SamplePoint {session cell context load sample plan} {
             continue
         }
         lassign $member arc arcEdge
-        set name c.[dict get $arc type].$arcEdge
+        set name c.[::prodera::measure::arc_name $arc].$arcEdge
         set found [::prodera::measure::constraint_draw $session $cell $context $arc $arcEdge \
             $data $clock $load $reference [dict get $plan start $name] [dict get $plan trace $name] \
             $step [dict get $search sample] [sample_share $data $clock]]

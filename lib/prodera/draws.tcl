@@ -51,7 +51,7 @@ proc ::prodera::draws::expected {name corner samples} {
     foreach draw [chosen $cell $delay $constraint $samples] {
         foreach member $members {
             lassign $member arc edge
-            lappend found [list c.[dict get $arc type].$edge [dict get $draw data] [dict get $draw clock] [dict get $draw sample]]
+            lappend found [list c.[::prodera::measure::arc_name $arc].$edge [dict get $draw data] [dict get $draw clock] [dict get $draw sample]]
         }
     }
     return $found
@@ -93,7 +93,7 @@ proc ::prodera::draws::run {name corner samples} {
             }
             foreach member $members {
                 lassign $member arc arcEdge
-                set quantity c.[dict get $arc type].$arcEdge
+                set quantity c.[::prodera::measure::arc_name $arc].$arcEdge
                 set record [dict create quantity $quantity data $data clock $clock sample $sample seed $seed \
                     fast "" full "" fast_steps "" full_steps "" error ""]
                 if {$reference eq ""} {

@@ -146,6 +146,7 @@ proc ::prodera::liberty::cell {model} {
     }
 
     # Write inputs with their capacitance and constraints
+    set timings 0
     set maximum [lindex [dict get $model indexes delay] 0 end]
     foreach pin [dict get $cell inputs] {
         lappend lines "    pin ($pin) \{" "      direction : input;" \
@@ -165,6 +166,7 @@ proc ::prodera::liberty::cell {model} {
             if {[dict get $arc pin] eq $pin} {
                 set mine [Tables $model constraint $number]
                 if {[llength $mine]} {
+                    incr timings
                     lappend lines "      timing () \{" "        related_pin : \"[dict get $arc related]\";" \
                         "        timing_type : [dict get $arc type];"
                     foreach table $mine {
@@ -193,6 +195,7 @@ proc ::prodera::liberty::cell {model} {
             if {[dict get $arc pin] eq $pin} {
                 set mine [Tables $model delay $number]
                 if {[llength $mine]} {
+                    incr timings
                     lappend lines "      timing () \{" "        related_pin : \"[dict get $arc related]\";" \
                         "        timing_sense : [dict get $arc sense];" "        timing_type : [dict get $arc type];"
                     foreach key {when sdf_cond} {
@@ -209,6 +212,11 @@ proc ::prodera::liberty::cell {model} {
             incr number
         }
         lappend lines "    \}"
+    }
+
+    # Refuse a cell that lost every arc
+    if {!$timings} {
+        return -code error -errorcode {PRODERA LIBERTY} "cell $name has no timing group: the model holds [llength $tables] tables and [llength [dict get $model failed]] failures"
     }
     lappend lines "  \}"
     return [join $lines \n]

@@ -27,6 +27,18 @@ namespace eval ::prodera::measure {
     variable latched 1.0
 }
 
+# Name of a constraint arc in results, start keys and gate records
+#
+# Two arcs of a cell may share a timing type (GATE and SCE setup_rising of a
+# clock gate), so the name carries the constrained pin and any when.
+proc ::prodera::measure::arc_name {arc} {
+    set name [dict get $arc pin]
+    if {[dict exists $arc when]} {
+        append name .when_[string map {! not_ & _and_ * _and_ | _or_ + _or_ ^ _xor_ ( "" ) "" " " ""} [dict get $arc when]]
+    }
+    return $name.[dict get $arc type]
+}
+
 # Read a cell description from cells/
 proc ::prodera::measure::cell {name} {
     variable root
@@ -98,7 +110,7 @@ proc ::prodera::measure::level {context value} {
 # A cell whose job attached start voltages (see ::prodera::char::starts)
 # takes those of the case; a cell with start dc holds only its storage nodes,
 # at the case's logic levels. key names the case: delay.CASE,
-# capacitance.INDEX or constraint.TYPE.EDGE.
+# capacitance.INDEX or constraint.NAME.EDGE.
 proc ::prodera::measure::start {cell context key state} {
     if {![llength [dict get $cell storage]]} {
         return {}
@@ -471,7 +483,7 @@ proc ::prodera::measure::constraint_run {session cell context arc edge data cloc
 
     # Put a conditioning clock cycle ahead of the measured edges
     if {$cycle eq ""} {
-        set held [start $cell $context constraint.[dict get $arc type].$edge [dict get $side state]]
+        set held [start $cell $context constraint.[arc_name $arc].$edge [dict get $side state]]
     } else {
         set offset [dict get $cycle offset]
         set edges [dict get $cycle edges]
@@ -487,7 +499,7 @@ proc ::prodera::measure::constraint_run {session cell context arc edge data cloc
         if {[dict exists $plan fall]} {
             dict set plan fall [expr {[dict get $plan fall] + $offset}]
         }
-        set levels [dict merge $levels [dict get $cycle steady]]
+        set levels [dict merge [dict get $cycle steady] $levels]
         set held [dict get $cycle held]
     }
     if {$criterion ne "flop"} {
@@ -745,7 +757,7 @@ proc ::prodera::measure::reference {session cell context arc edge data clock loa
     set result [constraint_run $session $cell $context $arc $edge $data $clock $load $reference $guess $cycle]
     if {[dict get $result delay] eq ""} {
         return -code error -errorcode {PRODERA VALUE} \
-            "[dict get $cell name] [dict get $arc type] $edge: no output edge at a $reference ns separation"
+            "[dict get $cell name] [arc_name $arc] $edge: no output edge at a $reference ns separation"
     }
     return [dict get $result delay]
 }

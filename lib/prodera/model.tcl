@@ -36,14 +36,15 @@ proc ::prodera::model::tables {cell} {
             set pair 0
             foreach members $pairs {
                 foreach member $members {
-                    if {$member ne "" && [dict get [lindex $member 0] type] eq [dict get $arc type] && [lindex $member 1] eq $edge} {
+                    if {$member ne "" && [::prodera::measure::arc_name [lindex $member 0]] eq [::prodera::measure::arc_name $arc]
+                        && [lindex $member 1] eq $edge} {
                         set owner $pair
                     }
                 }
                 incr pair
             }
             lappend found [dict create arc $number kind constraint index constraint_$owner \
-                table ${edge}_constraint quantity c.[dict get $arc type].$edge]
+                table ${edge}_constraint quantity c.[::prodera::measure::arc_name $arc].$edge]
         }
         incr number
     }
@@ -186,6 +187,14 @@ proc ::prodera::model::Checked {nominal} {
         dict set points [join [lrange [split $key @] 1 end] @] 1
     }
     return [dict size $points]
+}
+
+# Pending key of a table that missed the seed check
+proc ::prodera::model::pending_key {cell entry} {
+    set group [expr {[dict get $entry kind] eq "delay" ? "arcs" : "constraints"}]
+    set arc [lindex [dict get $cell $group] [dict get $entry arc]]
+    set when [expr {[dict exists $arc when] ? "-when-[dict get $arc when]" : ""}]
+    return "prodera-plan:seed/[dict get $cell name]/[dict get $arc related]-[dict get $arc pin]-[dict get $arc type]$when/[dict get $entry table]"
 }
 
 # Readable name of a table

@@ -53,7 +53,7 @@ proc ::prodera::proof::Thresholds {session cell context load points} {
                 set guess [expr {[string match setup* [dict get $arc type]] ? 0.1 : 0.0}]
                 set result [::prodera::measure::constraint_point $session $cell $context $arc $arcEdge \
                     $data $clock $load $reference $guess 0.02 [dict get $::prodera::char::search nominal]]
-                dict set found [list c.[dict get $arc type].$arcEdge $data $clock] [dict get $result value]
+                dict set found [list c.[::prodera::measure::arc_name $arc].$arcEdge $data $clock] [dict get $result value]
             }
         }
     }
@@ -164,7 +164,7 @@ proc ::prodera::proof::gate_direct {name corner library} {
                 set cycles [dict create]
                 foreach member $members {
                     lassign $member arc edge
-                    lassign [dict get $cases constraint.[dict get $arc type].$edge] case levels
+                    lassign [dict get $cases constraint.[::prodera::measure::arc_name $arc].$edge] case levels
                     dict set cycles $member [::prodera::measure::history $cell $context $case $levels \
                         [dict get $context first_transition] [dict get $conditioning pulse] [dict get $conditioning gap]]
                 }
@@ -173,7 +173,7 @@ proc ::prodera::proof::gate_direct {name corner library} {
                     $data $clock $load [dict get $cycles [lindex $members 0]]]
                 foreach member $members {
                     lassign $member arc edge
-                    set quantity c.[dict get $arc type].$edge
+                    set quantity c.[::prodera::measure::arc_name $arc].$edge
                     set record [dict create quantity $quantity data $data clock $clock direct "" error ""]
                     try {
                         set guess [Lookup $library $cell $arc $edge $data $clock]
@@ -248,31 +248,40 @@ proc ::prodera::proof::gate_judge {records expected liberty} {
 
 # Run the off-grid constraint gate of a cell against a Liberty file
 proc ::prodera::proof::gate {name corner path} {
-    variable gate_points
     set library [::prodera::lookup::read $path]
     set cell [::prodera::measure::cell $name]
-    set pairs [::prodera::char::pairs $cell]
 
     # Refuse a gate point that lies on an index
     set expected {}
     set liberty [dict create]
-    foreach pair $pairs {
+    foreach entry [gate_keys $cell] {
+        lassign $entry key arc edge
+        lassign $key -> data clock
+        lassign [::prodera::lookup::table $library $name [dict get $arc pin] [dict get $arc related] \
+            [dict get $arc type] ${edge}_constraint] index1 index2
+        if {$data in $index1 || $clock in $index2} {
+            return -code error -errorcode {PRODERA GATE} "gate point $data, $clock lies on the index of [lindex $key 0]"
+        }
+        lappend expected $key
+        dict set liberty $key [Lookup $library $cell $arc $edge $data $clock]
+    }
+    return [gate_judge [gate_direct $name $corner $library] $expected $liberty]
+}
+
+# Records that the gate of a cell expects: {{quantity data clock} arc edge}
+proc ::prodera::proof::gate_keys {cell} {
+    variable gate_points
+    set found {}
+    foreach pair [::prodera::char::pairs $cell] {
         foreach member [lsearch -all -inline -not -exact $pair {}] {
             lassign $member arc edge
-            lassign [::prodera::lookup::table $library $name [dict get $arc pin] [dict get $arc related] \
-                [dict get $arc type] ${edge}_constraint] index1 index2
             foreach point $gate_points {
                 lassign $point data clock
-                if {$data in $index1 || $clock in $index2} {
-                    return -code error -errorcode {PRODERA GATE} "gate point $data, $clock lies on the index of [dict get $arc type] $edge"
-                }
-                set key [list c.[dict get $arc type].$edge $data $clock]
-                lappend expected $key
-                dict set liberty $key [Lookup $library $cell $arc $edge $data $clock]
+                lappend found [list [list c.[::prodera::measure::arc_name $arc].$edge $data $clock] $arc $edge]
             }
         }
     }
-    return [gate_judge [gate_direct $name $corner $library] $expected $liberty]
+    return $found
 }
 
 # Sigma of each output with the others loaded alike and at the first load
@@ -395,7 +404,7 @@ proc ::prodera::proof::draw_starts {name corner points samples} {
                     set own $cell
                     foreach member $members {
                         lassign $member arc edge
-                        set key constraint.[dict get $arc type].$edge
+                        set key constraint.[::prodera::measure::arc_name $arc].$edge
                         lassign [dict get $cases $key] case levels
                         dict set own starts $key [::prodera::measure::condition $session $cell $context $case $levels \
                             [dict get $context first_transition] [dict get $conditioning pulse] [dict get $conditioning gap]]
@@ -405,7 +414,7 @@ proc ::prodera::proof::draw_starts {name corner points samples} {
                         set reference [::prodera::measure::reference $session $variant $context $setup $setupEdge $data $clock $load]
                         foreach member $members {
                             lassign $member arc edge
-                            set quantity c.[dict get $arc type].$edge
+                            set quantity c.[::prodera::measure::arc_name $arc].$edge
                             set result [::prodera::measure::constraint_point $session $variant $context $arc $edge \
                                 $data $clock $load $reference [dict get $plan start $quantity] \
                                 [::prodera::char::sample_step $data $clock] $::prodera::draws::fine {} \
@@ -656,7 +665,7 @@ proc ::prodera::proof::pulse_study {name corner} {
                         [::prodera::measure::Evaluator $session $cell $context $arc $arcEdge $data $clock $load $reference] \
                         $reference]
                     set rise [::prodera::search::threshold $evaluate $guess 0.02 $tolerance 24 1.0]
-                    lappend rows [list c.[dict get $arc pin].[dict get $arc type].$arcEdge $data $clock \
+                    lappend rows [list c.[::prodera::measure::arc_name $arc].$arcEdge $data $clock \
                         [dict get $full value] [dict get $rise value]]
                 }
             }

@@ -42,6 +42,9 @@ proc ::prodera::seed::compare {index a b} {
         }
     }
     set sigmas [dict get $a sigma]
+    if {![llength $index1] || ![llength $index2]} {
+        return -code error -errorcode {PRODERA SEED} "the table has an empty index"
+    }
     if {[llength $sigmas] != [llength $index1]} {
         return -code error -errorcode {PRODERA SEED} "the table of seed set A has [llength $sigmas] rows for [llength $index1] index_1 entries"
     }
@@ -105,43 +108,93 @@ proc ::prodera::seed::Grid {fit} {
 
 # Compare every wanted table of two models of a cell
 #
-# Returns one dict a table of model A: label, table, arc, kind, and either
-# the result of compare or error, where seed set B lacks the table or a
-# comparison could not run; such a table counts as failed.
+# Returns one dict a table: label, table, arc, kind, and either the result
+# of compare or error, where either model records the table as failed or a
+# comparison could not run; such a table counts as failed. A model without
+# tables, a wanted table that one model lacks without recording it as failed,
+# or a check that compares no table at all raises an error.
 proc ::prodera::seed::check {a b kinds} {
-    set results {}
-    set others [dict create]
-    foreach table [dict get $b tables] {
-        dict set others [list [dict get $table kind] [dict get $table arc] [dict get $table table]] $table
+    foreach {name model} [list "seed set A" $a "seed set B" $b] {
+        if {![dict exists $model name] || ![dict exists $model tables] || ![dict exists $model failed]} {
+            return -code error -errorcode {PRODERA SEED} "the model of $name lacks its name, tables or failed entry"
+        }
+        if {![llength [dict get $model tables]]} {
+            return -code error -errorcode {PRODERA SEED} "the model of $name of [dict get $model name] holds no table"
+        }
+    }
+    if {[dict get $a name] ne [dict get $b name]} {
+        return -code error -errorcode {PRODERA SEED} "seed set A is of [dict get $a name], seed set B of [dict get $b name]"
     }
     set cell [::prodera::measure::cell [dict get $a name]]
-    foreach table [dict get $a tables] {
-        if {![wanted $table $kinds]} {
-            continue
+
+    # Index the wanted tables of both models by kind, arc and table
+    foreach {side model} [list a $a b $b] {
+        set found($side) [dict create]
+        set lost($side) [dict create]
+        foreach table [dict get $model tables] {
+            if {[wanted $table $kinds]} {
+                dict set found($side) [Key $table] $table
+            }
         }
-        set key [list [dict get $table kind] [dict get $table arc] [dict get $table table]]
+        foreach failed [dict get $model failed] {
+            if {[wanted $failed $kinds]} {
+                dict set lost($side) [Key $failed] $failed
+            }
+        }
+    }
+
+    # Refuse a table that one model lacks and does not record as failed
+    set absent {}
+    foreach {side other name} {a b "seed set B" b a "seed set A"} {
+        dict for {key table} $found($side) {
+            if {![dict exists $found($other) $key] && ![dict exists $lost($other) $key]} {
+                lappend absent "$name has no [::prodera::model::Label $cell $table]"
+            }
+        }
+    }
+    if {[llength $absent]} {
+        return -code error -errorcode {PRODERA SEED} "tables missing from a seed set: [join $absent {; }]"
+    }
+
+    # Compare the tables that both models hold
+    set results {}
+    dict for {key table} $found(a) {
         set record [dict create label [::prodera::model::Label $cell $table] table [dict get $table table] \
             arc [dict get $table arc] kind [dict get $table kind]]
-        if {![dict exists $others $key]} {
-            lappend results [dict merge $record [dict create error "seed set B has no such table"]]
+        if {[dict exists $lost(b) $key]} {
+            lappend results [dict merge $record [dict create error "seed set B left it out: [dict get $lost(b) $key reason]"]]
             continue
         }
         try {
             set index [dict get $a indexes [dict get $table index]]
-            lappend results [dict merge $record [compare $index $table [dict get $others $key]]]
+            lappend results [dict merge $record [compare $index $table [dict get $found(b) $key]]]
         } trap {PRODERA} {message} {
             lappend results [dict merge $record [dict create error $message]]
         }
     }
 
     # Refuse a model A that failed a wanted table outright
-    foreach failed [dict get $a failed] {
-        if {[wanted $failed $kinds]} {
-            lappend results [dict create label [dict get $failed label] table [dict get $failed table] \
-                arc [dict get $failed arc] kind [dict get $failed kind] error "seed set A left it out: [dict get $failed reason]"]
+    dict for {key failed} $lost(a) {
+        lappend results [dict create label [dict get $failed label] table [dict get $failed table] \
+            arc [dict get $failed arc] kind [dict get $failed kind] error "seed set A left it out: [dict get $failed reason]"]
+    }
+
+    # Refuse a check that compared nothing
+    set compared 0
+    foreach result $results {
+        if {[dict exists $result entries]} {
+            incr compared
         }
     }
+    if {!$compared} {
+        return -code error -errorcode {PRODERA SEED} "the seed check of [dict get $a name] compared no table of kinds $kinds; wanted tables that failed first: [llength $results]"
+    }
     return $results
+}
+
+# Key of a table or a failed entry: kind, arc and table
+proc ::prodera::seed::Key {table} {
+    return [list [dict get $table kind] [dict get $table arc] [dict get $table table]]
 }
 
 # Whether a check result is a miss

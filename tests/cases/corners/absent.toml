@@ -1,0 +1,9 @@
+include = "tests/cases/corners/limits.toml"
+
+[[corner]]
+name = "typ_1p20V_25C"
+lib = ["tests/cases/lookup.lib"]
+
+[[corner]]
+name = "slow_1p08V_125C"
+lib = ["tests/cases/corners/nothere.lib"]
