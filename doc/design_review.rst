@@ -68,9 +68,12 @@ A row whose part is not built yet names its pending row in
      - No output edge for the latch and clock-gate criteria.
      - high
      - Per-kind criteria; a failed measurement fails only its own arc.
-     - Latch and clock gate not built: ``prodera:liberty:sg13g2_dlhrq_1/*/present``
-       and ``prodera:liberty:sg13g2_slgcp_1/*/present``. A failed table leaves
-       its arc out and the cell's other arcs in: ``tests/liberty.test``.
+     - ``tests/criteria.test`` (the latch and clock-gate criteria, rows B14
+       and B15); sg13g2_dlhrq_1 is in the release library
+       (``reports/release-typ_1p20V_25C.txt``); sg13g2_slgcp_1 waits on its
+       runs at unique names (``prodera:liberty:sg13g2_slgcp_1/*/present``).
+       A failed table leaves its arc out and the cell's other arcs in:
+       ``tests/liberty.test``.
    * - 8
      - ``write_path_spice`` decks do not run as planned.
      - high
@@ -114,11 +117,10 @@ A row whose part is not built yet names its pending row in
        (second review, case 1): an enabled gate whose GATE falls before the
        latch closes starts GCLK within 10 % of its delay and then drops it.
      - high
-     - Rule for the clock-gate description: an enabled pulse must stay above
-       90 % of the supply from its rise until CLK falls, and the setup and
-       hold runs cover the whole high phase. Not simulated, since the clock
-       gate is not built.
-     - ``prodera:liberty:sg13g2_slgcp_1/*/present``
+     - An enabled pulse must stay at or above 90 % of the supply from its
+       rise until CLK falls, and the setup and hold runs cover the whole high
+       phase; built and simulated as row B14.
+     - Row B14 (``reports/clock-gate-pulse.md``, ``tests/criteria.test``)
    * - B1
      - Transition sigma does not fit the quadratic variance form. For
        sg13g2_inv_1 at typ_1p20V_25C, seed set A, the rise and fall transition
@@ -281,9 +283,11 @@ A row whose part is not built yet names its pending row in
        delay and transition tables of sg13g2_dfrbp_1 missed, all transition
        tables, at worst ratios 0.789 to 1.223. The check of every table
        found two more, the setup_rising and hold_rising rise_constraint
-       tables (1.264 and 1.325, predicted 14.7 and 15.8 %), both from one
-       grid point whose seed set A sigma is 24 and 29 % above seed set B's
-       on the same draws, with no outlying draw.
+       tables (1.264 and 1.325, predicted 14.7 and 15.8 %), each at the grid
+       point 0.51636, 0.0186 ns of its own table, where seed set A's sample
+       sigma is 24 and 29 % above seed set B's, with no outlying draw. The
+       two tables belong to different setup and hold pairs, so they do not
+       share draws.
      - medium
      - None at the cause yet: the transition fit stands open as
        ``prodera-plan:fit/transition``. A table that misses loses its
@@ -344,9 +348,112 @@ A row whose part is not built yet names its pending row in
        pair: the fit report of the release build gave identical GATE and
        SCE rows.
      - high
-     - None yet: sg13g2_slgcp_1 is left out of the release library and
-       stands in ``signoff/pending`` until the names carry the pin and its
-       Monte Carlo runs again. sg13g2_sdfbbp_1 (D, SCD and SCE) needs the
-       same fix before it is characterised.
+     - Every result name, start key and gate record carries the constrained
+       pin and any ``when`` (row B18). sg13g2_slgcp_1 stays out of the
+       release library until its runs are made again at the new names.
      - The fit report of sg13g2_slgcp_1 in the release build of commit
-       75deeab; no test yet
+       75deeab; ``tests/names.test`` and ``tests/gate.test`` (row B18)
+   * - B17
+     - The cache key left out the cell description and the job's inputs. In
+       a copy, ``history {D 0}`` of clk_q_rise in the description of
+       sg13g2_dfrbp_1 changed to ``history {D 1}`` left the key of the
+       nominal conditioning job unchanged, so make served the old results
+       and every later job keyed on them.
+     - high
+     - The key also covers ``cells/CELL.tcl``, any committed index of the
+       cell under ``cells/index/``, the job's own arguments and the code of
+       the ``prodera::char`` package with every prodera package it requires,
+       read from its ``package require`` lines.
+     - ``tests/cache.test`` (cache-key-7 to 11: an edited history, edited
+       levels, other arguments, an added index, a missing description;
+       cache-code-1 and 2)
+   * - B18
+     - Start voltages and constraint results were keyed
+       ``constraint.TYPE.EDGE`` and ``c.TYPE.EDGE``, without the pin.
+       ``::prodera::char::cases`` on sg13g2_sdfbbp_1 returned each of its
+       four constraint keys three times and SCE's won, so D and SCD would
+       start from SCE's conditioned voltages. In the gate, SCD setup_rising
+       ran with ``SCE 0`` from SCE's case over the arc's own ``SCE 1``, so D
+       was selected and the SCD search measured nothing.
+     - high
+     - Every such name carries the constrained pin and any ``when``
+       (``::prodera::measure::arc_name``); a setup and a hold pair only
+       with the same ``when``; an arc's own levels win over the steady
+       levels of its conditioning cycle.
+     - ``tests/names.test`` (every key of every cell in ``cells/`` built,
+       none repeated; SCD setup starts with its own SCE level);
+       ``tests/model.test``, ``tests/start.test`` (the names of
+       sg13g2_dfrbp_1)
+   * - B19
+     - The gate keyed a record by ``c.TYPE.EDGE data clock``. On a synthetic
+       sg13g2_slgcp_1 library with every GATE direct value 50 ps off its
+       table, the gate reported 0 failed of 24, since GATE was never judged.
+     - high
+     - The gate's records are built once by ``::prodera::proof::gate_keys``
+       with the pin in each name.
+     - ``tests/gate.test`` (gate-keys-1 and 2: GATE or SCE values 50 ps off
+       fail 12 of 24; gate-keys-3: 24 distinct records)
+   * - B20
+     - The seed check and the Liberty writer accepted empty lists. With both
+       models of sg13g2_inv_1 saved with ``tables {}``, the seed check
+       printed "0 of 0 tables within the bound" and passed, and the writer
+       wrote the cell with no timing group. A missing seed-check record
+       counted as no misses.
+     - high
+     - The seed check fails on a model with no table, on a compared table
+       missing on either side and when it compares nothing; the writer
+       refuses a cell with no timing group; a missing or garbled record
+       stops the writer.
+     - ``tests/seed.test`` (seed-check-4 to 8, seed-compare-10);
+       ``tests/liberty.test`` (liberty-text-6 to 8); ``tests/written.test``
+       (written-9 to 13)
+   * - B21
+     - A pending row with no reason was accepted: ``\s+`` matched a line
+       end, so a bare key line followed by a blank line and a comment
+       returned the comment as its reason.
+     - medium
+     - A row needs its reason on the key's line; a bare key is an error.
+     - ``tests/written.test`` (written-6 to 8)
+   * - B22
+     - The off-grid gate of the release cells left no record, since
+       ``build/gate/`` is not committed, so the README's 12 of 12 for
+       sg13g2_dfrbp_2 and sg13g2_dlhrq_1 had nothing to check it by.
+     - medium
+     - ``make release`` runs the gate of every release cell outside the CI
+       sample, fails on a miss and writes each record with its command and
+       commit under ``reports/CORNER/``.
+     - ``reports/typ_1p20V_25C/sg13g2_dfrbp_2.gate.txt`` and
+       ``reports/typ_1p20V_25C/sg13g2_dlhrq_1.gate.txt`` (``bin/prodera
+       gate`` on the committed release library, at the commit each names)
+   * - B23
+     - The release configuration ended FAIL, not OPEN: signoff 1.6c only
+       notes a declared corner without a library, fails no item for it, and
+       then flags the rows ``prodera:liberty:slow_1p08V_125C/present`` and
+       ``prodera:liberty:fast_1p32V_m40C/present`` as covering nothing.
+     - medium
+     - The corners stand as ``prodera-plan:corner/CORNER`` with a reason
+       that starts with ``tool:``, and ``make release`` fails on its own
+       while a declared corner has no library (``bin/prodera corners``).
+     - ``tests/bench.test`` (bench-corners-1 to 6: every corner built, a
+       corner without a lib, a lib not built, a garbled line, a missing
+       include, the release configuration's three corners);
+       ``signoff run signoff/prodera.toml --only liberty`` on the committed
+       release library, whose liberty check ends OPEN on the two cells not
+       built
+   * - B24
+     - Claims that the files contradicted. The README's hold rule left out
+       the clock-to-output bound that ``judge`` applies. The pending reason
+       of the setup_rising rise_constraint miss said that the same draws
+       gave the hold_rising miss, while pair 0 is setup_rising rise with
+       hold_rising fall and hold_rising rise is drawn in pair 1. Rows 7 and
+       R2-1 of this table still called the latch and the clock gate not
+       built. The seed report of sg13g2_dfrbp_1 names commit 67da1ed "with
+       uncommitted changes".
+     - low
+     - The README, the pending reason and rows 7, R2-1 and B13 corrected.
+       The seed report is left as generated; the commit after it, ff65cbe,
+       changed only the README, the committed library and the two seed
+       reports, none of which the seed check reads, so its figures stand
+       for the code of 67da1ed. It is made again by the release's seed
+       check.
+     - The files themselves; no test

@@ -56,7 +56,8 @@ You can also call the steps one at a time:
 | `bin/prodera loads CORNER CELL` | sigma with the outputs loaded alike and apart in `reports/loads.md` |
 | `bin/prodera pulse CORNER CELL` | enabled clock-gate setup and hold by the full criterion and by the rise alone in `reports/clock-gate-pulse.md` |
 | `bin/prodera draw-starts CORNER CELL` | draws searched from nominal and from their own conditioning in `reports/conditioning-draws.md` |
-| `bin/prodera gate CORNER CELL LIBERTY` | the off-grid constraint gate (part of `make check`) |
+| `bin/prodera gate CORNER CELL LIBERTY [RECORD]` | the off-grid constraint gate (part of `make check`; `make release` keeps the records of the release cells under `reports/`) |
+| `bin/prodera corners CONFIG` | fails while a corner that a sign-off configuration declares has no library (part of `make release`) |
 | `bin/prodera seed-check CORNER CELL KINDS` | seed set A's sigma held to seed set B, on the delay tables or on all tables |
 | `bin/prodera hand CORNER LIBERTY` | the hand checks of a sample sigma and a pin capacitance (part of `make check`) |
 | `bin/prodera benches CORNER` | the benches and sign-off configurations (`make benches`) |
@@ -73,7 +74,7 @@ prodera characterises the `ihp-sg13g2` kit only. The Makefile sets `PDK=ihp-sg13
 | sg13g2_dfrbp_2 | as sg13g2_dfrbp_1 (release library only) |
 | sg13g2_dlhrq_1 | GATE to Q (rising_edge), D to Q (combinational, GATE high), D setup_falling and hold_falling (release library only) |
 
-Only the typical corner, typ_1p20V_25C (mos_tt, 1.20 V, 25 C), is built so far. sg13g2_slgcp_1 is described in `cells/` (CLK to GCLK, GATE and SCE setup_rising and hold_rising, the `statetable` and `clock_gating_integrated_cell : "latch_posedge_precontrol"`) and was characterised, but it is left out of the library: its GATE and SCE arcs share a timing type, under which the engine names their results alike, so their Monte Carlo values collided (see `signoff/pending`). sg13g2_sdfbbp_1 is described in `cells/` (both scan modes, written with `when` on SCE, and the setup and hold of D, SCD and SCE) but not characterised yet, and needs the same fix. The other cells, arcs and corners of the specification stand in `signoff/pending` with their reasons.
+Only the typical corner, typ_1p20V_25C (mos_tt, 1.20 V, 25 C), is built so far. sg13g2_slgcp_1 is described in `cells/` (CLK to GCLK, GATE and SCE setup_rising and hold_rising, the `statetable` and `clock_gating_integrated_cell : "latch_posedge_precontrol"`) and was characterised, but it is left out of the library: its GATE and SCE arcs share a timing type, and the engine then named a constraint's results by timing type and edge alone, so their Monte Carlo values collided. Every result name, start key and gate record now carries the constrained pin and any `when` (`c.GATE.setup_rising.rise`), and the cell's runs must be made again before it joins the library (see `signoff/pending`). sg13g2_sdfbbp_1 is described in `cells/` (both scan modes, written with `when` on SCE, and the setup and hold of D, SCD and SCE) but not characterised yet. The other cells, arcs and corners of the specification stand in `signoff/pending` with their reasons.
 
 The committed library `liberty/prodera_typ_1p20V_25C.lib` was built at commit 67da1ed by `make reports` and the seed check of every table, and `signoff run signoff/prodera-ci.toml` on it at commit ff65cbe ended with SIGNOFF PASS. That run found these figures:
 
@@ -86,7 +87,7 @@ The committed library `liberty/prodera_typ_1p20V_25C.lib` was built at commit 67
 | pin capacitance items against charge over swing in ngspice | 4 of 4 |
 | sigma of sg13g2_dfrbp_1 CLK to Q rise at 0.3294 ns, 0.039 pF from 300 samples of signoff's own, against 6.645 ps written | 7.113 ps (5.316 to 7.974 allowed) |
 
-The committed release library `liberty/release/prodera_typ_1p20V_25C.lib` holds four cells. Its sg13g2_inv_1 and sg13g2_dfrbp_1 come from the build of commit e9c4f87, whose tables `make check` builds again and compares with the committed CI library. The nominal runs of sg13g2_dfrbp_2 and sg13g2_dlhrq_1 were made at commits 0c23137 and cee3359, and their Monte Carlo runs at cee3359. The code changes between those commits and the library's own commit touch only the clock-gate criterion and the search of a Monte Carlo draw whose nominal trace has no failing margin, which neither cell uses, so their results were kept rather than run again. `signoff run signoff/prodera.toml --only liberty,reference,arcs,logic -v` on it at commit 05edeaf (`reports/release-typ_1p20V_25C.txt`) passed every item of sg13g2_dfrbp_2 and sg13g2_dlhrq_1: 78 of 78 arc items of the four cells, the logic of every output, a median error of delays and slews against the kit's tables of 3.1 % (constraints 7.4 %, not judged). Its liberty check fails on the two cells and the two corners not built yet. It also flags the pending rows of the slow and fast corners as covering nothing, although its note lists both corners as having no library; that is not resolved yet. The off-grid gate of `make release` (`bin/prodera gate`, run at commit cee3359 on a release library with the same tables of these two cells) held 12 of 12 setup and hold values of each of sg13g2_dfrbp_2 and sg13g2_dlhrq_1 within 5 % or 2 ps of direct searches. The seed check of their delay and transition tables passed 7 of 8 tables each; the transition table that missed stands in `signoff/pending`.
+The committed release library `liberty/release/prodera_typ_1p20V_25C.lib` holds four cells. Its sg13g2_inv_1 and sg13g2_dfrbp_1 come from the build of commit e9c4f87, whose tables `make check` builds again and compares with the committed CI library. The nominal runs of sg13g2_dfrbp_2 and sg13g2_dlhrq_1 were made at commits 0c23137 and cee3359, and their Monte Carlo runs at cee3359. The code changes between those commits and the library's own commit touch only the clock-gate criterion and the search of a Monte Carlo draw whose nominal trace has no failing margin, which neither cell uses, so their results were kept rather than run again. `signoff run signoff/prodera.toml --only liberty,reference,arcs,logic -v` on it at commit 05edeaf (`reports/release-typ_1p20V_25C.txt`) passed every item of sg13g2_dfrbp_2 and sg13g2_dlhrq_1: 78 of 78 arc items of the four cells, the logic of every output, a median error of delays and slews against the kit's tables of 3.1 % (constraints 7.4 %, not judged). Its liberty check fails on the two cells not built yet, which stand in `signoff/pending`, so `signoff run signoff/prodera.toml --only liberty` reports the check OPEN (and the run PARTIAL, since `--only` leaves the other checks out). signoff 1.6c only notes a declared corner that has no library and fails no item for it, so the slow and fast corners stand in `signoff/pending` as `prodera-plan:corner/CORNER`, and `make release` stops on its own (`bin/prodera corners signoff/prodera.toml`) while a declared corner has no library. The off-grid gate of the release cells was run on the committed release library, and its records are `reports/typ_1p20V_25C/sg13g2_dfrbp_2.gate.txt` and `reports/typ_1p20V_25C/sg13g2_dlhrq_1.gate.txt`, each naming its command and commit. The seed check of their delay and transition tables passed 7 of 8 tables each; the transition table that missed stands in `signoff/pending`.
 
 The cell reports in `reports/typ_1p20V_25C/` give each table's fit, and `reports/convergence.md` the time-step study.
 
@@ -94,7 +95,7 @@ The cell reports in `reports/typ_1p20V_25C/` give each table's fit, and `reports
 
 Thresholds, units and operating conditions are read from the header of the kit's Liberty file of the same corner and written back unchanged: delays at 50 % of the supply, transitions from 20 to 80 %, time in ns and capacitance in pF. The kit's files have no `voltage_map`, so prodera writes `voltage_map (VDD, ...)` from its own corner table. The input source is a straight ramp whose 20 to 80 % time equals the table's transition.
 
-The delay index starts from the kit's seven transitions and seven loads. Points are added until bilinear interpolation at every interval midpoint and cell centre agrees with a direct run within 2.5 % or 1 ps. Setup and hold start from the kit's four-point constraint index with 0.0966, 0.174 and 0.3294 ns added, and are refined by the same rule. A setup time is the least signed data-to-clock separation at which the new value is captured and the clock-to-output delay exceeds its value at a 2 ns separation by no more than 10 %. A hold time is the least separation after the clock edge at which the old value survives and the output strays by no more than 10 % of the supply.
+The delay index starts from the kit's seven transitions and seven loads. Points are added until bilinear interpolation at every interval midpoint and cell centre agrees with a direct run within 2.5 % or 1 ps. Setup and hold start from the kit's four-point constraint index with 0.0966, 0.174 and 0.3294 ns added, and are refined by the same rule. A setup time is the least signed data-to-clock separation at which the new value is captured and the clock-to-output delay exceeds its value at a 2 ns separation by no more than 10 %. A hold time is the least separation after the clock edge at which the old value survives, the clock-to-output delay exceeds its value at a 2 ns separation by no more than 10 %, and the output strays by no more than 10 % of the supply once it has settled. Without the delay bound a search runs into near-metastable captures, and a review run of the specification's hold definition found holds 18 to 62 ps lower that way.
 
 A latch's setup and hold are taken against the closing edge of its enable (sg13g2_dlhrq_1: GATE falling). Its Q already follows D while the latch is transparent, so a setup run passes when Q crosses 50 % toward the new value no later than 1.1 times its data-to-output delay at a 2 ns separation, counted from the data edge, and Q still lies within 10 % of the supply of the new value's rail 1 ns after GATE falls. A hold run passes while Q, which shows the stored value, strays from its rail by no more than 10 % of the supply. A clock gate's setup and hold are taken against the rising clock (sg13g2_slgcp_1: GATE and SCE against CLK), and every run simulates the whole high phase: the clock stays at its rail for 0.5 ns between its ramps and the run lasts until the clock starts to fall. An enabled gate passes when the gated clock crosses 50 % no later than 1.1 times its delay at a 2 ns separation and stays at or above 90 % of the supply from its first crossing of 90 % until the clock starts to fall, so that a pulse cut short in the high phase fails (`reports/clock-gate-pulse.md` shows where that rule moves the hold). A disabled gate passes while the gated clock stays at or below 10 % of the supply from the start of the clock's rise to the start of its fall; it needs no reference run. The latch hold and both clock-gate criteria give the search no margin, since the output either barely moves or flips whole and the gated clock's delay does not move while the enable settles, so their searches stride out and bisect.
 
@@ -114,13 +115,15 @@ Sigma comes from 100 Monte Carlo samples of the corner's mismatch section (`mos_
 
 Seed set A writes the library, and seed set B (100 samples from seed base 50000001, so that no seed is shared) is its second run. The seed check holds every entry of each compared `ocv_sigma` table of seed set A to seed set B's fitted value, within 20 % of seed set B's value or 0.5 ps, whichever is larger, and prints for each table its worst entry, the ratio there and the predicted chance that a correct table fails. That chance is taken at the points of the sigma grid from the standard errors of both fits; it is an upper bound for a fitted table and about one half for a transition table, whose sigma is taken point by point, so that a transition table that misses is as likely a chance event as a wrong table until the transition fit exists (`prodera-plan:fit/transition`). A table that misses is written without its `ocv_sigma` group, its nominal table and mean shift standing, and the check fails unless it stands in `signoff/pending` as `prodera-plan:seed/CELL/ARC/TABLE`; a table on that list loses its sigma in every build, so that a miss that the release's check of every table finds also holds in `make check`. `make check` runs seed set B on the delay points only and checks every delay and transition table of sg13g2_inv_1 and sg13g2_dfrbp_1. Seed set B of the setup and hold tables would add about 40 core-minutes to `make check`, and a single constraint point's 100-sample sigma has a 7.1 % standard error, so that a check of a few points alone would fail a correct table too often. Constraint sigma is covered in CI instead by the comparison of the sample search with the full one and by the independent benches below. `make seed-check` runs seed set B on every table of every cell and corner built, as part of each release, and writes `reports/CORNER/CELL.seed.md`.
 
-The release cells (sg13g2_dfrbp_2 and sg13g2_dlhrq_1) are built the same way, with seed set B on their delay points. Seed set B of their setup and hold tables is not run yet and stands in `signoff/pending`. `make release` holds every release cell's setup and hold to direct searches at the three off-grid points of the CI sample's gate, writing `build/gate/CORNER-CELL.txt`, and then runs `signoff/prodera.toml`. `make release-report` runs the models checks of that configuration and keeps their log in `reports/release-CORNER.txt`.
+The release cells (sg13g2_dfrbp_2 and sg13g2_dlhrq_1) are built the same way, with seed set B on their delay points. Seed set B of their setup and hold tables is not run yet and stands in `signoff/pending`. `make release` holds every release cell's setup and hold to direct searches at the three off-grid points of the CI sample's gate and fails on a miss, writing each record to `reports/CORNER/CELL.gate.txt` to be committed with the library. It then fails while a corner that `signoff/prodera.toml` declares has no library, and runs `signoff/prodera.toml`. The release library is not rebuilt in CI, so its cells' gate belongs to the release that writes it. `make release-report` runs the models checks of that configuration and keeps their log in `reports/release-CORNER.txt`.
 
 `signoff` runs two independent Monte Carlo benches on the kit's mismatch section with its own seeds, each starting sg13g2_dfrbp_1 from a clocked cycle in the run itself. CLK to Q rise at the centre of the delay sigma grid, 300 samples, runs in `make check`; D setup rise at the centre of the setup and hold sigma grid, 100 samples, each searched by bisection with the project's criterion, runs in the release configuration `signoff/prodera.toml`, since it took about 7.5 minutes on two cores against the 5 that CI allows it. While the setup_rising rise_constraint sigma stands left out by the seed check, `make benches` fails for want of its bound, and `signoff/prodera.toml` keeps the bounds it wrote before (`prodera-plan:check/setup-bench`). Each sample sigma must lie within 20 % or 0.5 ps of the written sigma there. `make benches` writes both decks under `benches/` and both sign-off configurations with their bounds from the written library.
 
 `make check` also recomputes two figures that `signoff` does not simulate again, each by a calculation of its own that does not go through the model or the Liberty writer (the hand checks). The sample sigma of sg13g2_dfrbp_1 CLK to Q, rise and fall, at the first point of the sigma grid is recomputed by awk from the raw results lines; it must equal the model's within one part in a million, and the written sigma must lie within 20 % of it, which the other edge's sigma (2.0 ps against 3.9 ps for the rise there, in the run of `make check` at commit 2bf77c6) or a factor of 2 would not. The pin capacitance of sg13g2_inv_1 A must lie between half and all of the gate capacitance of its two transistors computed from their sizes, the kit's oxide thickness and overlap length.
 
-Results are cached in `build/cache/`, keyed by the SHA-256 of the deck, every file that ngspice opens for it, the kit's OSDI binaries, `PDK_ROOT`, the output of `ngspice -v` and prodera's runner code, so that a change to the kit or to the code runs again.
+Results are cached in `build/cache/`, keyed by the SHA-256 of the deck, every file that ngspice opens for it, the kit's OSDI binaries, `PDK_ROOT`, the output of `ngspice -v`, the cell description `cells/CELL.tcl`, any committed index of the cell under `cells/index/`, the job's own arguments and the code of the `prodera::char` package with every prodera package it requires, so that a change to the kit, the cell or the code runs again. The control commands of a job (levels, histories, edges, criteria, searches) come from the cell description and the code, not from the deck, which is why the deck alone is not enough.
+
+The checks that read lists fail on an empty or missing one: the seed check fails when a model has no table, when a compared table is missing on either side or when nothing is compared, the Liberty writer refuses a cell with no timing group, a missing seed-check record stops the writer, and a row of `signoff/pending` needs its reason on the same line as its key.
 
 ## Layout
 
