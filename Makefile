@@ -23,6 +23,11 @@ CI_CORNER := typ_1p20V_25C
 FIRSTS := $(shell seq 0 5 95)
 CHUNK := 5
 
+# Jobs of seed set A whose samples (10 to 19) calibrate the predicted
+# thresholds of every other constraint draw; they run first
+CALIBRATION := 10 15
+calibration_results = $(foreach first,$(CALIBRATION),build/run/$(1)-$(2)-sample-A-$(first)/results.txt)
+
 SOURCES := $(wildcard lib/prodera/*.tcl) decks/cell.sp bin/prodera
 
 # Setup and hold pairs of a cell, each refined in STAGES stages of SLICES jobs
@@ -61,13 +66,13 @@ build/run/$(2)-$(1)-nominal-constraint-$(pair)/results.txt: $(call stage_results
 )
 
 $(foreach first,$(FIRSTS),
-build/run/$(2)-$(1)-sample-A-$(first)/results.txt: build/run/$(2)-$(1)-nominal-delay/results.txt $(foreach pair,$(call pairs,$(1)),build/run/$(2)-$(1)-nominal-constraint-$(pair)/results.txt)
+build/run/$(2)-$(1)-sample-A-$(first)/results.txt: build/run/$(2)-$(1)-nominal-delay/results.txt $(foreach pair,$(call pairs,$(1)),build/run/$(2)-$(1)-nominal-constraint-$(pair)/results.txt) $(if $(filter $(first),$(CALIBRATION)),,$(call calibration_results,$(2),$(1)))
 	$(PRODERA) sample $(1) $(2) A $(first) $(CHUNK)
 
 build/run/$(2)-$(1)-sample-B-delay-$(first)/results.txt: build/run/$(2)-$(1)-nominal-delay/results.txt $(foreach pair,$(call pairs,$(1)),build/run/$(2)-$(1)-nominal-constraint-$(pair)/results.txt)
 	$(PRODERA) sample $(1) $(2) B $(first) $(CHUNK) delay
 
-build/run/$(2)-$(1)-sample-B-$(first)/results.txt: build/run/$(2)-$(1)-nominal-delay/results.txt $(foreach pair,$(call pairs,$(1)),build/run/$(2)-$(1)-nominal-constraint-$(pair)/results.txt)
+build/run/$(2)-$(1)-sample-B-$(first)/results.txt: build/run/$(2)-$(1)-nominal-delay/results.txt $(foreach pair,$(call pairs,$(1)),build/run/$(2)-$(1)-nominal-constraint-$(pair)/results.txt) $(call calibration_results,$(2),$(1))
 	$(PRODERA) sample $(1) $(2) B $(first) $(CHUNK)
 )
 
@@ -151,13 +156,15 @@ build/hand/%.txt: build/liberty/prodera_%.lib
 build/gate/%-sg13g2_dfrbp_1.txt: build/liberty/prodera_%.lib
 	$(PRODERA) gate $* sg13g2_dfrbp_1 $<
 
-# Sample searches of 8 fixed draws held to full searches of the same draws
-build/draws/%-sg13g2_dfrbp_1.txt: build/run/%-sg13g2_dfrbp_1-nominal-delay/results.txt $(foreach pair,$(call pairs,sg13g2_dfrbp_1),build/run/%-sg13g2_dfrbp_1-nominal-constraint-$(pair)/results.txt)
+# Sample searches of 8 fixed draws held to full searches of the same draws,
+# and the sigmas of the 10 draws of hold fall at the smallest transitions by
+# both searches held to each other
+build/draws/%-sg13g2_dfrbp_1.txt: build/run/%-sg13g2_dfrbp_1-nominal-delay/results.txt $(foreach pair,$(call pairs,sg13g2_dfrbp_1),build/run/%-sg13g2_dfrbp_1-nominal-constraint-$(pair)/results.txt) $(call calibration_results,%,sg13g2_dfrbp_1)
 	$(PRODERA) draws check $* sg13g2_dfrbp_1
 
 # The committed comparison of 40 draws
 FLOP_NOMINAL := build/run/$(CI_CORNER)-sg13g2_dfrbp_1-nominal-delay/results.txt $(foreach pair,$(call pairs,sg13g2_dfrbp_1),build/run/$(CI_CORNER)-sg13g2_dfrbp_1-nominal-constraint-$(pair)/results.txt)
-draws-report: $(FLOP_NOMINAL)
+draws-report: $(FLOP_NOMINAL) $(call calibration_results,$(CI_CORNER),sg13g2_dfrbp_1)
 	$(PRODERA) draws report $(CI_CORNER) sg13g2_dfrbp_1
 
 # The committed studies of the start state and the output loads

@@ -283,7 +283,7 @@ test cache-key-11 {a missing cell description fails the key} -setup {
 
 test cache-code-1 {the job code is the char package and all it requires} -body {
     lmap path [::prodera::cache::code] {file tail $path}
-} -result {cache.tcl char.tcl deck.tcl kit.tcl measure.tcl ngspice.tcl search.tcl table.tcl}
+} -result {cache.tcl char.tcl deck.tcl kit.tcl measure.tcl ngspice.tcl predict.tcl search.tcl table.tcl}
 
 test cache-code-2 {a package without a file fails} -body {
     lindex [failure {::prodera::cache::code nothere}] 0

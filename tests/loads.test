@@ -82,7 +82,7 @@ test loads-hand-1 {Q delay with Q_N at 1 fF and at the table load} -body {
     lassign $entry key case levels
     set voltages [::prodera::measure::condition $session $flop $context $case $levels 0.0186 \
         [dict get $::prodera::char::conditioning pulse] [dict get $::prodera::char::conditioning gap]]
-    set cell [dict replace $flop starts [dict create delay.clk_q_rise $voltages]]
+    set cell [dict replace $flop starts [dict create delay.clk_q_rise $voltages] gates separate]
     set shared [::prodera::measure::delay_point $session $cell $context clk_q_rise 0.0186 0.3]
     set alone [::prodera::measure::delay_point $session $cell $context clk_q_rise 0.0186 0.3 "" Q]
     ::prodera::ngspice::stop $session

@@ -231,4 +231,199 @@ test ngspice-session-4 {stop ends the process} -setup {
     list $running [file exists /proc/$process] $known [catch {::prodera::ngspice::stop $session}]
 } -cleanup clean -result {1 0 0 0}
 
+# Test the time reader
+puts "ngspice: nanoseconds"
+
+test ngspice-nanoseconds-1 {scaled, plain and exponent times} -body {
+    lmap text {1n 800p 2e-9 3ns 1.25N .5n 1e-05n 2u 500f} {::prodera::ngspice::nanoseconds $text}
+} -result {1.0 0.8 2.0 3.0 1.25 0.5 1e-5 2000.0 0.0005}
+
+test ngspice-nanoseconds-2 {no time fails} -body {
+    lmap text {x 1meg 1.2.3n {} n} {lindex [failure {::prodera::ngspice::nanoseconds $text}] 0}
+} -result {{PRODERA COST} {PRODERA COST} {PRODERA COST} {PRODERA COST} {PRODERA COST}}
+
+# Read the transient iterations that ngspice -b prints for a deck
+proc batch_iterations {run deck} {
+    set here [pwd]
+    cd $run
+    try {
+        set ::env(PDK) ihp-sg13g2
+        set output [exec ngspice -b $deck 2>@1]
+    } finally {
+        cd $here
+    }
+    if {![regexp -line {^Transient iterations = (\d+)$} $output -> iterations]} {
+        error "ngspice -b printed no transient iterations for $deck"
+    }
+    return $iterations
+}
+
+# Test the cost counters of a session
+puts "ngspice: cost"
+
+test ngspice-cost-1 {two transients: runs, summed stops, iterations growing with the window} -setup {
+    set env(PDK) ihp-sg13g2
+    set session ""
+} -body {
+    set run [scratch]
+    ::prodera::ngspice::folder $run
+    inverter_deck $run sg13g2_inv_1
+    set session [::prodera::ngspice::start $run deck.sp]
+    set before [::prodera::ngspice::cost $session]
+    set values [::prodera::ngspice::run $session {
+        "tran 1p 1n 0 1p"
+        "meas tran tp when v(y)=0.6 fall=1"
+        {echo "tp = $&tp"}
+    }]
+    set first [::prodera::ngspice::cost $session]
+    ::prodera::ngspice::run $session {"tran 1p 2n 0 1p"}
+    set both [::prodera::ngspice::cost $session]
+    set short [dict get $first transient_iterations]
+    set long [expr {[dict get $both transient_iterations] - $short}]
+    puts "    iterations: $short over 1 ns, $long over 2 ns"
+    list $before [dict keys $values] [dict get $both runs] [dict get $both simulated_ns] \
+        [string is entier -strict $short] [expr {$short > 0}] [expr {$long > $short}]
+} -cleanup {
+    if {$session ne ""} {
+        ::prodera::ngspice::stop $session
+    }
+    clean
+} -result {{runs 0 simulated_ns 0.0 transient_iterations 0} tp 2 3.0 1 1 1}
+
+test ngspice-cost-2 {iterations add up across mc_source, which restarts the counter} -setup {
+    set env(PDK) ihp-sg13g2
+    set session ""
+} -body {
+    set run [scratch]
+    ::prodera::ngspice::folder $run
+    inverter_deck $run sg13g2_inv_1
+    set session [::prodera::ngspice::start $run deck.sp]
+    ::prodera::ngspice::run $session {"tran 1p 1n 0 1p"}
+    set once [dict get [::prodera::ngspice::cost $session] transient_iterations]
+    ::prodera::ngspice::run $session {mc_source "tran 1p 1n 0 1p"}
+    set cost [::prodera::ngspice::cost $session]
+    list [dict get $cost runs] [expr {[dict get $cost transient_iterations] == 2 * $once}]
+} -cleanup {
+    if {$session ne ""} {
+        ::prodera::ngspice::stop $session
+    }
+    clean
+} -result {2 1}
+
+test ngspice-cost-3 {iterations of one transient equal those that ngspice -b prints} -setup {
+    set env(PDK) ihp-sg13g2
+    set session ""
+} -body {
+    set run [scratch]
+    ::prodera::ngspice::folder $run
+    inverter_deck $run sg13g2_inv_1
+    set session [::prodera::ngspice::start $run deck.sp]
+    ::prodera::ngspice::run $session {"tran 1p 1.5n 0 1p"}
+    set counted [dict get [::prodera::ngspice::cost $session] transient_iterations]
+
+    # Run the same deck and transient once more in a batch ngspice
+    set text [slurp [file join $run deck.sp]]
+    spill [file join $run batch.sp] [string map [list ".end\n" ".control\ntran 1p 1.5n 0 1p\nrusage traniter\n.endc\n.end\n"] $text]
+    set printed [batch_iterations $run batch.sp]
+    puts "    iterations: $counted counted, $printed printed by ngspice -b"
+    list [expr {$counted > 0}] [expr {$counted == $printed}]
+} -cleanup {
+    if {$session ne ""} {
+        ::prodera::ngspice::stop $session
+    }
+    clean
+} -result {1 1}
+
+test ngspice-cost-4 {a tran without a stop time fails before it is sent} -setup {
+    set env(PDK) ihp-sg13g2
+    set session ""
+} -body {
+    set run [scratch]
+    ::prodera::ngspice::folder $run
+    inverter_deck $run sg13g2_inv_1
+    set session [::prodera::ngspice::start $run deck.sp]
+    set outcome [failure {::prodera::ngspice::run $session {"tran 1p"}}]
+    list [lindex $outcome 0] [::prodera::ngspice::cost $session] \
+        [string match "*> tran 1p*" [slurp [file join $run session.log]]]
+} -cleanup {
+    if {$session ne ""} {
+        ::prodera::ngspice::stop $session
+    }
+    clean
+} -result {{PRODERA COST} {runs 0 simulated_ns 0.0 transient_iterations 0} 0}
+
+test ngspice-cost-5 {a reading that the counter did not ask for fails the batch and the session's cost} -setup {
+    set env(PDK) ihp-sg13g2
+    set session ""
+} -body {
+    set run [scratch]
+    ::prodera::ngspice::folder $run
+    inverter_deck $run sg13g2_inv_1
+    set session [::prodera::ngspice::start $run deck.sp]
+    set outcome [failure {::prodera::ngspice::run $session {"tran 1p 1n 0 1p" "rusage traniter"}}]
+    ::prodera::ngspice::run $session {"tran 1p 1n 0 1p"}
+    list [lindex $outcome 0] [lindex [failure {::prodera::ngspice::cost $session}] 0]
+} -cleanup {
+    if {$session ne ""} {
+        ::prodera::ngspice::stop $session
+    }
+    clean
+} -result {{PRODERA COST} {PRODERA COST}}
+
+test ngspice-cost-6 {no session fails} -body {
+    lindex [failure {::prodera::ngspice::cost session-none}] 0
+} -result {PRODERA COST}
+
+# Test the calibration run
+puts "ngspice: calibrate"
+
+test ngspice-calibrate-1 {the deck runs in a run folder and is timed} -setup {
+    set env(PDK) ihp-sg13g2
+} -body {
+    set run [scratch]
+    ::prodera::ngspice::folder $run
+    set seconds [::prodera::ngspice::calibrate $run]
+    set log [slurp [file join $run calibration.log]]
+    puts "    calibration: $seconds s"
+    list [expr {$seconds > 0.05 && $seconds < 30}] [regexp -line {^delay = [0-9.]+E-1[01]$} $log] \
+        [regexp -line {^Transient iterations = [1-9]\d*$} $log]
+} -cleanup clean -result {1 1 1}
+
+test ngspice-calibrate-2 {a folder without the kit's start-up file fails} -setup {
+    set env(PDK) ihp-sg13g2
+} -body {
+    set run [scratch]
+    spill [file join $run .spiceinit] "set num_threads=1\n"
+    set outcome [failure {::prodera::ngspice::calibrate $run}]
+    list [lindex $outcome 0] [string match "*calibration run*failed*" [lindex $outcome 1]]
+} -cleanup clean -result {{PRODERA CALIBRATION} 1}
+
+test ngspice-calibrate-3 {a deck that measures no delay fails} -setup {
+    set env(PDK) ihp-sg13g2
+    set saved_root $::prodera::ngspice::root
+} -body {
+    set root [scratch]
+    file mkdir [file join $root decks]
+    set text [slurp [file join $saved_root decks calibration.sp]]
+    spill [file join $root decks calibration.sp] [regsub -line {^meas .*$} $text {}]
+    set ::prodera::ngspice::root $root
+    set run [scratch]
+    ::prodera::ngspice::folder $run
+    set outcome [failure {::prodera::ngspice::calibrate $run}]
+    list [lindex $outcome 0] [string match "*no chain delay*" [lindex $outcome 1]]
+} -cleanup {
+    set ::prodera::ngspice::root $saved_root
+    clean
+} -result {{PRODERA CALIBRATION} 1}
+
+test ngspice-calibrate-4 {a missing deck fails} -setup {
+    set saved_root $::prodera::ngspice::root
+} -body {
+    set ::prodera::ngspice::root [scratch]
+    lindex [failure {::prodera::ngspice::calibrate [scratch]}] 0
+} -cleanup {
+    set ::prodera::ngspice::root $saved_root
+    clean
+} -result {PRODERA CALIBRATION}
+
 cleanupTests

@@ -373,4 +373,48 @@ test search-known-2 {garbled known probe} -body {
     lindex [failure {::prodera::search::threshold {linear_check 0.1} 0.1 0.001 0.0005 24 1.0 {{0.1 maybe 0.0}}}] 0
 } -result {PRODERA INPUT}
 
+# Test draws that start at a predicted threshold
+puts "search: predicted draws"
+
+test search-first-1 {threshold one tolerance past the predicted first probe} -body {
+    set result [::prodera::search::draw {sloped_check 0.131 1.0} 0.1 $::unit_trace 0.003 0.001 16 "" 0.130]
+    set value [dict get $result value]
+    list [format %.4f [lindex [dict get $result trace] 0 0]] [dict get [sloped_check 0.131 1.0 $value] pass] \
+        [expr {$value - 0.131 <= 0.001}] [expr {[dict get $result steps] <= 3}]
+} -result {0.1300 1 1 1}
+
+test search-first-2 {a margin of the nominal shape closes on two probes from a good prediction} -body {
+    set result [::prodera::search::draw {sloped_check 0.1502 1.0} 0.1 $::unit_trace 0.003 0.001 16 "" 0.1500]
+    list [dict get $result steps] [expr {[dict get $result value] - 0.1502 <= 0.001}]
+} -result {2 1}
+
+test search-first-3 {the same draw from the nominal threshold takes more probes} -body {
+    set result [::prodera::search::draw {sloped_check 0.1502 1.0} 0.1 $::unit_trace 0.003 0.001 16]
+    expr {[dict get $result steps] > 2}
+} -result 1
+
+test search-first-4 {step limit reached from a prediction far off} -body {
+    lindex [failure {::prodera::search::draw {sloped_check 0.4 0.05} 0.1 $::unit_trace 0.003 0.001 3 "" 0.2}] 0
+} -result {PRODERA STRADDLE}
+
+test search-first-5 {steeper passing margin, prediction below the threshold} -body {
+    set result [::prodera::search::draw {kinked_check 0.124 3.0 1.0} 0.1 $::unit_trace 0.003 0.001 16 "" 0.121]
+    set value [dict get $result value]
+    list [dict get [kinked_check 0.124 3.0 1.0 $value] pass] [expr {$value - 0.124 <= 0.001}]
+} -result {1 1}
+
+test search-first-6 {steeper failing margin, prediction above the threshold} -body {
+    set result [::prodera::search::draw {kinked_check 0.124 1.0 3.0} 0.1 $::unit_trace 0.003 0.001 16 "" 0.127]
+    set value [dict get $result value]
+    list [dict get [kinked_check 0.124 1.0 3.0 $value] pass] [expr {$value - 0.124 <= 0.001}]
+} -result {1 1}
+
+test search-first-7 {a garbled prediction is refused} -body {
+    lindex [failure {::prodera::search::draw {sloped_check 0.12 1.0} 0.1 $::unit_trace 0.003 0.001 16 "" 0.1x}] 0
+} -result {PRODERA INPUT}
+
+test search-first-8 {a missing nominal trace is refused with a prediction too} -body {
+    lindex [failure {::prodera::search::draw {sloped_check 0.12 1.0} 0.1 {} 0.003 0.001 16 "" 0.12}] 0
+} -result {PRODERA TRACE}
+
 cleanupTests

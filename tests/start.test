@@ -91,6 +91,44 @@ test start-setup-1 {held nodes get their level and gate, the others a closed gat
 } -result [list "alter @vinitlevel10\[pwl\] = \[ 0 -0.212 1 -0.212 \]" "alter @vinitgate10\[pwl\] = \[ 0 1 2e-12 1 6e-12 0 1 0 \]" \
     "alter @vinitgate0\[pwl\] = \[ 0 0 2e-12 0 6e-12 0 1 0 \]" "alter @vinitlevel13\[pwl\] = \[ 0 0 1 0 \]"]
 
+# Voltages of every held node of the flip-flop, each its own value
+proc every_node {cell} {
+    set volts [dict create]
+    set count 0
+    foreach entry [::prodera::deck::held $cell] {
+        dict set volts [lindex $entry 1] [format %.3f [expr {0.01 * $count}]]
+        incr count
+    }
+    return $volts
+}
+
+test start-setup-4 {a conditioned cell's nodes share one gate} -body {
+    set cell [dict replace $flop starts {}]
+    set commands [::prodera::measure::setup $cell $context {D 1 RESET_B 1} {CLK {{0.5 0.06 1}}} [every_node $cell] 0.005]
+    list [llength [lsearch -all $commands "alter @vinitgate*"]] [lsearch -inline $commands "alter @vinitgate\\\[*"] \
+        [llength [lsearch -all $commands "alter @vinitlevel*"]] [llength [::prodera::deck::held $cell]]
+} -result [list 1 "alter @vinitgate\[pwl\] = \[ 0 1 2e-12 1 6e-12 0 1 0 \]" 17 17]
+
+test start-setup-5 {a shared gate refuses a run that leaves a node free} -body {
+    set cell [dict replace $flop starts {}]
+    set volts [every_node $cell]
+    dict unset volts xdut.net9
+    lindex [failure {::prodera::measure::setup $cell $context {D 1 RESET_B 1} {CLK {{0.5 0.06 1}}} $volts 0.005}] 0
+} -result {PRODERA CELL}
+
+test start-setup-6 {gates separate keeps a gate a node on a conditioned cell} -body {
+    set cell [dict replace $flop starts {} gates separate]
+    set commands [::prodera::measure::setup $cell $context {D 1 RESET_B 1} {CLK {{0.5 0.06 1}}} [every_node $cell] 0.005]
+    llength [lsearch -all $commands "alter @vinitgate*"]
+} -result 17
+
+test start-deck-1 {the deck of a conditioned cell has one gate source} -body {
+    set text [::prodera::deck::circuit [dict replace $flop starts {}] typ_1p20V_25C mos_tt "gate test" test]
+    set separate [::prodera::deck::circuit $flop typ_1p20V_25C mos_tt "gate test" test]
+    list [regexp -all -line {^vinitgate} $text] [regexp -all -line {^binit\d+ \S+ 0 i=v\(initgate\)\*} $text] \
+        [regexp -all -line {^vinitgate\d+} $separate]
+} -result {1 17 17}
+
 test start-setup-2 {a node that is not held is refused} -body {
     lindex [failure {::prodera::measure::setup $flop $context {D 1 RESET_B 1} {CLK {{0.5 0.06 1}}} {xdut.nowhere 0.0} 0.005}] 0
 } -result {PRODERA CELL}

@@ -6,6 +6,7 @@ package require prodera::ngspice
 package require prodera::cache
 package require prodera::measure
 package require prodera::table
+package require prodera::predict
 
 namespace eval ::prodera::char {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
@@ -31,6 +32,11 @@ namespace eval ::prodera::char {
     # Clock pulse of a conditioning run and the gap after it (ns), from the
     # study in reports/conditioning.md
     variable conditioning {pulse 0.5 gap 1.0}
+
+    # Samples of seed set A whose constraint draws are searched from the
+    # nominal threshold and calibrate the predicted thresholds of every
+    # other draw (not samples 0 to 9, which reports/draws.md checks)
+    variable calibration {first 10 count 10}
 }
 
 # Run folder of a job
@@ -78,9 +84,12 @@ proc ::prodera::char::read_results {path} {
 #
 # body is a command prefix called with the session; it fills the namespace
 # variables results (a dict, which starts as inherited) and failures (a
-# list). The job folder then holds deck.sp, session.log, results.txt and
-# failures.txt; with delta, results.txt holds only what differs from
-# inherited.
+# list). The job folder then holds deck.sp, session.log, calibration.log,
+# results.txt, failures.txt and cost.txt; with delta, results.txt holds only
+# what differs from inherited. cost.txt holds the runs, simulated ns and
+# transient iterations of the session, its wall time and the wall time of
+# the calibration deck run just before it; a cache hit brings back the cost
+# of the run that made the results, marked cached.
 proc ::prodera::char::job {folder cell corner section plan body {inherited {}} {all 0} {delta 0}} {
     variable results
     variable failures
@@ -93,23 +102,37 @@ proc ::prodera::char::job {folder cell corner section plan body {inherited {}} {
     set key [key $folder [dict get $cell name] $plan]
     set stored [::prodera::cache::lookup $key]
     if {$stored ne ""} {
-        foreach name {results.txt failures.txt} {
+        foreach name {results.txt failures.txt cost.txt} {
+            if {![file exists [file join $stored $name]]} {
+                return -code error -errorcode {PRODERA CACHE} "cache entry $stored has no $name"
+            }
             file copy -force [file join $stored $name] [file join $folder $name]
         }
+        set cost [::prodera::ngspice::read_cost [file join $folder cost.txt]]
+        dict set cost cached 1
+        ::prodera::ngspice::write_cost [file join $folder cost.txt] $cost
         puts "cache hit $key for [file tail $folder]"
         return [read_results [file join $folder results.txt]]
     }
 
+    # Time the calibration deck
+    set calibration [::prodera::ngspice::calibrate $folder]
+
     # Run ngspice and keep what it gives
+    set started [clock microseconds]
     set session [::prodera::ngspice::start $folder deck.sp]
     set results $inherited
     set failures {}
     try {
         ::prodera::ngspice::run $session [list [::prodera::measure::saved $cell $all]]
         {*}$body $session
+        set cost [::prodera::ngspice::cost $session]
     } finally {
         ::prodera::ngspice::stop $session
     }
+    dict set cost seconds [format %.3f [expr {([clock microseconds] - $started) / 1e6}]]
+    dict set cost calibration_seconds [format %.3f $calibration]
+    dict set cost cached 0
     # Keep only what a stage added or changed, so that no slice's copy of an
     # inherited entry hides another slice's change when the stages are merged
     if {$delta} {
@@ -123,7 +146,8 @@ proc ::prodera::char::job {folder cell corner section plan body {inherited {}} {
         puts $handle $line
     }
     close $handle
-    ::prodera::cache::store $key [list [file join $folder results.txt] [file join $folder failures.txt]]
+    ::prodera::ngspice::write_cost [file join $folder cost.txt] $cost
+    ::prodera::cache::store $key [lmap name {results.txt failures.txt cost.txt} {file join $folder $name}]
     return $results
 }
 
@@ -825,9 +849,10 @@ proc ::prodera::char::sample {name corner set first count {kinds all}} {
     set delay [read_results [file join [folder $corner $name nominal-delay] results.txt]]
     set constraint [nominal_pairs $cell $corner]
     set points [sample_points $cell $delay $constraint]
+    set models [expr {$kinds eq "all" && [predicts $set $first $count] ? [predictors $cell $corner $constraint] : {}}]
     set starts {}
     foreach point $points {
-        lappend starts [PointPlan $cell $point $delay $constraint]
+        lappend starts [PointPlan $cell $point $delay $constraint $models]
     }
     set plan [list sample $name $corner set $set base [dict get $seeds $set] first $first count $count \
         kinds $kinds search $search grids $grids mismatch [::prodera::kit::mismatch] points $starts]
@@ -835,6 +860,104 @@ proc ::prodera::char::sample {name corner set first count {kinds all}} {
     set tag sample-$set-[expr {$kinds eq "all" ? "" : "$kinds-"}]$first
     return [job [folder $corner $name $tag] $cell $corner $section $plan \
         [list ::prodera::char::Samples $cell $corner [dict get $seeds $set] $first $count $starts $kinds]]
+}
+
+# Whether the draws of samples first to first+count-1 start at predicted thresholds
+#
+# A job of seed set A lies wholly inside or wholly outside the calibration
+# samples, which are searched from the nominal threshold.
+proc ::prodera::char::predicts {set first count} {
+    variable calibration
+    set low [dict get $calibration first]
+    set high [expr {$low + [dict get $calibration count] - 1}]
+    set last [expr {$first + $count - 1}]
+    if {$set ne "A" || $last < $low || $first > $high} {
+        return 1
+    }
+    if {$first >= $low && $last <= $high} {
+        return 0
+    }
+    return -code error -errorcode {PRODERA INPUT} \
+        "samples $first to $last of seed set A straddle the calibration samples $low to $high"
+}
+
+# Results of the calibration samples of a cell
+#
+# Read from every job of seed set A whose samples lie within the calibration
+# samples; each calibration sample must be there.
+proc ::prodera::char::calibration_results {cell corner} {
+    variable calibration
+    set name [dict get $cell name]
+    set low [dict get $calibration first]
+    set high [expr {$low + [dict get $calibration count] - 1}]
+    set results [dict create]
+    foreach path [lsort [glob -nocomplain -type d [file join [file dirname [folder $corner $name x]] $corner-$name-sample-A-*]]] {
+        set first [lindex [split [file tail $path] -] end]
+        if {[string is digit -strict $first] && $first >= $low && $first <= $high} {
+            set results [dict merge $results [read_results [file join $path results.txt]]]
+        }
+    }
+    for {set sample $low} {$sample <= $high} {incr sample} {
+        if {![llength [dict keys $results k$sample.*]]} {
+            return -code error -errorcode {PRODERA RESULTS} \
+                "no results of calibration sample $sample of $name at $corner (jobs sample-A-N, N from $low to $high)"
+        }
+    }
+    return $results
+}
+
+# Predictors of the constraint draws: {number data clock name} -> model
+#
+# Each point and member gets the fit of ::prodera::predict::fit over the
+# calibration samples, with their mean shift as the model's mean. A draw
+# of a calibration sample that failed leaves the point without a model.
+proc ::prodera::char::predictors {cell corner constraint} {
+    variable calibration
+    if {![llength [dict get $cell storage]]} {
+        return {}
+    }
+    set results [calibration_results $cell $corner]
+    set nodes [lmap entry [::prodera::deck::held $cell] {lindex $entry 1}]
+    set low [dict get $calibration first]
+    set high [expr {$low + [dict get $calibration count] - 1}]
+    set models [dict create]
+    foreach point [sample_points $cell {} $constraint] {
+        lassign $point -> number data clock
+        set pair [lindex [pairs $cell] $number]
+        if {[::prodera::measure::criterion [lindex $pair 0 0]] ne "flop"} {
+            continue
+        }
+        foreach member [lsearch -all -inline -not -exact $pair {}] {
+            lassign $member arc arcEdge
+            set name c.[::prodera::measure::arc_name $arc].$arcEdge
+            set nominal [dict get $constraint $number [at $name $data $clock]]
+            set draws {}
+            for {set sample $low} {$sample <= $high} {incr sample} {
+                set key [at k$sample.$name $data $clock]
+                if {![dict exists $results $key] || ![string is double -strict [dict get $results $key]]} {
+                    set draws {}
+                    break
+                }
+                set crossings [dict create]
+                foreach node $nodes {
+                    foreach side {d c} {
+                        set crossing [at k$sample.x.$number.$side.$node $data $clock]
+                        if {[dict exists $results $crossing]} {
+                            dict set crossings $side.$node [dict get $results $crossing]
+                        }
+                    }
+                }
+                lappend draws [list [expr {[dict get $results $key] - $nominal}] $crossings]
+            }
+            if {![llength $draws]} {
+                continue
+            }
+            set model [::prodera::predict::fit $draws]
+            dict set model mean [expr {[tcl::mathop::+ {*}[lmap draw $draws {lindex $draw 0}]] / [llength $draws]}]
+            dict set models [list $number $data $clock $name] $model
+        }
+    }
+    return $models
 }
 
 # Nominal results of every constraint pair of a cell, by pair number
@@ -849,7 +972,10 @@ proc ::prodera::char::nominal_pairs {cell corner} {
 }
 
 # What a sample point needs from the nominal run: its window or its starts
-proc ::prodera::char::PointPlan {cell point delay constraint} {
+#
+# models, where given, are the predictors of ::prodera::char::predictors; a
+# point's own go into its plan under predict.
+proc ::prodera::char::PointPlan {cell point delay constraint {models {}}} {
     set plan [dict create point $point]
     if {[lindex $point 0] eq "delay"} {
         lassign $point -> case transition load
@@ -875,6 +1001,9 @@ proc ::prodera::char::PointPlan {cell point delay constraint} {
                     }
                     dict set plan $part $name [dict get $nominal [at $key $data $clock]]
                 }
+                if {[dict exists $models [list $number $data $clock $name]]} {
+                    dict set plan predict $name [dict get $models [list $number $data $clock $name]]
+                }
             }
         }
     }
@@ -898,7 +1027,7 @@ proc ::prodera::char::Samples {cell corner base first count plans kinds session}
             if {$kinds eq "delay" && [lindex [dict get $plan point] 0] ne "delay"} {
                 continue
             }
-            ::prodera::ngspice::run $session [list "setseed $seed" mc_source [::prodera::measure::saved $cell]]
+            ::prodera::ngspice::run $session [list "setseed $seed" mc_source [::prodera::measure::saved $cell 1]]
             set point [dict get $plan point]
             try {
                 SamplePoint $session $cell $context $load $sample $plan
@@ -935,6 +1064,52 @@ proc ::prodera::char::sample_share {data clock} {
     return [expr {min(0.4, max(0.1, $share))}]
 }
 
+# Reference run of a constraint draw: {delay crossings}
+#
+# A flip-flop's run also gives the crossings of every held node, from which
+# its draws' thresholds are predicted; the run ends by the nominal reference
+# delay of the point's plan.
+proc ::prodera::char::draw_reference {session cell context plan load} {
+    lassign [dict get $plan point] -> number data clock
+    lassign [lindex [pairs $cell] $number 0] setup edge
+    if {![llength [dict get $cell storage]] || [::prodera::measure::criterion $setup] ne "flop"} {
+        return [list [::prodera::measure::reference $session $cell $context $setup $edge $data $clock $load \
+            "" [dict get $plan reference]] {}]
+    }
+    set nodes [lmap entry [::prodera::deck::held $cell] {lindex $entry 1}]
+    set run [::prodera::measure::reference_run $session $cell $context $setup $edge $data $clock $load \
+        "" [dict get $plan reference] $nodes]
+    return [list [dict get $run delay] [dict get $run crossings]]
+}
+
+# Separation of a draw's first probe: its predicted threshold, or the nominal one
+#
+# Aiming it one residual above the prediction, so that it passes in most
+# draws, cost more runs than it saved (a trial on samples 20 to 29 of seed
+# set A: 9.58 against 9.06 runs a draw), so the probe goes to the prediction.
+proc ::prodera::char::first_probe {plan name crossings} {
+    set start [dict get $plan start $name]
+    if {![dict exists $plan predict $name]} {
+        return $start
+    }
+    return [expr {$start + [::prodera::predict::shift [dict get $plan predict $name] $crossings]}]
+}
+
+# First stride of a draw's search where a probe has no margin
+#
+# A predicted draw strides by twice the residual of its prediction, at
+# least the sample tolerance, instead of the stride that the spread of the
+# draws at the point asks for.
+proc ::prodera::char::draw_step {plan name data clock} {
+    variable search
+    set step [sample_step $data $clock]
+    if {![dict exists $plan predict $name]} {
+        return $step
+    }
+    set residual [dict get $plan predict $name residual]
+    return [expr {min($step, max([dict get $search sample], 2.0 * $residual))}]
+}
+
 # Measure one point of one sample
 proc ::prodera::char::SamplePoint {session cell context load sample plan} {
     variable search
@@ -952,11 +1127,13 @@ proc ::prodera::char::SamplePoint {session cell context load sample plan} {
     lassign $point -> number data clock
     set pair [lindex [pairs $cell] $number]
     lassign [lindex $pair 0] setup edge
-    set reference [::prodera::measure::reference $session $cell $context $setup $edge $data $clock $load]
+    lassign [draw_reference $session $cell $context $plan $load] reference crossings
+    dict for {key time} $crossings {
+        dict set results [at k$sample.x.$number.$key $data $clock] $time
+    }
     dict set results [at k$sample.ref.$edge $data $clock] $reference
     set runs [expr {$reference eq "none" ? 0 : 1}]
 
-    set step [sample_step $data $clock]
     foreach member $pair {
         if {$member eq ""} {
             continue
@@ -965,7 +1142,8 @@ proc ::prodera::char::SamplePoint {session cell context load sample plan} {
         set name c.[::prodera::measure::arc_name $arc].$arcEdge
         set found [::prodera::measure::constraint_draw $session $cell $context $arc $arcEdge \
             $data $clock $load $reference [dict get $plan start $name] [dict get $plan trace $name] \
-            $step [dict get $search sample] [sample_share $data $clock]]
+            [draw_step $plan $name $data $clock] [dict get $search sample] [sample_share $data $clock] \
+            [first_probe $plan $name $crossings]]
         dict set results [at k$sample.$name $data $clock] [dict get $found value]
         incr runs [dict get $found steps]
     }
@@ -1057,51 +1235,4 @@ proc ::prodera::char::study {name corner} {
         ::prodera::ngspice::stop $session
     }
     return $rows
-}
-
-# Cost of the parts of a Monte Carlo job, in seconds
-#
-# Times one clock-to-output transient of the cell's first delay case at the
-# first transition and load over a 1 ns window, one re-parse with a new draw,
-# and the whole of sample 0 of seed set A. Runs outside the cache.
-proc ::prodera::char::cost {name corner} {
-    variable seeds
-    set cell [conditioned [::prodera::measure::cell $name] $corner]
-    set context [::prodera::measure::context $corner]
-    set delay [read_results [file join [folder $corner $name nominal-delay] results.txt]]
-    set constraint [nominal_pairs $cell $corner]
-    set plans [lmap point [sample_points $cell $delay $constraint] {PointPlan $cell $point $delay $constraint}]
-    set folder [folder $corner $name cost]
-    prepare $folder $cell $corner [dict get [::prodera::kit::corner $corner] mismatch_section] "$name cost" cost
-    set session [::prodera::ngspice::start $folder deck.sp]
-    try {
-        ::prodera::ngspice::run $session [list "setseed 1" mc_source [::prodera::measure::saved $cell]]
-        set case [lindex [dict keys [dict get $cell cases]] 0]
-        set transition [lindex [index $delay delay 1] 0]
-        set load [lindex [index $delay delay 2] 0]
-
-        # Time ten transients and ten re-parses
-        set start [clock microseconds]
-        for {set count 0} {$count < 10} {incr count} {
-            ::prodera::measure::delay_run $session $cell $context $case $transition $load 1.0
-        }
-        set transient [expr {([clock microseconds] - $start) / 1e7}]
-        set start [clock microseconds]
-        for {set count 0} {$count < 10} {incr count} {
-            ::prodera::ngspice::run $session [list "setseed [expr {$count + 2}]" mc_source [::prodera::measure::saved $cell]]
-        }
-        set parse [expr {([clock microseconds] - $start) / 1e7}]
-
-        # Time one whole sample
-        variable results
-        variable failures
-        set results [dict create]
-        set failures {}
-        set start [clock microseconds]
-        Samples $cell $corner [dict get $seeds A] 0 1 $plans all $session
-        set sample [expr {([clock microseconds] - $start) / 1e6}]
-    } finally {
-        ::prodera::ngspice::stop $session
-    }
-    return [dict create transient $transient parse $parse sample $sample points [llength $plans] failures [llength $failures]]
 }

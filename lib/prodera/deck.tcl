@@ -130,6 +130,20 @@ proc ::prodera::deck::uncovered {nodes held inputs supplies} {
     }]
 }
 
+# Whether the held nodes of a cell's deck share one gate
+#
+# A cell whose runs start from the voltages of its conditioning runs holds
+# every node in every run, so one gate serves them all and saves a source a
+# node. Conditioning runs, the gate's own cycles and the start studies hold
+# the storage nodes alone and keep a gate a node (cells without starts, or
+# with gates separate).
+proc ::prodera::deck::shared {cell} {
+    if {[dict exists $cell gates] && [dict get $cell gates] eq "separate"} {
+        return 0
+    }
+    return [dict exists $cell starts]
+}
+
 # Circuit fields of the cell template for one corner and cell
 proc ::prodera::deck::circuit {cell corner section title plan} {
     set entry [::prodera::kit::corner $corner]
@@ -151,11 +165,18 @@ proc ::prodera::deck::circuit {cell corner section title plan} {
     }
     set init {}
     set count 0
+    set shared [shared $cell]
+    if {$shared && [llength [held $cell]]} {
+        lappend init "vinitgate initgate 0 pwl(0 0 1 0)"
+    }
     foreach pair [held $cell] {
         set node [lindex $pair 1]
-        lappend init "vinitlevel$count initlevel$count 0 pwl(0 0 1 0)" \
-            "vinitgate$count initgate$count 0 pwl(0 0 1 0)" \
-            "binit$count $node 0 i=v(initgate$count)*(v($node)-v(initlevel$count))"
+        set gate [expr {$shared ? "initgate" : "initgate$count"}]
+        lappend init "vinitlevel$count initlevel$count 0 pwl(0 0 1 0)"
+        if {!$shared} {
+            lappend init "vinitgate$count initgate$count 0 pwl(0 0 1 0)"
+        }
+        lappend init "binit$count $node 0 i=v($gate)*(v($node)-v(initlevel$count))"
         incr count
     }
     set planText [join [lmap line [split $plan \n] {string cat "* plan: " $line}] \n]

@@ -12,21 +12,25 @@ namespace eval ::prodera::draws {
 
     # Largest relative difference of the two sigmas of a point
     variable agreement 0.03
+
+    # Quantity whose sigmas the check compares, at the smallest transitions
+    variable watched c.D.hold_rising.fall
 }
 
 # Draws of the comparison at the smallest and the largest transitions
 #
 # Each is a dict of pair, data, clock, sample and position, where position is
 # the point's place in a sample of seed set A, so that every draw is the one
-# that the Monte Carlo job of that sample made.
-proc ::prodera::draws::chosen {cell delay constraint samples} {
+# that the Monte Carlo job of that sample made. ends picks the index ends,
+# 0 for the smallest transitions and end for the largest.
+proc ::prodera::draws::chosen {cell delay constraint samples {ends {0 end}}} {
     variable pair
     set points [::prodera::char::sample_points $cell $delay $constraint]
     set nominal [dict get $constraint $pair]
     set index1 [::prodera::char::index $nominal constraint 1]
     set index2 [::prodera::char::index $nominal constraint 2]
     set found {}
-    foreach end {0 end} {
+    foreach end $ends {
         set data [lindex $index1 $end]
         set clock [lindex $index2 $end]
         set position [lsearch -exact $points [list constraint $pair $data $clock]]
@@ -41,14 +45,14 @@ proc ::prodera::draws::chosen {cell delay constraint samples} {
 }
 
 # Draws and quantities that a comparison must hold: {quantity data clock sample}
-proc ::prodera::draws::expected {name corner samples} {
+proc ::prodera::draws::expected {name corner samples {ends {0 end}}} {
     variable pair
     set cell [::prodera::measure::cell $name]
     set delay [::prodera::char::read_results [file join [::prodera::char::folder $corner $name nominal-delay] results.txt]]
     set constraint [::prodera::char::nominal_pairs $cell $corner]
     set members [lsearch -all -inline -not -exact [lindex [::prodera::char::pairs $cell] $pair] {}]
     set found {}
-    foreach draw [chosen $cell $delay $constraint $samples] {
+    foreach draw [chosen $cell $delay $constraint $samples $ends] {
         foreach member $members {
             lassign $member arc edge
             lappend found [list c.[::prodera::measure::arc_name $arc].$edge [dict get $draw data] [dict get $draw clock] [dict get $draw sample]]
@@ -57,12 +61,31 @@ proc ::prodera::draws::expected {name corner samples} {
     return $found
 }
 
+# Draws of the watched quantity at the smallest transitions
+proc ::prodera::draws::spread {name corner samples} {
+    variable watched
+    return [lsearch -all -inline -exact -index 0 [expected $name $corner $samples 0] $watched]
+}
+
+# Whether a list of {quantity data clock sample} holds a draw
+proc ::prodera::draws::Holds {wanted quantity data clock sample} {
+    foreach draw $wanted {
+        lassign $draw otherQuantity otherData otherClock otherSample
+        if {$otherQuantity eq $quantity && $otherData == $data && $otherClock == $clock && $otherSample == $sample} {
+            return 1
+        }
+    }
+    return 0
+}
+
 # Search each draw both ways
 #
 # Returns one record a draw and quantity: a dict of quantity, data, clock,
 # sample, seed, fast, full, and the probes of each search. A draw that fails
-# has an empty fast and full and its message under error.
-proc ::prodera::draws::run {name corner samples} {
+# has an empty fast and full and its message under error. wanted, a list of
+# {quantity data clock sample}, limits the searches to those draws; a draw
+# with no quantity wanted is not run at all.
+proc ::prodera::draws::run {name corner samples {wanted all}} {
     variable fine
     set cell [::prodera::char::conditioned [::prodera::measure::cell $name] $corner]
     set context [::prodera::measure::context $corner]
@@ -71,6 +94,7 @@ proc ::prodera::draws::run {name corner samples} {
     set load [lindex [::prodera::char::index $delay delay 2] 0]
     set base [dict get $::prodera::char::seeds A]
     set draws [chosen $cell $delay $constraint $samples]
+    set models [::prodera::char::predictors $cell $corner $constraint]
 
     set folder [::prodera::char::folder $corner $name draws]
     ::prodera::char::prepare $folder $cell $corner [dict get [::prodera::kit::corner $corner] mismatch_section] \
@@ -82,16 +106,30 @@ proc ::prodera::draws::run {name corner samples} {
             dict with draw {}
             set seed [expr {$base + 1000 * $sample + $position}]
             set point [list constraint $pair $data $clock]
-            set plan [::prodera::char::PointPlan $cell $point $delay $constraint]
+            set plan [::prodera::char::PointPlan $cell $point $delay $constraint $models]
             set members [lsearch -all -inline -not -exact [lindex [::prodera::char::pairs $cell] $pair] {}]
-            ::prodera::ngspice::run $session [list "setseed $seed" mc_source [::prodera::measure::saved $cell]]
+            set searched $members
+            if {$wanted ne "all"} {
+                set searched [lmap member $members {
+                    lassign $member arc arcEdge
+                    if {![Holds $wanted c.[::prodera::measure::arc_name $arc].$arcEdge $data $clock $sample]} {
+                        continue
+                    }
+                    set member
+                }]
+            }
+            if {![llength $searched]} {
+                continue
+            }
+
+            # Share one reference run, made on the setup arc, between both members
+            ::prodera::ngspice::run $session [list "setseed $seed" mc_source [::prodera::measure::saved $cell 1]]
             try {
-                lassign [lindex $members 0] setup edge
-                set reference [::prodera::measure::reference $session $cell $context $setup $edge $data $clock $load]
+                lassign [::prodera::char::draw_reference $session $cell $context $plan $load] reference crossings
             } trap {PRODERA} {message} {
                 set reference ""
             }
-            foreach member $members {
+            foreach member $searched {
                 lassign $member arc arcEdge
                 set quantity c.[::prodera::measure::arc_name $arc].$arcEdge
                 set record [dict create quantity $quantity data $data clock $clock sample $sample seed $seed \
@@ -102,11 +140,12 @@ proc ::prodera::draws::run {name corner samples} {
                     continue
                 }
                 set start [dict get $plan start $quantity]
-                set step [::prodera::char::sample_step $data $clock]
+                set step [::prodera::char::draw_step $plan $quantity $data $clock]
                 try {
                     set fast [::prodera::measure::constraint_draw $session $cell $context $arc $arcEdge \
                         $data $clock $load $reference $start [dict get $plan trace $quantity] \
-                        $step [dict get $::prodera::char::search sample] [::prodera::char::sample_share $data $clock]]
+                        $step [dict get $::prodera::char::search sample] [::prodera::char::sample_share $data $clock] \
+                        [::prodera::char::first_probe $plan $quantity $crossings]]
                     set full [::prodera::search::threshold [::prodera::measure::Evaluator $session $cell $context \
                         $arc $arcEdge $data $clock $load $reference] $start $step $fine 40 1.0]
                     dict set record fast [dict get $fast value]
@@ -202,6 +241,91 @@ proc ::prodera::draws::sigmas {records} {
             fast $fastSigma full $fullSigma difference [expr {$fastSigma / $fullSigma - 1.0}]]
     }
     return $found
+}
+
+# Hold the two sigmas of each point to each other
+#
+# expected is a list of {quantity data clock sample}, every draw of every
+# point. Returns a dict: failed (a count), lines, one a point, each starting
+# with pass or FAIL, and points, one a point, each a dict as sigmas gives it
+# with its verdict added. A point that misses a draw, has two records of one,
+# or has a draw with no value from both searches fails without sigmas.
+proc ::prodera::draws::agree {records expected} {
+    variable agreement
+
+    # Group the expected draws by point
+    set groups [dict create]
+    foreach draw $expected {
+        lassign $draw quantity data clock sample
+        set key [list $quantity $data $clock]
+        if {![dict exists $groups $key] || $sample ni [dict get $groups $key]} {
+            dict lappend groups $key $sample
+        }
+    }
+    if {![dict size $groups]} {
+        return [dict create failed 1 lines [list "FAIL no point to compare by sigma"] points {}]
+    }
+
+    set lines {}
+    set points {}
+    set failed 0
+    dict for {key samples} $groups {
+        lassign $key quantity data clock
+        set label [format "%s at %s, %s" $quantity $data $clock]
+
+        # Collect one valued record a draw
+        set group {}
+        set faults {}
+        foreach sample $samples {
+            set found {}
+            foreach record $records {
+                if {[dict get $record quantity] eq $quantity && [dict get $record data] == $data
+                    && [dict get $record clock] == $clock && [dict get $record sample] == $sample} {
+                    lappend found $record
+                }
+            }
+            if {[llength $found] != 1} {
+                lappend faults "sample $sample has [llength $found] records"
+                continue
+            }
+            set record [lindex $found 0]
+            if {![::prodera::stats::finite [dict get $record fast]] || ![::prodera::stats::finite [dict get $record full]]} {
+                lappend faults "sample $sample has no value from both searches ([dict get $record error])"
+                continue
+            }
+            lappend group $record
+        }
+        set point [dict create quantity $quantity data $data clock $clock count [llength $group] verdict FAIL]
+        if {[llength $faults]} {
+            lappend lines "FAIL $label: [llength $group] of [llength $samples] draws, [join $faults {; }]"
+            lappend points $point
+            incr failed
+            continue
+        }
+
+        # Compare the sigmas
+        try {
+            set point [dict merge [lindex [sigmas $group] 0] [dict create verdict FAIL]]
+        } trap {PRODERA} {message} {
+            lappend lines "FAIL $label: $message"
+            lappend points $point
+            incr failed
+            continue
+        }
+        set difference [dict get $point difference]
+        set figures [format "%d draws, sigma %.4f ps by the sample search, %.4f ps by the full search, difference %+.2f %%" \
+            [dict get $point count] [expr {1000 * [dict get $point fast]}] [expr {1000 * [dict get $point full]}] \
+            [expr {100 * $difference}]]
+        if {abs($difference) > $agreement} {
+            lappend lines [format "FAIL %s: %s over %.0f %%" $label $figures [expr {100 * $agreement}]]
+            incr failed
+        } else {
+            dict set point verdict pass
+            lappend lines "pass $label: $figures"
+        }
+        lappend points $point
+    }
+    return [dict create failed $failed lines $lines points $points]
 }
 
 package provide prodera::draws 0.1

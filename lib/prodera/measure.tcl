@@ -166,19 +166,28 @@ proc ::prodera::measure::setup {cell context levels edges held loads} {
     }
     set count 0
     set nodes {}
+    set shared [::prodera::deck::shared $cell]
     foreach entry [::prodera::deck::held $cell] {
         set node [lindex $entry 1]
         lappend nodes $node
         if {[dict exists $held $node]} {
             set volts [format %.6g [dict get $held $node]]
             set gate 1
+        } elseif {$shared} {
+            return -code error -errorcode {PRODERA CELL} \
+                "[dict get $cell name]: the deck holds every node by one gate, but the run gives no voltage for $node"
         } else {
             set volts 0
             set gate 0
         }
-        lappend commands "alter @vinitlevel$count\[pwl\] = \[ 0 $volts 1 $volts \]" \
-            "alter @vinitgate$count\[pwl\] = \[ 0 $gate 2e-12 $gate 6e-12 0 1 0 \]"
+        lappend commands "alter @vinitlevel$count\[pwl\] = \[ 0 $volts 1 $volts \]"
+        if {!$shared} {
+            lappend commands "alter @vinitgate$count\[pwl\] = \[ 0 $gate 2e-12 $gate 6e-12 0 1 0 \]"
+        }
         incr count
+    }
+    if {$shared && $count} {
+        lappend commands "alter @vinitgate\[pwl\] = \[ 0 1 2e-12 1 6e-12 0 1 0 \]"
     }
     foreach node [dict keys $held] {
         if {$node ni $nodes} {
@@ -471,7 +480,12 @@ proc ::prodera::measure::constraint_edges {cell arc edge data clock separation} 
 # when the output reaches the old value as early, settles within 5 % of its
 # rail, and afterwards never strays from that rail by more than 10 % of the
 # supply.
-proc ::prodera::measure::constraint_run {session cell context arc edge data clock load separation reference {cycle ""}} {
+#
+# nodes, where given, are deck nodes whose first 50 % crossings after the
+# start of the data ramp and after the start of the clock ramp the run also
+# returns, under crossings as d.NODE and c.NODE, in ns after the data's and
+# the clock's 50 % points (empty where a node does not cross).
+proc ::prodera::measure::constraint_run {session cell context arc edge data clock load separation reference {cycle ""} {nodes ""}} {
     set plan [constraint_edges $cell $arc $edge $data $clock $separation]
     set criterion [criterion $arc]
     if {$criterion eq "gate"} {
@@ -503,6 +517,9 @@ proc ::prodera::measure::constraint_run {session cell context arc edge data cloc
         set held [dict get $cycle held]
     }
     if {$criterion ne "flop"} {
+        if {[llength $nodes]} {
+            return -code error -errorcode {PRODERA INPUT} "[dict get $cell name]: internal crossings are measured in flip-flop runs only"
+        }
         return [OtherRun $session $cell $context $arc $criterion $expect $plan $levels $held $data $clock $load $reference]
     }
     set clock50 [dict get $plan clock50]
@@ -510,11 +527,11 @@ proc ::prodera::measure::constraint_run {session cell context arc edge data cloc
     set vdd [dict get $context vdd]
     set dataRamp [::prodera::deck::ramp_length $data]
     set clockRamp [::prodera::deck::ramp_length $clock]
+    # End the run once its verdict is decided
     if {[dict get $plan kind] eq "setup"} {
         set stop [expr {$clock50 + 1.1 * $reference + 0.1}]
     } else {
-        set stop [expr {max($clock50 + $clockRamp / 2.0 + 2.0 * $reference,
-                            $data50 + $dataRamp / 2.0 + 0.3)}]
+        set stop [expr {max($clock50 + 1.1 * $reference, $data50 + $dataRamp / 2.0) + 0.1}]
     }
 
     set commands [setup $cell $context $levels [dict get $plan edges] $held $load]
@@ -536,9 +553,31 @@ proc ::prodera::measure::constraint_run {session cell context arc edge data cloc
             "meas tran pg $far v($out) from=\$&ps to=[format %.6gn $stop]" \
             "echo \"stray = \$&pg\""
     }
+
+    # Measure the crossings of the internal nodes
+    set half [dict get $context output]
+    set dataStart [format %.6gn [expr {$data50 - $dataRamp / 2.0}]]
+    set count 0
+    foreach node $nodes {
+        lappend commands \
+            "meas tran xd$count when v($node)=$half cross=1 td=$dataStart" "echo \"d.$node = \$&xd$count\"" \
+            "meas tran xc$count when v($node)=$half cross=1 td=$start" "echo \"c.$node = \$&xc$count\""
+        incr count
+    }
     lappend commands "destroy all"
     set values [Simulate $session $commands]
-    return [judge [dict get $plan kind] $values $expect $vdd $clock50 $reference]
+    set result [judge [dict get $plan kind] $values $expect $vdd $clock50 $reference]
+    if {[llength $nodes]} {
+        set crossings [dict create]
+        foreach node $nodes {
+            foreach {side origin} [list d $data50 c $clock50] {
+                set time [expr {[dict exists $values $side.$node] ? [dict get $values $side.$node] : ""}]
+                dict set crossings $side.$node [expr {[string is double -strict $time] ? $time * 1e9 - $origin : ""}]
+            }
+        }
+        dict set result crossings $crossings
+    }
+    return $result
 }
 
 # Pass, margin and delay of one constraint run from its measured values
@@ -747,19 +786,37 @@ proc ::prodera::measure::judge_gate {kind values expect vdd clock50 reference {f
 # Reference delay of a setup arc: data edge 2 ns before the clock
 #
 # A disabled clock-gate side has no delay to refer to: its reference is
-# none, and no run is made.
-proc ::prodera::measure::reference {session cell context arc edge data clock load {cycle ""}} {
-    variable reference
+# none, and no run is made. nominal, where known, is the nominal reference
+# delay of the point; the run of a draw then ends 1.43 times it plus 0.1 ns
+# after the clock's 50 % point instead of after a guess that grows with the
+# clock ramp.
+proc ::prodera::measure::reference {session cell context arc edge data clock load {cycle ""} {nominal ""}} {
     if {[criterion $arc] eq "gate" && ![dict get $arc $edge expect]} {
         return none
     }
-    set guess [expr {[::prodera::deck::ramp_length $clock] / 2.0 + 1.0}]
-    set result [constraint_run $session $cell $context $arc $edge $data $clock $load $reference $guess $cycle]
+    return [dict get [reference_run $session $cell $context $arc $edge $data $clock $load $cycle $nominal] delay]
+}
+
+# Reference run of a setup arc: its delay and, for nodes, their crossings
+#
+# Returns a dict of delay (ns) and crossings as constraint_run gives them.
+proc ::prodera::measure::reference_run {session cell context arc edge data clock load {cycle ""} {nominal ""} {nodes ""}} {
+    variable reference
+    if {$nominal ne ""} {
+        if {![string is double -strict $nominal] || $nominal <= 0} {
+            return -code error -errorcode {PRODERA INPUT} "reference: the nominal reference delay is not a positive number: \"$nominal\""
+        }
+        set guess [expr {1.3 * $nominal}]
+    } else {
+        set guess [expr {[::prodera::deck::ramp_length $clock] / 2.0 + 1.0}]
+    }
+    set result [constraint_run $session $cell $context $arc $edge $data $clock $load $reference $guess $cycle $nodes]
     if {[dict get $result delay] eq ""} {
         return -code error -errorcode {PRODERA VALUE} \
             "[dict get $cell name] [arc_name $arc] $edge: no output edge at a $reference ns separation"
     }
-    return [dict get $result delay]
+    return [dict create delay [dict get $result delay] \
+        crossings [expr {[dict exists $result crossings] ? [dict get $result crossings] : {}}]]
 }
 
 # Search one constraint value (ns)
@@ -780,11 +837,12 @@ proc ::prodera::measure::constraint_point {session cell context arc edge data cl
 
 # Search one constraint value of a Monte Carlo draw (ns)
 #
-# The search starts at the nominal threshold and places its second probe by
-# the nominal margin slope, read from the trace of the nominal search.
-proc ::prodera::measure::constraint_draw {session cell context arc edge data clock load reference start trace step tolerance {share ""}} {
+# The search starts at the draw's predicted threshold (first) or else at the
+# nominal threshold, and places its second probe by the nominal margin
+# slope, read from the trace of the nominal search.
+proc ::prodera::measure::constraint_draw {session cell context arc edge data clock load reference start trace step tolerance {share ""} {first ""}} {
     return [::prodera::search::draw [Evaluator $session $cell $context $arc $edge $data $clock $load $reference] \
-        $start $trace $step $tolerance 16 $share]
+        $start $trace $step $tolerance 16 $share $first]
 }
 
 # Command that runs one probe of a constraint point at a separation

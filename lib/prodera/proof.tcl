@@ -367,6 +367,9 @@ proc ::prodera::proof::loads {name corner samples} {
 # dict a draw and quantity: quantity, data, clock, sample, nominal and own.
 proc ::prodera::proof::draw_starts {name corner points samples} {
     set cell [::prodera::char::conditioned [::prodera::measure::cell $name] $corner]
+
+    # Give every held node its own gate, since a draw's own conditioning run holds the storage nodes alone
+    dict set cell gates separate
     set context [::prodera::measure::context $corner]
     set load [dict get $context first_load]
     set delay [::prodera::char::read_results [file join [::prodera::char::folder $corner $name nominal-delay] results.txt]]

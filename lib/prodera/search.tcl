@@ -98,18 +98,29 @@ proc ::prodera::search::threshold {evaluate start step tolerance maxsteps {slope
 # failing probe with a margin around the threshold. Such a draw strides out
 # from the nominal threshold and bisects, as a nominal search without
 # margins does.
-proc ::prodera::search::draw {evaluate start trace step tolerance maxsteps {share ""}} {
+#
+# first, where given, is the draw's predicted threshold, where the first
+# probe goes instead of the nominal threshold; the nominal trace still
+# gives the slope and the shape of the margin.
+proc ::prodera::search::draw {evaluate start trace step tolerance maxsteps {share ""} {first ""}} {
     Arguments $start $step $tolerance $maxsteps
+    if {$first eq ""} {
+        set first $start
+    } elseif {![Finite $first]} {
+        return -code error -errorcode {PRODERA INPUT} "draw: the predicted threshold is not a finite number: \"$first\""
+    }
     if {$share ne "" && (![Finite $share] || $share <= 0 || $share > 0.5)} {
         return -code error -errorcode {PRODERA INPUT} "draw: the share of the tolerance to aim past the zero is above 0 and at most 0.5, not \"$share\""
     }
     if {![Wellformed $trace]} {
         return -code error -errorcode {PRODERA TRACE} "draw: the nominal trace is not a list of two or more probes {separation pass margin}: \"$trace\""
     }
-    if {[catch {slope $trace $start} rate]} {
-        return [Run $evaluate $start $step $tolerance $maxsteps "" {} "" $share]
+    try {
+        set rate [slope $trace $start]
+    } trap {PRODERA TRACE} {} {
+        return [Run $evaluate $first $step $tolerance $maxsteps "" {} "" $share]
     }
-    return [Run $evaluate $start $step $tolerance $maxsteps $rate {} [list $trace $start] $share]
+    return [Run $evaluate $first $step $tolerance $maxsteps $rate {} [list $trace $start] $share]
 }
 
 # Whether a trace is a list of two or more probes {separation pass margin}

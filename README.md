@@ -51,7 +51,7 @@ You can also call the steps one at a time:
 | `bin/prodera draws report CORNER CELL` | sample and full searches of 40 draws in `reports/draws.md` (`make draws-report`) |
 | `bin/prodera draws check CORNER CELL` | the same for 8 of those draws, each pair held within the sample tolerance (part of `make check`) |
 | `bin/prodera watch FILE COMMAND...` | runs a command and writes the peak of resident memory summed over its processes |
-| `bin/prodera budget CORNER TIMELOG MEMLOG RUNS CELL...` | the costs in `reports/budget.md` |
+| `bin/prodera budget CORNER TIMELOG MEMLOG RUNS CELL...` | the costs in `reports/budget.md`, in runs, simulated ns and transient iterations of each job kind |
 | `bin/prodera starts CORNER CELL` | the study of the start state in `reports/conditioning.md` |
 | `bin/prodera loads CORNER CELL` | sigma with the outputs loaded alike and apart in `reports/loads.md` |
 | `bin/prodera pulse CORNER CELL` | enabled clock-gate setup and hold by the full criterion and by the rise alone in `reports/clock-gate-pulse.md` |
@@ -101,7 +101,9 @@ A latch's setup and hold are taken against the closing edge of its enable (sg13g
 
 Every setup and hold value is the least passing separation that a search tried, with a failing one at most the search tolerance below it (0.5 ps nominal, 1 ps in a Monte Carlo sample), so a value never lies on the failing side. A search estimates the zero of its margin (the time left to 1.1 times the reference delay) and aims each probe either half a tolerance below the estimate, where it should fail, or a tenth of a tolerance above it, where it should pass and close the bracket. The constraint refinement checks a midpoint by two probes, at the interpolated value plus and minus the refinement bound. A pass at the upper probe and a fail at the lower one prove the midpoint within the bound, and only a midpoint that does not straddle gets a full search. The refinement of each setup and hold pair runs in ten stages (the grid points or the midpoint checks of one round each), every stage in two jobs, so that no job runs long.
 
-A Monte Carlo draw of a setup and hold pair is one reference run at a 2 ns separation and the two searches that share it. Each search starts at the nominal threshold and places its second probe by the nominal margin slope, read from the nominal search's trace. A probe far from the limit is placed by the shape of the nominal margin, taken as shifted by the draw. `make draws-report` searches 40 draws of sg13g2_dfrbp_1 (samples 0 to 9 of seed set A, setup and hold at the smallest and the largest transitions) both this way and by a full search at a 0.1 ps tolerance, and writes `reports/draws.md` with every draw's difference and the sigma of each point's 10 draws by either search. The two sigmas of a point must agree within 3 %. `make check` searches 8 of these draws both ways again and fails when a pair differs by more than the sample tolerance.
+A Monte Carlo draw of a setup and hold pair is one reference run at a 2 ns separation and the two searches that share it. The reference run of a flip-flop also records when every node of the cell first crosses 50 % after the start of the data ramp and after the start of the clock ramp. Samples 10 to 19 of seed set A are the calibration samples: their searches start at the nominal threshold, and every other draw of the point, in seed set A or B, starts at a threshold predicted from its own crossings. The prediction is a least-squares fit of the calibration draws' threshold shifts to one crossing, or to one crossing after the data edge and one after the clock edge, whichever model has the least leave-one-out residual (the mean shift alone is a model too). The first probe goes to the predicted threshold, and a probe without a margin strides by twice the residual. Later probes are placed by the nominal margin slope and by the shape of the nominal margin, taken as shifted by the draw, and every search still ends only on a passing and a failing probe at most the sample tolerance apart. The prediction places probes only, so a poor one costs runs and never a value. `make draws-report` searches 40 draws of sg13g2_dfrbp_1 (samples 0 to 9 of seed set A, which are not calibration samples, setup and hold at the smallest and the largest transitions) both this way and by a full search at a 0.1 ps tolerance, and writes `reports/draws.md` with every draw's difference and the sigma of each point's 10 draws by either search. The two sigmas of a point must agree within 3 %. `make check` searches 8 of these draws both ways again and fails when a pair differs by more than the sample tolerance. It also searches the 10 draws of hold fall at the smallest transitions both ways and fails unless their two sigmas agree within 3 %, because a search that errs toward each draw's deviation keeps every pair within the tolerance and still moves sigma (a planted bias of that kind in `tests/draws.test` moves the 1.870 ps sigma to 2.357 ps).
+
+Every run ends once its verdict is decided. A setup probe ends 0.1 ns after the clock's 50 % point plus 1.1 times the reference delay, a hold probe 0.1 ns after the later of that time and the end of the data ramp, and the reference run of a draw 0.1 ns after the clock's 50 % point plus 1.43 times the point's nominal reference delay. The nodes of a conditioned cell are held through the operating point by one shared gate. `tests/replay.test` runs 54 recorded runs of sg13g2_dfrbp_1 (delay runs, reference runs, and the last passing and failing probes of setup and hold searches at five constraint points) again and fails unless every verdict is the same and every crossing moves by less than 0.01 ps. The record, `tests/cases/replay.txt`, was written by `tests/cases/replay_record.tcl` with the code of commit 83dba71, before the windows and the shared gate.
 
 `make check` also holds the written setup and hold to direct nominal searches at three points off the constraint index in both axes (0.03 and 0.04 ns in the first interval, 0.8 and 0.25 ns inside, 2.2 and 2.3 ns in the last interval), setup and hold, rise and fall. Each run of these searches holds the preceding clock cycle itself instead of starting from held voltages. The interpolated Liberty value must lie within 5 % or 2 ps of the direct value, and a miss fails `make check`.
 
@@ -122,6 +124,8 @@ The release cells (sg13g2_dfrbp_2 and sg13g2_dlhrq_1) are built the same way, wi
 `make check` also recomputes two figures that `signoff` does not simulate again, each by a calculation of its own that does not go through the model or the Liberty writer (the hand checks). The sample sigma of sg13g2_dfrbp_1 CLK to Q, rise and fall, at the first point of the sigma grid is recomputed by awk from the raw results lines; it must equal the model's within one part in a million, and the written sigma must lie within 20 % of it, which the other edge's sigma (2.0 ps against 3.9 ps for the rise there, in the run of `make check` at commit 2bf77c6) or a factor of 2 would not. The pin capacitance of sg13g2_inv_1 A must lie between half and all of the gate capacitance of its two transistors computed from their sizes, the kit's oxide thickness and overlap length.
 
 Results are cached in `build/cache/`, keyed by the SHA-256 of the deck, every file that ngspice opens for it, the kit's OSDI binaries, `PDK_ROOT`, the output of `ngspice -v`, the cell description `cells/CELL.tcl`, any committed index of the cell under `cells/index/`, the job's own arguments and the code of the `prodera::char` package with every prodera package it requires, so that a change to the kit, the cell or the code runs again. The control commands of a job (levels, histories, edges, criteria, searches) come from the cell description and the code, not from the deck, which is why the deck alone is not enough.
+
+Every job also writes `cost.txt` in its run folder and stores it in the cache: its transient runs, their simulated ns, its transient Newton iterations (ngspice's `rusage traniter`, read before and after every transient, since `reset` and `mc_source` restart the counter), its wall time and the time of the fixed calibration deck `decks/calibration.sp`, which the job runs at its start. Budgets are set in runs, simulated ns and iterations, because the same deck ran in 0.075 s or 0.125 s back to back on one pinned core; a wall time is read only against the calibration time of the same job. `bin/prodera budget` writes these figures for each job kind to `reports/budget.md`.
 
 The checks that read lists fail on an empty or missing one: the seed check fails when a model has no table, when a compared table is missing on either side or when nothing is compared, the Liberty writer refuses a cell with no timing group, a missing seed-check record stops the writer, and a row of `signoff/pending` needs its reason on the same line as its key.
 
