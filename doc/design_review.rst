@@ -457,3 +457,42 @@ A row whose part is not built yet names its pending row in
        for the code of 67da1ed. It is made again by the release's seed
        check.
      - The files themselves; no test
+   * - B25
+     - Review finding 24: the comparison of the sample search with the full
+       one in CI could not fail on a biased search. A search that lands at
+       the top of its 1 ps bracket for draws above the nominal threshold
+       and at the bottom for draws below keeps every pair within the
+       tolerance and raises the 1.87 ps sigma of hold fall at 0.0186 ns to
+       2.29 ps.
+     - high
+     - ``make check`` also searches the 10 draws of hold fall at the
+       smallest transitions (samples 0 to 9 of seed set A) both ways and
+       fails unless their two sigmas agree within 3 %
+       (``::prodera::draws::agree``, written once for the check and the
+       report).
+     - ``tests/draws.test`` (draws-agree-7: a bias of that kind planted in
+       a copy of 10 records passes every pair and moves the sigma from
+       1.870 to 2.357 ps, which the rule fails; draws-agree-1 to 4 just
+       inside and past 3 % in both directions; draws-agree-8 to 16 missing
+       and garbled draws)
+   * - B26
+     - The cost finding of the review of commit 6a2df55: one sample of
+       sg13g2_dfrbp_1 took 240 runs, 671 simulated ns and 229,160
+       transient iterations, 65 % of them in setup and hold probes, and a
+       constraint draw 10.6 runs. Reference and hold runs went on well
+       past their decided verdicts, and a draw's search started at the
+       nominal threshold, tens of ps from a slow draw's own.
+     - high
+     - Every run ends once its verdict is decided, a conditioned cell's
+       nodes share one holding gate, and each draw's search starts at a
+       threshold predicted from the crossings of its reference run, fitted
+       on the calibration samples 10 to 19 of seed set A. Runs, simulated
+       ns and transient iterations of every job are recorded in
+       ``cost.txt``. The budgets stand open while they are missed
+       (``prodera-plan:budget/sample``, ``prodera-plan:budget/draw``).
+     - ``tests/replay.test`` (54 recorded runs of commit 83dba71 again with
+       the same verdicts and crossings within 0.01 ps);
+       ``tests/predict.test``, ``tests/search.test`` (search-first-1 to
+       8); ``tests/budget.test``, ``tests/ngspice.test`` (the iteration
+       count against a separate ``ngspice -b`` run); ``reports/budget.md``
+       and ``reports/draws.md``

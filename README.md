@@ -70,7 +70,6 @@ prodera characterises the `ihp-sg13g2` kit only. The Makefile sets `PDK=ihp-sg13
 |---|---|
 | sg13g2_inv_1 | A to Y (combinational) |
 | sg13g2_dfrbp_1 | CLK to Q and Q_N (rising_edge), D setup_rising and hold_rising; the `ocv_sigma` tables of CLK to Q rise_transition, of CLK to Q_N rise_transition and fall_transition and of D setup_rising and hold_rising rise_constraint are left out, since they missed the seed check (see below) |
-
 | sg13g2_dfrbp_2 | as sg13g2_dfrbp_1 (release library only) |
 | sg13g2_dlhrq_1 | GATE to Q (rising_edge), D to Q (combinational, GATE high), D setup_falling and hold_falling (release library only) |
 
@@ -125,7 +124,7 @@ The release cells (sg13g2_dfrbp_2 and sg13g2_dlhrq_1) are built the same way, wi
 
 Results are cached in `build/cache/`, keyed by the SHA-256 of the deck, every file that ngspice opens for it, the kit's OSDI binaries, `PDK_ROOT`, the output of `ngspice -v`, the cell description `cells/CELL.tcl`, any committed index of the cell under `cells/index/`, the job's own arguments and the code of the `prodera::char` package with every prodera package it requires, so that a change to the kit, the cell or the code runs again. The control commands of a job (levels, histories, edges, criteria, searches) come from the cell description and the code, not from the deck, which is why the deck alone is not enough.
 
-Every job also writes `cost.txt` in its run folder and stores it in the cache: its transient runs, their simulated ns, its transient Newton iterations (ngspice's `rusage traniter`, read before and after every transient, since `reset` and `mc_source` restart the counter), its wall time and the time of the fixed calibration deck `decks/calibration.sp`, which the job runs at its start. Budgets are set in runs, simulated ns and iterations, because the same deck ran in 0.075 s or 0.125 s back to back on one pinned core; a wall time is read only against the calibration time of the same job. `bin/prodera budget` writes these figures for each job kind to `reports/budget.md`.
+Every job also writes `cost.txt` in its run folder and stores it in the cache: its transient runs, their simulated ns, its transient Newton iterations (ngspice's `rusage traniter`, read before and after every transient, since `reset` and `mc_source` restart the counter), its wall time and the time of the fixed calibration deck `decks/calibration.sp`, which the job runs at its start. Budgets are set in runs, simulated ns and iterations, because the same deck ran in 0.075 s or 0.125 s back to back on one pinned core; a wall time is read only against the calibration time of the same job. `bin/prodera budget` writes these figures for each job kind to `reports/budget.md`. In the build of the CI sample at commit ad9f35c (`make -j8 ci-sample` from an empty cache) one Monte Carlo sample of sg13g2_dfrbp_1 took 216 runs, 513 simulated ns and 186,556 transient iterations, against 240 runs, 671 ns and 229,160 iterations in the review run of commit 6a2df55 and a budget of 470 ns and 160,000 iterations, and a constraint draw took 9.22 runs against a budget of 8 (8.98 for the draws that start at a predicted threshold, 11.4 for the calibration draws). Both budgets stand in `signoff/pending` with what costs them.
 
 The checks that read lists fail on an empty or missing one: the seed check fails when a model has no table, when a compared table is missing on either side or when nothing is compared, the Liberty writer refuses a cell with no timing group, a missing seed-check record stops the writer, and a row of `signoff/pending` needs its reason on the same line as its key.
 
