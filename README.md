@@ -75,7 +75,7 @@ prodera characterises the `ihp-sg13g2` kit only. The Makefile sets `PDK=ihp-sg13
 
 Only the typical corner, typ_1p20V_25C (mos_tt, 1.20 V, 25 C), is built so far. sg13g2_slgcp_1 is described in `cells/` (CLK to GCLK, GATE and SCE setup_rising and hold_rising, the `statetable` and `clock_gating_integrated_cell : "latch_posedge_precontrol"`) and was characterised, but it is left out of the library: its GATE and SCE arcs share a timing type, and the engine then named a constraint's results by timing type and edge alone, so their Monte Carlo values collided. Every result name, start key and gate record now carries the constrained pin and any `when` (`c.GATE.setup_rising.rise`), and the cell's runs must be made again before it joins the library (see `signoff/pending`). sg13g2_sdfbbp_1 is described in `cells/` (both scan modes, written with `when` on SCE, and the setup and hold of D, SCD and SCE) but not characterised yet. The other cells, arcs and corners of the specification stand in `signoff/pending` with their reasons.
 
-The committed library `liberty/prodera_typ_1p20V_25C.lib` was built at commit 67da1ed by `make reports` and the seed check of every table, and `signoff run signoff/prodera-ci.toml` on it at commit ff65cbe ended with SIGNOFF PASS. That run found these figures:
+The committed library `liberty/prodera_typ_1p20V_25C.lib` was built at commit ad9f35c by `make -j8 ci-sample` from an empty cache, and `signoff run signoff/prodera-ci.toml -v` on it at commit 4d83212 ended with SIGNOFF PASS. Against the library of commit 6a2df55, built with the same seeds before the decided windows and the predicted searches, no sigma entry moved by more than 0.081 ps and no nominal setup or hold by more than 0.379 ps, less than the nominal search tolerance; the delay tables are the same. The seed check of every table (`reports/typ_1p20V_25C/sg13g2_dfrbp_1.seed.md`) was made on the samples of commit 67da1ed and was not run again. The sign-off run found these figures:
 
 | figure | value |
 |---|---|
@@ -86,7 +86,7 @@ The committed library `liberty/prodera_typ_1p20V_25C.lib` was built at commit 67
 | pin capacitance items against charge over swing in ngspice | 4 of 4 |
 | sigma of sg13g2_dfrbp_1 CLK to Q rise at 0.3294 ns, 0.039 pF from 300 samples of signoff's own, against 6.645 ps written | 7.113 ps (5.316 to 7.974 allowed) |
 
-The committed release library `liberty/release/prodera_typ_1p20V_25C.lib` holds four cells. Its sg13g2_inv_1 and sg13g2_dfrbp_1 come from the build of commit e9c4f87, whose tables `make check` builds again and compares with the committed CI library. The nominal runs of sg13g2_dfrbp_2 and sg13g2_dlhrq_1 were made at commits 0c23137 and cee3359, and their Monte Carlo runs at cee3359. The code changes between those commits and the library's own commit touch only the clock-gate criterion and the search of a Monte Carlo draw whose nominal trace has no failing margin, which neither cell uses, so their results were kept rather than run again. `signoff run signoff/prodera.toml --only liberty,reference,arcs,logic -v` on it at commit 05edeaf (`reports/release-typ_1p20V_25C.txt`) passed every item of sg13g2_dfrbp_2 and sg13g2_dlhrq_1: 78 of 78 arc items of the four cells, the logic of every output, a median error of delays and slews against the kit's tables of 3.1 % (constraints 7.4 %, not judged). Its liberty check fails on the two cells not built yet, which stand in `signoff/pending`, so `signoff run signoff/prodera.toml --only liberty` reports the check OPEN (and the run PARTIAL, since `--only` leaves the other checks out). signoff 1.6c only notes a declared corner that has no library and fails no item for it, so the slow and fast corners stand in `signoff/pending` as `prodera-plan:corner/CORNER`, and `make release` stops on its own (`bin/prodera corners signoff/prodera.toml`) while a declared corner has no library. The off-grid gate of the release cells was run on the committed release library, and its records are `reports/typ_1p20V_25C/sg13g2_dfrbp_2.gate.txt` and `reports/typ_1p20V_25C/sg13g2_dlhrq_1.gate.txt`, each naming its command and commit. The seed check of their delay and transition tables passed 7 of 8 tables each; the transition table that missed stands in `signoff/pending`.
+The committed release library `liberty/release/prodera_typ_1p20V_25C.lib` holds four cells, all built at commit ad9f35c from an empty cache (sg13g2_inv_1 and sg13g2_dfrbp_1 by the build of the CI sample above, sg13g2_dfrbp_2 and sg13g2_dlhrq_1 by `make -j6` of their single-cell libraries in the same tree). Against the release library of commit 6a2df55 no sigma entry of sg13g2_dfrbp_2 moved by more than 0.045 ps and no nominal value by more than 0.347 ps, and sg13g2_dlhrq_1 is the same in every value. `signoff run signoff/prodera.toml --only liberty,reference,arcs,logic -v` on it at commit 4d83212 (`reports/release-typ_1p20V_25C.txt`) passed every item of sg13g2_dfrbp_2 and sg13g2_dlhrq_1: 78 of 78 arc items of the four cells, the logic of every output, a median error of delays and slews against the kit's tables of 3.1 % (constraints 7.4 %, not judged). Its liberty check fails on the two cells not built yet, which stand in `signoff/pending`, so `signoff run signoff/prodera.toml --only liberty` reports the check OPEN (and the run PARTIAL, since `--only` leaves the other checks out). signoff 1.6c only notes a declared corner that has no library and fails no item for it, so the slow and fast corners stand in `signoff/pending` as `prodera-plan:corner/CORNER`, and `make release` stops on its own (`bin/prodera corners signoff/prodera.toml`) while a declared corner has no library. The off-grid gate of the release cells was run at commit 4d83212 on the release library built at ad9f35c, the one committed, and held 12 of 12 values of each cell within 5 % or 2 ps; its records are `reports/typ_1p20V_25C/sg13g2_dfrbp_2.gate.txt` and `reports/typ_1p20V_25C/sg13g2_dlhrq_1.gate.txt`, each naming its command and commit. The seed check of their delay and transition tables passed 7 of 8 tables each; the transition table that missed stands in `signoff/pending`.
 
 The cell reports in `reports/typ_1p20V_25C/` give each table's fit, and `reports/convergence.md` the time-step study.
 
