@@ -13,7 +13,7 @@ JOBS ?= $(shell nproc)
 # sample is CI_CELLS (build/liberty/prodera_CORNER.lib); make builds every
 # cell of CELLS into the release library build/liberty/release/prodera_CORNER.lib
 CI_CELLS := sg13g2_inv_1 sg13g2_dfrbp_1
-RELEASE_CELLS := sg13g2_dfrbp_2 sg13g2_dlhrq_1 sg13g2_slgcp_1 sg13g2_sdfbbp_1
+RELEASE_CELLS := sg13g2_dfrbp_2 sg13g2_dlhrq_1 sg13g2_slgcp_1
 CELLS := $(CI_CELLS) $(RELEASE_CELLS)
 CORNERS := typ_1p20V_25C
 CI_CORNER := typ_1p20V_25C

@@ -73,9 +73,8 @@ prodera characterises the `ihp-sg13g2` kit only. The Makefile sets `PDK=ihp-sg13
 | sg13g2_dfrbp_2 | as sg13g2_dfrbp_1 (release library only) |
 | sg13g2_dlhrq_1 | GATE to Q (rising_edge), D to Q (combinational, GATE high), D setup_falling and hold_falling (release library only) |
 | sg13g2_slgcp_1 | CLK to GCLK (combinational, positive_unate), GATE and SCE setup_rising and hold_rising, with the `statetable` and `clock_gating_integrated_cell : "latch_posedge_precontrol"` (release library only) |
-| sg13g2_sdfbbp_1 | CLK to Q and Q_N (rising_edge) in both scan modes, written with `when` and `sdf_cond` on SCE, and setup_rising and hold_rising of D, SCD and SCE (release library only) |
 
-Only the typical corner, typ_1p20V_25C (mos_tt, 1.20 V, 25 C), is built so far. sg13g2_slgcp_1 and sg13g2_sdfbbp_1 have two or three constrained pins of one timing type, so every result name, start key and gate record carries the constrained pin and any `when` (`c.GATE.setup_rising.rise`, `c.SCD.hold_rising.fall`); before that, the GATE and SCE results of the clock gate overwrote each other. The clear, preset, recovery, removal and min_pulse_width arcs, the scan flip-flop's `test_cell` group and the other cells and corners of the specification stand in `signoff/pending` with their reasons.
+Only the typical corner, typ_1p20V_25C (mos_tt, 1.20 V, 25 C), is built so far. sg13g2_slgcp_1 and sg13g2_sdfbbp_1 have two or three constrained pins of one timing type, so every result name, start key and gate record carries the constrained pin and any `when` (`c.GATE.setup_rising.rise`, `c.SCD.hold_rising.fall`); before that, the GATE and SCE results of the clock gate overwrote each other. sg13g2_sdfbbp_1 (CLK to Q and Q_N in both scan modes, written with `when` and `sdf_cond` on SCE, and the setup and hold of D, SCD and SCE) was characterised at commit ad9f35c but is left out of the release library: the sign-off's own simulation of its SCE hold at one point fails 13.3 ps above the table, because the cell description sensitises each SCE edge with one data polarity only, while the table must hold the worse of both (see `signoff/pending`). The clear, preset, recovery, removal and min_pulse_width arcs, the scan flip-flop's `test_cell` group and the other cells and corners of the specification stand in `signoff/pending` with their reasons.
 
 The committed library `liberty/prodera_typ_1p20V_25C.lib` was built at commit ad9f35c by `make -j8 ci-sample` from an empty cache, and `signoff run signoff/prodera-ci.toml -v` on it at commit 4d83212 ended with SIGNOFF PASS. Against the library of commit 6a2df55, built with the same seeds before the decided windows and the predicted searches, no sigma entry moved by more than 0.081 ps and no nominal setup or hold by more than 0.379 ps, less than the nominal search tolerance; the delay tables are the same. The seed check of every table (`reports/typ_1p20V_25C/sg13g2_dfrbp_1.seed.md`) was made on the samples of commit 67da1ed and was not run again. The sign-off run found these figures:
 
