@@ -349,10 +349,11 @@ A row whose part is not built yet names its pending row in
        SCE rows.
      - high
      - Every result name, start key and gate record carries the constrained
-       pin and any ``when`` (row B18). sg13g2_slgcp_1 stays out of the
-       release library until its runs are made again at the new names.
-     - The fit report of sg13g2_slgcp_1 in the release build of commit
-       75deeab; ``tests/names.test`` and ``tests/gate.test`` (row B18)
+       pin and any ``when`` (row B18). sg13g2_slgcp_1 was characterised
+       again at commit ad9f35c and joined the release library.
+     - ``reports/typ_1p20V_25C/sg13g2_slgcp_1.A.md`` (GATE and SCE rows now
+       differ); ``tests/names.test`` and ``tests/gate.test`` (row B18);
+       ``reports/release-typ_1p20V_25C.txt`` (97 of 97 arc items)
    * - B17
      - The cache key left out the cell description and the job's inputs. In
        a copy, ``history {D 0}`` of clk_q_rise in the description of
@@ -496,3 +497,16 @@ A row whose part is not built yet names its pending row in
        8); ``tests/budget.test``, ``tests/ngspice.test`` (the iteration
        count against a separate ``ngspice -b`` run); ``reports/budget.md``
        and ``reports/draws.md``
+   * - B27
+     - The scan flip-flop's SCE setup and hold are sensitised with one data
+       polarity for each SCE edge (D 0 and SCD 1 while SCE rises). The
+       sign-off simulates the other polarity too: sg13g2_sdfbbp_1 SCE
+       hold_rising rise_constraint at CLK 96.6 ps and SCE 703 ps gives
+       -266.7 ps in the table, while the cell with D 1 and SCD 0 still fails
+       at -253.4 ps, 13.3 ps optimistic.
+     - high
+     - None yet: the cell is left out of the release library and stands in
+       ``signoff/pending``. Each SCE arc needs both polarities and the larger
+       of the two values.
+     - ``signoff run signoff/prodera.toml --only arcs`` on a library with the
+       cell at commit 300b2a5 (146 of 147 items)
