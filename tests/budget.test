@@ -251,7 +251,7 @@ proc run_budget {root} {
 # Test the budget report
 puts "budget: report"
 
-test budget-report-1 {one Monte Carlo sample and a draw, figured by hand} -setup {
+test budget-report-1 {one Monte Carlo sample and a draw, against figures worked out in the test} -setup {
     set env(PDK) ihp-sg13g2
 } -body {
     set root [project]

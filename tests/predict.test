@@ -50,7 +50,7 @@ test predict-fit-3 {a shift that no crossing explains keeps the mean alone} -bod
     list [dict get $model keys] [format %.6f [lindex [dict get $model coefficients] 0]]
 } -result {{} 0.000300}
 
-test predict-fit-4 {the leave-one-out residual of a line with one outlier, by hand} -body {
+test predict-fit-4 {the leave-one-out residual of the mean model against a formula worked out in the test} -body {
     # Five shifts of 0 and one of 0.006 with a flat crossing: the mean model's
     # leave-one-out residuals are e/(1-1/n), e the deviation from the mean 0.001
     set calibration {}
