@@ -62,6 +62,10 @@ test predict-fit-4 {the leave-one-out residual of the mean model against a formu
     list [dict get $model keys] [format %.9f [dict get $model residual]] [format %.9f $hand]
 } -result {{} 0.002683282 0.002683282}
 
+test predict-fit-8 {the fit keeps the mean shift of its draws} -body {
+    format %.6f [dict get [::prodera::predict::fit [draws {0.001 * $i}]] mean]
+} -result 0.004500
+
 test predict-fit-5 {five draws are too few} -body {
     lindex [failure {::prodera::predict::fit [draws {${d.n1}} 5]}] 0
 } -result {PRODERA PREDICT}

@@ -909,8 +909,8 @@ proc ::prodera::char::calibration_results {cell corner} {
 # Predictors of the constraint draws: {number data clock name} -> model
 #
 # Each point and member gets the fit of ::prodera::predict::fit over the
-# calibration samples, with their mean shift as the model's mean. A draw
-# of a calibration sample that failed leaves the point without a model.
+# calibration samples. A draw of a calibration sample that failed leaves the
+# point without a model.
 proc ::prodera::char::predictors {cell corner constraint} {
     variable calibration
     if {![llength [dict get $cell storage]]} {
@@ -952,9 +952,7 @@ proc ::prodera::char::predictors {cell corner constraint} {
             if {![llength $draws]} {
                 continue
             }
-            set model [::prodera::predict::fit $draws]
-            dict set model mean [expr {[tcl::mathop::+ {*}[lmap draw $draws {lindex $draw 0}]] / [llength $draws]}]
-            dict set models [list $number $data $clock $name] $model
+            dict set models [list $number $data $clock $name] [::prodera::predict::fit $draws]
         }
     }
     return $models

@@ -78,6 +78,12 @@ proc ::prodera::draws::Holds {wanted quantity data clock sample} {
     return 0
 }
 
+# Whether a record is the draw of a quantity, point and sample
+proc ::prodera::draws::Matches {record quantity data clock sample} {
+    return [expr {[dict get $record quantity] eq $quantity && [dict get $record data] == $data
+        && [dict get $record clock] == $clock && [dict get $record sample] == $sample}]
+}
+
 # Search each draw both ways
 #
 # Returns one record a draw and quantity: a dict of quantity, data, clock,
@@ -177,8 +183,7 @@ proc ::prodera::draws::judge {records expected tolerance} {
         lassign $wanted quantity data clock sample
         set found ""
         foreach record $records {
-            if {[dict get $record quantity] eq $quantity && [dict get $record data] == $data
-                && [dict get $record clock] == $clock && [dict get $record sample] == $sample} {
+            if {[Matches $record $quantity $data $clock $sample]} {
                 set found $record
             }
         }
@@ -279,8 +284,7 @@ proc ::prodera::draws::agree {records expected} {
         foreach sample $samples {
             set found {}
             foreach record $records {
-                if {[dict get $record quantity] eq $quantity && [dict get $record data] == $data
-                    && [dict get $record clock] == $clock && [dict get $record sample] == $sample} {
+                if {[Matches $record $quantity $data $clock $sample]} {
                     lappend found $record
                 }
             }

@@ -19,8 +19,8 @@ proc ::prodera::predict::Finite {value} {
 # the clock edge (c.*), is fitted by least squares, and the model whose
 # leave-one-out residual is least is kept; the mean shift alone is a model
 # too. Returns a dict: keys (the crossings used), coefficients (intercept
-# first), residual (root mean square of the leave-one-out residuals, ns) and
-# draws.
+# first), residual (root mean square of the leave-one-out residuals, ns),
+# draws, and mean (the mean shift, for a draw that lacks a crossing).
 proc ::prodera::predict::fit {draws} {
     variable least
     if {[llength $draws] < $least} {
@@ -75,6 +75,7 @@ proc ::prodera::predict::fit {draws} {
             set best [dict create keys $model coefficients $coefficients residual $residual draws [llength $draws]]
         }
     }
+    dict set best mean [expr {[tcl::mathop::+ {*}$shifts] / [llength $shifts]}]
     return $best
 }
 
