@@ -6,7 +6,11 @@
 
 SHELL := /bin/bash
 export PDK := ihp-sg13g2
-PRODERA := tclsh bin/prodera
+# TIMED, empty unless given, goes before every recipe's command; the budget
+# measurement sets it to /usr/bin/time -a -o FILE -f '%e %C' so that FILE
+# gets each command's wall time (see reports/budget.md)
+TIMED ?=
+PRODERA = $(TIMED) tclsh bin/prodera
 JOBS ?= $(shell nproc)
 
 # Cells and corners built so far; the rest stand in signoff/pending. The CI
@@ -30,19 +34,27 @@ calibration_results = $(foreach first,$(CALIBRATION),build/run/$(1)-$(2)-sample-
 
 SOURCES := $(wildcard lib/prodera/*.tcl) decks/cell.sp bin/prodera
 
-# Setup and hold pairs of a cell, each refined in STAGES stages of SLICES jobs
-# (read once a cell, since the rules ask for them many times)
+# Setup and hold pairs of a cell. make refine refines each pair's index in
+# STAGES stages of SLICES jobs; every other build measures the pair at the
+# committed index cells/index/CELL.CORNER.tcl in PARTS slices of its grid
+# and of its midpoint checks (read once a cell, since the rules ask for
+# them many times)
 $(foreach cell,$(CELLS),$(eval PAIRS_$(cell) := $(shell tclsh bin/prodera pairs $(cell))))
 pairs = $(PAIRS_$(1))
 STAGES := $(word 1,$(shell tclsh bin/prodera stages))
 SLICES := $(word 2,$(shell tclsh bin/prodera stages))
+PARTS := $(word 3,$(shell tclsh bin/prodera stages))
 stage_numbers := $(shell seq 1 $(STAGES))
 slice_numbers := $(shell seq 0 $$(($(SLICES) - 1)))
+part_numbers := $(shell seq 0 $$(($(PARTS) - 1)))
 
-# Run folders of one stage: $(1) corner, $(2) cell, $(3) pair, $(4) stage
-stage_results = $(foreach slice,$(slice_numbers),build/run/$(1)-$(2)-nominal-constraint-$(3)-s$(4)-$(slice)/results.txt)
+# Run folders of one refinement stage: $(1) corner, $(2) cell, $(3) pair, $(4) stage
+stage_results = $(foreach slice,$(slice_numbers),build/run/$(1)-$(2)-refine-constraint-$(3)-s$(4)-$(slice)/results.txt)
 
-.PHONY: all check test ci-sample pending reports draws-report studies seed-check benches release release-gates release-report clean
+# Run folders of one part at the committed index: $(1) corner, $(2) cell, $(3) pair, $(4) part
+part_results = $(foreach slice,$(part_numbers),build/run/$(1)-$(2)-nominal-constraint-$(3)-$(4)-$(slice)/results.txt)
+
+.PHONY: all check test ci-sample pending reports draws-report studies seed-check benches refine release release-gates release-midpoints release-report clean
 
 all: $(foreach corner,$(CORNERS),build/liberty/prodera_$(corner).lib build/liberty/release/prodera_$(corner).lib)
 
@@ -58,19 +70,36 @@ build/run/$(2)-$(1)-nominal-delay/results.txt: $(SOURCES) cells/$(1).tcl build/r
 
 $(foreach pair,$(call pairs,$(1)),
 $(foreach stage,$(stage_numbers),$(foreach slice,$(slice_numbers),
-build/run/$(2)-$(1)-nominal-constraint-$(pair)-s$(stage)-$(slice)/results.txt: $(SOURCES) cells/$(1).tcl build/run/$(2)-$(1)-nominal-conditioning/results.txt $(if $(filter 1,$(stage)),,$(call stage_results,$(2),$(1),$(pair),$(shell expr $(stage) - 1)))
-	$(PRODERA) nominal constraint $(1) $(2) $(pair) $(stage) $(slice)
+build/run/$(2)-$(1)-refine-constraint-$(pair)-s$(stage)-$(slice)/results.txt: $(SOURCES) cells/$(1).tcl build/run/$(2)-$(1)-nominal-conditioning/results.txt $(if $(filter 1,$(stage)),,$(call stage_results,$(2),$(1),$(pair),$(shell expr $(stage) - 1)))
+	$(PRODERA) refine constraint $(1) $(2) $(pair) $(stage) $(slice)
 ))
-build/run/$(2)-$(1)-nominal-constraint-$(pair)/results.txt: $(call stage_results,$(2),$(1),$(pair),$(STAGES))
+build/run/$(2)-$(1)-refine-constraint-$(pair)/results.txt: $(call stage_results,$(2),$(1),$(pair),$(STAGES))
+	$(PRODERA) refine constraint $(1) $(2) $(pair)
+
+$(foreach slice,$(part_numbers),
+build/run/$(2)-$(1)-nominal-constraint-$(pair)-grid-$(slice)/results.txt: $(SOURCES) cells/$(1).tcl cells/index/$(1).$(2).tcl build/run/$(2)-$(1)-nominal-conditioning/results.txt
+	$(PRODERA) nominal constraint $(1) $(2) $(pair) grid $(slice)
+
+build/run/$(2)-$(1)-nominal-constraint-$(pair)-midpoints-$(slice)/results.txt: $(call part_results,$(2),$(1),$(pair),grid)
+	$(PRODERA) nominal constraint $(1) $(2) $(pair) midpoints $(slice)
+
+build/run/$(2)-$(1)-nominal-constraint-$(pair)-rest-$(slice)/results.txt: $(call part_results,$(2),$(1),$(pair),grid)
+	$(PRODERA) nominal constraint $(1) $(2) $(pair) rest $(slice)
+)
+build/run/$(2)-$(1)-nominal-constraint-$(pair)/results.txt: $(call part_results,$(2),$(1),$(pair),midpoints)
 	$(PRODERA) nominal constraint $(1) $(2) $(pair)
 )
+
+# The committed constraint index, from the refinement of every pair
+refine-$(2)-$(1): $(foreach pair,$(call pairs,$(1)),build/run/$(2)-$(1)-refine-constraint-$(pair)/results.txt)
+	$(PRODERA) index $(2) $(1)
+
+# The midpoints of the committed index that make check leaves out
+release-midpoints-$(2)-$(1): $(foreach pair,$(call pairs,$(1)),$(call part_results,$(2),$(1),$(pair),rest))
 
 $(foreach first,$(FIRSTS),
 build/run/$(2)-$(1)-sample-A-$(first)/results.txt: build/run/$(2)-$(1)-nominal-delay/results.txt $(foreach pair,$(call pairs,$(1)),build/run/$(2)-$(1)-nominal-constraint-$(pair)/results.txt) $(if $(filter $(first),$(CALIBRATION)),,$(call calibration_results,$(2),$(1)))
 	$(PRODERA) sample $(1) $(2) A $(first) $(CHUNK)
-
-build/run/$(2)-$(1)-sample-B-delay-$(first)/results.txt: build/run/$(2)-$(1)-nominal-delay/results.txt $(foreach pair,$(call pairs,$(1)),build/run/$(2)-$(1)-nominal-constraint-$(pair)/results.txt)
-	$(PRODERA) sample $(1) $(2) B $(first) $(CHUNK) delay
 
 build/run/$(2)-$(1)-sample-B-$(first)/results.txt: build/run/$(2)-$(1)-nominal-delay/results.txt $(foreach pair,$(call pairs,$(1)),build/run/$(2)-$(1)-nominal-constraint-$(pair)/results.txt) $(call calibration_results,$(2),$(1))
 	$(PRODERA) sample $(1) $(2) B $(first) $(CHUNK)
@@ -79,16 +108,13 @@ build/run/$(2)-$(1)-sample-B-$(first)/results.txt: build/run/$(2)-$(1)-nominal-d
 build/char/$(2)/$(1).A.tcl: $(foreach first,$(FIRSTS),build/run/$(2)-$(1)-sample-A-$(first)/results.txt)
 	$(PRODERA) fit $(1) $(2) A all $(3)
 
-build/char/$(2)/$(1).B.tcl: $(foreach first,$(FIRSTS),build/run/$(2)-$(1)-sample-B-delay-$(first)/results.txt)
-	$(PRODERA) fit $(1) $(2) B delay $(3)
-
-build/char/$(2)/$(1).seed.tcl: build/char/$(2)/$(1).A.tcl build/char/$(2)/$(1).B.tcl signoff/pending
-	$(PRODERA) seed-check $(2) $(1) delay
-
-build/liberty/$(2)/$(1).lib: build/char/$(2)/$(1).A.tcl build/char/$(2)/$(1).seed.tcl
+# The writer leaves out every sigma table that stands in signoff/pending as
+# a seed miss, from the committed report of the last seed check
+build/liberty/$(2)/$(1).lib: build/char/$(2)/$(1).A.tcl reports/$(2)/$(1).seed.md signoff/pending
 	$(PRODERA) liberty $(1) $(2)
 
-# Seed set B on every table of the cell, for a release
+# Seed set B on every table of the cell, for a release; its report is
+# committed with the library
 seed-check-$(2)-$(1): $(foreach first,$(FIRSTS),build/run/$(2)-$(1)-sample-B-$(first)/results.txt) build/char/$(2)/$(1).A.tcl
 	$(PRODERA) fit $(1) $(2) B all $(3)
 	$(PRODERA) seed-check $(2) $(1) all
@@ -116,10 +142,10 @@ reports: all
 check: test
 	$(MAKE) -j$(JOBS) ci-sample
 	@$(MAKE) --no-print-directory pending
-	signoff run signoff/prodera-ci.toml
+	$(TIMED) signoff run signoff/prodera-ci.toml
 
 test:
-	tclsh tests/all.tcl
+	$(TIMED) tclsh tests/all.tcl
 
 # The independent sigma benches and the sign-off configurations with their bounds
 benches: build/liberty/prodera_$(CI_CORNER).lib
@@ -130,9 +156,15 @@ benches: build/liberty/prodera_$(CI_CORNER).lib
 # under reports/ to be committed with the library. signoff 1.6c fails no
 # item for a declared corner without a library, so the release stops on one
 # itself.
-release: all release-gates
+release: all release-gates release-midpoints
 	$(PRODERA) corners signoff/prodera.toml
 	signoff run signoff/prodera.toml
+
+# Every midpoint of every committed index, make check's list and the rest
+release-midpoints: $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),release-midpoints-$(corner)-$(cell)))
+
+# The committed constraint index of every cell and corner, refined afresh
+refine: $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),refine-$(corner)-$(cell)))
 
 release-gates: build/liberty/release/prodera_$(CI_CORNER).lib
 	mkdir -p reports/$(CI_CORNER)

@@ -208,6 +208,18 @@ proc project {} {
     foreach name {make-check-time.txt make-check-memory.txt} {
         file copy [file join $project reports $name] [file join $root $name]
     }
+    spill [file join $root make-check-times.txt] [join {
+        "1500.00 tclsh bin/prodera sample sg13g2_dfrbp_1 typ_1p20V_25C A 0 5"
+        "1500.00 tclsh bin/prodera sample sg13g2_dfrbp_1 typ_1p20V_25C A 5 5"
+        "30.00 tclsh bin/prodera sample sg13g2_inv_1 typ_1p20V_25C A 0 5"
+        "90.00 tclsh bin/prodera nominal delay sg13g2_dfrbp_1 typ_1p20V_25C"
+        "400.50 tclsh bin/prodera nominal constraint sg13g2_dfrbp_1 typ_1p20V_25C 0 grid 0"
+        "200.10 tclsh bin/prodera nominal constraint sg13g2_dfrbp_1 typ_1p20V_25C 0 midpoints 1"
+        "300.00 tclsh tests/all.tcl"
+        "120.00 tclsh bin/prodera gate typ_1p20V_25C sg13g2_dfrbp_1 build/liberty/prodera_typ_1p20V_25C.lib"
+        "240.00 signoff run signoff/prodera-ci.toml"
+        "12.00 tclsh bin/prodera fit sg13g2_dfrbp_1 typ_1p20V_25C A all sg13g2_inv_1 sg13g2_dfrbp_1"
+    } \n]\n
     exec git -C $root init -q
     exec git -C $root -c user.name=prodera-test -c user.email=prodera-test@localhost -c commit.gpgsign=false \
         commit -q --allow-empty -m "budget test tree"
@@ -244,7 +256,7 @@ proc run_folders {root} {
 proc run_budget {root} {
     set status [catch {exec tclsh [file join $root bin prodera] budget typ_1p20V_25C \
         [file join $root make-check-time.txt] [file join $root make-check-memory.txt] \
-        [file join $root build run] sg13g2_inv_1 sg13g2_dfrbp_1 2>@1} output]
+        [file join $root make-check-times.txt] [file join $root build run] sg13g2_inv_1 sg13g2_dfrbp_1 2>@1} output]
     return [list $status [regsub {\nchild process exited abnormally$} $output {}]]
 }
 
@@ -269,6 +281,60 @@ test budget-report-1 {one Monte Carlo sample and a draw, against figures worked 
         [regexp {read against the time of the fixed calibration deck} $report] \
         [regexp {\| wall time \| 2:48:29 \|} $report] [regexp {with 1 of its jobs from the cache:} $report]
 } -cleanup clean -result {0 1 1 1 1 1 1 1 1}
+
+test budget-parts-1 {job-minutes of each part, against sums worked out in the test} -setup {
+    set env(PDK) ihp-sg13g2
+} -body {
+    set root [project]
+    run_folders $root
+    lassign [run_budget $root] status output
+    set report [slurp [file join $root reports budget.md]]
+
+    # Seed set A 3000 s; inv_1 and the delay table 120 s; constraint 600.6 s;
+    # tests and gate 420 s; signoff 240 s; fit 12 s; 4392.6 s in all
+    list $status \
+        [expr {[string first "| sg13g2_dfrbp_1 seed set A | 2 | 50.0 | 80 |" $report] >= 0}] \
+        [expr {[string first "| sg13g2_inv_1, both nominal delay tables and the conditioning runs | 2 | 2.0 | 10 |" $report] >= 0}] \
+        [expr {[string first "| nominal constraint tables at the committed index | 2 | 10.0 | 20 |" $report] >= 0}] \
+        [expr {[string first "| off-grid gate of the CI sample, search comparison, hand checks, unit tests | 2 | 7.0 | 10 |" $report] >= 0}] \
+        [expr {[string first "| signoff run with the 300-sample bench | 1 | 4.0 | 5 |" $report] >= 0}] \
+        [expr {[string first "| fit, Liberty file and merge of sg13g2_dfrbp_1 | 1 | 0.2 | not in the table |" $report] >= 0}] \
+        [expr {[string first "| total | 10 | 73.2 | 125 |" $report] >= 0}] \
+        [expr {[string first "at the committed index, the midpoints of the CI list checked | 10.0 job-minutes | at most 20 job-minutes |" $report] >= 0}]
+} -cleanup clean -result {0 1 1 1 1 1 1 1 1}
+
+# Run the budget with one line of the times file replaced
+proc times_with {line} {
+    set root [project]
+    run_folders $root
+    set path [file join $root make-check-times.txt]
+    spill $path "[slurp $path]$line\n"
+    lassign [run_budget $root] status output
+    list $status $output [file exists [file join $root reports budget.md]]
+}
+
+test budget-parts-2 {a command of no part fails} -setup {
+    set env(PDK) ihp-sg13g2
+} -body {
+    lassign [times_with "5.00 tclsh bin/prodera study typ_1p20V_25C sg13g2_inv_1"] status output written
+    list $status [string match "*times a command of no part of make check: tclsh bin/prodera study*" $output] $written
+} -cleanup clean -result {1 1 0}
+
+test budget-parts-3 {a command that failed, a garbled line and an empty file fail} -setup {
+    set env(PDK) ihp-sg13g2
+} -body {
+    set exited [times_with "Command exited with non-zero status 1"]
+    clean
+    set garbled [times_with "many tclsh tests/all.tcl"]
+    clean
+    set root [project]
+    run_folders $root
+    spill [file join $root make-check-times.txt] ""
+    lassign [run_budget $root] status output
+    list [lrange $exited 0 0] [string match "*is no time of a command: Command exited*" [lindex $exited 1]] \
+        [lindex $garbled 0] [string match "*is no time of a command: many*" [lindex $garbled 1]] \
+        $status [string match "*times no command" $output]
+} -cleanup clean -result {1 1 1 1 1 1}
 
 test budget-report-2 {a run folder without cost.txt fails} -setup {
     set env(PDK) ihp-sg13g2

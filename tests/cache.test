@@ -274,6 +274,20 @@ test cache-key-10 {a committed index of the cell is a job input} -setup {
     list $inputs [expr {[::prodera::char::key $run sg13g2_dfrbp_1 $plan] ne $first}]
 } -cleanup clean_cells -result {{sg13g2_dfrbp_1.tcl sg13g2_dfrbp_1.typ_1p20V_25C.tcl} 1}
 
+test cache-key-12 {a refinement job's key leaves the index it writes out} -setup {
+    set env(PDK) ihp-sg13g2
+} -body {
+    set copy [copy_cells]
+    set run [run_folder]
+    set plan {refine constraint sg13g2_dfrbp_1 typ_1p20V_25C pair 0}
+    set first [::prodera::char::key $run sg13g2_dfrbp_1 $plan]
+    file mkdir [file join $copy cells index]
+    spill [file join $copy cells index sg13g2_dfrbp_1.typ_1p20V_25C.tcl] "index 0 1 0.0186 2.5074\n"
+    set same [expr {[::prodera::char::key $run sg13g2_dfrbp_1 $plan] eq $first}]
+    spill [file join $copy cells sg13g2_dfrbp_1.tcl] "[slurp [file join $copy cells sg13g2_dfrbp_1.tcl]]\n# edited\n"
+    list $same [expr {[::prodera::char::key $run sg13g2_dfrbp_1 $plan] ne $first}]
+} -cleanup clean_cells -result {1 1}
+
 test cache-key-11 {a missing cell description fails the key} -setup {
     set env(PDK) ihp-sg13g2
 } -body {

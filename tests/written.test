@@ -43,13 +43,11 @@ proc project {name pending} {
     return $root
 }
 
-# Write a seed check record of lines after its heading
-proc record {root name lines} {
-    set handle [open [file join $root build char typ_1p20V_25C $name.seed.tcl] w]
-    puts $handle "# tables left out by the seed check, written by bin/prodera seed-check"
-    foreach line $lines {
-        puts $handle $line
-    }
+# Write the committed report of a seed check
+proc record {root name} {
+    file mkdir [file join $root reports typ_1p20V_25C]
+    set handle [open [file join $root reports typ_1p20V_25C $name.seed.md] w]
+    puts $handle "# Seed check of $name at typ_1p20V_25C"
     close $handle
 }
 
@@ -59,11 +57,11 @@ proc prodera {root args} {
     return [list $status [regsub {\nchild process exited abnormally$} $output {}]]
 }
 
-# The Liberty file that bin/prodera liberty writes from a copy with an
-# empty seed check record
+# The Liberty file that bin/prodera liberty writes from a copy with a
+# committed seed check report
 proc written {name pending} {
     set root [project $name $pending]
-    record $root $name {}
+    record $root $name
     exec tclsh [file join $root bin prodera] liberty $name typ_1p20V_25C
     set handle [open [file join $root build liberty typ_1p20V_25C $name.lib]]
     set text [read $handle]
@@ -119,60 +117,51 @@ test written-6 {a reason after a tab on the key's line leaves the sigma out} -bo
 
 test written-7 {a bare key line, a blank line and a comment fail} -body {
     set root [project sg13g2_inv_1 "prodera-plan:seed/sg13g2_inv_1/A-Y-combinational/cell_rise\n\n# a comment"]
-    record $root sg13g2_inv_1 {}
+    record $root sg13g2_inv_1
     prodera $root liberty sg13g2_inv_1 typ_1p20V_25C
 } -cleanup clean -result {1 {prodera: signoff/pending lists prodera-plan:seed/sg13g2_inv_1/A-Y-combinational/cell_rise without a reason on its line}}
 
 test written-8 {a key with trailing spaces alone fails} -body {
     set root [project sg13g2_inv_1 "prodera-plan:seed/sg13g2_inv_1/A-Y-combinational/cell_rise   \nprodera-plan:other   a test row"]
-    record $root sg13g2_inv_1 {}
+    record $root sg13g2_inv_1
     prodera $root liberty sg13g2_inv_1 typ_1p20V_25C
 } -cleanup clean -result {1 {prodera: signoff/pending lists prodera-plan:seed/sg13g2_inv_1/A-Y-combinational/cell_rise without a reason on its line}}
 
-puts "written: seed check record"
+puts "written: seed check report"
 
-test written-9 {a missing seed check record fails, naming the file} -body {
+test written-9 {a missing committed seed check report fails, naming the file} -body {
     set root [project sg13g2_inv_1 ""]
     lassign [prodera $root liberty sg13g2_inv_1 typ_1p20V_25C] status output
-    list $status [string match "prodera: no seed check record */build/char/typ_1p20V_25C/sg13g2_inv_1.seed.tcl:*" $output] \
+    list $status [string match "prodera: no committed seed check report */reports/typ_1p20V_25C/sg13g2_inv_1.seed.md: run make seed-check-typ_1p20V_25C-sg13g2_inv_1 *" $output] \
         [file exists [file join $root build liberty typ_1p20V_25C sg13g2_inv_1.lib]]
 } -cleanup clean -result {1 1 0}
 
-test written-10 {a missing record fails the merged library too} -body {
+test written-10 {a missing report fails the merged library too} -body {
     set root [project sg13g2_inv_1 ""]
     lassign [prodera $root merge typ_1p20V_25C sg13g2_inv_1] status output
-    list $status [string match "*sg13g2_inv_1.seed.tcl*" $output]
+    list $status [string match "*sg13g2_inv_1.seed.md*" $output]
 } -cleanup clean -result {1 1}
 
-test written-11 {a garbled record line fails} -body {
-    set root [project sg13g2_inv_1 ""]
-    record $root sg13g2_inv_1 {{arc 0 kind delay table cell_rise}}
-    lassign [prodera $root liberty sg13g2_inv_1 typ_1p20V_25C] status output
-    list $status [string match "prodera: line 2 of *sg13g2_inv_1.seed.tcl is no seed check miss: *" $output]
-} -cleanup clean -result {1 1}
-
-test written-12 {a record line leaves its sigma out} -body {
-    set root [project sg13g2_inv_1 ""]
-    record $root sg13g2_inv_1 [list [list arc 0 kind delay table cell_fall \
-        label "sg13g2_inv_1 A to Y combinational cell_fall" reason "seed check: a test miss" scope sigma]]
+test written-11 {with a report and no seed row every sigma is written} -body {
+    set root [project sg13g2_inv_1 "prodera-plan:other   a test row"]
+    record $root sg13g2_inv_1
     prodera $root liberty sg13g2_inv_1 typ_1p20V_25C
     set handle [open [file join $root build liberty typ_1p20V_25C sg13g2_inv_1.lib]]
     set text [read $handle]
     close $handle
     list [groups $text cell_rise] [groups $text cell_fall]
-} -cleanup clean -result {1 0}
+} -cleanup clean -result {1 1}
 
 puts "written: seed check command"
 
-test written-13 {seed-check of models without tables fails and leaves no record} -body {
+test written-13 {seed-check of models without tables fails and leaves no report} -body {
     set root [project sg13g2_inv_1 ""]
     set folder [file join $root build char typ_1p20V_25C]
     foreach set {A B} {
         ::prodera::model::save [dict replace [synthetic_model sg13g2_inv_1] set $set tables {}] [file join $folder sg13g2_inv_1.$set.tcl]
     }
-    record $root sg13g2_inv_1 {}
     lassign [prodera $root seed-check typ_1p20V_25C sg13g2_inv_1 delay] status output
-    list $status $output [file exists [file join $folder sg13g2_inv_1.seed.tcl]]
+    list $status $output [file exists [file join $folder sg13g2_inv_1.seed.md]]
 } -cleanup clean -result {1 {prodera: the model of seed set A of sg13g2_inv_1 holds no table} 0}
 
 cleanupTests

@@ -42,8 +42,10 @@ You can also call the steps one at a time:
 | `bin/prodera kit` | prints the kit folder, the corner table and the mismatch parameters with their values |
 | `bin/prodera nominal conditioning CELL CORNER` | the start voltages of every case of a sequential cell, from nominal conditioning runs |
 | `bin/prodera nominal delay CELL CORNER` | nominal delay and transition tables on a refined index, and pin capacitances |
-| `bin/prodera nominal constraint CELL CORNER PAIR STAGE SLICE` | one slice of one stage of that pair's refinement |
-| `bin/prodera nominal constraint CELL CORNER PAIR` | nominal setup and hold of one setup and hold pair on its own refined index, gathered from its stages |
+| `bin/prodera nominal constraint CELL CORNER PAIR PART SLICE` | one slice of one part of a setup and hold pair at its committed index: `grid` searches the grid points from their committed values, `midpoints` checks the listed midpoints, `rest` the others (`make release`) |
+| `bin/prodera nominal constraint CELL CORNER PAIR` | nominal setup and hold of one pair at its committed index, gathered from its grid and listed midpoints |
+| `bin/prodera refine constraint CELL CORNER PAIR [STAGE SLICE]` | the refinement of a pair's constraint index, or one slice of one of its stages (`make refine`) |
+| `bin/prodera index CORNER CELL` | writes the committed index `cells/index/CELL.CORNER.tcl` from the refinement of every pair (`make refine`) |
 | `bin/prodera sample CELL CORNER SET FIRST COUNT` | Monte Carlo samples of seed set A or B |
 | `bin/prodera fit CELL CORNER SET KINDS RUNCELLS...` | sample statistics, variance fits and the cell report |
 | `bin/prodera liberty CELL CORNER`, `bin/prodera merge CORNER CELL...` and `bin/prodera merge-release CORNER CELL...` | the single-cell Liberty files, the CI sample's library and the release library |
@@ -51,7 +53,7 @@ You can also call the steps one at a time:
 | `bin/prodera draws report CORNER CELL` | sample and full searches of 40 draws in `reports/draws.md` (`make draws-report`) |
 | `bin/prodera draws check CORNER CELL` | the same for 8 of those draws, each pair held within the sample tolerance (part of `make check`) |
 | `bin/prodera watch FILE COMMAND...` | runs a command and writes the peak of resident memory summed over its processes |
-| `bin/prodera budget CORNER TIMELOG MEMLOG RUNS CELL...` | the costs in `reports/budget.md`, in runs, simulated ns and transient iterations of each job kind |
+| `bin/prodera budget CORNER TIMELOG MEMLOG TIMES RUNS CELL...` | the costs in `reports/budget.md`, in runs, simulated ns and transient iterations of each job kind, and the job-minutes of each part of `make check` |
 | `bin/prodera starts CORNER CELL` | the study of the start state in `reports/conditioning.md` |
 | `bin/prodera loads CORNER CELL` | sigma with the outputs loaded alike and apart in `reports/loads.md` |
 | `bin/prodera pulse CORNER CELL` | enabled clock-gate setup and hold by the full criterion and by the rise alone in `reports/clock-gate-pulse.md` |
@@ -95,11 +97,13 @@ The cell reports in `reports/typ_1p20V_25C/` give each table's fit, and `reports
 
 Thresholds, units and operating conditions are read from the header of the kit's Liberty file of the same corner and written back unchanged: delays at 50 % of the supply, transitions from 20 to 80 %, time in ns and capacitance in pF. The kit's files have no `voltage_map`, so prodera writes `voltage_map (VDD, ...)` from its own corner table. The input source is a straight ramp whose 20 to 80 % time equals the table's transition.
 
-The delay index starts from the kit's seven transitions and seven loads. Points are added until bilinear interpolation at every interval midpoint and cell centre agrees with a direct run within 2.5 % or 1 ps. Setup and hold start from the kit's four-point constraint index with 0.0966, 0.174 and 0.3294 ns added, and are refined by the same rule. A setup time is the least signed data-to-clock separation at which the new value is captured and the clock-to-output delay exceeds its value at a 2 ns separation by no more than 10 %. A hold time is the least separation after the clock edge at which the old value survives, the clock-to-output delay exceeds its value at a 2 ns separation by no more than 10 %, and the output strays by no more than 10 % of the supply once it has settled. Without the delay bound a search runs into near-metastable captures, and a review run of the specification's hold definition found holds 18 to 62 ps lower that way.
+The delay index starts from the kit's seven transitions and seven loads. Points are added until bilinear interpolation at every interval midpoint and cell centre agrees with a direct run within 2.5 % or 1 ps. Setup and hold start from the kit's four-point constraint index with 0.0966, 0.174 and 0.3294 ns added, and are refined by the same rule in `make refine`, which writes each cell and corner's refined index with its grid values to `cells/index/CELL.CORNER.tcl`. That file is committed and is an input of every other build (see below). A setup time is the least signed data-to-clock separation at which the new value is captured and the clock-to-output delay exceeds its value at a 2 ns separation by no more than 10 %. A hold time is the least separation after the clock edge at which the old value survives, the clock-to-output delay exceeds its value at a 2 ns separation by no more than 10 %, and the output strays by no more than 10 % of the supply once it has settled. Without the delay bound a search runs into near-metastable captures, and a review run of the specification's hold definition found holds 18 to 62 ps lower that way.
 
 A latch's setup and hold are taken against the closing edge of its enable (sg13g2_dlhrq_1: GATE falling). Its Q already follows D while the latch is transparent, so a setup run passes when Q crosses 50 % toward the new value no later than 1.1 times its data-to-output delay at a 2 ns separation, counted from the data edge, and Q still lies within 10 % of the supply of the new value's rail 1 ns after GATE falls. A hold run passes while Q, which shows the stored value, strays from its rail by no more than 10 % of the supply. A clock gate's setup and hold are taken against the rising clock (sg13g2_slgcp_1: GATE and SCE against CLK), and every run simulates the whole high phase: the clock stays at its rail for 0.5 ns between its ramps and the run lasts until the clock starts to fall. An enabled gate passes when the gated clock crosses 50 % no later than 1.1 times its delay at a 2 ns separation and stays at or above 90 % of the supply from its first crossing of 90 % until the clock starts to fall, so that a pulse cut short in the high phase fails (`reports/clock-gate-pulse.md` shows where that rule moves the hold). A disabled gate passes while the gated clock stays at or below 10 % of the supply from the start of the clock's rise to the start of its fall; it needs no reference run. The latch hold and both clock-gate criteria give the search no margin, since the output either barely moves or flips whole and the gated clock's delay does not move while the enable settles, so their searches stride out and bisect.
 
 Every setup and hold value is the least passing separation that a search tried, with a failing one at most the search tolerance below it (0.5 ps nominal, 1 ps in a Monte Carlo sample), so a value never lies on the failing side. A search estimates the zero of its margin (the time left to 1.1 times the reference delay) and aims each probe either half a tolerance below the estimate, where it should fail, or a tenth of a tolerance above it, where it should pass and close the bracket. The constraint refinement checks a midpoint by two probes, at the interpolated value plus and minus the refinement bound. A pass at the upper probe and a fail at the lower one prove the midpoint within the bound, and only a midpoint that does not straddle gets a full search. The refinement of each setup and hold pair runs in ten stages (the grid points or the midpoint checks of one round each), every stage in two jobs, so that no job runs long.
+
+Every build but `make refine` measures the nominal setup and hold tables afresh at the committed index. A grid point's committed value is the least passing separation that the refinement found, so the limit lies within one nominal tolerance below it: the build probes the committed value, which must pass, and the value one tolerance below, which must fail, and these two runs give the committed value back. Where they do not, a full search goes on from both probes, and the point counts as a full search in the results (`constraint.full`). The midpoints are then checked by their two probes against the new grid, each with a reference run of its own, so a midpoint costs five runs. A reference interpolated from the grid would save one of them, but bilinear interpolation puts it up to 1.7 ps off the direct run (230 of the 385 midpoints of pair 0 of sg13g2_dfrbp_1 more than 0.1 ps off), and near a slow-data hold, where the margin moves only 0.12 ps a ps of separation, that moves the limit by about nine times as much. `make check` checks a fixed list: every midpoint in the first or the last interval of either axis and one in four of the others, in order of data and clock transition (163 of the 385 midpoints of a 12 by 12 index). `make release` checks the rest, and `make refine` checks them all. A midpoint that does not straddle its two probes gets a full search, as in the refinement, because the bound of the two probes is taken from the estimate and is a little tighter than the midpoint rule on the direct value (sg13g2_dfrbp_1 hold_rising fall_constraint at 1.0763 and 2.5074 ns lies 1.241 ps below the grid's estimate, right at the probes' bound, so its lower probe passes, while the rule allows 1.303 ps). A direct value outside the midpoint rule by more than the nominal search tolerance stops the build with the midpoint's name and asks for `make refine`, since the cell or the code no longer matches the committed index. The tolerance is added because two searches of one point may return values up to a tolerance apart and the refinement judged its own searches: without it, nine midpoints that the refinement had passed at the edge of the rule (eight of sg13g2_dlhrq_1, one of sg13g2_slgcp_1) stopped the build less than 0.01 ps outside it, each searched value lying exactly at its lower probe. Each pair is measured in two grid jobs, two midpoint jobs and a job that gathers them.
 
 A Monte Carlo draw of a setup and hold pair is one reference run at a 2 ns separation and the two searches that share it. The reference run of a flip-flop also records when every node of the cell first crosses 50 % after the start of the data ramp and after the start of the clock ramp. Samples 10 to 19 of seed set A are the calibration samples: their searches start at the nominal threshold, and every other draw of the point, in seed set A or B, starts at a threshold predicted from its own crossings. The prediction is a least-squares fit of the calibration draws' threshold shifts to one crossing, or to one crossing after the data edge and one after the clock edge, whichever model has the least leave-one-out residual (the mean shift alone is a model too). The first probe goes to the predicted threshold, and a probe without a margin strides by twice the residual. Later probes are placed by the nominal margin slope and by the shape of the nominal margin, taken as shifted by the draw, and every search still ends only on a passing and a failing probe at most the sample tolerance apart. The prediction places probes only, so a poor one costs runs and never a value. `make draws-report` searches 40 draws of sg13g2_dfrbp_1 (samples 0 to 9 of seed set A, which are not calibration samples, setup and hold at the smallest and the largest transitions) both this way and by a full search at a 0.1 ps tolerance, and writes `reports/draws.md` with every draw's difference and the sigma of each point's 10 draws by either search. The two sigmas of a point must agree within 3 %. `make check` searches 8 of these draws both ways again and fails when a pair differs by more than the sample tolerance. It also searches the 10 draws of hold fall at the smallest transitions both ways and fails unless their two sigmas agree within 3 %, because a search that errs toward each draw's deviation keeps every pair within the tolerance and still moves sigma (a planted bias of that kind in `tests/draws.test` moves the 1.870 ps sigma to 2.357 ps).
 
@@ -115,9 +119,26 @@ Sigma comes from 100 Monte Carlo samples of the corner's mismatch section (`mos_
 
 ## How the tables are proved
 
-Seed set A writes the library, and seed set B (100 samples from seed base 50000001, so that no seed is shared) is its second run. The seed check holds every entry of each compared `ocv_sigma` table of seed set A to seed set B's fitted value, within 20 % of seed set B's value or 0.5 ps, whichever is larger, and prints for each table its worst entry, the ratio there and the predicted chance that a correct table fails. That chance is taken at the points of the sigma grid from the standard errors of both fits; it is an upper bound for a fitted table and about one half for a transition table, whose sigma is taken point by point, so that a transition table that misses is as likely a chance event as a wrong table until the transition fit exists (`prodera-plan:fit/transition`). A table that misses is written without its `ocv_sigma` group, its nominal table and mean shift standing, and the check fails unless it stands in `signoff/pending` as `prodera-plan:seed/CELL/ARC/TABLE`; a table on that list loses its sigma in every build, so that a miss that the release's check of every table finds also holds in `make check`. `make check` runs seed set B on the delay points only and checks every delay and transition table of sg13g2_inv_1 and sg13g2_dfrbp_1. Seed set B of the setup and hold tables would add about 40 core-minutes to `make check`, and a single constraint point's 100-sample sigma has a 7.1 % standard error, so that a check of a few points alone would fail a correct table too often. Constraint sigma is covered in CI instead by the comparison of the sample search with the full one and by the independent benches below. `make seed-check` runs seed set B on every table of every cell and corner built, as part of each release, and writes `reports/CORNER/CELL.seed.md`.
+Seed set A writes the library, and seed set B (100 samples from seed base 50000001, so that no seed is shared) is its second run. The seed check holds every entry of each compared `ocv_sigma` table of seed set A to seed set B's fitted value, within 20 % of seed set B's value or 0.5 ps, whichever is larger, and prints for each table its worst entry, the ratio there and the predicted chance that a correct table fails. That chance is taken at the points of the sigma grid from the standard errors of both fits; it is an upper bound for a fitted table and about one half for a transition table, whose sigma is taken point by point, so that a transition table that misses is as likely a chance event as a wrong table until the transition fit exists (`prodera-plan:fit/transition`). A table that misses is written without its `ocv_sigma` group, its nominal table and mean shift standing, and the check fails unless it stands in `signoff/pending` as `prodera-plan:seed/CELL/ARC/TABLE`. The Liberty writer leaves out the sigma of every table on that list, in every build.
 
-The release cells (sg13g2_dfrbp_2 and sg13g2_dlhrq_1) are built the same way, with seed set B on their delay points. Seed set B of their setup and hold tables is not run yet and stands in `signoff/pending`. `make release` holds every release cell's setup and hold to direct searches at the three off-grid points of the CI sample's gate and fails on a miss, writing each record to `reports/CORNER/CELL.gate.txt` to be committed with the library. It then fails while a corner that `signoff/prodera.toml` declares has no library, and runs `signoff/prodera.toml`. The release library is not rebuilt in CI, so its cells' gate belongs to the release that writes it. `make release-report` runs the models checks of that configuration and keeps their log in `reports/release-CORNER.txt`.
+Seed set B is not part of `make check`. Before a release, `make seed-check` runs it on every table of every cell and corner built and writes `reports/CORNER/CELL.seed.md`, which is committed with the library; the writer refuses a cell that has no such report. Between releases, the `rebuilt` check of `make check` holds every figure of the CI sample's library, sigma included, within 1 % or 0.5 ps of the committed library, whose tables passed the seed check or stand in `signoff/pending`. Seed set B costs as much as seed set A a point, and `make check` has to fit 60 minutes on two cores. The checks run where this table says:
+
+| check | `make check` (CI) | release |
+|---|---|---|
+| unit tests (`tests/all.tcl`) | yes | |
+| seed set B on every sigma table | no | `make seed-check`, every cell and corner |
+| committed library rebuilt within 1 % or 0.5 ps (`rebuilt` of `signoff/prodera-ci.toml`) | the CI sample | |
+| midpoints of the committed constraint index | the listed ones | the rest at `make release`, all at `make refine` |
+| setup and hold at three off-grid points held to direct searches (the gate) | sg13g2_dfrbp_1 | every release cell at `make release`, records under `reports/` |
+| sample searches held to full searches (8 draws, and the sigma of 10) | sg13g2_dfrbp_1 | |
+| hand checks of a sample sigma and a pin capacitance | yes | |
+| CLK to Q sigma bench, 300 samples of `signoff`'s own | yes | yes |
+| D setup sigma bench, 100 samples of `signoff`'s own | no, about 7.5 minutes on two cores | `signoff/prodera.toml` |
+| `signoff` models checks (liberty, reference, arcs, logic) | the CI sample | every cell in `signoff/prodera.toml` |
+
+A single constraint point's 100-sample sigma has a 7.1 % standard error, so a check of a few points alone would fail a correct table too often. Constraint sigma is covered in CI instead by the comparison of the sample search with the full one and by the committed library that the `rebuilt` check holds.
+
+The release cells are built the same way. Seed set B of their setup and hold tables is not run yet and stands in `signoff/pending`. `make release` holds every release cell's setup and hold to direct searches at the three off-grid points of the CI sample's gate and fails on a miss, writing each record to `reports/CORNER/CELL.gate.txt` to be committed with the library. It then fails while a corner that `signoff/prodera.toml` declares has no library, and runs `signoff/prodera.toml`. The release library is not rebuilt in CI, so its cells' gate belongs to the release that writes it. `make release-report` runs the models checks of that configuration and keeps their log in `reports/release-CORNER.txt`.
 
 `signoff` runs two independent Monte Carlo benches on the kit's mismatch section with its own seeds, each starting sg13g2_dfrbp_1 from a clocked cycle in the run itself. CLK to Q rise at the centre of the delay sigma grid, 300 samples, runs in `make check`; D setup rise at the centre of the setup and hold sigma grid, 100 samples, each searched by bisection with the project's criterion, runs in the release configuration `signoff/prodera.toml`, since it took about 7.5 minutes on two cores against the 5 that CI allows it. While the setup_rising rise_constraint sigma stands left out by the seed check, `make benches` fails for want of its bound, and `signoff/prodera.toml` keeps the bounds it wrote before (`prodera-plan:check/setup-bench`). Each sample sigma must lie within 20 % or 0.5 ps of the written sigma there. `make benches` writes both decks under `benches/` and both sign-off configurations with their bounds from the written library.
 
@@ -127,7 +148,7 @@ Results are cached in `build/cache/`, keyed by the SHA-256 of the deck, every fi
 
 Every job also writes `cost.txt` in its run folder and stores it in the cache: its transient runs, their simulated ns, its transient Newton iterations (ngspice's `rusage traniter`, read before and after every transient, since `reset` and `mc_source` restart the counter), its wall time and the time of the fixed calibration deck `decks/calibration.sp`, which the job runs at its start. Budgets are set in runs, simulated ns and iterations, because the same deck ran in 0.075 s or 0.125 s back to back on one pinned core; a wall time is read only against the calibration time of the same job. `bin/prodera budget` writes these figures for each job kind to `reports/budget.md`. In the build of the CI sample at commit ad9f35c (`make -j8 ci-sample` from an empty cache) one Monte Carlo sample of sg13g2_dfrbp_1 took 216 runs, 513 simulated ns and 186,556 transient iterations, against 240 runs, 671 ns and 229,160 iterations in the review run of commit 6a2df55 and a budget of 470 ns and 160,000 iterations, and a constraint draw took 9.22 runs against a budget of 8 (8.98 for the draws that start at a predicted threshold, 11.4 for the calibration draws). Both budgets stand in `signoff/pending` with what costs them.
 
-The checks that read lists fail on an empty or missing one: the seed check fails when a model has no table, when a compared table is missing on either side or when nothing is compared, the Liberty writer refuses a cell with no timing group, a missing seed-check record stops the writer, and a row of `signoff/pending` needs its reason on the same line as its key.
+The checks that read lists fail on an empty or missing one: the seed check fails when a model has no table, when a compared table is missing on either side or when nothing is compared, the Liberty writer refuses a cell with no timing group, a cell without a committed seed check report is not written, and a row of `signoff/pending` needs its reason on the same line as its key.
 
 ## Layout
 
