@@ -102,6 +102,28 @@ test index-read-11 {a pair without its second index fails} -body {
     refused [lsearch -all -inline -not -exact [small] "index 0 2 0.05 0.15"]
 } -cleanup clean -match glob -result {1 INDEX {*pair 0 lacks an index}}
 
+test index-read-13 {a trace is kept by quantity and grid point} -body {
+    set entry [dict get [::prodera::char::read_index [index_text [concat [small] \
+        [list "trace 0 c.D.hold_rising.fall 0.2 0.15 {-0.0045 0 -0.002} {-0.005 1 0.001}"]]]] 0]
+    list [dict get $entry traces c.D.hold_rising.fall {0.2 0.15}] [dict keys [dict get $entry traces]]
+} -cleanup clean -result {{{-0.0045 0 -0.002} {-0.005 1 0.001}} c.D.hold_rising.fall}
+
+test index-read-14 {a trace off the grid, of no quantity, of one probe or garbled fails} -body {
+    set cases [list "trace 0 c.D.hold_rising.fall 0.3 0.15 {-0.0045 0 -0.002} {-0.005 1 0.001}" \
+        "trace 0 c.D.other.rise 0.2 0.15 {-0.0045 0 -0.002} {-0.005 1 0.001}" \
+        "trace 0 c.D.hold_rising.fall 0.2 0.15 {-0.005 1 0.001}" \
+        "trace 0 c.D.hold_rising.fall 0.2 0.15 {-0.0045 maybe -0.002} {-0.005 1 0.001}"]
+    lmap line $cases {
+        lassign [refused [concat [small] [list $line]]] status code message
+        list $status $code [regexp {off the grid|but no rows|is no trace} $message]
+    }
+} -cleanup clean -result {{1 INDEX 1} {1 INDEX 1} {1 INDEX 1} {1 INDEX 1}}
+
+test index-read-15 {a trace given twice fails} -body {
+    set line "trace 0 c.D.hold_rising.fall 0.2 0.15 {-0.0045 0 -0.002} {-0.005 1 0.001}"
+    refused [concat [small] [list $line $line]]
+} -cleanup clean -match glob -result {1 INDEX {*gives the trace of c.D.hold_rising.fall at 0.2, 0.15 again}}
+
 test index-read-12 {a point off the grid has no committed value} -body {
     set entry [dict get [::prodera::char::read_index [index_text [small]]] 0]
     list [catch {::prodera::char::Committed $entry c.D.hold_rising.fall 0.3 0.05} message] $message
@@ -169,17 +191,37 @@ test index-grid-1 {a grid point whose committed value holds gets it back from tw
     set point [list [lindex [dict get $entry index1] 3] [lindex [dict get $entry index2] 2]]
     try {
         ::prodera::char::GridPoints $session $cell $context $pair $load $entry [list $point]
+        set steps [dict get [::prodera::ngspice::cost $session] runs]
+    } finally {
+        ::prodera::ngspice::stop $session
+    }
+    set results $::prodera::char::results
+    list $steps {*}[lmap member [::prodera::char::members $pair] {
+        set name [lindex $member 0]
+        list [expr {[dict get $results [::prodera::char::at $name {*}$point]] == [::prodera::char::Committed $entry $name {*}$point]}] \
+            [llength [dict get $results [::prodera::char::at trace.$name {*}$point]]] \
+            [dict exists $results [::prodera::char::at full.$name {*}$point]]
+    }]
+} -cleanup clean -result {5 {1 2 0} {1 2 0}}
+
+test index-grid-3 {a confirmed point of the sigma grid keeps the refinement's trace} -body {
+    lassign [flop] session cell context load
+    set ::prodera::char::results [dict create]
+    set entry [pair0 $committed_index]
+    set pair [lindex [::prodera::char::pairs $cell] 0]
+    set point [list [lindex [dict get $entry index1] end] [lindex [dict get $entry index2] 0]]
+    try {
+        ::prodera::char::GridPoints $session $cell $context $pair $load $entry [list $point]
     } finally {
         ::prodera::ngspice::stop $session
     }
     set results $::prodera::char::results
     lmap member [::prodera::char::members $pair] {
         set name [lindex $member 0]
-        list [expr {[dict get $results [::prodera::char::at $name {*}$point]] == [::prodera::char::Committed $entry $name {*}$point]}] \
-            [llength [dict get $results [::prodera::char::at trace.$name {*}$point]]] \
-            [dict exists $results [::prodera::char::at full.$name {*}$point]]
+        set trace [dict get $results [::prodera::char::at trace.$name {*}$point]]
+        list [expr {$trace eq [dict get $entry traces $name $point]}] [expr {[llength $trace] > 2}]
     }
-} -cleanup clean -result {{1 2 0} {1 2 0}}
+} -cleanup clean -result {{1 1} {1 1}}
 
 test index-grid-2 {a committed value moved by three tolerances gets a full search that finds it again} -body {
     lassign [flop] session cell context load
