@@ -119,34 +119,43 @@ A row whose part is not built yet names its pending row in
        its 872 midpoints would repeat about 80 % of the 65.1 job-minutes of
        the refinement.
      - high
-     - ``make refine`` writes ``cells/index/CELL.CORNER.tcl``. A build
+     - ``make refine`` writes ``cells/index/CELL.CORNER.tcl`` with every
+       grid value and the refinement's traces at the sigma grid. A build
        probes each grid point's committed value and one nominal tolerance
        below it, which give the committed value back in two runs where it
-       holds, and searches in full only where they do not straddle. The
-       issue asked for probes half a tolerance below and above it. The
-       committed value is the least passing separation, with the limit
-       somewhere in the tolerance below it, so those probes would return
-       the upper one, 0.25 ps above the committed value, at every point
-       where they straddle; in the traces of the refinement of
-       sg13g2_dfrbp_1 the lower one would also pass, and send the point to
-       a full search, at 19 of the 648 grid values. Midpoints are checked by
-       two probes; ``make check`` checks 360 of the 872 (the first and last
-       intervals of both axes and one in four of the rest), ``make release``
-       the rest. Each checked midpoint keeps a reference run of its own: a
-       reference interpolated from the grid, as the issue asked, is off by
-       up to 1.7 ps bilinear (230 of the 385 midpoints of pair 0 more than
-       0.1 ps off, 304 of 487 of pair 1, from the direct references of the
-       refinement) and by up to 0.31 ps with a cubic along the clock axis.
-       With it, the midpoint checks at the fresh index of sg13g2_dfrbp_1
-       stopped at 37 of the 582 midpoints they reached (all of pair 0, the
-       listed ones of pair 1), all hold midpoints whose checks with a direct
-       reference had passed in the refinement.
+       holds, and searches in full only where they do not straddle; a
+       confirmed sigma-grid point keeps the refinement's trace for the
+       draws, since a trace of the two probes alone cost 9.81 runs a draw
+       against 9.22 (commit 294caa9). The issue asked for probes half a
+       tolerance below and above the committed value. That value is the
+       least passing separation, with the limit somewhere in the tolerance
+       below it, so those probes would return the upper one, 0.25 ps above
+       the committed value, wherever they straddle; in the traces of the
+       refinement of sg13g2_dfrbp_1 the lower one would also pass, and send
+       the point to a full search, at 19 of the 648 grid values. Midpoints
+       are checked by two probes; ``make check`` checks 360 of the 872 of
+       sg13g2_dfrbp_1 (the first and last intervals of both axes and one in
+       four of the rest), ``make release`` the rest. A midpoint that does
+       not straddle is searched in full, as in the refinement, and stops the
+       build only when its value lies outside the midpoint rule by more than
+       the search tolerance. Each checked midpoint keeps a reference run of
+       its own: a reference interpolated from the grid, as the issue asked,
+       is off by up to 1.7 ps bilinear (230 of the 385 midpoints of pair 0
+       more than 0.1 ps off, 304 of 487 of pair 1, against the direct
+       references of the refinement) and by up to 0.31 ps with a cubic along
+       the clock axis. With it, the midpoint checks at the fresh index of
+       sg13g2_dfrbp_1 stopped at 37 of the 582 midpoints they reached (all
+       of pair 0, the listed ones of pair 1), all hold midpoints whose checks
+       with a direct reference had passed in the refinement.
      - ``tests/index.test`` (index-grid-1: two probes give the committed
        value back; index-grid-2: a value moved by three tolerances gets a
-       full search; index-reference-1: interpolated references against
-       direct runs at four midpoints, a listed miss; index-stale-1: a row removed stops the
-       midpoint check and asks for ``make refine``; the reader and the list);
-       RUN20
+       full search; index-grid-3: the refinement's trace kept;
+       index-reference-1: interpolated references against direct runs at
+       four midpoints, a listed miss; index-stale-1: a row removed stops the
+       midpoint check and asks for ``make refine``; the reader and the
+       list). The build of the four cells with every midpoint at commit
+       294caa9 (README, How the tables are made); the nominal constraint
+       tables of sg13g2_dfrbp_1 in ``reports/budget.md``.
    * - 21
      - ``make check`` cannot fit 60 minutes on two cores (review finding
        21): seed set A at its budget, seed set B of the delay and transition

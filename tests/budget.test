@@ -197,7 +197,8 @@ test budget-job-3 {a failing calibration fails the job before its session} -setu
 } -result {{PRODERA CALIBRATION} 0 0 {}}
 
 # A copy of the project's code in a git clone of its own, with the logs of
-# a measured make check
+# a measured make check (tests/cases/budget-time.txt and budget-memory.txt
+# are those of commit 20e9ab5 on two cores)
 proc project {} {
     set root [scratch]
     set project [file dirname $::prodera_tests]
@@ -205,8 +206,8 @@ proc project {} {
         file copy [file join $project $folder] [file join $root $folder]
     }
     file mkdir [file join $root reports]
-    foreach name {make-check-time.txt make-check-memory.txt} {
-        file copy [file join $project reports $name] [file join $root $name]
+    foreach {name case} {make-check-time.txt budget-time.txt make-check-memory.txt budget-memory.txt} {
+        file copy [file join $::prodera_tests cases $case] [file join $root $name]
     }
     spill [file join $root make-check-times.txt] [join {
         "1500.00 tclsh bin/prodera sample sg13g2_dfrbp_1 typ_1p20V_25C A 0 5"

@@ -155,10 +155,16 @@ proc ::prodera::model::build {name corner set fits {kinds all}} {
     # Note how each index was refined
     dict for {key nominal} $nominals {
         set kind [lindex [split $key _] 0]
+        set checked [Checked $nominal]
+        if {[dict exists $nominal $kind.full]} {
+            dict lappend model notes [format "%s index: %d by %d, committed; %d midpoints checked, %d grid values searched in full" \
+                [string map {_ " pair "} $key] [llength [lindex [dict get $indexes $key] 0]] \
+                [llength [lindex [dict get $indexes $key] 1]] $checked [dict get $nominal $kind.full]]
+            continue
+        }
         set note [format "%s index: %d by %d after %d rounds" \
             [string map {_ " pair "} $key] [llength [lindex [dict get $indexes $key] 0]] \
             [llength [lindex [dict get $indexes $key] 1]] [dict get $nominal $kind.rounds]]
-        set checked [Checked $nominal]
         if {$checked} {
             append note ", $checked midpoints checked by two probes"
         }

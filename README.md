@@ -27,6 +27,18 @@ make -j8
 
 The result is two libraries a corner, merged from the single-cell files in `build/liberty/CORNER/`: `build/liberty/prodera_CORNER.lib` holds the CI sample (sg13g2_inv_1 and sg13g2_dfrbp_1), which `make check` builds and signs off, and `build/liberty/release/prodera_CORNER.lib` holds every characterised cell, which the release configuration `signoff/prodera.toml` signs off (`make release`). Each cell also gets a short report in `build/char/CORNER/CELL.A.md` with the chi-square of each sigma fit, the largest standard error of the fitted sigma and the largest mean shift.
 
+The setup and hold tables are measured at the committed constraint index of each cell and corner, `cells/index/CELL.CORNER.tcl`. When a change to a cell description or to the measurement code moves setup or hold, the build stops at a midpoint and asks for a new index. Refine it and commit the files it writes with:
+
+```
+make -j8 refine
+```
+
+Before a release, run seed set B on every table and commit the reports it writes under `reports/CORNER/`:
+
+```
+make -j8 seed-check
+```
+
 To run the tests, build the CI sample from scratch and sign it off, run:
 
 ```
@@ -78,7 +90,7 @@ prodera characterises the `ihp-sg13g2` kit only. The Makefile sets `PDK=ihp-sg13
 
 Only the typical corner, typ_1p20V_25C (mos_tt, 1.20 V, 25 C), is built so far. sg13g2_slgcp_1 and sg13g2_sdfbbp_1 have two or three constrained pins of one timing type, so every result name, start key and gate record carries the constrained pin and any `when` (`c.GATE.setup_rising.rise`, `c.SCD.hold_rising.fall`); before that, the GATE and SCE results of the clock gate overwrote each other. sg13g2_sdfbbp_1 (CLK to Q and Q_N in both scan modes, written with `when` and `sdf_cond` on SCE, and the setup and hold of D, SCD and SCE) was characterised at commit ad9f35c but is left out of the release library: the sign-off's own simulation of its SCE hold at one point fails 13.3 ps above the table, because the cell description sensitises each SCE edge with one data polarity only, while the table must hold the worse of both (see `signoff/pending`). The clear, preset, recovery, removal and min_pulse_width arcs, the scan flip-flop's `test_cell` group and the other cells and corners of the specification stand in `signoff/pending` with their reasons.
 
-The committed library `liberty/prodera_typ_1p20V_25C.lib` was built at commit ad9f35c by `make -j8 ci-sample` from an empty cache, and `signoff run signoff/prodera-ci.toml -v` on it at commit 4d83212 ended with SIGNOFF PASS. Against the library of commit 6a2df55, built with the same seeds before the decided windows and the predicted searches, no sigma entry moved by more than 0.081 ps and no nominal setup or hold by more than 0.379 ps, less than the nominal search tolerance; the delay tables are the same. The seed check of every table (`reports/typ_1p20V_25C/sg13g2_dfrbp_1.seed.md`) was made on the samples of commit 67da1ed and was not run again. The sign-off run found these figures:
+The committed library `liberty/prodera_typ_1p20V_25C.lib` was built at commit ad9f35c by `make -j8 ci-sample` from an empty cache, and `signoff run signoff/prodera-ci.toml -v` on it at commit 4d83212 ended with SIGNOFF PASS. Against the library of commit 6a2df55, built with the same seeds before the decided windows and the predicted searches, no sigma entry moved by more than 0.081 ps and no nominal setup or hold by more than 0.379 ps, less than the nominal search tolerance; the delay tables are the same. `make -j8 ci-sample seed-check-typ_1p20V_25C-sg13g2_dfrbp_1` from an empty cache at commit 09d8485, which measures setup and hold at the committed index, wrote a library equal to it in every value, so the file stands as it was written (its header names commit ad9f35c); the seed check of every table of sg13g2_dfrbp_1 (`reports/typ_1p20V_25C/sg13g2_dfrbp_1.seed.md`) is that run's. The sign-off run of commit 4d83212 found these figures:
 
 | figure | value |
 |---|---|
@@ -104,6 +116,8 @@ A latch's setup and hold are taken against the closing edge of its enable (sg13g
 Every setup and hold value is the least passing separation that a search tried, with a failing one at most the search tolerance below it (0.5 ps nominal, 1 ps in a Monte Carlo sample), so a value never lies on the failing side. A search estimates the zero of its margin (the time left to 1.1 times the reference delay) and aims each probe either half a tolerance below the estimate, where it should fail, or a tenth of a tolerance above it, where it should pass and close the bracket. The constraint refinement checks a midpoint by two probes, at the interpolated value plus and minus the refinement bound. A pass at the upper probe and a fail at the lower one prove the midpoint within the bound, and only a midpoint that does not straddle gets a full search. The refinement of each setup and hold pair runs in ten stages (the grid points or the midpoint checks of one round each), every stage in two jobs, so that no job runs long.
 
 Every build but `make refine` measures the nominal setup and hold tables afresh at the committed index. A grid point's committed value is the least passing separation that the refinement found, so the limit lies within one nominal tolerance below it: the build probes the committed value, which must pass, and the value one tolerance below, which must fail, and these two runs give the committed value back. Where they do not, a full search goes on from both probes, and the point counts as a full search in the results (`constraint.full`). The midpoints are then checked by their two probes against the new grid, each with a reference run of its own, so a midpoint costs five runs. A reference interpolated from the grid would save one of them, but bilinear interpolation puts it up to 1.7 ps off the direct run (230 of the 385 midpoints of pair 0 of sg13g2_dfrbp_1 more than 0.1 ps off), and near a slow-data hold, where the margin moves only 0.12 ps a ps of separation, that moves the limit by about nine times as much. `make check` checks a fixed list: every midpoint in the first or the last interval of either axis and one in four of the others, in order of data and clock transition (163 of the 385 midpoints of a 12 by 12 index). `make release` checks the rest, and `make refine` checks them all. A midpoint that does not straddle its two probes gets a full search, as in the refinement, because the bound of the two probes is taken from the estimate and is a little tighter than the midpoint rule on the direct value (sg13g2_dfrbp_1 hold_rising fall_constraint at 1.0763 and 2.5074 ns lies 1.241 ps below the grid's estimate, right at the probes' bound, so its lower probe passes, while the rule allows 1.303 ps). A direct value outside the midpoint rule by more than the nominal search tolerance stops the build with the midpoint's name and asks for `make refine`, since the cell or the code no longer matches the committed index. The tolerance is added because two searches of one point may return values up to a tolerance apart and the refinement judged its own searches: without it, nine midpoints that the refinement had passed at the edge of the rule (eight of sg13g2_dlhrq_1, one of sg13g2_slgcp_1) stopped the build less than 0.01 ps outside it, each searched value lying exactly at its lower probe. Each pair is measured in two grid jobs, two midpoint jobs and a job that gathers them.
+
+The committed indexes of sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dlhrq_1 and sg13g2_slgcp_1 at typ_1p20V_25C were refined by `make` with the code of commit 25fa07c, whose refinement jobs are those of `make refine` under their earlier name, and written by `bin/prodera index` at commit 529554e. Their indexes are those of the committed libraries. A build of all four with the code of commit 294caa9, every midpoint checked (the listed ones and the rest), gave back every grid value of sg13g2_dfrbp_1, sg13g2_dfrbp_2 and sg13g2_dlhrq_1 from its two probes. Eight grid values of sg13g2_slgcp_1 went to a full search, which found each 0.5 ps below its committed value, because the clock gate's criterion is not monotonic that close to its limit: at GATE setup_rising rise, 0.0576 and 0.88968 ns, the refinement's probe at 75.85 ps failed, while the build's probe at 75.76 ps passes. Of the 9,046 quantity checks at midpoints, 13 did not straddle their two probes and were searched in full (one of sg13g2_dfrbp_1, one of sg13g2_dfrbp_2, nine of sg13g2_dlhrq_1, two of sg13g2_slgcp_1), and every one met the midpoint rule within the search tolerance.
 
 A Monte Carlo draw of a setup and hold pair is one reference run at a 2 ns separation and the two searches that share it. The reference run of a flip-flop also records when every node of the cell first crosses 50 % after the start of the data ramp and after the start of the clock ramp. Samples 10 to 19 of seed set A are the calibration samples: their searches start at the nominal threshold, and every other draw of the point, in seed set A or B, starts at a threshold predicted from its own crossings. The prediction is a least-squares fit of the calibration draws' threshold shifts to one crossing, or to one crossing after the data edge and one after the clock edge, whichever model has the least leave-one-out residual (the mean shift alone is a model too). The first probe goes to the predicted threshold, and a probe without a margin strides by twice the residual. Later probes are placed by the nominal margin slope and by the shape of the nominal margin, taken as shifted by the draw, and every search still ends only on a passing and a failing probe at most the sample tolerance apart. The prediction places probes only, so a poor one costs runs and never a value. `make draws-report` searches 40 draws of sg13g2_dfrbp_1 (samples 0 to 9 of seed set A, which are not calibration samples, setup and hold at the smallest and the largest transitions) both this way and by a full search at a 0.1 ps tolerance, and writes `reports/draws.md` with every draw's difference and the sigma of each point's 10 draws by either search. The two sigmas of a point must agree within 3 %. `make check` searches 8 of these draws both ways again and fails when a pair differs by more than the sample tolerance. It also searches the 10 draws of hold fall at the smallest transitions both ways and fails unless their two sigmas agree within 3 %, because a search that errs toward each draw's deviation keeps every pair within the tolerance and still moves sigma (a planted bias of that kind in `tests/draws.test` moves the 1.870 ps sigma to 2.357 ps).
 
