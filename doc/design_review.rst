@@ -170,7 +170,11 @@ A row whose part is not built yet names its pending row in
        check holds the CI sample within 1 % or 0.5 ps of the committed
        library. ``make TIMED=...`` times every recipe command, and
        ``bin/prodera budget`` sums them into the parts of ``make check``.
-     - RUN21
+     - ``make check`` from an empty cache on two cores (``taskset -c 0,1``,
+       otherwise idle) at commit a68783e: 35:24 and 68.6 job-minutes, seed
+       set A 55.1, the nominal constraint tables at the committed index 7.5
+       (``reports/budget.md``); ``tests/budget.test`` (budget-parts-1 to 3),
+       ``tests/written.test`` (written-9 to 11)
    * - R2-1
      - Clock-gate hold search accepts a clock pulse that is cut short
        (second review, case 1): an enabled gate whose GATE falls before the

@@ -162,6 +162,20 @@ Results are cached in `build/cache/`, keyed by the SHA-256 of the deck, every fi
 
 Every job also writes `cost.txt` in its run folder and stores it in the cache: its transient runs, their simulated ns, its transient Newton iterations (ngspice's `rusage traniter`, read before and after every transient, since `reset` and `mc_source` restart the counter), its wall time and the time of the fixed calibration deck `decks/calibration.sp`, which the job runs at its start. Budgets are set in runs, simulated ns and iterations, because the same deck ran in 0.075 s or 0.125 s back to back on one pinned core; a wall time is read only against the calibration time of the same job. `bin/prodera budget` writes these figures for each job kind to `reports/budget.md`. In the build of the CI sample at commit ad9f35c (`make -j8 ci-sample` from an empty cache) one Monte Carlo sample of sg13g2_dfrbp_1 took 216 runs, 513 simulated ns and 186,556 transient iterations, against 240 runs, 671 ns and 229,160 iterations in the review run of commit 6a2df55 and a budget of 470 ns and 160,000 iterations, and a constraint draw took 9.22 runs against a budget of 8 (8.98 for the draws that start at a predicted threshold, 11.4 for the calibration draws). Both budgets stand in `signoff/pending` with what costs them.
 
+`make check` from an empty cache, pinned to two cores (`taskset -c 0,1`) on an otherwise idle machine, took 35:24 at commit a68783e against the specification's 60 minutes, with a peak of 1.76 GiB summed over its processes. Run as `make check TIMED="/usr/bin/time -a -o FILE -f '%e %C'"`, make puts the timer before every recipe command, and `bin/prodera budget` sums the times into the parts of `make check` (`reports/budget.md`, whose logs are `reports/make-check-time.txt`, `reports/make-check-memory.txt` and `reports/make-check-times.txt`):
+
+| part | job-minutes at commit a68783e | the design's estimate |
+|---|---|---|
+| sg13g2_dfrbp_1 seed set A | 55.1 | 80 |
+| sg13g2_inv_1, both nominal delay tables and the conditioning runs | 3.7 | 10 |
+| nominal constraint tables of sg13g2_dfrbp_1 at the committed index, the listed midpoints checked | 7.5 (budget 20) | 20 |
+| off-grid gate, search comparison, hand checks, unit tests | 1.2 | 10 |
+| `signoff run` with the 300-sample bench | 1.2 | 5 |
+| fit, Liberty file and merge of sg13g2_dfrbp_1 | 0.0 | |
+| total | 68.6 | 125 |
+
+The refinement of the constraint index, which every build repeated before, cost 65.1 job-minutes at commit 7bd70ba, and seed set B of the delay points 34.4.
+
 The checks that read lists fail on an empty or missing one: the seed check fails when a model has no table, when a compared table is missing on either side or when nothing is compared, the Liberty writer refuses a cell with no timing group, a cell without a committed seed check report is not written, and a row of `signoff/pending` needs its reason on the same line as its key.
 
 ## Layout
