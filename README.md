@@ -174,7 +174,7 @@ Every job also writes `cost.txt` in its run folder and stores it in the cache: i
 | fit, Liberty file and merge of sg13g2_dfrbp_1 | 0.0 | |
 | total | 68.6 | 125 |
 
-The refinement of the constraint index, which every build repeated before, cost 65.1 job-minutes at commit 7bd70ba, and seed set B of the delay points 34.4.
+Before, every build repeated the refinement of the constraint index (65.1 job-minutes at commit 7bd70ba) and seed set B of the delay points (34.4 job-minutes at commit 20e9ab5).
 
 The checks that read lists fail on an empty or missing one: the seed check fails when a model has no table, when a compared table is missing on either side or when nothing is compared, the Liberty writer refuses a cell with no timing group, a cell without a committed seed check report is not written, and a row of `signoff/pending` needs its reason on the same line as its key.
 
