@@ -447,6 +447,24 @@ proc ::prodera::char::constraint_start {corner} {
     return [lsort -real -unique [concat [dict get $template index_1] {0.0966 0.174 0.3294}]]
 }
 
+# Results of the run folders of earlier jobs: {results digest}
+proc ::prodera::char::Gathered {corner name tags} {
+    set inherited [dict create]
+    foreach tag $tags {
+        set inherited [dict merge $inherited [read_results [file join [folder $corner $name $tag] results.txt]]]
+    }
+    return [list $inherited [::prodera::cache::text_hash [join [lsort [lmap {key value} $inherited {list $key $value}]] \n]]]
+}
+
+# Setup and hold pair of a cell by its number
+proc ::prodera::char::Pair {cell number} {
+    set pairs [pairs $cell]
+    if {![string is integer -strict $number] || $number < 0 || $number >= [llength $pairs]} {
+        return -code error -errorcode {PRODERA INPUT} "[dict get $cell name] has constraint pairs 0 to [expr {[llength $pairs] - 1}], not $number"
+    }
+    return [lindex $pairs $number]
+}
+
 # Refinement job of one setup and hold pair, or of one stage of it
 #
 # Each pair refines its own index, and the setup and hold of a pair share
@@ -460,10 +478,7 @@ proc ::prodera::char::refine_constraint {name corner number {stage ""} {slice ""
     variable search
     variable stages
     set cell [conditioned [::prodera::measure::cell $name] $corner]
-    set pairs [pairs $cell]
-    if {![string is integer -strict $number] || $number < 0 || $number >= [llength $pairs]} {
-        return -code error -errorcode {PRODERA INPUT} "$name has constraint pairs 0 to [expr {[llength $pairs] - 1}], not $number"
-    }
+    set pair [Pair $cell $number]
     set count [dict get $stages count]
     set slices [dict get $stages slices]
     if {$stage ne "" && (![string is integer -strict $stage] || $stage < 1 || $stage > $count
@@ -476,21 +491,20 @@ proc ::prodera::char::refine_constraint {name corner number {stage ""} {slice ""
 
     # Gather the results of the earlier stages
     set last [expr {$stage eq "" ? $count : $stage - 1}]
-    set inherited [dict create]
+    set tags {}
     for {set earlier 1} {$earlier <= $last} {incr earlier} {
         for {set part 0} {$part < $slices} {incr part} {
-            set inherited [dict merge $inherited [read_results \
-                [file join [folder $corner $name refine-constraint-$number-s$earlier-$part] results.txt]]]
+            lappend tags refine-constraint-$number-s$earlier-$part
         }
     }
-    set digest [::prodera::cache::text_hash [join [lsort [lmap {key value} $inherited {list $key $value}]] \n]]
+    lassign [Gathered $corner $name $tags] inherited digest
 
     set plan [list refine constraint $name $corner pair $number index $start load $load refine $refine \
         search $search stage $stage slice $slice slices $slices inherited $digest]
     set section [dict get [::prodera::kit::corner $corner] section]
     set tag refine-constraint-$number[expr {$stage eq "" ? "" : "-s$stage-$slice"}]
     return [job [folder $corner $name $tag] $cell $corner $section $plan \
-        [list ::prodera::char::RefineConstraint $cell $corner [lindex $pairs $number] $start $load $stage $slice] \
+        [list ::prodera::char::RefineConstraint $cell $corner $pair $start $load $stage $slice] \
         $inherited 0 [expr {$stage ne ""}]]
 }
 
@@ -745,7 +759,7 @@ proc ::prodera::char::committed {cell corner number} {
     return $entry
 }
 
-# Midpoints of an index, in the order of the refinement: {x y}
+# Midpoints of an index, {x y} in order of data and then clock transition
 proc ::prodera::char::midpoints {index1 index2} {
     set middles1 [::prodera::table::Midpoints $index1 index1]
     set middles2 [::prodera::table::Midpoints $index2 index2]
@@ -773,14 +787,14 @@ proc ::prodera::char::midpoint_list {index1 index2} {
     variable build
     set middles1 [::prodera::table::Midpoints $index1 index1]
     set middles2 [::prodera::table::Midpoints $index2 index2]
-    set ends [list [lindex $middles1 0] [lindex $middles1 end]]
+    set ends1 [list [lindex $middles1 0] [lindex $middles1 end]]
     set ends2 [list [lindex $middles2 0] [lindex $middles2 end]]
     set listed {}
     set rest {}
     set count 0
     foreach point [midpoints $index1 $index2] {
         lassign $point x y
-        if {$x in $ends || $y in $ends2} {
+        if {$x in $ends1 || $y in $ends2} {
             lappend listed $point
         } elseif {$count % [dict get $build share] == 0} {
             lappend listed $point
@@ -804,33 +818,22 @@ proc ::prodera::char::nominal_constraint {name corner number {part ""} {slice ""
     variable search
     variable build
     set cell [conditioned [::prodera::measure::cell $name] $corner]
-    set pairs [pairs $cell]
-    if {![string is integer -strict $number] || $number < 0 || $number >= [llength $pairs]} {
-        return -code error -errorcode {PRODERA INPUT} "$name has constraint pairs 0 to [expr {[llength $pairs] - 1}], not $number"
-    }
+    set pair [Pair $cell $number]
     set slices [dict get $build slices]
     if {$part ni {"" grid midpoints rest} || ($part ne "" && (![string is integer -strict $slice] || $slice < 0 || $slice >= $slices))} {
         return -code error -errorcode {PRODERA INPUT} "a nominal constraint part is grid, midpoints or rest with a slice from 0 to [expr {$slices - 1}], not \"$part\" \"$slice\""
     }
-    set pair [lindex $pairs $number]
     set entry [committed $cell $corner $number]
     set load [lindex [dict get [::prodera::kit::template $corner TIMING_DELAY_7x7ds1] index_2] 0]
 
     # Gather the grid for the midpoints, and everything for the pair
-    set inherited [dict create]
-    if {$part ne "grid"} {
-        for {set part0 0} {$part0 < $slices} {incr part0} {
-            set inherited [dict merge $inherited [read_results \
-                [file join [folder $corner $name nominal-constraint-$number-grid-$part0] results.txt]]]
+    set tags {}
+    foreach kind [expr {$part eq "grid" ? {} : $part eq "" ? {grid midpoints} : {grid}}] {
+        for {set each 0} {$each < $slices} {incr each} {
+            lappend tags nominal-constraint-$number-$kind-$each
         }
     }
-    if {$part eq ""} {
-        for {set part0 0} {$part0 < $slices} {incr part0} {
-            set inherited [dict merge $inherited [read_results \
-                [file join [folder $corner $name nominal-constraint-$number-midpoints-$part0] results.txt]]]
-        }
-    }
-    set digest [::prodera::cache::text_hash [join [lsort [lmap {key value} $inherited {list $key $value}]] \n]]
+    lassign [Gathered $corner $name $tags] inherited digest
     set plan [list nominal constraint $name $corner pair $number load $load refine $refine search $search \
         build $build part $part slice $slice inherited $digest]
     set section [dict get [::prodera::kit::corner $corner] section]
