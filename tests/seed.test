@@ -170,4 +170,36 @@ test seed-check-8 {a garbled model fails} -body {
         [lindex [failure {::prodera::seed::check $a [dict replace $a name sg13g2_dfrbp_1] delay}] 0]
 } -result {{PRODERA SEED} {PRODERA SEED}}
 
+# Test the chance limit and the expected number of false misses
+puts "seed: chance"
+
+# A check result of a compared table with a chance
+proc checked {table chance} {
+    dict create label "sg13g2_inv_1 A to Y combinational $table" table $table arc 0 kind delay \
+        entries 4 failed 0 chance $chance
+}
+
+test seed-over-1 {a chance just past 2 % is over the limit, one at it or just under is not, in both orders} -body {
+    set past [checked cell_rise 0.0201]
+    set at [checked cell_fall 0.02]
+    set under [checked rise_transition 0.0199]
+    list [lmap result [::prodera::seed::over [list $past $at $under]] {dict get $result table}] \
+        [lmap result [::prodera::seed::over [list $under $at $past]] {dict get $result table}]
+} -result {cell_rise cell_rise}
+
+test seed-over-2 {a result whose comparison could not run is left to the misses} -body {
+    ::prodera::seed::over [list [dict create label x table cell_rise arc 0 kind delay error "seed set B left it out"]]
+} -result {}
+
+test seed-over-3 {a missing or garbled chance fails} -body {
+    list [lindex [failure {::prodera::seed::over [list [dict remove [checked cell_rise 0.5] chance]]}] 0] \
+        [lindex [failure {::prodera::seed::over [list [checked cell_rise many]]}] 0] \
+        [lindex [failure {::prodera::seed::over [list [checked cell_rise 1.5]]}] 0]
+} -result {{PRODERA SEED} {PRODERA SEED} {PRODERA SEED}}
+
+test seed-expected-1 {the expected number of false misses is the sum of the chances} -body {
+    format %.4f [::prodera::seed::expected [list [checked cell_rise 0.145] [checked cell_fall 0.0201] \
+        [dict create label x table rise_transition arc 0 kind delay error "left out"]]]
+} -result 0.1651
+
 cleanupTests

@@ -164,4 +164,39 @@ test written-13 {seed-check of models without tables fails and leaves no report}
     list $status $output [file exists [file join $folder sg13g2_inv_1.seed.md]]
 } -cleanup clean -result {1 {prodera: the model of seed set A of sg13g2_inv_1 holds no table} 0}
 
+# Models of the inverter with equal point-by-point sigma tables, whose
+# predicted chance of a false fail is 14.5 % each (seed-compare-7)
+proc chance_models {root} {
+    set folder [file join $root build char typ_1p20V_25C]
+    set rows {{0.002 0.010} {0.006 0.030}}
+    set variance [lmap row $rows {lmap value $row {expr {$value * $value}}}]
+    set fit [dict create form points index1 {0.0186 2.5074} index2 {0.001 0.3} variance $variance \
+        samples 100 accepted 1 chi2 "" limit "" dof ""]
+    set tables [lmap name {cell_rise cell_fall} {dict create kind delay arc 0 index delay table $name sigma $rows fit $fit}]
+    foreach set {A B} {
+        ::prodera::model::save [dict create name sg13g2_inv_1 set $set samples 100 base 1 \
+            indexes {delay {{0.0186 2.5074} {0.001 0.3}}} tables $tables failed {}] \
+            [file join $folder sg13g2_inv_1.$set.tcl]
+    }
+    return $folder
+}
+
+test written-14 {a table over the 2 % chance that is not on the pending list fails the seed check} -body {
+    set root [project sg13g2_inv_1 "prodera-plan:chance/sg13g2_inv_1/A-Y-combinational/cell_rise   a test row"]
+    set folder [chance_models $root]
+    lassign [prodera $root seed-check typ_1p20V_25C sg13g2_inv_1 delay] status output
+    list $status [regexp -all {FAIL prodera-plan:chance/} $output] \
+        [string match "*FAIL prodera-plan:chance/sg13g2_inv_1/A-Y-combinational/cell_fall: the predicted chance of a false fail, 14.5 %, is over 2 %*" $output] \
+        [string match "*2 of 2 tables with a predicted chance of a false fail over 2 %; the expected number of false misses, the sum of the chances, is 0.29.*" $output]
+} -cleanup clean -result {1 1 1 1}
+
+test written-15 {with both tables on the pending list the seed check passes and writes its report} -body {
+    set root [project sg13g2_inv_1 [join {
+        "prodera-plan:chance/sg13g2_inv_1/A-Y-combinational/cell_rise   a test row"
+        "prodera-plan:chance/sg13g2_inv_1/A-Y-combinational/cell_fall   a test row"} \n]]
+    set folder [chance_models $root]
+    lassign [prodera $root seed-check typ_1p20V_25C sg13g2_inv_1 delay] status output
+    list $status [regexp {FAIL} $output] [file exists [file join $folder sg13g2_inv_1.seed.md]]
+} -cleanup clean -result {0 0 1}
+
 cleanupTests

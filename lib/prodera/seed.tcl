@@ -6,6 +6,9 @@ package require prodera::model
 namespace eval ::prodera::seed {
     # Bound of an entry: 20 % of seed set B's value or 0.5 ps, whichever is larger
     variable bound {pct 20.0 abs 0.0005}
+
+    # Greatest predicted chance that a correct table fails the check
+    variable chance 0.02
 }
 
 # Whether a table is of the kinds compared: delay (cell and transition
@@ -195,6 +198,39 @@ proc ::prodera::seed::check {a b kinds} {
 # Key of a table or a failed entry: kind, arc and table
 proc ::prodera::seed::Key {table} {
     return [list [dict get $table kind] [dict get $table arc] [dict get $table table]]
+}
+
+# Results whose predicted chance of a false fail lies over the limit
+#
+# A result without a chance, one whose comparison could not run, is not
+# among them; it is a miss already.
+proc ::prodera::seed::over {results} {
+    variable chance
+    set found {}
+    foreach result $results {
+        if {[dict exists $result error]} {
+            continue
+        }
+        if {![dict exists $result chance] || ![::prodera::stats::finite [dict get $result chance]]
+            || [dict get $result chance] < 0 || [dict get $result chance] > 1} {
+            return -code error -errorcode {PRODERA SEED} "the seed check of [dict get $result label] gives no chance between 0 and 1"
+        }
+        if {[dict get $result chance] > $chance} {
+            lappend found $result
+        }
+    }
+    return $found
+}
+
+# Expected number of false misses: the sum of the chances of the results compared
+proc ::prodera::seed::expected {results} {
+    set sum 0.0
+    foreach result $results {
+        if {[dict exists $result chance]} {
+            set sum [expr {$sum + [dict get $result chance]}]
+        }
+    }
+    return $sum
 }
 
 # Whether a check result is a miss
