@@ -90,7 +90,7 @@ prodera characterises the `ihp-sg13g2` kit only. The Makefile sets `PDK=ihp-sg13
 
 Only the typical corner, typ_1p20V_25C (mos_tt, 1.20 V, 25 C), is built so far. sg13g2_slgcp_1 and sg13g2_sdfbbp_1 have two or three constrained pins of one timing type, so every result name, start key and gate record carries the constrained pin and any `when` (`c.GATE.setup_rising.rise`, `c.SCD.hold_rising.fall`); before that, the GATE and SCE results of the clock gate overwrote each other. sg13g2_sdfbbp_1 (CLK to Q and Q_N in both scan modes, written with `when` and `sdf_cond` on SCE, and the setup and hold of D, SCD and SCE) was characterised at commit ad9f35c but is left out of the release library: the sign-off's own simulation of its SCE hold at one point fails 13.3 ps above the table, because the cell description sensitises each SCE edge with one data polarity only, while the table must hold the worse of both (see `signoff/pending`). The clear, preset, recovery, removal and min_pulse_width arcs, the scan flip-flop's `test_cell` group and the other cells and corners of the specification stand in `signoff/pending` with their reasons.
 
-The committed library `liberty/prodera_typ_1p20V_25C.lib` was built at commit ad9f35c by `make -j8 ci-sample` from an empty cache, and `signoff run signoff/prodera-ci.toml -v` on it at commit 4d83212 ended with SIGNOFF PASS. Against the library of commit 6a2df55, built with the same seeds before the decided windows and the predicted searches, no sigma entry moved by more than 0.081 ps and no nominal setup or hold by more than 0.379 ps, less than the nominal search tolerance; the delay tables are the same. `make -j8 ci-sample seed-check-typ_1p20V_25C-sg13g2_dfrbp_1` from an empty cache at commit 09d8485, which measures setup and hold at the committed index, wrote a library equal to it in every value, so the file stands as it was written (its header names commit ad9f35c); the seed check of every table of sg13g2_dfrbp_1 (`reports/typ_1p20V_25C/sg13g2_dfrbp_1.seed.md`) is that run's. The sign-off run of commit 4d83212 found these figures:
+The committed library `liberty/prodera_typ_1p20V_25C.lib` was built at commit ad9f35c by `make -j8 ci-sample` from an empty cache, and `signoff run signoff/prodera-ci.toml -v` on it at commit 4d83212 ended with SIGNOFF PASS. Against the library of commit 6a2df55, built with the same seeds before the decided windows and the predicted searches, no sigma entry moved by more than 0.081 ps and no nominal setup or hold by more than 0.379 ps, less than the nominal search tolerance; the delay tables are the same. `make -j8 ci-sample seed-check-typ_1p20V_25C-sg13g2_dfrbp_1` from an empty cache at commit 09d8485, which measures setup and hold at the committed index, wrote a library equal to it in every value, so the file stands as it was written (its header names commit ad9f35c); the seed check of every table of sg13g2_dfrbp_1 (`reports/typ_1p20V_25C/sg13g2_dfrbp_1.seed.md`, written again at commit 1595d5a with the expected number of false misses) is on that run's samples. The sign-off run of commit 4d83212 found these figures:
 
 | figure | value |
 |---|---|
@@ -133,7 +133,7 @@ Sigma comes from 100 Monte Carlo samples of the corner's mismatch section (`mos_
 
 ## How the tables are proved
 
-Seed set A writes the library, and seed set B (100 samples from seed base 50000001, so that no seed is shared) is its second run. The seed check holds every entry of each compared `ocv_sigma` table of seed set A to seed set B's fitted value, within 20 % of seed set B's value or 0.5 ps, whichever is larger, and prints for each table its worst entry, the ratio there and the predicted chance that a correct table fails. That chance is taken at the points of the sigma grid from the standard errors of both fits; it is an upper bound for a fitted table and about one half for a transition table, whose sigma is taken point by point, so that a transition table that misses is as likely a chance event as a wrong table until the transition fit exists (`prodera-plan:fit/transition`). A table that misses is written without its `ocv_sigma` group, its nominal table and mean shift standing, and the check fails unless it stands in `signoff/pending` as `prodera-plan:seed/CELL/ARC/TABLE`. The Liberty writer leaves out the sigma of every table on that list, in every build.
+Seed set A writes the library, and seed set B (100 samples from seed base 50000001, so that no seed is shared) is its second run. The seed check holds every entry of each compared `ocv_sigma` table of seed set A to seed set B's fitted value, within 20 % of seed set B's value or 0.5 ps, whichever is larger, and prints for each table its worst entry, the ratio there and the predicted chance that a correct table fails. That chance is taken at the points of the sigma grid from the standard errors of both fits; it is an upper bound for a fitted table and about one half for a transition table, whose sigma is taken point by point, so that a transition table that misses is as likely a chance event as a wrong table until the transition fit exists (`prodera-plan:fit/transition`). A table that misses is written without its `ocv_sigma` group, its nominal table and mean shift standing, and the check fails unless it stands in `signoff/pending` as `prodera-plan:seed/CELL/ARC/TABLE`. The Liberty writer leaves out the sigma of every table on that list, in every build. The design asks that a correct table fail the check with a chance of at most 2 %, so a table that passes with a predicted chance over 2 % must stand in `signoff/pending` as `prodera-plan:chance/CELL/ARC/TABLE` with its chance, and the check fails until it does; its sigma is written. Each report also prints the sum of the chances over its tables, the expected number of false misses (2.73 for the 12 tables of sg13g2_dfrbp_1, 1.05 for the 4 of sg13g2_inv_1). Every transition table (point by point, 36.9 to 64.9 %) and every constraint table checked so far (full quadratic on 3 by 3 points, 11.1 to 16.5 %) lies over 2 %, and so do six delay tables of the release cells (2.3 to 4.8 %).
 
 Seed set B is not part of `make check`. Before a release, `make seed-check` runs it on every table of every cell and corner built and writes `reports/CORNER/CELL.seed.md`, which is committed with the library; the writer refuses a cell that has no such report. Between releases, the `rebuilt` check of `make check` holds every figure of the CI sample's library, sigma included, within 1 % or 0.5 ps of the committed library, whose tables passed the seed check or stand in `signoff/pending`. Seed set B costs as much as seed set A a point, and `make check` has to fit 60 minutes on two cores. The checks run where this table says:
 
@@ -176,7 +176,7 @@ Every job also writes `cost.txt` in its run folder and stores it in the cache: i
 
 Before, every build repeated the refinement of the constraint index (65.1 job-minutes at commit 7bd70ba) and seed set B of the delay points (34.4 job-minutes at commit 20e9ab5).
 
-The checks that read lists fail on an empty or missing one: the seed check fails when a model has no table, when a compared table is missing on either side or when nothing is compared, the Liberty writer refuses a cell with no timing group, a cell without a committed seed check report is not written, and a row of `signoff/pending` needs its reason on the same line as its key.
+The checks that read lists fail on an empty or missing one: the seed check fails when a model has no table, when a compared table is missing on either side, when nothing is compared or when a result has no chance, the Liberty writer refuses a cell with no timing group, a cell without a committed seed check report is not written, and a row of `signoff/pending` needs its reason on the same line as its key.
 
 ## Layout
 
