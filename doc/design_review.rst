@@ -175,6 +175,37 @@ A row whose part is not built yet names its pending row in
        set A 55.1, the nominal constraint tables at the committed index 7.5
        (``reports/budget.md``); ``tests/budget.test`` (budget-parts-1 to 3),
        ``tests/written.test`` (written-9 to 11)
+   * - 22
+     - Nothing tests sigma between the sigma-grid points (review finding
+       22): two variance forms that both pass their chi-square at the grid
+       points can differ by a third between them (29.2 against 39.1 ps on
+       hold_rising rise_constraint at 1.263 ns), and the seed check fits
+       both seed sets with the same form.
+     - high
+     - In part. Every fit is evaluated at each point of the index, and a
+       fitted variance that is zero or negative there fails the table. No
+       new form is built yet, so no 1,000-sample run off the sigma grid
+       holds one, and the two sigma benches still sit at grid centres
+       (``prodera-plan:fit/validation``, ``prodera-plan:check/off-grid-benches``).
+     - ``tests/fit.test`` (fit-index-1: a fit positive at its grid points
+       and negative between them fails where it is evaluated)
+   * - 23
+     - A 2 % bound a table still fails correct libraries (review finding
+       23): about 240 tables at 2 % each leave about five correct tables
+       listed as misses.
+     - medium
+     - Each seed check report prints the sum of the predicted chances, the
+       expected number of false misses (2.73 for sg13g2_dfrbp_1, 1.05 for
+       sg13g2_inv_1 at commit 1595d5a). A table that passes with a chance
+       over 2 % must stand in ``signoff/pending`` as
+       ``prodera-plan:chance/CELL/ARC/TABLE`` and the check fails until it
+       does; 19 written tables stand there, every transition table and the
+       two passing constraint tables of sg13g2_dfrbp_1 among them. The forms
+       that would bring them under 2 % are not built yet
+       (``prodera-plan:fit/transition``, ``prodera-plan:fit/constraint-form``).
+     - ``tests/seed.test`` (seed-over-1 to 3, seed-expected-1),
+       ``tests/written.test`` (written-14, 15); the seed check reports of
+       sg13g2_inv_1 and sg13g2_dfrbp_1
    * - R2-1
      - Clock-gate hold search accepts a clock pulse that is cut short
        (second review, case 1): an enabled gate whose GATE falls before the

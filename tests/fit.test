@@ -339,4 +339,18 @@ test fit-shift-3 {shift point without a shift} -body {
     lindex [failure {::prodera::fit::mean_shift delay $points}] 0
 } -result {PRODERA INPUT}
 
+test fit-index-1 {a fit positive at its grid points but negative between them fails where it is evaluated} -body {
+    # 0.95 x^2 - 0.95 x + 0.1 is 0.1, 0.1 and 2.0 at x 0, 1 and 2 and
+    # -0.1375 at 0.5; the model evaluates every fit at each index point
+    set points {}
+    foreach x {0.0 1.0 2.0} {
+        foreach y {0.0 1.0 2.0} {
+            lappend points [dict create x $x y $y variance [expr {0.95 * $x * $x - 0.95 * $x + 0.1}] samples 100]
+        }
+    }
+    set fit [::prodera::fit::variance delay $points 1]
+    list [dict get $fit accepted] [format %.3f [::prodera::fit::evaluate $fit 1.0 1.0]] \
+        [catch {::prodera::fit::evaluate $fit 0.5 1.0} message options] [lindex [dict get $options -errorcode] 1]
+} -result {1 0.100 1 FIT}
+
 cleanupTests
