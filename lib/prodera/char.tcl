@@ -362,15 +362,9 @@ proc ::prodera::char::DelayPoints {session cell context points} {
 
 # Record a refined index and what the midpoint rule left unmet
 proc ::prodera::char::Refined {kind refined} {
-    variable results
     variable failures
-    foreach axis {1 2} {
-        set count 0
-        foreach value [dict get $refined index$axis] {
-            dict set results $kind.index$axis.$count $value
-            incr count
-        }
-    }
+    variable results
+    Indexed $kind [dict get $refined index1] [dict get $refined index2]
     dict set results $kind.rounds [dict get $refined rounds]
     dict set results $kind.evaluated [dict get $refined evaluated]
     dict set results $kind.verified [dict get $refined verified]
@@ -381,6 +375,18 @@ proc ::prodera::char::Refined {kind refined} {
     }
     foreach miss [dict get $refined unmet] {
         lappend failures "unmet $kind midpoint [dict get $miss point] quantity [dict get $miss quantity]: direct [dict get $miss direct], interpolated [dict get $miss interpolated]"
+    }
+}
+
+# Keep the index of a kind in the results, as index reads it
+proc ::prodera::char::Indexed {kind index1 index2} {
+    variable results
+    foreach axis {1 2} values [list $index1 $index2] {
+        set count 0
+        foreach value $values {
+            dict set results $kind.index$axis.$count $value
+            incr count
+        }
     }
 }
 
@@ -868,7 +874,7 @@ proc ::prodera::char::NominalConstraint {cell corner pair entry load part slice 
             MidpointChecks $session $cell $context $pair $load $index1 $index2 [Share $rest $slice $slices]
         }
         default {
-            Refined constraint [dict create index1 $index1 index2 $index2 rounds 0 evaluated 0 verified 0 worst {} unmet {}]
+            Indexed constraint $index1 $index2
             dict set results constraint.full [llength [dict keys $results full.*]]
             dict set results constraint.checked [llength [dict keys $results check.*]]
             puts "[dict get $cell name]: [dict get $results constraint.full] full searches at the grid, [dict get $results constraint.checked] midpoint checks"
