@@ -54,7 +54,7 @@ stage_results = $(foreach slice,$(slice_numbers),build/run/$(1)-$(2)-refine-cons
 # Run folders of one part at the committed index: $(1) corner, $(2) cell, $(3) pair, $(4) part
 part_results = $(foreach slice,$(part_numbers),build/run/$(1)-$(2)-nominal-constraint-$(3)-$(4)-$(slice)/results.txt)
 
-.PHONY: all check test ci-sample pending reports draws-report studies seed-check benches refine release release-gates release-midpoints release-report clean
+.PHONY: all check test ci-sample pending reports draws-report studies seed-check forms offgrid benches refine release release-gates release-midpoints release-report clean
 
 all: $(foreach corner,$(CORNERS),build/liberty/prodera_$(corner).lib build/liberty/release/prodera_$(corner).lib)
 
@@ -177,6 +177,29 @@ release-report: all release-gates
 
 # Seed set B on every table of every cell and corner built
 seed-check: $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),seed-check-$(corner)-$(cell)))
+
+# The committed report of every sigma form tried on both seed sets of the
+# cells of the sigma form issue, after their seed checks
+FORM_CELLS := sg13g2_inv_1 sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dlhrq_1
+forms: $(foreach cell,$(FORM_CELLS),seed-check-$(CI_CORNER)-$(cell))
+	$(PRODERA) forms $(CI_CORNER) $(FORM_CELLS)
+
+# Direct runs of 1,000 samples at points off the sigma grid, each CELL:CASE:
+# TRANSITION:LOAD held to the model of seed set A; their records make the
+# committed report reports/CORNER/offgrid-sigma.md. The flip-flop's CLK to Q
+# point is that of the CLK to Q bench; the inverter's lie where its output
+# ramp turns from following the input to following the load
+OFFGRID := sg13g2_dfrbp_1:clk_q_rise:0.6408:0.0648 sg13g2_inv_1:a_fall:1.5741:0.144 sg13g2_inv_1:a_rise:1.5741:0.144
+offgrid_record = build/offgrid/$(CI_CORNER)-$(word 1,$(subst :, ,$(1)))-$(word 2,$(subst :, ,$(1))).txt
+define offgrid_rule
+$(call offgrid_record,$(1)): build/char/$(CI_CORNER)/$(word 1,$(subst :, ,$(1))).A.tcl signoff/pending
+	$(PRODERA) offgrid $(CI_CORNER) $(subst :, ,$(1))
+endef
+$(foreach point,$(OFFGRID),$(eval $(call offgrid_rule,$(point))))
+offgrid: $(foreach point,$(OFFGRID),$(call offgrid_record,$(point)))
+	{ echo "# Direct Monte Carlo off the sigma grid at $(CI_CORNER)"; echo; \
+		echo "Written by make offgrid from the records of bin/prodera offgrid, one a point, each 1,000 samples from its own seeds held to the sigma of seed set A's model within 20 % or 0.5 ps."; \
+		$(foreach point,$(OFFGRID),echo; cat $(call offgrid_record,$(point));) } > reports/$(CI_CORNER)/offgrid-sigma.md
 
 ci-sample: build/liberty/prodera_$(CI_CORNER).lib build/draws/$(CI_CORNER)-sg13g2_dfrbp_1.txt build/gate/$(CI_CORNER)-sg13g2_dfrbp_1.txt build/hand/$(CI_CORNER).txt
 

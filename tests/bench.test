@@ -53,9 +53,17 @@ test bench-lookup-4 {a missing table} -body {
     lindex [failure {::prodera::bench::Lookup $library flop D CLK setup_rising ocv_sigma_rise_constraint 0.5 0.1}] 0
 } -result {PRODERA LIBERTY}
 
-test bench-centre-1 {the middle point of a sigma grid} -body {
-    ::prodera::bench::centre {0.01 0.02 0.04 0.08 0.16} 3
-} -result 0.04
+test bench-between-1 {the entry between the centre of a sigma grid and the next grid entry} -body {
+    # Grids of 5 from 7 entries and of 3 from 5: 0.0186 0.174 0.3294 1.263 2.5074
+    # and 0.01 0.04 0.16
+    list [::prodera::bench::between {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074} 5] \
+        [::prodera::bench::between {0.01 0.02 0.04 0.08 0.16} 3]
+} -result {0.6408 0.08}
+
+test bench-between-2 {grid entries next to each other in the index, and a garbled index, fail} -body {
+    list [lindex [failure {::prodera::bench::between {0.01 0.02 0.04} 3}] 0] \
+        [lindex [failure {::prodera::bench::between {0.01 0.02 x 0.08 0.16} 3}] 0]
+} -result {{PRODERA BENCH} {PRODERA TABLE}}
 
 # Test the corners of a sign-off configuration
 puts "bench: corners"

@@ -353,4 +353,222 @@ test fit-index-1 {a fit positive at its grid points but negative between them fa
         [catch {::prodera::fit::evaluate $fit 0.5 1.0} message options] [lindex [dict get $options -errorcode] 1]
 } -result {1 0.100 1 FIT}
 
+# Test the transition forms on a nominal table whose corners all differ
+puts "fit: transition forms"
+
+# Nominal transition (ns) and its slopes along the input transition x and the load y
+proc nominal {x y} {
+    expr {0.02 + 0.3 * $x + 4.0 * $y + 0.05 * $x * $x + 1.5 * $x * $y + 2.0 * $y * $y}
+}
+proc along {x y} {
+    expr {0.3 + 0.1 * $x + 1.5 * $y}
+}
+proc across {x y} {
+    expr {4.0 + 1.5 * $x + 4.0 * $y}
+}
+set full1 {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
+set full2 {0.001 0.0038 0.0066 0.0122 0.0234 0.039 0.0648 0.108 0.18 0.3}
+set table [lmap x $full1 {lmap y $full2 {nominal $x $y}}]
+set surface [::prodera::fit::surface $full1 $full2 $table]
+set sigma1 {0.0186 0.174 0.3294 1.263 2.5074}
+set sigma2 {0.001 0.0066 0.039 0.108 0.3}
+
+# Variance of the slope form with known coefficients
+set slopeTruth {4e-8 2e-6 1e-4 2e-6}
+proc slope_variance {x y} {
+    lassign $::slopeTruth a b c d
+    set load [expr {[across $x $y] ** 2}]
+    expr {$load * ($a + $b * $y + $c * $y * $y) + $d * ($x * [along $x $y]) ** 2}
+}
+
+# Variance of a known relative surface: T^2 times a quadratic in ln x and ln y
+set relativeTruth {4e-4 1e-5 -2e-5 1e-5 2e-6 1e-5}
+proc relative_variance {x y} {
+    set terms [list 1.0 [expr {log($x)}] [expr {log($y)}] [expr {log($x) ** 2}] \
+        [expr {log($x) * log($y)}] [expr {log($y) ** 2}]]
+    set sum 0.0
+    foreach term $terms coefficient $::relativeTruth {
+        set sum [expr {$sum + $term * $coefficient}]
+    }
+    expr {[nominal $x $y] ** 2 * $sum}
+}
+
+# Standard normal draws from a fixed seed
+proc normals {seed count} {
+    expr {srand($seed)}
+    set draws {}
+    while {[llength $draws] < $count} {
+        set u [expr {rand()}]
+        set v [expr {rand()}]
+        lappend draws [expr {sqrt(-2.0 * log($u)) * cos(6.283185307179586 * $v)}]
+    }
+    return $draws
+}
+
+# Sample variances of 100 samples on the sigma grid: the truth times
+# exp(scale * sqrt(2 / 99) * z), z the draws of a fixed seed, which keeps
+# every variance positive at any scale
+proc noisy {truth seed scale} {
+    set draws [normals $seed 25]
+    set points {}
+    set i 0
+    foreach x $::sigma1 {
+        foreach y $::sigma2 {
+            set value [$truth $x $y]
+            lappend points [dict create x $x y $y samples 100 \
+                variance [expr {$value * exp($scale * sqrt(2.0 / 99) * [lindex $draws $i])}]]
+            incr i
+        }
+    }
+    return $points
+}
+
+test fit-surface-1 {slopes at every index point, ends too, are those of the quadratic table} -body {
+    set far {}
+    foreach x $full1 row1 [dict get $surface slope1] row2 [dict get $surface slope2] {
+        foreach y $full2 s1 $row1 s2 $row2 {
+            if {![close_to $s1 [along $x $y] 1e-9] || ![close_to $s2 [across $x $y] 1e-9]} {
+                lappend far [list $x $y $s1 $s2]
+            }
+        }
+    }
+    set far
+} -result {}
+
+test fit-surface-2 {slope row off the grid in both axes, in the first and in the last interval} -body {
+    # The slopes are linear in x and y, which bilinear interpolation keeps
+    set rows {}
+    foreach {x y} {0.05 0.002 2.0 0.2} {
+        set load [expr {[across $x $y] ** 2}]
+        set hand [list $load [expr {$load * $y}] [expr {$load * $y * $y}] [expr {($x * [along $x $y]) ** 2}]]
+        set row [::prodera::fit::Row slope $x $y $surface]
+        lappend rows [expr {[llength $row] == 4 && [close_to [lindex $row 0] [lindex $hand 0] 1e-9]
+            && [close_to [lindex $row 1] [lindex $hand 1] 1e-9] && [close_to [lindex $row 2] [lindex $hand 2] 1e-9]
+            && [close_to [lindex $row 3] [lindex $hand 3] 1e-9]}]
+    }
+    set rows
+} -result {1 1}
+
+test fit-surface-3 {relative row is the nominal value squared times the log quadratic} -body {
+    # At an index point the nominal value is the table's own
+    set x 0.6408
+    set y 0.0648
+    set row [::prodera::fit::Row relative $x $y $surface]
+    set square [expr {[nominal $x $y] ** 2}]
+    list [close_to [lindex $row 0] $square 1e-12] [close_to [lindex $row 4] [expr {$square * log($x) * log($y)}] 1e-12]
+} -result {1 1}
+
+test fit-surface-4 {a missing surface, a short index, ragged values and a log form at zero fail} -body {
+    list [lindex [failure {::prodera::fit::Row slope 0.5 0.01}] 0] \
+        [lindex [failure {::prodera::fit::surface {0.1 0.2} $full2 [lrange $table 0 1]}] 0] \
+        [lindex [failure {::prodera::fit::surface $full1 $full2 [lreplace $table 2 2 {1 2 3}]}] 0] \
+        [lindex [failure {::prodera::fit::Row logvariance 0.0 0.01 $surface}] 0] \
+        [lindex [failure {::prodera::fit::surface $full1 $full2 [lreplace $table 1 1 [lreplace [lindex $table 1] 3 3 x]]}] 0]
+} -result {{PRODERA INPUT} {PRODERA INPUT} {PRODERA TABLE} {PRODERA INPUT} {PRODERA TABLE}}
+
+test fit-slope-1 {a known slope-form surface is recovered within two standard errors off the grid} -body {
+    set fit [::prodera::fit::variance slope [noisy slope_variance 11 1.0] 16 $surface]
+    set far {}
+    foreach {x y} {0.6408 0.0648 0.0966 0.0038 2.0 0.2} {
+        set truth [expr {sqrt([slope_variance $x $y])}]
+        set error [expr {abs([::prodera::fit::sigma $fit $x $y] - $truth)}]
+        if {$error > 2.0 * [::prodera::fit::sigma_se $fit $x $y]} {
+            lappend far [list $x $y $error]
+        }
+    }
+    list [dict get $fit accepted] [dict get $fit dof] $far
+} -result {1 21 {}}
+
+test fit-relative-1 {a known relative surface is recovered within two standard errors off the grid} -body {
+    set fit [::prodera::fit::variance relative [noisy relative_variance 12 1.0] 16 $surface]
+    set far {}
+    foreach {x y} {0.6408 0.0648 0.0966 0.0038 2.0 0.2} {
+        set truth [expr {sqrt([relative_variance $x $y])}]
+        set error [expr {abs([::prodera::fit::sigma $fit $x $y] - $truth)}]
+        if {$error > 2.0 * [::prodera::fit::sigma_se $fit $x $y]} {
+            lappend far [list $x $y $error]
+        }
+    }
+    list [dict get $fit accepted] [dict get $fit dof] $far
+} -result {1 19 {}}
+
+test fit-slope-2 {the slope form cannot follow a relative surface that bends across the table} -body {
+    # Sigma 1 % of the nominal value below the diagonal and 3 % above, as the
+    # inverter's output ramp follows its input or its load
+    set points {}
+    foreach x $sigma1 {
+        foreach y $sigma2 {
+            set share [expr {$y / 0.12 > $x ? 0.03 : 0.01}]
+            lappend points [dict create x $x y $y samples 100 variance [expr {($share * [nominal $x $y]) ** 2}]]
+        }
+    }
+    dict get [::prodera::fit::variance slope $points 16 $surface] accepted
+} -result 0
+
+# Scale of the noise at which a slope fit's chi-square over its limit is ratio
+proc scale_at {ratio} {
+    set low 0.0
+    set high 20.0
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+
+        # A noise so large that the fit turns negative lies past any ratio
+        if {[catch {::prodera::fit::variance slope [noisy slope_variance 13 $middle] 16 $::surface} fit]} {
+            set high $middle
+            continue
+        }
+        if {[dict get $fit chi2] / [dict get $fit limit] < $ratio} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [::prodera::fit::variance slope [noisy slope_variance 13 $low] 16 $::surface]
+}
+
+test fit-slope-3 {a slope fit whose chi-square lies 1 % past its limit is rejected, 1 % inside accepted} -body {
+    set past [scale_at 1.01]
+    set inside [scale_at 0.99]
+    list [dict get $past accepted] [format %.2f [expr {[dict get $past chi2] / [dict get $past limit]}]] \
+        [dict get $inside accepted] [format %.2f [expr {[dict get $inside chi2] / [dict get $inside limit]}]]
+} -result {0 1.01 1 0.99}
+
+# Test the fourth-moment weight
+puts "fit: fourth-moment weight"
+
+test fit-spread-1 {kurtosis just past its departure takes the fourth moment, just inside does not, both tails} -body {
+    # 2 sqrt(24 / 100) = 0.980: 3.99 and 2.01 depart, 3.97 and 2.03 do not;
+    # sqrt(1 + 0.0099 / (2 / 99)) = 1.22068 and sqrt(1 - 0.0099 / (2 / 99)) = 0.71411
+    set normal [expr {sqrt(2.0 / 99)}]
+    set rows {}
+    foreach kurtosis {3.99 3.97 2.01 2.03} {
+        set spread [::prodera::fit::Spread 1.0 [dict create samples 100 kurtosis $kurtosis]]
+        lappend rows [format %.5f [expr {$spread / $normal}]]
+    }
+    set rows
+} -result {1.22068 1.00000 0.71411 1.00000}
+
+test fit-spread-2 {a heavy-tailed sample gets the fourth-moment weight} -body {
+    # 100 quantiles of a Laplace distribution, whose kurtosis is 6
+    set values {}
+    for {set i 0} {$i < 100} {incr i} {
+        set p [expr {($i + 0.5) / 100.0}]
+        lappend values [expr {$p < 0.5 ? log(2.0 * $p) : -log(2.0 - 2.0 * $p)}]
+    }
+    set kurtosis [::prodera::stats::kurtosis $values]
+    set point [dict create samples 100 kurtosis $kurtosis]
+    list [expr {$kurtosis > 4.5}] \
+        [close_to [::prodera::fit::Spread 2.0 $point] [expr {2.0 * sqrt(2.0 / 99 + ($kurtosis - 3.0) / 100)}] 1e-12]
+} -result {1 1}
+
+test fit-spread-3 {a point without kurtosis keeps the normal-theory weight; a garbled kurtosis fails} -body {
+    set points [noisy slope_variance 11 1.0]
+    set plain [::prodera::fit::variance slope $points 16 $surface]
+    set heavy [::prodera::fit::variance slope [lmap point $points {dict set point kurtosis 6.0}] 16 $surface]
+    list [expr {[dict get $heavy chi2] < [dict get $plain chi2]}] \
+        [close_to [::prodera::fit::Spread 1.0 [dict create samples 100]] [expr {sqrt(2.0 / 99)}] 1e-12] \
+        [lindex [failure {::prodera::fit::variance slope [lreplace $points 3 3 [dict set point kurtosis x]] 16 $surface}] 0] \
+        [lindex [failure {::prodera::fit::variance slope [lreplace $points 3 3 [dict set point kurtosis 0.5]] 16 $surface}] 0]
+} -result {1 1 {PRODERA INPUT} {PRODERA INPUT}}
+
 cleanupTests

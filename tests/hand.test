@@ -131,4 +131,52 @@ test hand-capacitance-3 {missing capacitance} -body {
     dict get [::prodera::proof::capacitance_verdict x "" 0.004] failed
 } -result 1
 
+# Test the direct runs off the sigma grid
+puts "hand: off-grid sigma"
+
+# Direct results of 1000 samples alternating +s and -s about 0.1 ns, whose
+# sample sigma is s sqrt(1000 / 999); with a value of sample drop left out
+proc direct {quantity s {drop ""}} {
+    set results [dict create]
+    for {set k 0} {$k < 1000} {incr k} {
+        if {$k ne $drop} {
+            dict set results [::prodera::char::at k$k.$quantity 0.6408 0.0648] [expr {0.1 + ($k % 2 ? $s : -$s)}]
+        }
+    }
+    return $results
+}
+
+# A model of one table of case clk_q_rise whose sigma is sigma everywhere
+proc flat_model {sigma} {
+    set fit [dict create form points index1 {0.1 2.0} index2 {0.001 0.3} \
+        variance [list [list [expr {$sigma ** 2}] [expr {$sigma ** 2}]] [list [expr {$sigma ** 2}] [expr {$sigma ** 2}]]] \
+        samples 100 accepted 1]
+    dict create name sg13g2_dfrbp_1 tables [list [dict create arc 0 kind delay index delay \
+        table rise_transition quantity d.clk_q_rise.Q.transition fit $fit]]
+}
+
+test hand-offgrid-1 {a fit just inside 20 % of the direct sigma passes, just past fails, both sides} -body {
+    set direct [expr {0.004 * sqrt(1000.0 / 999)}]
+    set results [direct d.clk_q_rise.Q.transition 0.004]
+    lmap factor {1.199 0.801 1.201 0.799} {
+        dict get [::prodera::proof::offgrid_judge $results [flat_model [expr {$factor * $direct}]] clk_q_rise 0.6408 0.0648] failed
+    }
+} -result {0 0 1 1}
+
+test hand-offgrid-2 {below 2.5 ps the bound is 0.5 ps, both sides} -body {
+    set direct [expr {0.001 * sqrt(1000.0 / 999)}]
+    set results [direct d.clk_q_rise.Q.transition 0.001]
+    lmap offset {0.000499 -0.000499 0.000501 -0.000501} {
+        dict get [::prodera::proof::offgrid_judge $results [flat_model [expr {$direct + $offset}]] clk_q_rise 0.6408 0.0648] failed
+    }
+} -result {0 0 1 1}
+
+test hand-offgrid-3 {a missing sample, a garbled one and a case the model lacks fail} -body {
+    set model [flat_model 0.004]
+    set garbled [dict replace [direct d.clk_q_rise.Q.transition 0.004] [::prodera::char::at k7.d.clk_q_rise.Q.transition 0.6408 0.0648] x]
+    list [dict get [::prodera::proof::offgrid_judge [direct d.clk_q_rise.Q.transition 0.004 17] $model clk_q_rise 0.6408 0.0648] failed] \
+        [dict get [::prodera::proof::offgrid_judge $garbled $model clk_q_rise 0.6408 0.0648] failed] \
+        [dict get [::prodera::proof::offgrid_judge [direct d.clk_q_rise.Q.transition 0.004] $model clk_q_fall 0.6408 0.0648] failed]
+} -result {1 1 1}
+
 cleanupTests

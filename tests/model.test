@@ -102,9 +102,9 @@ test model-tables-4 {each named pair holds its edge} -body {
     }
 } -result {1 1 1 1}
 
-test model-fits-1 {fitted tables of the inverter and the flip-flop, transitions not counted} -body {
+test model-fits-1 {fitted tables of the inverter and the flip-flop, transitions counted} -body {
     ::prodera::model::fits {sg13g2_inv_1 sg13g2_dfrbp_1}
-} -result 10
+} -result 16
 
 # Test which Monte Carlo jobs a fit reads
 puts "model: samples"
@@ -216,6 +216,80 @@ test model-sigma-4 {standard error at a grid point} -body {
     set fit [::prodera::model::Pointwise $variances $index1 $index2]
     near [::prodera::model::SigmaError $fit 0.2 0.02] [expr {sqrt(7.0e-6) / sqrt(2.0 * 99)}]
 } -result 1
+
+# Test the form of a transition table, adopted or taken from seed set A
+puts "model: transition forms"
+
+set full1 {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
+set full2 {0.001 0.0038 0.0066 0.0122 0.0234 0.039 0.0648 0.108 0.18 0.3}
+proc transition {x y} {
+    expr {0.02 + 0.3 * $x + 4.0 * $y + 0.05 * $x * $x + 1.5 * $x * $y + 2.0 * $y * $y}
+}
+
+# Sigma of the slope form (ns) and of a surface that bends across the table
+proc slope_sigma {x y} {
+    set across [expr {4.0 + 1.5 * $x + 4.0 * $y}]
+    set along [expr {0.3 + 0.1 * $x + 1.5 * $y}]
+    expr {sqrt($across ** 2 * (4e-8 + 2e-6 * $y + 1e-4 * $y * $y) + 2e-6 * ($x * $along) ** 2)}
+}
+proc bent_sigma {x y} {
+    expr {($y / 0.12 > $x ? 0.03 : 0.01) * [transition $x $y]}
+}
+
+# Nominal results and 100 samples at every index point, each point's
+# samples the nominal value plus its sigma times 100 draws of unit sample
+# variance, so that every sample variance is the sigma squared
+proc table_inputs {sigma} {
+    expr {srand(5)}
+    set draws {}
+    for {set k 0} {$k < 100} {incr k} {
+        lappend draws [expr {sqrt(-2.0 * log(rand())) * cos(6.283185307179586 * rand())}]
+    }
+    set mean [::prodera::stats::mean $draws]
+    set deviation [::prodera::stats::sigma $draws]
+    set draws [lmap z $draws {expr {($z - $mean) / $deviation}}]
+    set nominal [dict create]
+    set results [dict create]
+    foreach x $::full1 {
+        foreach y $::full2 {
+            set value [transition $x $y]
+            dict set nominal [::prodera::char::at d.a_rise.Y.transition $x $y] $value
+            set spread [$sigma $x $y]
+            set k 0
+            foreach z $draws {
+                dict set results [::prodera::char::at k$k.d.a_rise.Y.transition $x $y] [expr {$value + $spread * $z}]
+                incr k
+            }
+        }
+    }
+    return [list $nominal $results]
+}
+set entry [dict create arc 0 kind delay index delay table fall_transition quantity d.a_rise.Y.transition]
+
+test model-form-1 {a transition table takes the slope form and notes the other forms tried} -body {
+    lassign [table_inputs slope_sigma] nominal results
+    set table [::prodera::model::Table $entry $nominal $results $full1 $full2 5 100 16 {}]
+    list [dict get $table fit form] [dict get $table note] [lmap tried [dict get $table forms] {dict get $tried form}] \
+        [near [lindex [dict get $table sigma] 4 6] [slope_sigma 0.6408 0.0648]]
+} -result {slope {} {slope relative logvariance relative-linear} 1}
+
+test model-form-2 {a transition table that seed set A took point by point is taken point by point} -body {
+    lassign [table_inputs slope_sigma] nominal results
+    set table [::prodera::model::Table $entry $nominal $results $full1 $full2 5 100 16 {} points]
+    list [dict get $table fit form] [dict get $table note]
+} -result {points {taken point by point as in seed set A}}
+
+test model-form-3 {a transition table whose slope fit is rejected is taken point by point} -body {
+    lassign [table_inputs bent_sigma] nominal results
+    set table [::prodera::model::Table $entry $nominal $results $full1 $full2 5 100 16 {}]
+    list [dict get $table fit form] [string match "slope form: variance fit rejected: chi-square *; taken point by point" [dict get $table note]]
+} -result {points 1}
+
+test model-form-4 {seed set B fails a table whose slope form, adopted by seed set A, it rejects} -body {
+    lassign [table_inputs bent_sigma] nominal results
+    set reply [failure {::prodera::model::Table $entry $nominal $results $full1 $full2 5 100 16 {} slope}]
+    list [lindex $reply 0] [string match "the slope form that seed set A adopted: variance fit rejected: *" [lindex $reply 1]]
+} -result {{PRODERA MODEL} 1}
 
 # Test the model file
 puts "model: save and load"

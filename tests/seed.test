@@ -90,11 +90,11 @@ test seed-compare-7 {the predicted chance grows as the bound shrinks against the
 } -result 0.145
 
 test seed-grid-1 {the sigma grid of a fitted table is its points} -body {
-    ::prodera::seed::Grid [dict create form quadratic points {{x 0.1 y 0.01 variance 1} {x 0.5 y 0.02 variance 2}}]
+    ::prodera::model::Grid [dict create form quadratic points {{x 0.1 y 0.01 variance 1} {x 0.5 y 0.02 variance 2}}]
 } -result {0.1 0.01 0.5 0.02}
 
 test seed-grid-2 {a fitted table without its points} -body {
-    lindex [failure {::prodera::seed::Grid [dict create form quadratic points {}]}] 0
+    lindex [failure {::prodera::model::Grid [dict create form quadratic points {}]}] 0
 } -result {PRODERA SEED}
 
 test seed-compare-8 {garbled table} -body {

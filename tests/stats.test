@@ -137,4 +137,24 @@ test stats-normal-3 {lower 2.5 % point} -body {
     close_to [::prodera::stats::normal_cdf -1.959964] 0.025 1e-5
 } -result 1
 
+# Test the sample kurtosis
+puts "stats: kurtosis"
+
+test stats-kurtosis-1 {kurtosis of five values against a hand value} -body {
+    # Deviations from the mean 4 are -3 -2 -1 0 6: squares sum to 50, fourth
+    # powers to 1394, and 5 * 1394 / 50^2 = 2.788
+    close_to [::prodera::stats::kurtosis {1 2 3 4 10}] 2.788 1e-12
+} -result 1
+
+test stats-kurtosis-2 {a two-point sample has kurtosis 1, a sample with one outlier far more} -body {
+    list [close_to [::prodera::stats::kurtosis {-1 1 -1 1 -1 1}] 1.0 1e-12] \
+        [expr {[::prodera::stats::kurtosis {0 0 0 0 0 0 0 0 0 1}] > 7.0}]
+} -result {1 1}
+
+test stats-kurtosis-3 {too few, constant or garbled values fail} -body {
+    list [lindex [failure {::prodera::stats::kurtosis {1 2 3}}] 0] \
+        [lindex [failure {::prodera::stats::kurtosis {2 2 2 2}}] 0] \
+        [lindex [failure {::prodera::stats::kurtosis {1 2 x 4}}] 0]
+} -result {{PRODERA INPUT} {PRODERA INPUT} {PRODERA INPUT}}
+
 cleanupTests

@@ -109,10 +109,18 @@ proc ::prodera::bench::unbuilt {path {root ""}} {
     return $missing
 }
 
-# Centre of a sigma grid drawn from an index
-proc ::prodera::bench::centre {index count} {
+# Index entry off a sigma grid drawn from an index: the entry halfway, by
+# position in the index, between the grid's centre and the grid entry after it
+proc ::prodera::bench::between {index count} {
     set grid [::prodera::table::subset $index $count]
-    return [lindex $grid [expr {[llength $grid] / 2}]]
+    set middle [expr {[llength $grid] / 2}]
+    set low [lsearch -exact -real $index [lindex $grid $middle]]
+    set high [lsearch -exact -real $index [lindex $grid [expr {$middle + 1}]]]
+    if {$high - $low < 2} {
+        return -code error -errorcode {PRODERA BENCH} \
+            "no index entry lies between the sigma grid entries [lindex $grid $middle] and [lindex $grid [expr {$middle + 1}]] of $index"
+    }
+    return [lindex $index [expr {($low + $high) / 2}]]
 }
 
 # Value of a Liberty table at a point
@@ -165,26 +173,38 @@ proc ::prodera::bench::Time {value} {
 
 # Write the benches of sg13g2_dfrbp_1 from a written library
 #
-# Returns one spec row a bench, a dict: name, figure, samples, min, max and
-# about. The CLK to Q bench sits at the centre of the delay sigma grid, the
-# setup bench at the centre of the setup and hold sigma grid of the first
-# pair; their written sigma sets the bounds, and the written setup and sigma
-# place the setup bench's bisection.
+# Each bench is a dict: name, figure, samples, min, max and about, or name
+# and error where its sigma is not in the library; a bench with an error
+# writes no deck. Both benches sit off the sigma grids, where a fit's error
+# of form would show (the samples of a grid point are those its fit passes
+# through): the CLK to Q bench at the index entries between the centre of
+# the delay sigma grid and the next grid entry on either axis, the setup
+# bench likewise on the setup and hold sigma grid of the first pair. Their
+# written sigma sets the bounds, and the written setup and sigma place the
+# setup bench's bisection.
 proc ::prodera::bench::write {corner path} {
-    variable samples
-    variable reach
-    set name sg13g2_dfrbp_1
     set library [::prodera::lookup::read $path]
+    set rows {}
+    foreach {name script} {clk_q_rise ClkQ setup_rise Setup} {
+        try {
+            lappend rows [$script $corner $library]
+        } trap {PRODERA LIBERTY} {message} {
+            lappend rows [dict create name $name error $message]
+        }
+    }
+    return $rows
+}
+
+# The CLK to Q bench
+proc ::prodera::bench::ClkQ {corner library} {
+    variable samples
+    set name sg13g2_dfrbp_1
     set cell [::prodera::measure::cell $name]
     set context [::prodera::measure::context $corner]
     set grids $::prodera::char::grids
     set delay [::prodera::char::read_results [file join [::prodera::char::folder $corner $name nominal-delay] results.txt]]
-    set constraint [::prodera::char::read_results [file join [::prodera::char::folder $corner $name nominal-constraint-0] results.txt]]
-    set rows {}
-
-    # Write the CLK to Q bench
-    set transition [centre [::prodera::char::index $delay delay 1] [dict get $grids delay]]
-    set load [centre [::prodera::char::index $delay delay 2] [dict get $grids delay]]
+    set transition [between [::prodera::char::index $delay delay 1] [dict get $grids delay]]
+    set load [between [::prodera::char::index $delay delay 2] [dict get $grids delay]]
     set sigma [Lookup $library $name Q CLK rising_edge ocv_sigma_cell_rise $transition $load]
     set fields [History $cell $context delay.clk_q_rise]
     set ramp [::prodera::deck::ramp_length $transition]
@@ -195,12 +215,21 @@ proc ::prodera::bench::write {corner path} {
     dict set fields STEP [::prodera::measure::step delay]
     Render bench_clk_q.sp clk_q_rise.sp $fields
     lassign [limits $sigma] low high
-    lappend rows [dict create name clk_q_rise_sigma figure clk_q_rise.delay samples [dict get $samples clk_q] \
+    return [dict create name clk_q_rise_sigma figure clk_q_rise.delay samples [dict get $samples clk_q] \
         min $low max $high about "sigma of sg13g2_dfrbp_1 CLK to Q rise at $transition ns, $load pF; written [format %.3f [expr {1000 * $sigma}]] ps"]
+}
 
-    # Write the setup bench
-    set data [centre [::prodera::char::index $constraint constraint 1] [dict get $grids constraint]]
-    set clock [centre [::prodera::char::index $constraint constraint 2] [dict get $grids constraint]]
+# The setup bench
+proc ::prodera::bench::Setup {corner library} {
+    variable samples
+    variable reach
+    set name sg13g2_dfrbp_1
+    set cell [::prodera::measure::cell $name]
+    set context [::prodera::measure::context $corner]
+    set grids $::prodera::char::grids
+    set constraint [::prodera::char::read_results [file join [::prodera::char::folder $corner $name nominal-constraint-0] results.txt]]
+    set data [between [::prodera::char::index $constraint constraint 1] [dict get $grids constraint]]
+    set clock [between [::prodera::char::index $constraint constraint 2] [dict get $grids constraint]]
     set sigma [Lookup $library $name D CLK setup_rising ocv_sigma_rise_constraint $data $clock]
     set setup [Lookup $library $name D CLK setup_rising rise_constraint $data $clock]
     set half [expr {max([dict get $reach sigmas] * $sigma, [dict get $reach least])}]
@@ -218,9 +247,8 @@ proc ::prodera::bench::write {corner path} {
     dict set fields LOAD [dict get $context first_load]
     Render bench_setup.sp setup_rise.sp $fields
     lassign [limits $sigma] low high
-    lappend rows [dict create name setup_rise_sigma figure setup_rise.setup samples [dict get $samples setup] \
+    return [dict create name setup_rise_sigma figure setup_rise.setup samples [dict get $samples setup] \
         min $low max $high about "sigma of sg13g2_dfrbp_1 D setup_rising rise at data $data ns, clock $clock ns; written [format %.3f [expr {1000 * $sigma}]] ps"]
-    return $rows
 }
 
 # Render a bench template from decks/ into benches/

@@ -1,10 +1,18 @@
 # Weighted fits of sample variance
 
 package require prodera::stats
+package require prodera::table
 
 namespace eval ::prodera::fit {
     # Reweighting passes with the fitted variances
     variable iterations 4
+
+    # Forms whose rows read the nominal table of the fitted quantity
+    variable surfaced {slope relative logvariance relative-linear}
+
+    # A point's sample kurtosis departs from 3 when it lies further from it
+    # than this many of its normal-theory standard errors, sqrt(24/n)
+    variable departure 2.0
 }
 
 # Check a number
@@ -20,17 +28,126 @@ proc ::prodera::fit::Number {value what} {
 # The constraint form is the full quadratic too. Its sigma grows nearly in
 # proportion to each transition, so the variance needs the linear terms, and
 # a threshold shift in devices that clock and data paths share needs the
-# cross term. Both forms are kept by name for the reports.
-proc ::prodera::fit::Row {form x y} {
+# cross term. Both forms are kept by name for the reports. The squares form,
+# a + b x^2 + c y^2, is the constraint form with fewer terms that the reports
+# print beside it: clock and data ramps that move the threshold apart.
+#
+# The other forms are those of transition tables and read the nominal table
+# of the quantity, its surface (see surface): T its value, T1 and T2 its
+# slopes along the input transition x and the load y.
+#   slope            T2^2 (a + b y + c y^2) + d (x T1)^2: the drive's mismatch
+#                    moves the part of T that the load sets, in proportion to
+#                    the load and the cell's own capacitance, and the gain's
+#                    mismatch moves the part that the input ramp sets, in
+#                    proportion to the ramp
+#   relative         T^2 times the full quadratic in ln x and ln y
+#   logvariance      the full quadratic in ln x and ln y
+#   relative-linear  T^2 times the full quadratic in x and y
+proc ::prodera::fit::Row {form x y {surface {}}} {
+    variable surfaced
     switch -- $form {
-        delay {
+        delay - constraint {
             return [list 1.0 $x $y [expr {$x * $x}] [expr {$x * $y}] [expr {$y * $y}]]
         }
-        constraint {
-            return [list 1.0 $x $y [expr {$x * $x}] [expr {$x * $y}] [expr {$y * $y}]]
+        squares {
+            return [list 1.0 [expr {$x * $x}] [expr {$y * $y}]]
         }
     }
-    return -code error -errorcode {PRODERA INPUT}  "unknown fit form \"$form\" (expected delay or constraint)"
+    if {$form ni $surfaced} {
+        return -code error -errorcode {PRODERA INPUT} \
+            "unknown fit form \"$form\" (expected delay, constraint, squares or [join $surfaced {, }])"
+    }
+    if {![llength $surface]} {
+        return -code error -errorcode {PRODERA INPUT} "fit form $form needs the nominal table of its quantity"
+    }
+    if {$form ne "slope" && ($x <= 0.0 || $y <= 0.0)} {
+        return -code error -errorcode {PRODERA INPUT} "fit form $form needs positive x and y, got $x, $y"
+    }
+    set value [::prodera::table::interpolate [dict get $surface index1] [dict get $surface index2] \
+        [dict get $surface values] $x $y]
+    set square [expr {$value * $value}]
+    switch -- $form {
+        slope {
+            set along [::prodera::table::interpolate [dict get $surface index1] [dict get $surface index2] \
+                [dict get $surface slope1] $x $y]
+            set across [::prodera::table::interpolate [dict get $surface index1] [dict get $surface index2] \
+                [dict get $surface slope2] $x $y]
+            set load [expr {$across * $across}]
+            return [list $load [expr {$load * $y}] [expr {$load * $y * $y}] [expr {($x * $along) ** 2}]]
+        }
+        relative {
+            return [lmap term [Row delay [expr {log($x)}] [expr {log($y)}]] {expr {$square * $term}}]
+        }
+        logvariance {
+            return [Row delay [expr {log($x)}] [expr {log($y)}]]
+        }
+        relative-linear {
+            return [lmap term [Row delay $x $y] {expr {$square * $term}}]
+        }
+    }
+}
+
+# Nominal table of a quantity with its slopes along either axis
+#
+# Each slope at an index point is that of the parabola through the point and
+# its two neighbours (the first or last three at an end). Returns a dict:
+# index1, index2, values, slope1 and slope2, the last two on the same index.
+proc ::prodera::fit::surface {index1 index2 values} {
+    set index1 [::prodera::table::Index $index1 "surface index1"]
+    set index2 [::prodera::table::Index $index2 "surface index2"]
+    if {[llength $index1] < 3 || [llength $index2] < 3} {
+        return -code error -errorcode {PRODERA INPUT} \
+            "surface: slopes need at least 3 index entries on each axis, got [llength $index1] by [llength $index2]"
+    }
+    set values [::prodera::table::Values $values [llength $index1] [llength $index2] "surface values"]
+    set slope1 {}
+    set slope2 {}
+    set columns {}
+    for {set j 0} {$j < [llength $index2]} {incr j} {
+        lappend columns [lmap row $values {lindex $row $j}]
+    }
+    for {set i 0} {$i < [llength $index1]} {incr i} {
+        set line1 {}
+        set line2 {}
+        for {set j 0} {$j < [llength $index2]} {incr j} {
+            lappend line1 [Parabola $index1 [lindex $columns $j] $i]
+            lappend line2 [Parabola $index2 [lindex $values $i] $j]
+        }
+        lappend slope1 $line1
+        lappend slope2 $line2
+    }
+    return [dict create index1 $index1 index2 $index2 values $values slope1 $slope1 slope2 $slope2]
+}
+
+# Slope at index entry i of the parabola through it and its neighbours
+proc ::prodera::fit::Parabola {index values i} {
+    set last [expr {[llength $index] - 1}]
+    set centre [expr {$i == 0 ? 1 : ($i == $last ? $last - 1 : $i)}]
+    lassign [lrange $index [expr {$centre - 1}] [expr {$centre + 1}]] a b c
+    lassign [lrange $values [expr {$centre - 1}] [expr {$centre + 1}]] fa fb fc
+    set x [lindex $index $i]
+    return [expr {$fa * (2.0 * $x - $b - $c) / (($a - $b) * ($a - $c))
+        + $fb * (2.0 * $x - $a - $c) / (($b - $a) * ($b - $c))
+        + $fc * (2.0 * $x - $a - $b) / (($c - $a) * ($c - $b))}]
+}
+
+# Standard deviation of a sample variance at a point, for an expected variance
+#
+# Normal theory gives value * sqrt(2 / (n - 1)). Where the point's sample
+# kurtosis k departs from 3 by more than departure times its normal-theory
+# standard error sqrt(24 / n), the fourth moment enters:
+# value * sqrt(2 / (n - 1) + (k - 3) / n).
+proc ::prodera::fit::Spread {value point} {
+    variable departure
+    set samples [dict get $point samples]
+    set share [expr {2.0 / ($samples - 1)}]
+    if {[dict exists $point kurtosis]} {
+        set kurtosis [dict get $point kurtosis]
+        if {abs($kurtosis - 3.0) > $departure * sqrt(24.0 / $samples)} {
+            set share [expr {$share + ($kurtosis - 3.0) / $samples}]
+        }
+    }
+    return [expr {$value * sqrt($share)}]
 }
 
 # Dot product
@@ -218,6 +335,13 @@ proc ::prodera::fit::Points {points keys what} {
             }
             dict set point $key [Number [dict get $point $key] "$what: point $i $key"]
         }
+        if {[dict exists $point kurtosis]} {
+            set kurtosis [Number [dict get $point kurtosis] "$what: point $i kurtosis"]
+            if {$kurtosis < 1.0} {
+                return -code error -errorcode {PRODERA INPUT} "$what: point $i kurtosis $kurtosis is below 1, which no sample has"
+            }
+            dict set point kurtosis $kurtosis
+        }
         set samples [dict get $point samples]
         if {$samples != round($samples) || $samples < 2} {
             return -code error -errorcode {PRODERA INPUT}  "$what: point $i samples must be an integer of at least 2, got $samples"
@@ -246,9 +370,14 @@ proc ::prodera::fit::Positive {form points fitted what} {
 }
 
 # Variance fit with chi-square acceptance
-proc ::prodera::fit::variance {form points F} {
+#
+# Points are dicts of x, y, variance, samples and, where known, kurtosis;
+# surface is the nominal table of the quantity for the forms that read it.
+# Each point is weighted by the inverse variance of its sample variance
+# (Spread), first at the sample variance and then at the fitted one.
+proc ::prodera::fit::variance {form points F {surface {}}} {
     variable iterations
-    set parameters [llength [Row $form 1.0 1.0]]
+    set parameters [llength [Row $form 1.0 1.0 $surface]]
     set points [Points $points {x y variance samples} "variance fit ($form)"]
     set count [llength $points]
     if {$count < $parameters + 1} {
@@ -268,9 +397,9 @@ proc ::prodera::fit::variance {form points F} {
         if {$s2 <= 0.0} {
             return -code error -errorcode {PRODERA INPUT}  "variance fit ($form): sample variance $s2 at [Where $i $point] is not positive"
         }
-        lappend design [Row $form [dict get $point x] [dict get $point y]]
+        lappend design [Row $form [dict get $point x] [dict get $point y] $surface]
         lappend observed $s2
-        lappend weights [expr {([dict get $point samples] - 1) / (2.0 * $s2 * $s2)}]
+        lappend weights [expr {[Spread $s2 $point] ** -2}]
         incr i
     }
     set result [wls $design $observed $weights]
@@ -279,9 +408,7 @@ proc ::prodera::fit::variance {form points F} {
     for {set pass 1} {$pass <= $iterations} {incr pass} {
         set fitted [dict get $result fitted]
         Positive $form $points $fitted "variance fit before pass $pass"
-        set weights [lmap point $points value $fitted {
-            expr {([dict get $point samples] - 1) / (2.0 * $value * $value)}
-        }]
+        set weights [lmap point $points value $fitted {expr {[Spread $value $point] ** -2}}]
         set result [wls $design $observed $weights]
     }
     set fitted [dict get $result fitted]
@@ -291,14 +418,17 @@ proc ::prodera::fit::variance {form points F} {
     set chi2 0.0
     set annotated {}
     foreach point $points value $fitted leverage [dict get $result leverage] {
-        set spread [expr {$value * sqrt(2.0 / ([dict get $point samples] - 1))}]
-        set residual [expr {([dict get $point variance] - $value) / $spread}]
+        set residual [expr {([dict get $point variance] - $value) / [Spread $value $point]}]
         set chi2 [expr {$chi2 + $residual * $residual}]
         lappend annotated [dict merge $point  [dict create fitted $value leverage $leverage residual $residual]]
     }
     set dof [expr {$count - $parameters}]
     set limit [::prodera::stats::chi2_quantile [expr {1.0 - 0.001 / $F}] $dof]
-    return [dict create form $form  coefficients [dict get $result coefficients]  covariance [dict get $result covariance]  chi2 $chi2 limit $limit dof $dof accepted [expr {$chi2 < $limit}]  points $annotated]
+    set fit [dict create form $form  coefficients [dict get $result coefficients]  covariance [dict get $result covariance]  chi2 $chi2 limit $limit dof $dof accepted [expr {$chi2 < $limit}]  points $annotated]
+    if {[llength $surface]} {
+        dict set fit surface $surface
+    }
+    return $fit
 }
 
 # Fitted value at a point
@@ -310,7 +440,12 @@ proc ::prodera::fit::Value {fit x y what} {
     }
     set x [Number $x "$what: x"]
     set y [Number $y "$what: y"]
-    return [Dot [Row [dict get $fit form] $x $y] [dict get $fit coefficients]]
+    return [Dot [Row [dict get $fit form] $x $y [Surface $fit]] [dict get $fit coefficients]]
+}
+
+# Nominal surface that a fit holds, or the empty list
+proc ::prodera::fit::Surface {fit} {
+    return [expr {[dict exists $fit surface] ? [dict get $fit surface] : {}}]
 }
 
 # Fitted variance at a point
@@ -333,7 +468,7 @@ proc ::prodera::fit::sigma_se {fit x y} {
     if {![dict exists $fit covariance]} {
         return -code error -errorcode {PRODERA INPUT} "sigma_se: fit has no \"covariance\""
     }
-    set row [Row [dict get $fit form] [expr {double($x)}] [expr {double($y)}]]
+    set row [Row [dict get $fit form] [expr {double($x)}] [expr {double($y)}] [Surface $fit]]
     set spread [Quadratic [dict get $fit covariance] $row]
     if {$spread < 0.0} {
         return -code error -errorcode {PRODERA FIT}  "sigma_se ([dict get $fit form]): negative variance of the fit $spread at x $x, y $y"

@@ -53,16 +53,12 @@ proc ::prodera::model::tables {cell} {
 
 # Number of variance fits of a list of cells, for the acceptance level
 #
-# Transition tables are taken point by point and are not fitted, so they do
-# not count.
+# Every table is fitted, transition tables too (a transition table whose
+# fit is rejected is then taken point by point, see Table).
 proc ::prodera::model::fits {names} {
     set count 0
     foreach name $names {
-        foreach table [tables [::prodera::measure::cell $name]] {
-            if {![string match *_transition [dict get $table table]]} {
-                incr count
-            }
-        }
+        incr count [llength [tables [::prodera::measure::cell $name]]]
     }
     return $count
 }
@@ -119,7 +115,12 @@ proc ::prodera::model::spread {results quantity x y count} {
 }
 
 # Build the model of one cell at one corner from seed set
-proc ::prodera::model::build {name corner set fits {kinds all}} {
+#
+# reference, where given, is the model of seed set A: each transition table
+# then takes the form that seed set A adopted, so that the seed check holds
+# one form to both seed sets (a slope form that this seed set rejects fails
+# the table here).
+proc ::prodera::model::build {name corner set fits {kinds all} {reference {}}} {
     set cell [::prodera::measure::cell $name]
     set count $::prodera::char::samples
     set delay [::prodera::char::read_results [file join [::prodera::char::folder $corner $name nominal-delay] results.txt]]
@@ -143,9 +144,18 @@ proc ::prodera::model::build {name corner set fits {kinds all}} {
         set nominal [dict get $nominals [dict get $entry index]]
         lassign [dict get $indexes [dict get $entry index]] index1 index2
         set label [Label $cell $entry]
+        set adopted ""
+        if {[llength $reference]} {
+            foreach table [dict get $reference tables] {
+                if {[dict get $table kind] eq $kind && [dict get $table arc] == [dict get $entry arc]
+                    && [dict get $table table] eq [dict get $entry table]} {
+                    set adopted [dict get $table fit form]
+                }
+            }
+        }
         try {
             dict lappend model tables [Table $entry $nominal $results $index1 $index2 \
-                [dict get $grid $kind] $count $fits $failures]
+                [dict get $grid $kind] $count $fits $failures $adopted]
         } trap {PRODERA} {message} {
             dict lappend model failed [dict create arc [dict get $entry arc] kind $kind \
                 table [dict get $entry table] label $label reason $message]
@@ -211,8 +221,26 @@ proc ::prodera::model::Label {cell entry} {
     return "[dict get $cell name] [dict get $arc related] to [dict get $arc pin] [dict get $arc type]$when [dict get $entry table]"
 }
 
+# Forms whose chi-square each report prints beside the adopted one
+#
+# Transition tables adopt the slope form; the others are the forms that the
+# design lists to try first, each rejected on some table of the first four
+# cells (reports/sigma-forms.md). Constraint tables keep the full quadratic;
+# the squares form has fewer terms but no form on 3 by 3 points brings the
+# predicted chance of a false seed-check fail under 2 % (the same report).
+namespace eval ::prodera::model {
+    variable tried {transition {relative logvariance relative-linear} constraint {squares} delay {}}
+
+    # Bound of the seed check: 20 % of seed set B's sigma or 0.5 ps,
+    # whichever is larger
+    variable bound {pct 20.0 abs 0.0005}
+}
+
 # Mean and sigma of one table on its full index
-proc ::prodera::model::Table {entry nominal results index1 index2 size count fits failures} {
+#
+# adopted, where not empty, is the form that seed set A's table took.
+proc ::prodera::model::Table {entry nominal results index1 index2 size count fits failures {adopted ""}} {
+    variable tried
     set quantity [dict get $entry quantity]
     set kind [dict get $entry kind]
 
@@ -239,23 +267,66 @@ proc ::prodera::model::Table {entry nominal results index1 index2 size count fit
             if {![dict exists $nominal $key]} {
                 return -code error -errorcode {PRODERA MODEL} "the nominal run has no $key"
             }
-            lappend variances [dict create x $x y $y variance $variance samples [llength $values]]
+            lappend variances [dict create x $x y $y variance $variance samples [llength $values] \
+                kurtosis [::prodera::stats::kurtosis $values]]
             lappend shifts [dict create x $x y $y shift [expr {$mean - [dict get $nominal $key]}] \
                 variance $variance samples [llength $values]]
         }
     }
+    set group $kind
     set form [expr {$kind eq "delay" ? "delay" : "constraint"}]
+    set surface {}
     if {[string match *_transition [dict get $entry table]]} {
-        set fit [Pointwise $variances [::prodera::table::subset $index1 $size] [::prodera::table::subset $index2 $size]]
-    } else {
-        set fit [::prodera::fit::variance $form $variances $fits]
+        set group transition
+        set form slope
+        set surface [Surface $nominal $quantity $index1 $index2]
     }
+
+    # Fit the adopted form and note the chi-square of the others tried
+    set fit [::prodera::fit::variance $form $variances $fits $surface]
+    set forms [list [Tried $fit]]
+    foreach other [dict get $tried $group] {
+        try {
+            lappend forms [Tried [::prodera::fit::variance $other $variances $fits $surface]]
+        } trap {PRODERA FIT} {message} {
+            lappend forms [dict create form $other error $message]
+        }
+    }
+    set note ""
+    set rejected ""
     if {![dict get $fit accepted]} {
-        return -code error -errorcode {PRODERA MODEL} \
-            [format "variance fit rejected: chi-square %.1f over the limit %.1f (%d degrees of freedom)" \
-                [dict get $fit chi2] [dict get $fit limit] [dict get $fit dof]]
+        set rejected [format "variance fit rejected: chi-square %.1f over the limit %.1f (%d degrees of freedom)" \
+            [dict get $fit chi2] [dict get $fit limit] [dict get $fit dof]]
+    } else {
+        try {
+            foreach x $index1 {
+                foreach y $index2 {
+                    ::prodera::fit::evaluate $fit $x $y
+                }
+            }
+        } trap {PRODERA FIT} {message} {
+            set rejected "variance fit rejected: $message"
+        }
     }
-    set shift [::prodera::fit::mean_shift $form $shifts]
+    if {$rejected ne "" && ($group ne "transition" || $adopted eq $form)} {
+        if {$adopted eq $form} {
+            set rejected "the $form form that seed set A adopted: $rejected"
+        }
+        return -code error -errorcode {PRODERA MODEL} $rejected
+    }
+    if {$rejected ne "" || $adopted eq "points"} {
+
+        # A transition table whose slope fit is rejected is taken point by
+        # point, as every transition table was before the slope form, and
+        # so is seed set B's where seed set A's was
+        if {$rejected eq ""} {
+            set note "taken point by point as in seed set A"
+        } else {
+            set note "slope form: $rejected; taken point by point"
+        }
+        set fit [Pointwise $variances [::prodera::table::subset $index1 $size] [::prodera::table::subset $index2 $size]]
+    }
+    set shift [::prodera::fit::mean_shift [expr {$kind eq "delay" ? "delay" : "constraint"}] $shifts]
 
     # Evaluate the nominal table, the mean shift and the sigma on the full index
     set means {}
@@ -288,14 +359,87 @@ proc ::prodera::model::Table {entry nominal results index1 index2 size count fit
         chi2 [dict get $fit chi2] limit [dict get $fit limit] dof [dict get $fit dof] \
         sigma_error $error shift $largest \
         sampled [list [tcl::mathfunc::min {*}$sampled] [tcl::mathfunc::max {*}$sampled]] \
-        fit $fit]]
+        fit $fit forms $forms note $note]]
+}
+
+# Nominal table of a quantity on its full index, as fit::surface takes it
+proc ::prodera::model::Surface {nominal quantity index1 index2} {
+    set values {}
+    foreach x $index1 {
+        set row {}
+        foreach y $index2 {
+            set key [::prodera::char::at $quantity $x $y]
+            if {![dict exists $nominal $key]} {
+                return -code error -errorcode {PRODERA MODEL} "the nominal run has no $key"
+            }
+            lappend row [dict get $nominal $key]
+        }
+        lappend values $row
+    }
+    return [::prodera::fit::surface $index1 $index2 $values]
+}
+
+# What the report keeps of a fit tried: form, chi-square, limit, degrees of
+# freedom, verdict and the predicted chance of a false seed-check fail were
+# seed set B to give the same fit
+proc ::prodera::model::Tried {fit} {
+    set found [dict create form [dict get $fit form] chi2 [dict get $fit chi2] limit [dict get $fit limit] \
+        dof [dict get $fit dof] accepted [dict get $fit accepted]]
+    try {
+        dict set found chance [chance $fit $fit]
+    } trap {PRODERA FIT} {message} {
+        dict set found error $message
+    }
+    return $found
+}
+
+# Predicted chance that a correct table fails the seed check
+#
+# a and b are the fits of seed sets A and B. At each point of seed set A's
+# sigma grid, where the samples were drawn, the chance that two correct
+# sigmas differ by more than the bound follows from the standard errors that
+# the fits' leverage gives; the table's chance is one less the product of
+# the chances that each point passes. For errors that are jointly normal
+# this is an upper bound whatever their correlation (Sidak's inequality),
+# and it is exact for a point-by-point table, whose points are independent
+# draws. Entries between the grid points are not counted in it.
+proc ::prodera::model::chance {a b} {
+    set passing 1.0
+    foreach {x y} [Grid $a] {
+        set allowed [Allowed [Sigma $b $x $y]]
+        set spread [expr {hypot([SigmaError $a $x $y], [SigmaError $b $x $y])}]
+        set passing [expr {$passing * (2.0 * [::prodera::stats::normal_cdf [expr {$allowed / $spread}]] - 1.0)}]
+    }
+    return [expr {1.0 - $passing}]
+}
+
+# Allowed difference from seed set B's sigma (ns)
+proc ::prodera::model::Allowed {other} {
+    variable bound
+    return [expr {max([dict get $bound pct] / 100.0 * $other, [dict get $bound abs])}]
+}
+
+# Points of a fit's sigma grid, as a flat list x y x y ...
+proc ::prodera::model::Grid {fit} {
+    if {[dict get $fit form] eq "points"} {
+        set points {}
+        foreach x [dict get $fit index1] {
+            foreach y [dict get $fit index2] {
+                lappend points $x $y
+            }
+        }
+        return $points
+    }
+    if {![dict exists $fit points] || ![llength [dict get $fit points]]} {
+        return -code error -errorcode {PRODERA SEED} "the fit holds no points of its sigma grid"
+    }
+    return [concat {*}[lmap point [dict get $fit points] {list [dict get $point x] [dict get $point y]}]]
 }
 
 # Sample variances of a table taken point by point
 #
-# Transition sigma surfaces bend too sharply for the variance polynomial (see
-# the design review table), so their variance is the sample variance at each
-# grid point, interpolated bilinearly in between.
+# A transition table whose slope fit is rejected keeps the sample variance
+# at each grid point, interpolated bilinearly in between.
 proc ::prodera::model::Pointwise {variances index1 index2} {
     set rows {}
     foreach x $index1 {
@@ -389,6 +533,28 @@ proc ::prodera::model::report {model} {
             [Label $cell $table] $chi2 $limit \
             [expr {1000 * $low}] [expr {1000 * $high}] \
             [expr {1000 * [dict get $table sigma_error]}] [expr {1000 * [dict get $table shift]}]]
+    }
+
+    # Every form tried on each table, the adopted one first
+    lappend lines "" "Forms tried on each table, the adopted one first (transition tables: slope, relative, logvariance, relative-linear; setup and hold tables: constraint, the full quadratic, and squares, a + b x^2 + c y^2; see the fit package). The chance is that of a false seed-check fail were seed set B to give the same fit, on this table's sigma grid." ""
+    lappend lines "| table | form | chi-square | limit | accepted | predicted chance of a false fail |"
+    lappend lines "|---|---|---|---|---|---|"
+    foreach table [dict get $model tables] {
+        if {![dict exists $table forms]} {
+            continue
+        }
+        foreach tried [dict get $table forms] {
+            if {[dict exists $tried chi2]} {
+                set chance [expr {[dict exists $tried chance] ? [format "%.2f %%" [expr {100 * [dict get $tried chance]}]] : [dict get $tried error]}]
+                lappend lines [format "| %s | %s | %.1f | %.1f | %s | %s |" [Label $cell $table] [dict get $tried form] \
+                    [dict get $tried chi2] [dict get $tried limit] [expr {[dict get $tried accepted] ? "yes" : "no"}] $chance]
+            } else {
+                lappend lines "| [Label $cell $table] | [dict get $tried form] | | | no | [dict get $tried error] |"
+            }
+        }
+        if {[dict get $table note] ne ""} {
+            dict lappend model notes "[Label $cell $table]: [dict get $table note]"
+        }
     }
     if {[llength [dict get $model failed]]} {
         lappend lines "" "Tables left out of the library:" ""

@@ -693,4 +693,98 @@ proc ::prodera::proof::RiseAlone {evaluate reference separation} {
     return [dict create pass [expr {$margin >= 0}] margin $margin delay $delay]
 }
 
+# Direct Monte Carlo at one delay point off the sigma grid
+#
+# Seed base of the direct runs, which no seed set shares: sample k of a run
+# draws from seed base + 1000 k (seed set A starts at 1, B at 50000001)
+namespace eval ::prodera::proof {
+    variable offgrid {base 90000001 samples 1000}
+}
+
+# Run the direct samples of one delay case at one point of the full index
+#
+# The point must lie on the nominal run's index, off the sigma grid. The
+# samples are one job of the engine's own sample runs (every sample a fresh
+# draw, setseed before mc_source), cached like any job. Returns the results.
+proc ::prodera::proof::offgrid_run {name corner case transition load} {
+    variable offgrid
+    set cell [::prodera::char::conditioned [::prodera::measure::cell $name] $corner]
+    if {![dict exists $cell cases $case]} {
+        return -code error -errorcode {PRODERA INPUT} "$name has no delay case $case"
+    }
+    set delay [::prodera::char::read_results [file join [::prodera::char::folder $corner $name nominal-delay] results.txt]]
+    set grids $::prodera::char::grids
+    foreach axis {1 2} value [list $transition $load] {
+        set index [::prodera::char::index $delay delay $axis]
+        if {[lsearch -exact -real $index $value] < 0} {
+            return -code error -errorcode {PRODERA INPUT} "$value is not on index_$axis of $name: $index"
+        }
+        set onGrid($axis) [expr {[lsearch -exact -real [::prodera::table::subset $index [dict get $grids delay]] $value] >= 0}]
+    }
+    if {$onGrid(1) && $onGrid(2)} {
+        return -code error -errorcode {PRODERA INPUT} "$transition ns, $load pF is a point of the sigma grid"
+    }
+    set plan [::prodera::char::PointPlan $cell [list delay $case $transition $load] $delay {}]
+    set base [dict get $offgrid base]
+    set count [dict get $offgrid samples]
+    set job [list offgrid $name $corner base $base count $count point $plan mismatch [::prodera::kit::mismatch]]
+    return [::prodera::char::job [::prodera::char::folder $corner $name offgrid-$case] $cell $corner \
+        [dict get [::prodera::kit::corner $corner] mismatch_section] $job \
+        [list ::prodera::char::Samples $cell $corner $base 0 $count [list $plan] delay]]
+}
+
+# Sigma of the direct samples held to a model's fitted sigma
+#
+# results are those of offgrid_run, tables the model's tables. Every table of
+# the case is compared: the fit agrees when it lies within 20 % of the direct
+# sigma or 0.5 ps, whichever is larger. Returns a dict: lines, failed and
+# missed, the tables whose fit missed.
+proc ::prodera::proof::offgrid_judge {results model case transition load} {
+    variable offgrid
+    set lines {}
+    set failed 0
+    set missed {}
+    set found 0
+    set cell [::prodera::measure::cell [dict get $model name]]
+    foreach table [dict get $model tables] {
+        if {![string match d.$case.* [dict get $table quantity]]} {
+            continue
+        }
+        incr found
+        set label "[::prodera::model::Label $cell $table] at $transition ns, $load pF"
+        set values {}
+        set missing 0
+        for {set sample 0} {$sample < [dict get $offgrid samples]} {incr sample} {
+            set key [::prodera::char::at k$sample.[dict get $table quantity] $transition $load]
+            if {[dict exists $results $key] && [string is double -strict [dict get $results $key]]} {
+                lappend values [dict get $results $key]
+            } else {
+                incr missing
+            }
+        }
+        if {$missing || [llength $values] < 2} {
+            lappend lines "FAIL $label: $missing of the direct samples have no value"
+            incr failed
+            continue
+        }
+        set direct [::prodera::stats::sigma $values]
+        set fitted [::prodera::model::Sigma [dict get $table fit] $transition $load]
+        set allowed [expr {max(0.2 * $direct, 0.0005)}]
+        set pass [expr {abs($fitted - $direct) <= $allowed}]
+        if {!$pass} {
+            incr failed
+            lappend missed $table
+        }
+        lappend lines [format "%s %s: direct %.3f ps (%d samples, standard error %.3f ps), %s form %.3f ps, %+.1f %% (20 %% or 0.5 ps allowed)" \
+            [expr {$pass ? "pass" : "FAIL"}] $label [expr {1000 * $direct}] [llength $values] \
+            [expr {1000 * $direct / sqrt(2.0 * ([llength $values] - 1))}] [dict get $table fit form] \
+            [expr {1000 * $fitted}] [expr {100 * ($fitted / $direct - 1)}]]
+    }
+    if {!$found} {
+        lappend lines "FAIL [dict get $model name]: the model has no table of case $case"
+        incr failed
+    }
+    return [dict create lines $lines failed $failed missed $missed]
+}
+
 package provide prodera::proof 0.1

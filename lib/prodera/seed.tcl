@@ -4,9 +4,6 @@ package require prodera::stats
 package require prodera::model
 
 namespace eval ::prodera::seed {
-    # Bound of an entry: 20 % of seed set B's value or 0.5 ps, whichever is larger
-    variable bound {pct 20.0 abs 0.0005}
-
     # Greatest predicted chance that a correct table fails the check
     variable chance 0.02
 }
@@ -26,18 +23,12 @@ proc ::prodera::seed::wanted {table kinds} {
 # Compare the sigma of one table of seed set A with seed set B's fit
 #
 # index is {index1 index2} of the table, a and b the table dicts of the two
-# models. Returns a dict: entries, failed (entries past the bound), worst
-# (x, y, a, b, ratio a/b and score, the error over the bound) and chance,
-# the predicted chance that a correct table fails. At each point of seed set
-# A's sigma grid, where the samples were drawn, the chance that two correct
-# sigmas differ by more than the bound follows from the standard errors that
-# the fits' leverage gives; the table's chance is one less the product of
-# the chances that each point passes. For errors that are jointly normal
-# this is an upper bound whatever their correlation (Sidak's inequality),
-# and it is exact for a point-by-point table, whose points are independent
-# draws. Entries between the grid points are not counted in it.
+# models. Each entry is held to 20 % of seed set B's sigma or 0.5 ps,
+# whichever is larger (::prodera::model::Allowed). Returns a dict: entries,
+# failed (entries past the bound), worst (x, y, a, b, ratio a/b and score,
+# the error over the bound) and chance, the predicted chance that a correct
+# table fails (::prodera::model::chance).
 proc ::prodera::seed::compare {index a b} {
-    variable bound
     lassign $index index1 index2
     foreach {name table} [list "seed set A" $a "seed set B" $b] {
         if {![dict exists $table fit] || ![dict exists $table sigma]} {
@@ -63,8 +54,7 @@ proc ::prodera::seed::compare {index a b} {
                 return -code error -errorcode {PRODERA SEED} "seed set A gives no sigma at $x, $y: \"$value\""
             }
             set other [::prodera::model::Sigma [dict get $b fit] $x $y]
-            set allowed [Allowed $other]
-            set score [expr {abs($value - $other) / $allowed}]
+            set score [expr {abs($value - $other) / [::prodera::model::Allowed $other]}]
             incr entries
             if {$score > 1.0} {
                 incr failed
@@ -74,39 +64,8 @@ proc ::prodera::seed::compare {index a b} {
             }
         }
     }
-
-    # Predict the chance of a false fail on the sigma grid
-    set passing 1.0
-    foreach {x y} [Grid [dict get $a fit]] {
-        set allowed [Allowed [::prodera::model::Sigma [dict get $b fit] $x $y]]
-        set spread [expr {hypot([::prodera::model::SigmaError [dict get $a fit] $x $y],
-                                [::prodera::model::SigmaError [dict get $b fit] $x $y])}]
-        set passing [expr {$passing * (2.0 * [::prodera::stats::normal_cdf [expr {$allowed / $spread}]] - 1.0)}]
-    }
-    return [dict create entries $entries failed $failed worst $worst chance [expr {1.0 - $passing}]]
-}
-
-# Allowed difference from seed set B's sigma (ns)
-proc ::prodera::seed::Allowed {other} {
-    variable bound
-    return [expr {max([dict get $bound pct] / 100.0 * $other, [dict get $bound abs])}]
-}
-
-# Points of a fit's sigma grid, as a flat list x y x y ...
-proc ::prodera::seed::Grid {fit} {
-    if {[dict get $fit form] eq "points"} {
-        set points {}
-        foreach x [dict get $fit index1] {
-            foreach y [dict get $fit index2] {
-                lappend points $x $y
-            }
-        }
-        return $points
-    }
-    if {![dict exists $fit points] || ![llength [dict get $fit points]]} {
-        return -code error -errorcode {PRODERA SEED} "the fit holds no points of its sigma grid"
-    }
-    return [concat {*}[lmap point [dict get $fit points] {list [dict get $point x] [dict get $point y]}]]
+    return [dict create entries $entries failed $failed worst $worst \
+        chance [::prodera::model::chance [dict get $a fit] [dict get $b fit]]]
 }
 
 # Compare every wanted table of two models of a cell

@@ -60,6 +60,28 @@ proc ::prodera::stats::sigma {values} {
     return [expr {sqrt([variance $values])}]
 }
 
+# Sample kurtosis: the fourth central moment over the squared second, both
+# with n in the denominator; 3 for a normal population
+proc ::prodera::stats::kurtosis {values} {
+    set numbers [Sample $values kurtosis]
+    set count [llength $numbers]
+    if {$count < 4} {
+        return -code error -errorcode {PRODERA INPUT} "kurtosis: $count values, at least 4 needed"
+    }
+    set centre [mean $numbers]
+    set second 0.0
+    set fourth 0.0
+    foreach value $numbers {
+        set square [expr {($value - $centre) ** 2}]
+        set second [expr {$second + $square}]
+        set fourth [expr {$fourth + $square * $square}]
+    }
+    if {$second <= 0.0} {
+        return -code error -errorcode {PRODERA INPUT} "kurtosis: the values do not vary"
+    }
+    return [expr {$count * $fourth / ($second * $second)}]
+}
+
 # Logarithm of the gamma function
 proc ::prodera::stats::LogGamma {x} {
     if {$x < 0.5} {
