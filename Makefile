@@ -188,8 +188,10 @@ forms: $(foreach cell,$(FORM_CELLS),seed-check-$(CI_CORNER)-$(cell))
 # TRANSITION:LOAD held to the model of seed set A; their records make the
 # committed report reports/CORNER/offgrid-sigma.md. The flip-flop's CLK to Q
 # point is that of the CLK to Q bench; the inverter's lie where its output
-# ramp turns from following the input to following the load
-OFFGRID := sg13g2_dfrbp_1:clk_q_rise:0.6408:0.0648 sg13g2_inv_1:a_fall:1.5741:0.144 sg13g2_inv_1:a_rise:1.5741:0.144
+# ramp turns from following the input to following the load, and so does
+# the clock gate's at its second load
+OFFGRID := sg13g2_dfrbp_1:clk_q_rise:0.6408:0.0648 sg13g2_inv_1:a_fall:1.5741:0.144 sg13g2_inv_1:a_rise:1.5741:0.144 \
+	sg13g2_slgcp_1:clk_fall:1.8852:0.0038
 offgrid_record = build/offgrid/$(CI_CORNER)-$(word 1,$(subst :, ,$(1)))-$(word 2,$(subst :, ,$(1))).txt
 define offgrid_rule
 $(call offgrid_record,$(1)): build/char/$(CI_CORNER)/$(word 1,$(subst :, ,$(1))).A.tcl signoff/pending
