@@ -182,30 +182,38 @@ A row whose part is not built yet names its pending row in
        hold_rising rise_constraint at 1.263 ns), and the seed check fits
        both seed sets with the same form.
      - high
-     - In part. Every fit is evaluated at each point of the index, and a
-       fitted variance that is zero or negative there fails the table. No
-       new form is built yet, so no 1,000-sample run off the sigma grid
-       holds one, and the two sigma benches still sit at grid centres
-       (``prodera-plan:fit/validation``, ``prodera-plan:check/off-grid-benches``).
-     - ``tests/fit.test`` (fit-index-1: a fit positive at its grid points
-       and negative between them fails where it is evaluated)
+     - Every fit is evaluated at each point of the index, and a fitted
+       variance that is zero or negative there fails the table (a
+       transition table then goes point by point). The slope form of the
+       transition tables was adopted after ``make offgrid`` held it to
+       1,000 direct samples at 0.6408 ns, 0.0648 pF of sg13g2_dfrbp_1, off
+       the sigma grid on both axes (rise_transition -0.2 %,
+       fall_transition +1.1 %). The same runs found two written inverter
+       tables far off between grid points (row B28). The CLK to Q bench of
+       ``signoff`` moved to that point; the setup bench stays at its grid
+       centre while its table is left out (``prodera-plan:check/setup-bench``).
+     - ``tests/fit.test`` (fit-index-1; fit-slope-1 and fit-relative-1: a
+       known surface recovered off the grid), ``tests/model.test``
+       (model-form-1 to 4), ``tests/hand.test`` (hand-offgrid-1 to 3),
+       ``tests/bench.test`` (bench-between-1, 2);
+       ``reports/typ_1p20V_25C/offgrid-sigma.md``
    * - 23
      - A 2 % bound a table still fails correct libraries (review finding
        23): about 240 tables at 2 % each leave about five correct tables
        listed as misses.
      - medium
      - Each seed check report prints the sum of the predicted chances, the
-       expected number of false misses (2.73 for sg13g2_dfrbp_1, 1.05 for
-       sg13g2_inv_1 at commit 1595d5a). A table that passes with a chance
+       expected number of false misses. A table that passes with a chance
        over 2 % must stand in ``signoff/pending`` as
        ``prodera-plan:chance/CELL/ARC/TABLE`` and the check fails until it
-       does; 19 written tables stand there, every transition table and the
-       two passing constraint tables of sg13g2_dfrbp_1 among them. The forms
-       that would bring them under 2 % are not built yet
-       (``prodera-plan:fit/transition``, ``prodera-plan:fit/constraint-form``).
+       does. With the slope form every transition table of sg13g2_dfrbp_1,
+       sg13g2_dfrbp_2 and sg13g2_dlhrq_1 predicts 0.0 %; what stands there
+       now is the two point-by-point transition tables (49.9 and 54.1 %),
+       the constraint tables (row B29) and eight delay tables of the
+       release cells with the full quadratic delay form (2.2 to 5.0 %).
      - ``tests/seed.test`` (seed-over-1 to 3, seed-expected-1),
-       ``tests/written.test`` (written-14, 15); the seed check reports of
-       sg13g2_inv_1 and sg13g2_dfrbp_1
+       ``tests/written.test`` (written-14, 15); the seed check reports under
+       ``reports/typ_1p20V_25C/``
    * - R2-1
      - Clock-gate hold search accepts a clock pulse that is cut short
        (second review, case 1): an enabled gate whose GATE falls before the
@@ -221,15 +229,23 @@ A row whose part is not built yet names its pending row in
        fits gave chi-square 242 and 422 against a limit of 52.2 at 19 degrees
        of freedom. The sample sigma is near 2.5 % of the transition where the
        output is slow against the input and near 0.7 % where it is fast, with
-       a sharp ridge between. Quadratic and cubic forms in log coordinates,
-       forms in the ratio of output to input transition and forms in the
-       nominal table's sensitivities all stayed above the limit.
+       a sharp ridge between.
      - high
-     - Transition sigma is the sample sigma at each point of the 5 by 5 grid,
-       with the variance interpolated bilinearly in between. Delay, setup and
-       hold keep the fitted form.
-     - ``tests/model.test`` (point-by-point sigma at and between grid
-       points); the plan item stands as ``prodera-plan:fit/transition``.
+     - The slope form: the variance is (dT/dl)^2 (a + b l + c l^2) +
+       d (t dT/dt)^2, with the slopes taken from the nominal table itself,
+       weighted by the fourth moment where a point's kurtosis departs from
+       3. Its chi-square accepts every transition table of sg13g2_dfrbp_1,
+       sg13g2_dfrbp_2 and sg13g2_dlhrq_1 in both seed sets; the design's
+       three forms (relative sigma in log axes, variance in log axes, the
+       delay form on the relative sigma) are each rejected on some of them
+       (``reports/typ_1p20V_25C/sigma-forms.md``). The combinational tables
+       whose output follows a slow input still miss: sg13g2_inv_1 fall
+       (168.3 against 55.4) and sg13g2_slgcp_1 fall (88.1 against 58.8) stay
+       point by point, and seed set B rejects sg13g2_inv_1 rise (58.6 against
+       55.4); ``prodera-plan:fit/transition`` stands for them.
+     - ``tests/fit.test`` (fit-surface-1 to 4, fit-slope-1 to 3,
+       fit-spread-1 to 3), ``tests/model.test`` (model-form-1 to 4);
+       ``reports/typ_1p20V_25C/sigma-forms.md``
    * - B2
      - A mean table of nominal plus mean shift fails the arcs check of
        ``signoff``, which compares with a nominal run. For sg13g2_inv_1
@@ -383,8 +399,11 @@ A row whose part is not built yet names its pending row in
        two tables belong to different setup and hold pairs, so they do not
        share draws.
      - medium
-     - None at the cause yet: the transition fit stands open as
-       ``prodera-plan:fit/transition``. A table that misses loses its
+     - The slope form of row B1 brings every fitted transition table's
+       predicted chance to 0.0 % (the three transition misses of
+       sg13g2_dfrbp_1 pass with it); the tables it does not fit stay
+       point by point (``prodera-plan:fit/transition``) and the constraint
+       tables keep theirs (row B29). A table that misses loses its
        ``ocv_sigma`` group alone and stands in ``signoff/pending`` by name
        with its ratio; before, a failed table took its whole arc out.
      - ``reports/typ_1p20V_25C/*.seed.md`` (``make seed-check``);
@@ -604,3 +623,37 @@ A row whose part is not built yet names its pending row in
        of the two values.
      - ``signoff run signoff/prodera.toml --only arcs`` on a library with the
        cell at commit 300b2a5 (146 of 147 items)
+
+   * - B28
+     - A point-by-point sigma is wrong between the grid points where the
+       surface turns sharply: at 1.5741 ns, 0.144 pF the written
+       sg13g2_inv_1 fall_transition sigma was 11.911 ps against 4.150 ps
+       from 1,000 direct samples (+187 %), since the variance interpolated
+       across the turn of the output ramp takes the larger sigma of the
+       points past it. The slope form of rise_transition is closer but
+       still +21.8 % (9.289 against 7.625 ps). Both tables had been written,
+       the fall table after passing the seed check, which compares the two
+       seed sets with the same interpolation.
+     - high
+     - A table whose written sigma misses a direct run off the sigma grid
+       loses its ``ocv_sigma`` group and stands in ``signoff/pending`` as
+       ``prodera-plan:offgrid/CELL/ARC/TABLE`` with its error; ``make
+       offgrid`` fails while a miss is not listed. The clock gate's
+       point-by-point fall_transition held at its point (1.8852 ns,
+       0.0038 pF, -3.4 %).
+     - ``reports/typ_1p20V_25C/offgrid-sigma.md`` (``make offgrid``);
+       ``tests/hand.test`` (hand-offgrid-1 to 3)
+   * - B29
+     - No setup and hold sigma form brings the predicted chance of a false
+       seed-check fail under 2 %. The full quadratic on 3 by 3 points gives
+       11 to 17 %. The squares form (a + b x^2 + c y^2) is rejected on
+       3 of the 12 constraint tables of seed set A and gives 1 to 4.7 %
+       where accepted, and on the design's 4 by 4 grid the full quadratic
+       would still give 4.1 to 7.7 % and squares 0.4 to 3.5 %.
+     - medium
+     - None yet: the 4 by 4 grid would cost 78 % more constraint draws
+       without meeting the 2 % either, and would take ``make check`` past
+       its 45 minutes on two cores. The constraint tables keep the full
+       quadratic and stand in ``signoff/pending`` with their chances
+       (``prodera-plan:fit/constraint-grid``).
+     - ``reports/typ_1p20V_25C/sigma-forms.md`` (``bin/prodera forms``)
