@@ -82,15 +82,15 @@ prodera characterises the `ihp-sg13g2` kit only. The Makefile sets `PDK=ihp-sg13
 
 | cell | arcs written |
 |---|---|
-| sg13g2_inv_1 | A to Y (combinational) |
-| sg13g2_dfrbp_1 | CLK to Q and Q_N (rising_edge), D setup_rising and hold_rising; the `ocv_sigma` tables of CLK to Q rise_transition, of CLK to Q_N rise_transition and fall_transition and of D setup_rising and hold_rising rise_constraint are left out, since they missed the seed check (see below) |
+| sg13g2_inv_1 | A to Y (combinational); the `ocv_sigma` tables of rise_transition and fall_transition are left out, since both miss a direct run of 1,000 samples off the sigma grid and seed set B rejects the rise table's form (see below) |
+| sg13g2_dfrbp_1 | CLK to Q and Q_N (rising_edge), D setup_rising and hold_rising; the `ocv_sigma` tables of D setup_rising and hold_rising rise_constraint are left out, since they missed the seed check (see below) |
 | sg13g2_dfrbp_2 | as sg13g2_dfrbp_1 (release library only) |
 | sg13g2_dlhrq_1 | GATE to Q (rising_edge), D to Q (combinational, GATE high), D setup_falling and hold_falling (release library only) |
 | sg13g2_slgcp_1 | CLK to GCLK (combinational, positive_unate), GATE and SCE setup_rising and hold_rising, with the `statetable` and `clock_gating_integrated_cell : "latch_posedge_precontrol"` (release library only) |
 
 Only the typical corner, typ_1p20V_25C (mos_tt, 1.20 V, 25 C), is built so far. sg13g2_slgcp_1 and sg13g2_sdfbbp_1 have two or three constrained pins of one timing type, so every result name, start key and gate record carries the constrained pin and any `when` (`c.GATE.setup_rising.rise`, `c.SCD.hold_rising.fall`); before that, the GATE and SCE results of the clock gate overwrote each other. sg13g2_sdfbbp_1 (CLK to Q and Q_N in both scan modes, written with `when` and `sdf_cond` on SCE, and the setup and hold of D, SCD and SCE) was characterised at commit ad9f35c but is left out of the release library: the sign-off's own simulation of its SCE hold at one point fails 13.3 ps above the table, because the cell description sensitises each SCE edge with one data polarity only, while the table must hold the worse of both (see `signoff/pending`). The clear, preset, recovery, removal and min_pulse_width arcs, the scan flip-flop's `test_cell` group and the other cells and corners of the specification stand in `signoff/pending` with their reasons.
 
-The committed library `liberty/prodera_typ_1p20V_25C.lib` was built at commit ad9f35c by `make -j8 ci-sample` from an empty cache, and `signoff run signoff/prodera-ci.toml -v` on it at commit 4d83212 ended with SIGNOFF PASS. Against the library of commit 6a2df55, built with the same seeds before the decided windows and the predicted searches, no sigma entry moved by more than 0.081 ps and no nominal setup or hold by more than 0.379 ps, less than the nominal search tolerance; the delay tables are the same. `make -j8 ci-sample seed-check-typ_1p20V_25C-sg13g2_dfrbp_1` from an empty cache at commit 09d8485, which measures setup and hold at the committed index, wrote a library equal to it in every value, so the file stands as it was written (its header names commit ad9f35c); the seed check of every table of sg13g2_dfrbp_1 (`reports/typ_1p20V_25C/sg13g2_dfrbp_1.seed.md`, written again at commit 1595d5a with the expected number of false misses) is on that run's samples. The sign-off run of commit 4d83212 found these figures:
+The committed library `liberty/prodera_typ_1p20V_25C.lib` was written at commit a2bcf91 from the samples that `make -j8 seed-check-typ_1p20V_25C-sg13g2_dfrbp_1 seed-check-typ_1p20V_25C-sg13g2_inv_1` took at commit 3fda059: seed set A came from the cache of the CI run of commit 5115dbc, whose job code is the same, and seed set B was run afresh. Its nominal tables, mean shifts and delay sigma are those of the library written at commit ad9f35c; its transition sigma is the slope form's (see below), and the sigma of the delay, setup and hold tables moved by the fourth-moment weights alone. `signoff run signoff/prodera-ci.toml -v` on it in that tree at commit a2bcf91 ended with SIGNOFF PASS and found these figures:
 
 | figure | value |
 |---|---|
@@ -99,9 +99,9 @@ The committed library `liberty/prodera_typ_1p20V_25C.lib` was built at commit ad
 | delay and slew items within 5 % or 2 ps of ngspice | 24 of 24 |
 | setup and hold items that hold when simulated again | 4 of 4 |
 | pin capacitance items against charge over swing in ngspice | 4 of 4 |
-| sigma of sg13g2_dfrbp_1 CLK to Q rise at 0.3294 ns, 0.039 pF from 300 samples of signoff's own, against 6.645 ps written | 7.113 ps (5.316 to 7.974 allowed) |
+| sigma of sg13g2_dfrbp_1 CLK to Q rise at 0.6408 ns, 0.0648 pF, off the sigma grid, from 300 samples of signoff's own, against 10.611 ps written | 11.746 ps (8.488 to 12.733 allowed) |
 
-The committed release library `liberty/release/prodera_typ_1p20V_25C.lib` holds five cells, all characterised with the code of commit ad9f35c from an empty cache (sg13g2_inv_1 and sg13g2_dfrbp_1 by the build of the CI sample above, sg13g2_dfrbp_2 and sg13g2_dlhrq_1 by `make -j6` of their single-cell libraries in the same tree, sg13g2_slgcp_1 and sg13g2_sdfbbp_1 in a second tree of that commit whose Makefile also listed them), and written and merged at commit 3e1718d. The fits of sg13g2_slgcp_1 and sg13g2_sdfbbp_1 were judged at the acceptance level of six cells and those of sg13g2_dfrbp_2 and sg13g2_dlhrq_1 at that of four, since the cells of a build set the level, and `make` with the present cell list would judge them all at that of five. Against the release library of commit 6a2df55 no sigma entry of sg13g2_dfrbp_2 moved by more than 0.045 ps and no nominal value by more than 0.347 ps, and sg13g2_dlhrq_1 is the same in every value. `signoff run signoff/prodera.toml --only liberty,reference,arcs,logic -v` on it at commit 3e1718d (`reports/release-typ_1p20V_25C.txt`) passed every item of the five cells: 97 of 97 arc items, the logic of every output, a median error of delays and slews against the kit's tables of 2.9 % (constraints 10.6 %, not judged). Its liberty check fails on sg13g2_sdfbbp_1 alone, which stands in `signoff/pending`, so `signoff run signoff/prodera.toml --only liberty` reports the check OPEN (and the run PARTIAL, since `--only` leaves the other checks out). signoff 1.6c only notes a declared corner that has no library and fails no item for it, so the slow and fast corners stand in `signoff/pending` as `prodera-plan:corner/CORNER`, and `make release` stops on its own (`bin/prodera corners signoff/prodera.toml`) while a declared corner has no library. The off-grid gate of the release cells was run at commit 3e1718d on the committed release library and held 12 of 12 values of sg13g2_dfrbp_2 and of sg13g2_dlhrq_1 and 24 of 24 of sg13g2_slgcp_1 within 5 % or 2 ps; its records are `reports/typ_1p20V_25C/CELL.gate.txt`, each naming its command and commit. The seed check of their delay and transition tables passed 7 of 8 tables of sg13g2_dfrbp_2 and of sg13g2_dlhrq_1 and 4 of 4 of sg13g2_slgcp_1; each table that missed stands in `signoff/pending`.
+The committed release library `liberty/release/prodera_typ_1p20V_25C.lib` holds five cells, all characterised with the code of commit ad9f35c from an empty cache (sg13g2_inv_1 and sg13g2_dfrbp_1 by the build of the CI sample above, sg13g2_dfrbp_2 and sg13g2_dlhrq_1 by `make -j6` of their single-cell libraries in the same tree, sg13g2_slgcp_1 and sg13g2_sdfbbp_1 in a second tree of that commit whose Makefile also listed them), and written and merged at commit 3e1718d. The fits of sg13g2_slgcp_1 and sg13g2_sdfbbp_1 were judged at the acceptance level of six cells and those of sg13g2_dfrbp_2 and sg13g2_dlhrq_1 at that of four, since the cells of a build set the level, and `make` with the present cell list would judge them all at that of five. Against the release library of commit 6a2df55 no sigma entry of sg13g2_dfrbp_2 moved by more than 0.045 ps and no nominal value by more than 0.347 ps, and sg13g2_dlhrq_1 is the same in every value. `signoff run signoff/prodera.toml --only liberty,reference,arcs,logic -v` on it at commit 3e1718d (`reports/release-typ_1p20V_25C.txt`) passed every item of the five cells: 97 of 97 arc items, the logic of every output, a median error of delays and slews against the kit's tables of 2.9 % (constraints 10.6 %, not judged). Its liberty check fails on sg13g2_sdfbbp_1 alone, which stands in `signoff/pending`, so `signoff run signoff/prodera.toml --only liberty` reports the check OPEN (and the run PARTIAL, since `--only` leaves the other checks out). signoff 1.6c only notes a declared corner that has no library and fails no item for it, so the slow and fast corners stand in `signoff/pending` as `prodera-plan:corner/CORNER`, and `make release` stops on its own (`bin/prodera corners signoff/prodera.toml`) while a declared corner has no library. Its sigma tables were fitted again at commit 3fda059 from the same samples (the slope form of the transition tables and the fourth-moment weights) and the library written at commit a2bcf91, which puts back the CLK to Q_N rise_transition sigma of sg13g2_dfrbp_2 and the GATE to Q rise_transition sigma of sg13g2_dlhrq_1 that had missed the seed check. The off-grid gate of the release cells was run at commit 3e1718d on the committed release library and held 12 of 12 values of sg13g2_dfrbp_2 and of sg13g2_dlhrq_1 and 24 of 24 of sg13g2_slgcp_1 within 5 % or 2 ps; its records are `reports/typ_1p20V_25C/CELL.gate.txt`, each naming its command and commit. The seed check of their delay and transition tables, on the fits of commit 3fda059, passed 8 of 8 tables of sg13g2_dfrbp_2 and of sg13g2_dlhrq_1 and 4 of 4 of sg13g2_slgcp_1.
 
 The cell reports in `reports/typ_1p20V_25C/` give each table's fit, and `reports/convergence.md` the time-step study.
 
@@ -129,11 +129,13 @@ A flip-flop in a design is clocked every cycle, and its floating stack nodes car
 
 Each output is measured with the other outputs at the first load of the index (1 fF), because a timer looks a pin's delay up from that pin's load alone. The Monte Carlo runs load all outputs of a case alike, so that one run measures them all, and their mean shift is taken against a nominal run loaded the same way. `reports/loads.md` shows, on the same draws, that this loading changes no output's sigma by 3 % or more.
 
-Sigma comes from 100 Monte Carlo samples of the corner's mismatch section (`mos_tt_mismatch`), with a fresh mismatch draw for every measured point. The delay and transition sigma grid is 5 by 5 points of the refined index, the setup and hold grid 3 by 3. The variance of delay, setup and hold tables is fitted with a full quadratic in the two transitions, or transition and load, weighted by its sampling variance and accepted below the chi-square point of level 0.001 divided by the number of fits in the run. A rejected fit takes its arc out of the library. Transition sigma is taken point by point and interpolated, because no smooth form fits it (see `doc/design_review.rst`).
+Sigma comes from 100 Monte Carlo samples of the corner's mismatch section (`mos_tt_mismatch`), with a fresh mismatch draw for every measured point. The delay and transition sigma grid is 5 by 5 points of the refined index, the setup and hold grid 3 by 3. Each point's sample variance is weighted by the inverse of its sampling variance, 2 sigma^4/(n - 1) by normal theory, plus (k - 3) sigma^4/n where the point's sample kurtosis k departs from 3 by more than twice its normal-theory standard error sqrt(24/n), since a heavy tail spreads the sample variance wider. The variance of delay, setup and hold tables is fitted with a full quadratic in the two transitions, or transition and load. The variance of a transition table is fitted with the slope form, (dT/dl)^2 (a + b l + c l^2) + d (t dT/dt)^2, whose slopes are those of the nominal transition table T itself: the driver's mismatch moves the part of the output ramp that the load sets, in proportion to the load and the cell's own capacitance, and the gain's mismatch the part that the input ramp t sets. A fit is accepted below the chi-square point of level 0.001 divided by the number of fits in the run, and only while its variance is positive at every point of the index. A rejected delay, setup or hold fit takes its table out of the library. A rejected transition fit leaves the table point by point, its variance interpolated bilinearly between the grid points, and seed set B takes the form that seed set A took, so that the seed check holds one form to both. Each cell report lists the chi-square of every form tried on every table: for transition tables the design's three (relative sigma in log axes, variance in log axes, the delay form on the relative sigma), for setup and hold tables the three-term form a + b x^2 + c y^2. `bin/prodera forms` gathers them for both seed sets of sg13g2_inv_1, sg13g2_dfrbp_1, sg13g2_dfrbp_2 and sg13g2_dlhrq_1 in `reports/typ_1p20V_25C/sigma-forms.md`, with the predicted chance of a false seed-check fail of each setup and hold form on 3 by 3 and 4 by 4 grids. The slope form is accepted on every transition table of the flip-flops and the latch in both seed sets; the design's three forms are each rejected on some of them. It is rejected on the combinational tables whose output follows a slow input (sg13g2_inv_1 fall, chi-square 168.3 against 55.4, and in seed set B rise, 58.6; sg13g2_slgcp_1 fall, 88.1 against 58.8), which stay point by point. No setup and hold form brings the predicted chance under 2 %, not even on the design's 4 by 4 grid, so the full quadratic on 3 by 3 points stays (`prodera-plan:fit/constraint-grid`).
+
+A new form is adopted only after 1,000 direct samples at a point off the sigma grid agree with it within 20 % or 0.5 ps, since a chi-square at the grid points cannot tell apart two forms that both pass through them. `make offgrid` runs them (each sample from its own seed, from base 90000001, which no seed set shares) and writes `reports/typ_1p20V_25C/offgrid-sigma.md`; it fails while a table that misses does not stand in `signoff/pending` as `prodera-plan:offgrid/CELL/ARC/TABLE`, and the Liberty writer leaves out the sigma of every table listed so. At 0.6408 ns, 0.0648 pF of sg13g2_dfrbp_1 the slope form lies within 1.1 % of the direct sigma of both transition tables and the delay form within 10.7 % of both delay tables. At 1.5741 ns, 0.144 pF of sg13g2_inv_1 the slope form of rise_transition is 21.8 % high and the point-by-point fall_transition 187 % high (11.911 against 4.150 ps): interpolated across the turn of the output ramp, the variance takes the larger sigma of the points past it. The clock gate's point-by-point fall_transition held at its point (-3.4 %).
 
 ## How the tables are proved
 
-Seed set A writes the library, and seed set B (100 samples from seed base 50000001, so that no seed is shared) is its second run. The seed check holds every entry of each compared `ocv_sigma` table of seed set A to seed set B's fitted value, within 20 % of seed set B's value or 0.5 ps, whichever is larger, and prints for each table its worst entry, the ratio there and the predicted chance that a correct table fails. That chance is taken at the points of the sigma grid from the standard errors of both fits; it is an upper bound for a fitted table and about one half for a transition table, whose sigma is taken point by point, so that a transition table that misses is as likely a chance event as a wrong table until the transition fit exists (`prodera-plan:fit/transition`). A table that misses is written without its `ocv_sigma` group, its nominal table and mean shift standing, and the check fails unless it stands in `signoff/pending` as `prodera-plan:seed/CELL/ARC/TABLE`. The Liberty writer leaves out the sigma of every table on that list, in every build. The design asks that a correct table fail the check with a chance of at most 2 %, so a table that passes with a predicted chance over 2 % must stand in `signoff/pending` as `prodera-plan:chance/CELL/ARC/TABLE` with its chance, and the check fails until it does; its sigma is written. Each report also prints the sum of the chances over its tables, the expected number of false misses (2.73 for the 12 tables of sg13g2_dfrbp_1, 1.05 for the 4 of sg13g2_inv_1). Every transition table (point by point, 36.9 to 64.9 %) and every constraint table checked so far (full quadratic on 3 by 3 points, 11.1 to 16.5 %) lies over 2 %, and so do six delay tables of the release cells (2.3 to 4.8 %).
+Seed set A writes the library, and seed set B (100 samples from seed base 50000001, so that no seed is shared) is its second run. The seed check holds every entry of each compared `ocv_sigma` table of seed set A to seed set B's fitted value, within 20 % of seed set B's value or 0.5 ps, whichever is larger, and prints for each table its worst entry, the ratio there and the predicted chance that a correct table fails. That chance is taken at the points of the sigma grid from the standard errors of both fits; it is an upper bound for a fitted table and about one half for a table taken point by point, so that such a table that misses is as likely a chance event as a wrong one. A table that misses is written without its `ocv_sigma` group, its nominal table and mean shift standing, and the check fails unless it stands in `signoff/pending` as `prodera-plan:seed/CELL/ARC/TABLE`. The Liberty writer leaves out the sigma of every table on that list, in every build. The design asks that a correct table fail the check with a chance of at most 2 %, so a table that passes with a predicted chance over 2 % must stand in `signoff/pending` as `prodera-plan:chance/CELL/ARC/TABLE` with its chance, and the check fails until it does; its sigma is written. Each report also prints the sum of the chances over its tables, the expected number of false misses (0.67 for the 12 tables of sg13g2_dfrbp_1 at commit 3fda059, 2.73 before the slope form). Every transition table with the slope form predicts 0.0 %; the two point-by-point transition tables (49.9 and 54.1 %), every constraint table checked so far (full quadratic on 3 by 3 points, 13.3 to 17.2 %) and eight delay tables of the release cells (2.2 to 5.0 %) lie over 2 %.
 
 Seed set B is not part of `make check`. Before a release, `make seed-check` runs it on every table of every cell and corner built and writes `reports/CORNER/CELL.seed.md`, which is committed with the library; the writer refuses a cell that has no such report. Between releases, the `rebuilt` check of `make check` holds every figure of the CI sample's library, sigma included, within 1 % or 0.5 ps of the committed library, whose tables passed the seed check or stand in `signoff/pending`. Seed set B costs as much as seed set A a point, and `make check` has to fit 60 minutes on two cores. The checks run where this table says:
 
@@ -146,6 +148,7 @@ Seed set B is not part of `make check`. Before a release, `make seed-check` runs
 | setup and hold at three off-grid points held to direct searches (the gate) | sg13g2_dfrbp_1 | every release cell at `make release`, records under `reports/` |
 | sample searches held to full searches (8 draws, and the sigma of 10) | sg13g2_dfrbp_1 | |
 | hand checks of a sample sigma and a pin capacitance | yes | |
+| 1,000 direct samples at points off the sigma grid (`make offgrid`) | no, about 3 minutes of one core | when a form changes, report committed |
 | CLK to Q sigma bench, 300 samples of `signoff`'s own | yes | yes |
 | D setup sigma bench, 100 samples of `signoff`'s own | no, about 7.5 minutes on two cores | `signoff/prodera.toml` |
 | `signoff` models checks (liberty, reference, arcs, logic) | the CI sample | every cell in `signoff/prodera.toml` |
@@ -154,7 +157,7 @@ A single constraint point's 100-sample sigma has a 7.1 % standard error, so a ch
 
 The release cells are built the same way. Seed set B of their setup and hold tables is not run yet and stands in `signoff/pending`. `make release` holds every release cell's setup and hold to direct searches at the three off-grid points of the CI sample's gate and fails on a miss, writing each record to `reports/CORNER/CELL.gate.txt` to be committed with the library. It then fails while a corner that `signoff/prodera.toml` declares has no library, and runs `signoff/prodera.toml`. The release library is not rebuilt in CI, so its cells' gate belongs to the release that writes it. `make release-report` runs the models checks of that configuration and keeps their log in `reports/release-CORNER.txt`.
 
-`signoff` runs two independent Monte Carlo benches on the kit's mismatch section with its own seeds, each starting sg13g2_dfrbp_1 from a clocked cycle in the run itself. CLK to Q rise at the centre of the delay sigma grid, 300 samples, runs in `make check`; D setup rise at the centre of the setup and hold sigma grid, 100 samples, each searched by bisection with the project's criterion, runs in the release configuration `signoff/prodera.toml`, since it took about 7.5 minutes on two cores against the 5 that CI allows it. While the setup_rising rise_constraint sigma stands left out by the seed check, `make benches` fails for want of its bound, and `signoff/prodera.toml` keeps the bounds it wrote before (`prodera-plan:check/setup-bench`). Each sample sigma must lie within 20 % or 0.5 ps of the written sigma there. `make benches` writes both decks under `benches/` and both sign-off configurations with their bounds from the written library.
+`signoff` runs two independent Monte Carlo benches on the kit's mismatch section with its own seeds, each starting sg13g2_dfrbp_1 from a clocked cycle in the run itself. Both sit off the sigma grids, where a fit's error of form would show: each at the index entries halfway between the centre of its sigma grid and the next grid entry on either axis. CLK to Q rise at 0.6408 ns, 0.0648 pF, 300 samples, runs in `make check`; D setup rise on the setup and hold grid of the first pair, 100 samples, each searched by bisection with the project's criterion, runs in the release configuration `signoff/prodera.toml`, since it took about 7.5 minutes on two cores against the 5 that CI allows it. While the setup_rising rise_constraint sigma stands left out by the seed check, `make benches` writes the CI configuration and fails before the release one for want of the setup bench's bound, and `signoff/prodera.toml` keeps that bench at the centre of its grid with the bounds written before (`prodera-plan:check/setup-bench`). Each sample sigma must lie within 20 % or 0.5 ps of the written sigma there. `make benches` writes both decks under `benches/` and both sign-off configurations with their bounds from the written library.
 
 `make check` also recomputes two figures that `signoff` does not simulate again, each by a calculation of its own that does not go through the model or the Liberty writer (the hand checks). The sample sigma of sg13g2_dfrbp_1 CLK to Q, rise and fall, at the first point of the sigma grid is recomputed by awk from the raw results lines; it must equal the model's within one part in a million, and the written sigma must lie within 20 % of it, which the other edge's sigma (2.0 ps against 3.9 ps for the rise there, in the run of `make check` at commit 2bf77c6) or a factor of 2 would not. The pin capacitance of sg13g2_inv_1 A must lie between half and all of the gate capacitance of its two transistors computed from their sizes, the kit's oxide thickness and overlap length.
 
