@@ -536,7 +536,11 @@ proc ::prodera::model::report {model} {
     }
 
     # Every form tried on each table, the adopted one first
-    lappend lines "" "Forms tried on each table, the adopted one first (transition tables: slope, relative, logvariance, relative-linear; setup and hold tables: constraint, the full quadratic, and squares, a + b x^2 + c y^2; see the fit package). The chance is that of a false seed-check fail were seed set B to give the same fit, on this table's sigma grid." ""
+    lappend lines "" "Forms tried on each table, the adopted one first (transition tables: slope, relative, logvariance, relative-linear; setup and hold tables: constraint, the full quadratic, and squares, a + b x^2 + c y^2; see the fit package). The chance is that of a false seed-check fail were seed set B to give the same fit, on this table's sigma grid."
+    if {[lsearch -exact [lmap table [dict get $model tables] {dict get $table kind}] constraint] >= 0} {
+        lappend lines "" "Setup and hold tables keep the full quadratic on their 3 by 3 grid: the squares form, with fewer terms, is rejected on some setup and hold tables of the first four cells, and no form on 3 by 3 or on 4 by 4 points brings the predicted chance of a false seed-check fail under 2 % on every table (reports/[dict get $model corner]/sigma-forms.md, signoff/pending prodera-plan:fit/constraint-grid)."
+    }
+    lappend lines ""
     lappend lines "| table | form | chi-square | limit | accepted | predicted chance of a false fail |"
     lappend lines "|---|---|---|---|---|---|"
     foreach table [dict get $model tables] {
