@@ -657,3 +657,16 @@ A row whose part is not built yet names its pending row in
        quadratic and stand in ``signoff/pending`` with their chances
        (``prodera-plan:fit/constraint-grid``).
      - ``reports/typ_1p20V_25C/sigma-forms.md`` (``bin/prodera forms``)
+   * - B30
+     - A constraint draw can end without a value where its margin moves
+       little: 3 of the 100 draws of seed set B of sg13g2_dlhrq_1 at the
+       slowest data and the fastest clock transition (2.5074 and 0.0186 ns)
+       ended with the search's bracket still wider than the 1 ps sample
+       tolerance after its 16 evaluations (sample 33: 0.4143 to 0.4170 ns).
+       Seed set A's draws there all ended.
+     - medium
+     - None yet: no value is made up for the draws, so seed set B leaves
+       the two tables of that pair out and both stand in
+       ``signoff/pending`` as seed misses, written without their sigma.
+     - ``reports/typ_1p20V_25C/sg13g2_dlhrq_1.seed.md`` (seed set B run
+       with the job code of commit e0d78eb)

@@ -97,6 +97,13 @@ test written-4 {a row without the when matches neither scan mode} -body {
     groups $text cell_rise
 } -cleanup clean -result 4
 
+test written-16 {an off-grid row leaves that sigma out alone, a row of another table nothing} -body {
+    set out [written sg13g2_inv_1 "prodera-plan:offgrid/sg13g2_inv_1/A-Y-combinational/cell_fall   a test row"]
+    set kept [written sg13g2_inv_1 "prodera-plan:offgrid/sg13g2_inv_1/A-Y-combinational/cell_fall_x   a test row"]
+    list [groups $out cell_fall] [groups $out cell_rise] [regexp -all {cell_fall \(} $out] \
+        [expr {[string first "stands in signoff/pending: a test row" $out] >= 0}] [groups $kept cell_fall]
+} -cleanup clean -result {0 1 2 1 1}
+
 test written-5 {no saved model fails} -body {
     set root [scratch]
     foreach folder {bin lib cells} {

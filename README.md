@@ -155,7 +155,7 @@ Seed set B is not part of `make check`. Before a release, `make seed-check` runs
 
 A single constraint point's 100-sample sigma has a 7.1 % standard error, so a check of a few points alone would fail a correct table too often. Constraint sigma is covered in CI instead by the comparison of the sample search with the full one and by the committed library that the `rebuilt` check holds.
 
-The release cells are built the same way. Seed set B of their setup and hold tables is not run yet and stands in `signoff/pending`. `make release` holds every release cell's setup and hold to direct searches at the three off-grid points of the CI sample's gate and fails on a miss, writing each record to `reports/CORNER/CELL.gate.txt` to be committed with the library. It then fails while a corner that `signoff/prodera.toml` declares has no library, and runs `signoff/prodera.toml`. The release library is not rebuilt in CI, so its cells' gate belongs to the release that writes it. `make release-report` runs the models checks of that configuration and keeps their log in `reports/release-CORNER.txt`.
+The release cells are built the same way. Seed set B of the setup and hold tables of sg13g2_dfrbp_2 and sg13g2_dlhrq_1 was run with the job code of commit e0d78eb against seed set A of commit ad9f35c, and their seed check of every table (`reports/typ_1p20V_25C/CELL.seed.md`) missed the same two rise_constraint tables as sg13g2_dfrbp_1 on sg13g2_dfrbp_2, and all four setup and hold tables of sg13g2_dlhrq_1: two past the bound and two that seed set B could not give, since 3 of its draws at the slowest data and fastest clock transition ended without a value, the search's bracket still wider than the sample tolerance after its 16 evaluations. Each stands in `signoff/pending` and is written without its sigma. Seed set B of the other release cells' setup and hold tables is not run yet and stands there too. `make release` holds every release cell's setup and hold to direct searches at the three off-grid points of the CI sample's gate and fails on a miss, writing each record to `reports/CORNER/CELL.gate.txt` to be committed with the library. It then fails while a corner that `signoff/prodera.toml` declares has no library, and runs `signoff/prodera.toml`. The release library is not rebuilt in CI, so its cells' gate belongs to the release that writes it. `make release-report` runs the models checks of that configuration and keeps their log in `reports/release-CORNER.txt`.
 
 `signoff` runs two independent Monte Carlo benches on the kit's mismatch section with its own seeds, each starting sg13g2_dfrbp_1 from a clocked cycle in the run itself. Both sit off the sigma grids, where a fit's error of form would show: each at the index entries halfway between the centre of its sigma grid and the next grid entry on either axis. CLK to Q rise at 0.6408 ns, 0.0648 pF, 300 samples, runs in `make check`; D setup rise on the setup and hold grid of the first pair, 100 samples, each searched by bisection with the project's criterion, runs in the release configuration `signoff/prodera.toml`, since it took about 7.5 minutes on two cores against the 5 that CI allows it. While the setup_rising rise_constraint sigma stands left out by the seed check, `make benches` writes the CI configuration and fails before the release one for want of the setup bench's bound, and `signoff/prodera.toml` keeps that bench at the centre of its grid with the bounds written before (`prodera-plan:check/setup-bench`). Each sample sigma must lie within 20 % or 0.5 ps of the written sigma there. `make benches` writes both decks under `benches/` and both sign-off configurations with their bounds from the written library.
 
