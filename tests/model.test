@@ -285,6 +285,18 @@ test model-form-3 {a transition table whose slope fit is rejected is taken point
     list [dict get $table fit form] [string match "slope form: variance fit rejected: chi-square *; taken point by point" [dict get $table note]]
 } -result {points 1}
 
+test model-form-5 {a transition table whose slope fit turns negative is taken point by point, not left out} -body {
+    # Sigma 10 ps at the two lightest loads of the sigma grid and 0.2 ps above
+    proc step_sigma {x y} {
+        expr {$y <= 0.0066 ? 0.01 : 0.0002}
+    }
+    lassign [table_inputs step_sigma] nominal results
+    set table [::prodera::model::Table $entry $nominal $results $full1 $full2 5 100 16 {}]
+    list [dict get $table fit form] \
+        [string match "slope form: variance fit rejected: variance fit before pass * is not positive; taken point by point" [dict get $table note]] \
+        [near [lindex [dict get $table sigma] 0 0] 0.01]
+} -result {points 1 1}
+
 test model-form-4 {seed set B fails a table whose slope form, adopted by seed set A, it rejects} -body {
     lassign [table_inputs bent_sigma] nominal results
     set reply [failure {::prodera::model::Table $entry $nominal $results $full1 $full2 5 100 16 {} slope}]

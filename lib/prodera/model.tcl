@@ -282,19 +282,30 @@ proc ::prodera::model::Table {entry nominal results index1 index2 size count fit
         set surface [Surface $nominal $quantity $index1 $index2]
     }
 
-    # Fit the adopted form and note the chi-square of the others tried
-    set fit [::prodera::fit::variance $form $variances $fits $surface]
-    set forms [list [Tried $fit]]
-    foreach other [dict get $tried $group] {
-        try {
-            lappend forms [Tried [::prodera::fit::variance $other $variances $fits $surface]]
-        } trap {PRODERA FIT} {message} {
-            lappend forms [dict create form $other error $message]
-        }
-    }
+    # Fit the adopted form and note the chi-square of the others tried; a
+    # fit that turns negative is rejected, and a form tried beside it that
+    # cannot be fitted at all is noted with its reason
     set note ""
     set rejected ""
-    if {![dict get $fit accepted]} {
+    set forms {}
+    foreach candidate [list $form {*}[dict get $tried $group]] {
+        try {
+            set result [::prodera::fit::variance $candidate $variances $fits $surface]
+            lappend forms [Tried $result]
+        } trap {PRODERA} {message errorOptions} {
+            if {$candidate eq $form && [lrange [dict get $errorOptions -errorcode] 0 1] ne {PRODERA FIT}} {
+                return -options $errorOptions $message
+            }
+            set result {}
+            lappend forms [dict create form $candidate error $message]
+        }
+        if {$candidate eq $form} {
+            set fit $result
+        }
+    }
+    if {![llength $fit]} {
+        set rejected "variance fit rejected: [dict get [lindex $forms 0] error]"
+    } elseif {![dict get $fit accepted]} {
         set rejected [format "variance fit rejected: chi-square %.1f over the limit %.1f (%d degrees of freedom)" \
             [dict get $fit chi2] [dict get $fit limit] [dict get $fit dof]]
     } else {
