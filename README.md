@@ -88,7 +88,7 @@ prodera characterises the `ihp-sg13g2` kit only. The Makefile sets `PDK=ihp-sg13
 | sg13g2_dlhrq_1 | GATE to Q (rising_edge), D to Q (combinational, GATE high), D setup_falling and hold_falling; the `ocv_sigma` tables of all four setup and hold tables are left out, since they missed the seed check (release library only) |
 | sg13g2_slgcp_1 | CLK to GCLK (combinational, positive_unate), GATE and SCE setup_rising and hold_rising, with the `statetable` and `clock_gating_integrated_cell : "latch_posedge_precontrol"` (release library only) |
 
-Every other `ocv_sigma` table is written. Those written with a predicted chance over 2 % that a correct table fails the seed check stand in `signoff/pending` as `prodera-plan:chance/CELL/ARC/TABLE` with their chance: the inverter's and the clock gate's fall_transition (taken point by point), the setup and hold fall_constraint tables of sg13g2_dfrbp_1 and sg13g2_dfrbp_2, and eight delay tables of sg13g2_dfrbp_2 and sg13g2_dlhrq_1.
+Every other `ocv_sigma` table is written. Those written with a predicted chance over 2 % that a correct table fails the seed check stand in `signoff/pending` as `prodera-plan:chance/CELL/ARC/TABLE` with their chance: the clock gate's fall_transition (taken point by point), the setup and hold fall_constraint tables of sg13g2_dfrbp_1 and sg13g2_dfrbp_2, and eight delay tables of sg13g2_dfrbp_2 and sg13g2_dlhrq_1. The inverter's fall_transition stands there with its chance too, though its sigma is left out for the direct run it missed.
 
 Only the typical corner, typ_1p20V_25C (mos_tt, 1.20 V, 25 C), is built so far. sg13g2_slgcp_1 and sg13g2_sdfbbp_1 have two or three constrained pins of one timing type, so every result name, start key and gate record carries the constrained pin and any `when` (`c.GATE.setup_rising.rise`, `c.SCD.hold_rising.fall`); before that, the GATE and SCE results of the clock gate overwrote each other. sg13g2_sdfbbp_1 (CLK to Q and Q_N in both scan modes, written with `when` and `sdf_cond` on SCE, and the setup and hold of D, SCD and SCE) was characterised at commit ad9f35c but is left out of the release library: the sign-off's own simulation of its SCE hold at one point fails 13.3 ps above the table, because the cell description sensitises each SCE edge with one data polarity only, while the table must hold the worse of both (see `signoff/pending`). The clear, preset, recovery, removal and min_pulse_width arcs, the scan flip-flop's `test_cell` group and the other cells and corners of the specification stand in `signoff/pending` with their reasons.
 
