@@ -86,9 +86,9 @@ prodera characterises the `ihp-sg13g2` kit only. The Makefile sets `PDK=ihp-sg13
 | sg13g2_dfrbp_1 | CLK to Q and Q_N (rising_edge), D setup_rising and hold_rising; the `ocv_sigma` tables of D setup_rising and hold_rising rise_constraint are left out, since they missed the seed check (see below) |
 | sg13g2_dfrbp_2 | as sg13g2_dfrbp_1, with the same two `ocv_sigma` tables left out (release library only) |
 | sg13g2_dlhrq_1 | GATE to Q (rising_edge), D to Q (combinational, GATE high), D setup_falling and hold_falling; the `ocv_sigma` tables of all four setup and hold tables are left out, since they missed the seed check (release library only) |
-| sg13g2_slgcp_1 | CLK to GCLK (combinational, positive_unate), GATE and SCE setup_rising and hold_rising, with the `statetable` and `clock_gating_integrated_cell : "latch_posedge_precontrol"` (release library only) |
+| sg13g2_slgcp_1 | CLK to GCLK (combinational, positive_unate), GATE and SCE setup_rising and hold_rising, with the `statetable` and `clock_gating_integrated_cell : "latch_posedge_precontrol"`; the `ocv_sigma` tables of GATE hold_rising rise_constraint, SCE setup_rising rise_constraint and SCE hold_rising fall_constraint are left out, since they missed the seed check (release library only) |
 
-Every other `ocv_sigma` table is written. Those written with a predicted chance over 2 % that a correct table fails the seed check stand in `signoff/pending` as `prodera-plan:chance/CELL/ARC/TABLE` with their chance: the clock gate's fall_transition (taken point by point), the setup and hold fall_constraint tables of sg13g2_dfrbp_1 and sg13g2_dfrbp_2, and eight delay tables of sg13g2_dfrbp_2 and sg13g2_dlhrq_1. The inverter's fall_transition stands there with its chance too, though its sigma is left out for the direct run it missed.
+Every other `ocv_sigma` table is written. Those written with a predicted chance over 2 % that a correct table fails the seed check stand in `signoff/pending` as `prodera-plan:chance/CELL/ARC/TABLE` with their chance: the clock gate's fall_transition (taken point by point), the setup and hold fall_constraint tables of sg13g2_dfrbp_1 and sg13g2_dfrbp_2, the five setup and hold tables of sg13g2_slgcp_1 that passed, and eight delay tables of sg13g2_dfrbp_2 and sg13g2_dlhrq_1. The inverter's fall_transition stands there with its chance too, though its sigma is left out for the direct run it missed.
 
 Only the typical corner, typ_1p20V_25C (mos_tt, 1.20 V, 25 C), is built so far. sg13g2_slgcp_1 and sg13g2_sdfbbp_1 have two or three constrained pins of one timing type, so every result name, start key and gate record carries the constrained pin and any `when` (`c.GATE.setup_rising.rise`, `c.SCD.hold_rising.fall`); before that, the GATE and SCE results of the clock gate overwrote each other. sg13g2_sdfbbp_1 (CLK to Q and Q_N in both scan modes, written with `when` and `sdf_cond` on SCE, and the setup and hold of D, SCD and SCE) was characterised at commit ad9f35c but is left out of the release library: the sign-off's own simulation of its SCE hold at one point fails 13.3 ps above the table, because the cell description sensitises each SCE edge with one data polarity only, while the table must hold the worse of both (see `signoff/pending`). The clear, preset, recovery, removal and min_pulse_width arcs, the scan flip-flop's `test_cell` group and the other cells and corners of the specification stand in `signoff/pending` with their reasons.
 
@@ -157,7 +157,7 @@ Seed set B is not part of `make check`. Before a release, `make seed-check` runs
 
 A single constraint point's 100-sample sigma has a 7.1 % standard error, so a check of a few points alone would fail a correct table too often. Constraint sigma is covered in CI instead by the comparison of the sample search with the full one and by the committed library that the `rebuilt` check holds.
 
-The release cells are built the same way. Seed set B of the setup and hold tables of sg13g2_dfrbp_2 and sg13g2_dlhrq_1 was run with the job code of commit e0d78eb against seed set A of commit ad9f35c, and their seed check of every table (`reports/typ_1p20V_25C/CELL.seed.md`) missed the same two rise_constraint tables as sg13g2_dfrbp_1 on sg13g2_dfrbp_2, and all four setup and hold tables of sg13g2_dlhrq_1: two past the bound and two that seed set B could not give, since 3 of its draws at the slowest data and fastest clock transition ended without a value, the search's bracket still wider than the sample tolerance after its 16 evaluations. Each stands in `signoff/pending` and is written without its sigma. Seed set B of the other release cells' setup and hold tables is not run yet and stands there too. `make release` holds every release cell's setup and hold to direct searches at the three off-grid points of the CI sample's gate and fails on a miss, writing each record to `reports/CORNER/CELL.gate.txt` to be committed with the library. It then fails while a corner that `signoff/prodera.toml` declares has no library, and runs `signoff/prodera.toml`. The release library is not rebuilt in CI, so its cells' gate belongs to the release that writes it. `make release-report` runs the models checks of that configuration and keeps their log in `reports/release-CORNER.txt`.
+The release cells are built the same way. Seed set B of the setup and hold tables of sg13g2_dfrbp_2 and sg13g2_dlhrq_1 was run with the job code of commit e0d78eb, and that of sg13g2_slgcp_1 with the job code of commit 267f6cf, each against seed set A of commit ad9f35c. Their seed checks of every table (`reports/typ_1p20V_25C/CELL.seed.md`) missed the same two rise_constraint tables as sg13g2_dfrbp_1 on sg13g2_dfrbp_2; all four setup and hold tables of sg13g2_dlhrq_1, two past the bound and two that seed set B could not give, since 3 of its draws at the slowest data and fastest clock transition ended without a value, the search's bracket still wider than the sample tolerance after its 16 evaluations; and three of the eight of sg13g2_slgcp_1 (GATE hold_rising rise_constraint, SCE setup_rising rise_constraint and SCE hold_rising fall_constraint, ratios 1.242, 0.782 and 1.251). Each stands in `signoff/pending` and is written without its sigma. Seed set B of the setup and hold tables of sg13g2_sdfbbp_1, which is not in the release library, is not run yet. `make release` holds every release cell's setup and hold to direct searches at the three off-grid points of the CI sample's gate and fails on a miss, writing each record to `reports/CORNER/CELL.gate.txt` to be committed with the library. It then fails while a corner that `signoff/prodera.toml` declares has no library, and runs `signoff/prodera.toml`. The release library is not rebuilt in CI, so its cells' gate belongs to the release that writes it. `make release-report` runs the models checks of that configuration and keeps their log in `reports/release-CORNER.txt`.
 
 `signoff` runs two independent Monte Carlo benches on the kit's mismatch section with its own seeds, each starting sg13g2_dfrbp_1 from a clocked cycle in the run itself. Both sit off the sigma grids, where a fit's error of form would show: each at the index entries halfway between the centre of its sigma grid and the next grid entry on either axis. CLK to Q rise at 0.6408 ns, 0.0648 pF, 300 samples, runs in `make check`; D setup rise on the setup and hold grid of the first pair, 100 samples, each searched by bisection with the project's criterion, runs in the release configuration `signoff/prodera.toml`, since it took about 7.5 minutes on two cores against the 5 that CI allows it. While the setup_rising rise_constraint sigma stands left out by the seed check, `make benches` writes the CI configuration and fails before the release one for want of the setup bench's bound, and `signoff/prodera.toml` keeps that bench at the centre of its grid with the bounds written before (`prodera-plan:check/setup-bench`). Each sample sigma must lie within 20 % or 0.5 ps of the written sigma there. `make benches` writes both decks under `benches/` and both sign-off configurations with their bounds from the written library.
 
