@@ -103,7 +103,7 @@ The committed library `liberty/prodera_typ_1p20V_25C.lib` was written at commit 
 | pin capacitance items against charge over swing in ngspice | 4 of 4 |
 | sigma of sg13g2_dfrbp_1 CLK to Q rise at 0.6408 ns, 0.0648 pF, off the sigma grid, from 300 samples of signoff's own, against 10.611 ps written | 11.746 ps (8.488 to 12.733 allowed) |
 
-The committed release library `liberty/release/prodera_typ_1p20V_25C.lib` holds five cells, all characterised with the code of commit ad9f35c from an empty cache (sg13g2_inv_1 and sg13g2_dfrbp_1 by the build of the CI sample above, sg13g2_dfrbp_2 and sg13g2_dlhrq_1 by `make -j6` of their single-cell libraries in the same tree, sg13g2_slgcp_1 and sg13g2_sdfbbp_1 in a second tree of that commit whose Makefile also listed them), and written and merged at commit 3e1718d. The fits of sg13g2_slgcp_1 and sg13g2_sdfbbp_1 were judged at the acceptance level of six cells and those of sg13g2_dfrbp_2 and sg13g2_dlhrq_1 at that of four, since the cells of a build set the level, and `make` with the present cell list would judge them all at that of five. Against the release library of commit 6a2df55 no sigma entry of sg13g2_dfrbp_2 moved by more than 0.045 ps and no nominal value by more than 0.347 ps, and sg13g2_dlhrq_1 is the same in every value. `signoff run signoff/prodera.toml --only liberty,reference,arcs,logic -v` on it at commit 3e1718d, and again on the library written at commit fc08150 at commit b105d43 (`reports/release-typ_1p20V_25C.txt`, the recipe of `make release-report` run on the committed library), passed every item of the five cells: 97 of 97 arc items, the logic of every output, a median error of delays and slews against the kit's tables of 2.9 % (constraints 10.6 %, not judged). Its liberty check fails on sg13g2_sdfbbp_1 alone, which stands in `signoff/pending`, so `signoff run signoff/prodera.toml --only liberty` reports the check OPEN (and the run PARTIAL, since `--only` leaves the other checks out). signoff 1.6c only notes a declared corner that has no library and fails no item for it, so the slow and fast corners stand in `signoff/pending` as `prodera-plan:corner/CORNER`, and `make release` stops on its own (`bin/prodera corners signoff/prodera.toml`) while a declared corner has no library. Its sigma tables were fitted again at commit 3fda059 from the same samples (the slope form of the transition tables and the fourth-moment weights) and the library written at commit fc08150, which puts back the CLK to Q_N rise_transition sigma of sg13g2_dfrbp_2 and the GATE to Q rise_transition sigma of sg13g2_dlhrq_1 that had missed the seed check, and leaves out the sigma of the setup and hold tables of both cells that missed their first seed check of setup and hold (see below). The off-grid gate of the release cells was run at commit 3e1718d on the committed release library and held 12 of 12 values of sg13g2_dfrbp_2 and of sg13g2_dlhrq_1 and 24 of 24 of sg13g2_slgcp_1 within 5 % or 2 ps; its records are `reports/typ_1p20V_25C/CELL.gate.txt`, each naming its command and commit. The seed check of their delay and transition tables, on the fits of commit 3fda059, passed 8 of 8 tables of sg13g2_dfrbp_2 and of sg13g2_dlhrq_1 and 4 of 4 of sg13g2_slgcp_1.
+The committed release library `liberty/release/prodera_typ_1p20V_25C.lib` holds five cells, all characterised with the code of commit ad9f35c from an empty cache (sg13g2_inv_1 and sg13g2_dfrbp_1 by the build of the CI sample above, sg13g2_dfrbp_2 and sg13g2_dlhrq_1 by `make -j6` of their single-cell libraries in the same tree, sg13g2_slgcp_1 and sg13g2_sdfbbp_1 in a second tree of that commit whose Makefile also listed them), and written and merged at commit 3e1718d. The fits of sg13g2_slgcp_1 and sg13g2_sdfbbp_1 were judged at the acceptance level of six cells and those of sg13g2_dfrbp_2 and sg13g2_dlhrq_1 at that of four, since the cells of a build set the level, and `make` with the present cell list would judge them all at that of five. Against the release library of commit 6a2df55 no sigma entry of sg13g2_dfrbp_2 moved by more than 0.045 ps and no nominal value by more than 0.347 ps, and sg13g2_dlhrq_1 is the same in every value. `signoff run signoff/prodera.toml --only liberty,reference,arcs,logic -v` on it at commit 3e1718d, and again on the library written at commit 874386c at commit 51c8ed4 (`reports/release-typ_1p20V_25C.txt`, the recipe of `make release-report` run on the committed library), passed every item of the five cells: 97 of 97 arc items, the logic of every output, a median error of delays and slews against the kit's tables of 2.9 % (constraints 10.6 %, not judged). Its liberty check fails on sg13g2_sdfbbp_1 alone, which stands in `signoff/pending`, so `signoff run signoff/prodera.toml --only liberty` reports the check OPEN (and the run PARTIAL, since `--only` leaves the other checks out). signoff 1.6c only notes a declared corner that has no library and fails no item for it, so the slow and fast corners stand in `signoff/pending` as `prodera-plan:corner/CORNER`, and `make release` stops on its own (`bin/prodera corners signoff/prodera.toml`) while a declared corner has no library. Its sigma tables were fitted again at commit 3fda059 from the same samples (the slope form of the transition tables and the fourth-moment weights) and the library written at commit 874386c, which puts back the CLK to Q_N rise_transition sigma of sg13g2_dfrbp_2 and the GATE to Q rise_transition sigma of sg13g2_dlhrq_1 that had missed the seed check, and leaves out the sigma of the setup and hold tables of both cells that missed their first seed check of setup and hold (see below). The off-grid gate of the release cells was run at commit 3e1718d on the committed release library and held 12 of 12 values of sg13g2_dfrbp_2 and of sg13g2_dlhrq_1 and 24 of 24 of sg13g2_slgcp_1 within 5 % or 2 ps; its records are `reports/typ_1p20V_25C/CELL.gate.txt`, each naming its command and commit. The seed check of their delay and transition tables, on the fits of commit 3fda059, passed 8 of 8 tables of sg13g2_dfrbp_2 and of sg13g2_dlhrq_1 and 4 of 4 of sg13g2_slgcp_1.
 
 The cell reports in `reports/typ_1p20V_25C/` give each table's fit, and `reports/convergence.md` the time-step study.
 
