@@ -51,6 +51,11 @@ proc ::prodera::model::tables {cell} {
     return $found
 }
 
+# Key of a table or a failed entry: kind, arc and table
+proc ::prodera::model::Key {table} {
+    return [list [dict get $table kind] [dict get $table arc] [dict get $table table]]
+}
+
 # Number of variance fits of a list of cells, for the acceptance level
 #
 # Every table is fitted, transition tables too (a transition table whose
@@ -147,8 +152,7 @@ proc ::prodera::model::build {name corner set fits {kinds all} {reference {}}} {
         set adopted ""
         if {[llength $reference]} {
             foreach table [dict get $reference tables] {
-                if {[dict get $table kind] eq $kind && [dict get $table arc] == [dict get $entry arc]
-                    && [dict get $table table] eq [dict get $entry table]} {
+                if {[Key $table] eq [Key $entry]} {
                     set adopted [dict get $table fit form]
                 }
             }

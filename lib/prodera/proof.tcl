@@ -769,8 +769,7 @@ proc ::prodera::proof::offgrid_judge {results model case transition load} {
         }
         set direct [::prodera::stats::sigma $values]
         set fitted [::prodera::model::Sigma [dict get $table fit] $transition $load]
-        set allowed [expr {max(0.2 * $direct, 0.0005)}]
-        set pass [expr {abs($fitted - $direct) <= $allowed}]
+        set pass [expr {abs($fitted - $direct) <= [::prodera::model::Allowed $direct]}]
         if {!$pass} {
             incr failed
             lappend missed $table

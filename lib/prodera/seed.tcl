@@ -95,12 +95,12 @@ proc ::prodera::seed::check {a b kinds} {
         set lost($side) [dict create]
         foreach table [dict get $model tables] {
             if {[wanted $table $kinds]} {
-                dict set found($side) [Key $table] $table
+                dict set found($side) [::prodera::model::Key $table] $table
             }
         }
         foreach failed [dict get $model failed] {
             if {[wanted $failed $kinds]} {
-                dict set lost($side) [Key $failed] $failed
+                dict set lost($side) [::prodera::model::Key $failed] $failed
             }
         }
     }
@@ -152,11 +152,6 @@ proc ::prodera::seed::check {a b kinds} {
         return -code error -errorcode {PRODERA SEED} "the seed check of [dict get $a name] compared no table of kinds $kinds; wanted tables that failed first: [llength $results]"
     }
     return $results
-}
-
-# Key of a table or a failed entry: kind, arc and table
-proc ::prodera::seed::Key {table} {
-    return [list [dict get $table kind] [dict get $table arc] [dict get $table table]]
 }
 
 # Results whose predicted chance of a false fail lies over the limit
