@@ -6,9 +6,9 @@
 
 SHELL := /bin/bash
 export PDK := ihp-sg13g2
-# TIMED, empty unless given, goes before every recipe's command; the budget
-# measurement sets it to /usr/bin/time -a -o FILE -f '%e %C' so that FILE
-# gets each command's wall time (see reports/budget.md)
+# TIMED, empty unless given, goes before every recipe's command; make budget
+# sets it to env time -a -o FILE -f '%e %C' so that FILE gets each command's
+# wall time (see reports/budget.md)
 TIMED ?=
 PRODERA = $(TIMED) tclsh bin/prodera
 JOBS ?= $(shell nproc)
@@ -54,7 +54,7 @@ stage_results = $(foreach slice,$(slice_numbers),build/run/$(1)-$(2)-refine-cons
 # Run folders of one part at the committed index: $(1) corner, $(2) cell, $(3) pair, $(4) part
 part_results = $(foreach slice,$(part_numbers),build/run/$(1)-$(2)-nominal-constraint-$(3)-$(4)-$(slice)/results.txt)
 
-.PHONY: all check test ci-sample pending reports draws-report studies seed-check forms offgrid benches refine release release-gates release-midpoints release-report clean
+.PHONY: all check test budget ci-sample pending reports draws-report studies seed-check forms offgrid benches refine release release-gates release-midpoints release-report clean
 
 all: $(foreach corner,$(CORNERS),build/liberty/prodera_$(corner).lib build/liberty/release/prodera_$(corner).lib)
 
@@ -231,6 +231,16 @@ studies: $(FLOP_NOMINAL)
 	$(PRODERA) draw-starts $(CI_CORNER) sg13g2_dfrbp_1
 	$(PRODERA) nominal conditioning sg13g2_slgcp_1 $(CI_CORNER)
 	$(PRODERA) pulse $(CI_CORNER) sg13g2_slgcp_1
+
+# The measured cost of make check, written to reports/budget.md with its
+# three logs. Run it from an empty cache, pinned to the cores it is measured
+# on (taskset -c 0,1 make budget)
+budget:
+	rm -rf build/budget
+	mkdir -p build/budget
+	env time -v -o build/budget/time.txt tclsh bin/prodera watch build/budget/memory.txt \
+		$(MAKE) check TIMED="env time -a -o build/budget/times.txt -f '%e %C'"
+	$(PRODERA) budget $(CI_CORNER) build/budget/time.txt build/budget/memory.txt build/budget/times.txt build/run $(CI_CELLS)
 
 pending:
 	@echo "Open items (signoff/pending):"

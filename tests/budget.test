@@ -304,6 +304,33 @@ test budget-parts-1 {job-minutes of each part, against sums worked out in the te
         [expr {[string first "at the committed index, the midpoints of the CI list checked | 10.0 job-minutes | at most 20 job-minutes |" $report] >= 0}]
 } -cleanup clean -result {0 1 1 1 1 1 1 1 1}
 
+test budget-report-2 {the report names its inputs inside the project and keeps the logs beside it} -setup {
+    set env(PDK) ihp-sg13g2
+} -body {
+    set root [project]
+    run_folders $root
+    lassign [run_budget $root] status output
+    set report [slurp [file join $root reports budget.md]]
+    list $status \
+        [expr {[string first "`bin/prodera budget typ_1p20V_25C make-check-time.txt make-check-memory.txt make-check-times.txt build/run sg13g2_inv_1 sg13g2_dfrbp_1`" $report] >= 0}] \
+        [expr {[string first $root $report] < 0}] \
+        [expr {[slurp [file join $root reports make-check-memory.txt]] eq [slurp [file join $root make-check-memory.txt]]}] \
+        [regexp {The run folders under `build/run`, whose `cost.txt` files give the costs of each job kind above, are bulk results and are not kept} $report]
+} -cleanup clean -result {0 1 1 1 1}
+
+test budget-report-3 {an input outside the project fails} -setup {
+    set env(PDK) ihp-sg13g2
+} -body {
+    set root [project]
+    run_folders $root
+    set outside [scratch]
+    file copy [file join $root make-check-time.txt] [file join $outside make-check-time.txt]
+    set status [catch {exec tclsh [file join $root bin prodera] budget typ_1p20V_25C \
+        [file join $outside make-check-time.txt] [file join $root make-check-memory.txt] \
+        [file join $root make-check-times.txt] [file join $root build run] sg13g2_inv_1 sg13g2_dfrbp_1 2>@1} output]
+    list $status [string match "*make-check-time.txt lies outside the project*" $output] [file exists [file join $root reports budget.md]]
+} -cleanup clean -result {1 1 0}
+
 # Run the budget with one line of the times file replaced
 proc times_with {line} {
     set root [project]

@@ -235,10 +235,10 @@ test cache-key-7 {edited history of a case misses the cache} -setup {
     set copy [copy_cells]
     set run [run_folder]
     set plan {nominal conditioning sg13g2_dfrbp_1 typ_1p20V_25C}
-    set first [::prodera::char::key $run sg13g2_dfrbp_1 $plan]
-    set again [::prodera::char::key $run sg13g2_dfrbp_1 $plan]
+    set first [::prodera::char::key $run sg13g2_dfrbp_1 typ_1p20V_25C $plan]
+    set again [::prodera::char::key $run sg13g2_dfrbp_1 typ_1p20V_25C $plan]
     edit_cell $copy {^(\s*clk_q_rise .*)history \{D 0\}} {\1history {D 1}}
-    list [expr {$first eq $again}] [expr {[::prodera::char::key $run sg13g2_dfrbp_1 $plan] ne $first}]
+    list [expr {$first eq $again}] [expr {[::prodera::char::key $run sg13g2_dfrbp_1 typ_1p20V_25C $plan] ne $first}]
 } -cleanup clean_cells -result {1 1}
 
 test cache-key-8 {edited levels of a case misses the cache} -setup {
@@ -247,17 +247,17 @@ test cache-key-8 {edited levels of a case misses the cache} -setup {
     set copy [copy_cells]
     set run [run_folder]
     set plan {nominal conditioning sg13g2_dfrbp_1 typ_1p20V_25C}
-    set first [::prodera::char::key $run sg13g2_dfrbp_1 $plan]
+    set first [::prodera::char::key $run sg13g2_dfrbp_1 typ_1p20V_25C $plan]
     edit_cell $copy {^(\s*clk_q_rise .*)levels \{D 1 RESET_B 1\}} {\1levels {D 1 RESET_B 0}}
-    expr {[::prodera::char::key $run sg13g2_dfrbp_1 $plan] ne $first}
+    expr {[::prodera::char::key $run sg13g2_dfrbp_1 typ_1p20V_25C $plan] ne $first}
 } -cleanup clean_cells -result 1
 
 test cache-key-9 {other job arguments miss the cache} -setup {
     set env(PDK) ihp-sg13g2
 } -body {
     set run [run_folder]
-    set first [::prodera::char::key $run sg13g2_dfrbp_1 {sample sg13g2_dfrbp_1 typ_1p20V_25C set A first 0 count 5}]
-    set other [::prodera::char::key $run sg13g2_dfrbp_1 {sample sg13g2_dfrbp_1 typ_1p20V_25C set A first 5 count 5}]
+    set first [::prodera::char::key $run sg13g2_dfrbp_1 typ_1p20V_25C {sample sg13g2_dfrbp_1 typ_1p20V_25C set A first 0 count 5}]
+    set other [::prodera::char::key $run sg13g2_dfrbp_1 typ_1p20V_25C {sample sg13g2_dfrbp_1 typ_1p20V_25C set A first 5 count 5}]
     expr {$first ne $other}
 } -cleanup clean -result 1
 
@@ -267,11 +267,11 @@ test cache-key-10 {a committed index of the cell is a job input} -setup {
     set copy [copy_cells]
     set run [run_folder]
     set plan {nominal delay sg13g2_dfrbp_1 typ_1p20V_25C}
-    set first [::prodera::char::key $run sg13g2_dfrbp_1 $plan]
+    set first [::prodera::char::key $run sg13g2_dfrbp_1 typ_1p20V_25C $plan]
     file mkdir [file join $copy cells index]
     spill [file join $copy cells index sg13g2_dfrbp_1.typ_1p20V_25C.tcl] "index {0.0186 2.5074}\n"
     set inputs [lmap path [::prodera::char::inputs sg13g2_dfrbp_1] {file tail $path}]
-    list $inputs [expr {[::prodera::char::key $run sg13g2_dfrbp_1 $plan] ne $first}]
+    list $inputs [expr {[::prodera::char::key $run sg13g2_dfrbp_1 typ_1p20V_25C $plan] ne $first}]
 } -cleanup clean_cells -result {{sg13g2_dfrbp_1.tcl sg13g2_dfrbp_1.typ_1p20V_25C.tcl} 1}
 
 test cache-key-12 {a refinement job's key leaves the index it writes out} -setup {
@@ -280,19 +280,39 @@ test cache-key-12 {a refinement job's key leaves the index it writes out} -setup
     set copy [copy_cells]
     set run [run_folder]
     set plan {refine constraint sg13g2_dfrbp_1 typ_1p20V_25C pair 0}
-    set first [::prodera::char::key $run sg13g2_dfrbp_1 $plan]
+    set first [::prodera::char::key $run sg13g2_dfrbp_1 typ_1p20V_25C $plan]
     file mkdir [file join $copy cells index]
     spill [file join $copy cells index sg13g2_dfrbp_1.typ_1p20V_25C.tcl] "index 0 1 0.0186 2.5074\n"
-    set same [expr {[::prodera::char::key $run sg13g2_dfrbp_1 $plan] eq $first}]
+    set same [expr {[::prodera::char::key $run sg13g2_dfrbp_1 typ_1p20V_25C $plan] eq $first}]
     spill [file join $copy cells sg13g2_dfrbp_1.tcl] "[slurp [file join $copy cells sg13g2_dfrbp_1.tcl]]\n# edited\n"
-    list $same [expr {[::prodera::char::key $run sg13g2_dfrbp_1 $plan] ne $first}]
+    list $same [expr {[::prodera::char::key $run sg13g2_dfrbp_1 typ_1p20V_25C $plan] ne $first}]
 } -cleanup clean_cells -result {1 1}
+
+test cache-key-13 {an edited threshold in the corner's kit Liberty file misses the cache} -setup {
+    set env(PDK) ihp-sg13g2
+} -body {
+    set installed [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib]
+    set copy [copy_kit]
+    file mkdir [file join $copy ihp-sg13g2 libs.ref sg13g2_stdcell]
+    file copy $installed [file join $copy ihp-sg13g2 libs.ref sg13g2_stdcell lib]
+    set run [run_folder]
+    set plan {nominal delay sg13g2_dfrbp_1 typ_1p20V_25C}
+    set first [::prodera::char::key $run sg13g2_dfrbp_1 typ_1p20V_25C $plan]
+    set again [::prodera::char::key $run sg13g2_dfrbp_1 typ_1p20V_25C $plan]
+    edit_copy $copy libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_fast_1p32V_m40C.lib \
+        {^(\s*input_threshold_pct_rise\s*:\s*)50;} {\145;}
+    set other [::prodera::char::key $run sg13g2_dfrbp_1 typ_1p20V_25C $plan]
+    edit_copy $copy libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib \
+        {^(\s*input_threshold_pct_rise\s*:\s*)50;} {\145;}
+    set edited [::prodera::char::key $run sg13g2_dfrbp_1 typ_1p20V_25C $plan]
+    list [expr {$first eq $again}] [expr {$other eq $first}] [expr {$edited ne $first}]
+} -cleanup clean -result {1 1 1}
 
 test cache-key-11 {a missing cell description fails the key} -setup {
     set env(PDK) ihp-sg13g2
 } -body {
     set run [run_folder]
-    lindex [failure {::prodera::char::key $run sg13g2_nothere_1 {}}] 0
+    lindex [failure {::prodera::char::key $run sg13g2_nothere_1 typ_1p20V_25C {}}] 0
 } -cleanup clean -result {PRODERA CELL}
 
 test cache-code-1 {the job code is the char package and all it requires} -body {

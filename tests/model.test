@@ -301,7 +301,7 @@ test model-form-4 {seed set B fails a table whose slope form, adopted by seed se
     lassign [table_inputs bent_sigma] nominal results
     set reply [failure {::prodera::model::Table $entry $nominal $results $full1 $full2 5 100 16 {} slope}]
     list [lindex $reply 0] [string match "the slope form that seed set A adopted: variance fit rejected: *" [lindex $reply 1]]
-} -result {{PRODERA MODEL} 1}
+} -result {{PRODERA MODEL FIT} 1}
 
 # Test the model file
 puts "model: save and load"

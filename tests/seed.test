@@ -128,6 +128,23 @@ test seed-check-1 {a table that seed set B failed is a miss} -body {
     }
 } -result {{cell_rise 0 {}} {cell_fall 1 {seed set B left it out: variance fit rejected}}}
 
+test seed-check-4 {each table gets its verdict: pass, past the bound, no value or fit failed} -body {
+    set a [inverter_model [list [sigma_table delay 0 cell_rise $base] [sigma_table delay 0 cell_fall $base] \
+        [sigma_table delay 0 rise_transition $base]]]
+    set b [inverter_model [list [sigma_table delay 0 cell_rise $base] \
+        [dict replace [sigma_table delay 0 rise_transition $base] fit [dict replace [dict get [sigma_table delay 0 rise_transition $base] fit] \
+            variance {{0.000002 0.0002} {0.00002 0.0004}}]]]]
+    dict set a failed [list [dict create arc 0 kind delay table fall_transition \
+        label "sg13g2_inv_1 A to Y combinational fall_transition" reason "3 samples have no value" verdict "no value"]]
+    dict set b failed [list [dict create arc 0 kind delay table cell_fall \
+        label "sg13g2_inv_1 A to Y combinational cell_fall" reason "variance fit rejected" verdict "fit failed"] \
+        [dict create arc 0 kind delay table fall_transition \
+        label "sg13g2_inv_1 A to Y combinational fall_transition" reason "variance fit rejected"]]
+    lmap result [::prodera::seed::check $a $b delay] {
+        list [dict get $result table] [dict get $result verdict]
+    }
+} -result {{cell_rise pass} {cell_fall {fit failed}} {rise_transition {past the bound}} {fall_transition {no value}}}
+
 test seed-check-2 {only the wanted kinds} -body {
     set a [inverter_model [list [sigma_table delay 0 cell_rise $base] [sigma_table constraint 0 rise_constraint $base]]]
     set b [inverter_model [list [sigma_table delay 0 cell_rise $base]]]

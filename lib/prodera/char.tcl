@@ -103,7 +103,7 @@ proc ::prodera::char::job {folder cell corner section plan body {inherited {}} {
     prepare $folder $cell $corner $section "[dict get $cell name] at $corner ($section)" $plan
 
     # Reuse stored results
-    set key [key $folder [dict get $cell name] $plan]
+    set key [key $folder [dict get $cell name] $corner $plan]
     set stored [::prodera::cache::lookup $key]
     if {$stored ne ""} {
         foreach name {results.txt failures.txt cost.txt} {
@@ -167,15 +167,18 @@ proc ::prodera::char::inputs {name} {
     return [concat [list $path] [lsort [glob -nocomplain -type f [file join $root cells index $name.*]]]]
 }
 
-# Cache key of a job of a cell in its prepared run folder
+# Cache key of a job of a cell at a corner in its prepared run folder
 #
 # A refinement job writes the committed index and does not read it, so its
-# key leaves the index out.
-proc ::prodera::char::key {folder name plan} {
+# key leaves the index out. The kit's Liberty file of the corner counts,
+# since its thresholds, slew derate and first index entries shape every
+# measure command.
+proc ::prodera::char::key {folder name corner plan} {
     set files [inputs $name]
     if {[lindex $plan 0] eq "refine"} {
         set files [lrange $files 0 0]
     }
+    lappend files [::prodera::kit::liberty_file $corner]
     return [::prodera::cache::key $folder deck.sp $files $plan]
 }
 

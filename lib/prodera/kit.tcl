@@ -258,6 +258,11 @@ proc ::prodera::kit::UnitScale {file name value base} {
     return [expr {$count * [dict get $prefixes [string tolower $prefix]]}]
 }
 
+# Kit Liberty file of a corner
+proc ::prodera::kit::liberty_file {corner} {
+    return [file join [path liberty] [dict get [corner $corner] liberty]]
+}
+
 # Header attributes of the kit Liberty file of a corner
 proc ::prodera::kit::header {corner} {
     variable unit_attributes
@@ -265,7 +270,7 @@ proc ::prodera::kit::header {corner} {
     variable nominal_attributes
     variable default_attributes
 
-    set file [file join [path liberty] [dict get [corner $corner] liberty]]
+    set file [liberty_file $corner]
     set statements [Statements $file [HeaderText $file]]
     set wanted [concat delay_model [dict keys $unit_attributes]  $threshold_attributes $nominal_attributes $default_attributes]
 
@@ -372,7 +377,7 @@ proc ::prodera::kit::header {corner} {
 
 # Index of a table template in the kit Liberty header
 proc ::prodera::kit::template {corner name} {
-    set file [file join [path liberty] [dict get [corner $corner] liberty]]
+    set file [liberty_file $corner]
     set statements [Statements $file [HeaderText $file]]
     set inside 0
     set found [dict create]

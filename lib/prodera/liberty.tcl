@@ -8,13 +8,26 @@ namespace eval ::prodera::liberty {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 }
 
-# Commit of the working tree, for file comments
-proc ::prodera::liberty::commit {} {
+# Commit of the code and inputs that a generated file was written from
+#
+# The code is bin/, lib/, decks/ and the cell descriptions; inputs are the
+# other project files that the generator read, relative to the root. A file
+# that the generator writes is never among them, so that its own outputs
+# (an index under cells/index/, the statistics that a seed report follows)
+# do not mark it.
+proc ::prodera::liberty::commit {{inputs {}}} {
     variable root
     if {[catch {exec git -C $root rev-parse --short=12 HEAD} commit]} {
         return "no commit"
     }
-    if {![catch {exec git -C $root status --porcelain --untracked-files=no} changes] && $changes ne ""} {
+    set paths [list bin lib decks {*}[lmap path [lsort [glob -nocomplain -directory [file join $root cells] -type f *.tcl]] {
+        file join cells [file tail $path]
+    }]]
+    lappend paths {*}$inputs
+    if {[catch {exec git -C $root status --porcelain --untracked-files=no -- {*}$paths} changes]} {
+        return -code error -errorcode {PRODERA GIT} "git status of the generator's code and inputs failed: $changes"
+    }
+    if {$changes ne ""} {
         append commit " with uncommitted changes"
     }
     return $commit
@@ -94,8 +107,10 @@ proc ::prodera::liberty::table {model table indent} {
     set template [template $model [dict get $table index]]
     set name [dict get $table table]
     set lines [list "$indent$name ($template) \{" [values [dict get $table mean] "$indent  "] "$indent\}"]
-    lappend lines "${indent}ocv_mean_shift_$name ($template) \{" \
-        [values [dict get $table shift_table] "$indent  "] "$indent\}"
+    if {[llength [dict get $table shift_table]]} {
+        lappend lines "${indent}ocv_mean_shift_$name ($template) \{" \
+            [values [dict get $table shift_table] "$indent  "] "$indent\}"
+    }
     if {[llength [dict get $table sigma]]} {
         lappend lines "${indent}ocv_sigma_$name ($template) \{" "$indent  sigma_type : early_and_late;" \
             [values [dict get $table sigma] "$indent  "] "$indent\}"
@@ -242,27 +257,31 @@ proc ::prodera::liberty::PinAttributes {cell pin} {
     return $lines
 }
 
-# Tables of one arc, or none when any of its tables failed
+# Tables of one arc, or none when one of its tables has no nominal table
 #
-# A table whose sigma fit or samples failed takes its whole arc out of the
-# library, since an arc with a delay but no matching transition misleads. A
-# table that missed the seed check (scope sigma) loses its ocv_sigma group
-# alone: its nominal table and mean shift stand, and the arc's other tables
-# keep their sigma.
+# A table whose Monte Carlo samples or sigma fit failed keeps its nominal
+# table without its ocv groups, and so does a table that missed the seed
+# check or a direct run off the grid (scope sigma); the arc's other tables
+# keep theirs. A table without a nominal table takes its whole arc out of
+# the library, since an arc with a delay but no matching transition
+# misleads.
 proc ::prodera::liberty::Tables {model kind number} {
     set bare {}
+    set kept {}
     foreach failed [dict get $model failed] {
         if {[dict get $failed kind] eq $kind && [dict get $failed arc] == $number} {
             if {[SigmaOnly $failed]} {
                 lappend bare [dict get $failed table]
+            } elseif {[dict exists $failed mean]} {
+                lappend kept [dict create kind $kind arc $number index [dict get $failed index] \
+                    table [dict get $failed table] mean [dict get $failed mean] shift_table {} sigma {}]
             } else {
                 return {}
             }
         }
     }
-    set tables [dict get $model tables]
     set found {}
-    foreach table $tables {
+    foreach table [dict get $model tables] {
         if {[dict get $table kind] eq $kind && [dict get $table arc] == $number} {
             if {[dict get $table table] in $bare} {
                 dict set table sigma {}
@@ -270,7 +289,13 @@ proc ::prodera::liberty::Tables {model kind number} {
             lappend found $table
         }
     }
-    return $found
+    return [lsort -command Order [concat $found $kept]]
+}
+
+# Order of the tables of an arc, as the model lists them
+proc ::prodera::liberty::Order {a b} {
+    set names {cell_rise rise_transition cell_fall fall_transition rise_constraint fall_constraint}
+    return [expr {[lsearch -exact $names [dict get $a table]] - [lsearch -exact $names [dict get $b table]]}]
 }
 
 # Whether a failure takes out a table's ocv_sigma group alone (scope sigma)
@@ -283,8 +308,13 @@ proc ::prodera::liberty::comment {models corner} {
     set first [lindex $models 0]
     set entry [::prodera::kit::corner $corner]
     set kit [::prodera::kit::corner $corner]
+    set inputs [list signoff/pending]
+    foreach model $models {
+        set name [dict get $model name]
+        lappend inputs [file join reports $corner $name.seed.md] [file join cells index $name.$corner.tcl]
+    }
     set lines [list \
-        "Written by bin/prodera (prodera commit [commit]) from its own ngspice runs of" \
+        "Written by bin/prodera (prodera commit [commit $inputs]) from its own ngspice runs of" \
         "the kit's transistor netlists at $corner ([dict get $entry section], [dict get $entry vdd] V, [dict get $entry temp] C)." \
         "Units, thresholds, nom_* and default_* limits are copied from the header of" \
         "the kit's [dict get $kit liberty]. That file has no voltage_map, so" \
@@ -298,7 +328,8 @@ proc ::prodera::liberty::comment {models corner} {
     }
     foreach model $models {
         foreach failed [dict get $model failed] {
-            set what [expr {[SigmaOnly $failed] ? "the ocv_sigma table of " : ""}]
+            set what [expr {[SigmaOnly $failed] ? "the ocv_sigma table of "
+                : [dict exists $failed mean] ? "the ocv_mean_shift and ocv_sigma tables of " : ""}]
             lappend lines "Left out: $what[dict get $failed label]: [dict get $failed reason]"
         }
     }

@@ -160,9 +160,17 @@ proc ::prodera::model::build {name corner set fits {kinds all} {reference {}}} {
         try {
             dict lappend model tables [Table $entry $nominal $results $index1 $index2 \
                 [dict get $grid $kind] $count $fits $failures $adopted]
-        } trap {PRODERA} {message} {
-            dict lappend model failed [dict create arc [dict get $entry arc] kind $kind \
-                table [dict get $entry table] label $label reason $message]
+        } trap {PRODERA} {message options} {
+            set failed [dict create arc [dict get $entry arc] kind $kind table [dict get $entry table] \
+                label $label reason $message verdict [Verdict [dict get $options -errorcode]]]
+
+            # Keep the nominal table where the nominal run gave every entry,
+            # so that the writer can keep it without its Monte Carlo groups
+            if {![catch {Nominal $nominal [dict get $entry quantity] $index1 $index2} means]} {
+                dict set failed index [dict get $entry index]
+                dict set failed mean $means
+            }
+            dict lappend model failed $failed
         }
     }
 
@@ -198,6 +206,15 @@ proc ::prodera::model::build {name corner set fits {kinds all} {reference {}}} {
     }
     dict set model capacitance $pins
     return $model
+}
+
+# Seed-check verdict of a table that failed in its model: no value where a
+# sample or nominal value is missing, fit failed otherwise
+proc ::prodera::model::Verdict {errorcode} {
+    if {[lrange $errorcode 0 2] eq {PRODERA MODEL VALUE}} {
+        return "no value"
+    }
+    return "fit failed"
 }
 
 # Number of points that a two-probe check reached in a nominal run
@@ -256,7 +273,7 @@ proc ::prodera::model::Table {entry nominal results index1 index2 size count fit
             lassign [spread $results $quantity $x $y $count] values missing
             if {[llength $missing]} {
                 set cause [lsearch -inline -glob $failures "sample [lindex $missing 0] *"]
-                return -code error -errorcode {PRODERA MODEL} \
+                return -code error -errorcode {PRODERA MODEL VALUE} \
                     "[llength $missing] samples have no value at [format %.6g $x], [format %.6g $y] (first: $cause)"
             }
             set variance [::prodera::stats::variance $values]
@@ -269,7 +286,7 @@ proc ::prodera::model::Table {entry nominal results index1 index2 size count fit
                 set key $shared
             }
             if {![dict exists $nominal $key]} {
-                return -code error -errorcode {PRODERA MODEL} "the nominal run has no $key"
+                return -code error -errorcode {PRODERA MODEL VALUE} "the nominal run has no $key"
             }
             lappend variances [dict create x $x y $y variance $variance samples [llength $values] \
                 kurtosis [::prodera::stats::kurtosis $values]]
@@ -327,7 +344,7 @@ proc ::prodera::model::Table {entry nominal results index1 index2 size count fit
         if {$adopted eq $form} {
             set rejected "the $form form that seed set A adopted: $rejected"
         }
-        return -code error -errorcode {PRODERA MODEL} $rejected
+        return -code error -errorcode {PRODERA MODEL FIT} $rejected
     }
     if {$rejected ne "" || $adopted eq "points"} {
 
@@ -344,28 +361,21 @@ proc ::prodera::model::Table {entry nominal results index1 index2 size count fit
     set shift [::prodera::fit::mean_shift [expr {$kind eq "delay" ? "delay" : "constraint"}] $shifts]
 
     # Evaluate the nominal table, the mean shift and the sigma on the full index
-    set means {}
+    set means [Nominal $nominal $quantity $index1 $index2]
     set moves {}
     set sigmas {}
     set error 0.0
     set largest 0.0
     foreach x $index1 {
-        set meanRow {}
         set shiftRow {}
         set sigmaRow {}
         foreach y $index2 {
-            set key [::prodera::char::at $quantity $x $y]
-            if {![dict exists $nominal $key]} {
-                return -code error -errorcode {PRODERA MODEL} "the nominal run has no $key"
-            }
             set moved [::prodera::fit::shift $shift $x $y]
-            lappend meanRow [dict get $nominal $key]
             lappend shiftRow $moved
             lappend sigmaRow [Sigma $fit $x $y]
             set error [expr {max($error, [SigmaError $fit $x $y])}]
             set largest [expr {max($largest, abs($moved))}]
         }
-        lappend means $meanRow
         lappend moves $shiftRow
         lappend sigmas $sigmaRow
     }
@@ -377,21 +387,26 @@ proc ::prodera::model::Table {entry nominal results index1 index2 size count fit
         fit $fit forms $forms note $note]]
 }
 
-# Nominal table of a quantity on its full index, as fit::surface takes it
-proc ::prodera::model::Surface {nominal quantity index1 index2} {
+# Nominal table of a quantity on its full index, one row an index_1 entry
+proc ::prodera::model::Nominal {nominal quantity index1 index2} {
     set values {}
     foreach x $index1 {
         set row {}
         foreach y $index2 {
             set key [::prodera::char::at $quantity $x $y]
             if {![dict exists $nominal $key]} {
-                return -code error -errorcode {PRODERA MODEL} "the nominal run has no $key"
+                return -code error -errorcode {PRODERA MODEL VALUE} "the nominal run has no $key"
             }
             lappend row [dict get $nominal $key]
         }
         lappend values $row
     }
-    return [::prodera::fit::surface $index1 $index2 $values]
+    return $values
+}
+
+# Nominal table of a quantity on its full index, as fit::surface takes it
+proc ::prodera::model::Surface {nominal quantity index1 index2} {
+    return [::prodera::fit::surface $index1 $index2 [Nominal $nominal $quantity $index1 $index2]]
 }
 
 # What the report keeps of a fit tried: form, chi-square, limit, degrees of
