@@ -54,7 +54,7 @@ stage_results = $(foreach slice,$(slice_numbers),build/run/$(1)-$(2)-refine-cons
 # Run folders of one part at the committed index: $(1) corner, $(2) cell, $(3) pair, $(4) part
 part_results = $(foreach slice,$(part_numbers),build/run/$(1)-$(2)-nominal-constraint-$(3)-$(4)-$(slice)/results.txt)
 
-.PHONY: all check test budget ci-sample pending reports draws-report studies seed-check forms offgrid benches refine release release-gates release-midpoints release-report clean
+.PHONY: all check test budget ci-report ci-sample pending reports draws-report studies seed-check forms offgrid benches refine release release-gates release-midpoints release-report clean
 
 all: $(foreach corner,$(CORNERS),build/liberty/prodera_$(corner).lib build/liberty/release/prodera_$(corner).lib)
 
@@ -108,18 +108,24 @@ build/run/$(2)-$(1)-sample-B-$(first)/results.txt: build/run/$(2)-$(1)-nominal-d
 build/char/$(2)/$(1).A.tcl: $(foreach first,$(FIRSTS),build/run/$(2)-$(1)-sample-A-$(first)/results.txt)
 	$(PRODERA) fit $(1) $(2) A all $(3)
 
-# The writer leaves out every sigma table that stands in signoff/pending as
-# a seed miss, from the committed report of the last seed check
-build/liberty/$(2)/$(1).lib: build/char/$(2)/$(1).A.tcl reports/$(2)/$(1).seed.md signoff/pending
+# The writer takes each table's verdict from the committed report of the
+# last seed check and holds the committed statistics to it
+build/liberty/$(2)/$(1).lib: build/char/$(2)/$(1).A.tcl reports/$(2)/$(1).seed.md reports/$(2)/$(1).A.stats reports/$(2)/$(1).B.stats signoff/pending
 	$(PRODERA) liberty $(1) $(2)
 
-# Seed set B on every table of the cell, for a release; its report is
-# committed with the library
+# Seed set B on every table of the cell, for a release; its report and the
+# sample statistics of both seed sets are committed with the library
 seed-check-$(2)-$(1): $(foreach first,$(FIRSTS),build/run/$(2)-$(1)-sample-B-$(first)/results.txt) build/char/$(2)/$(1).A.tcl
 	$(PRODERA) fit $(1) $(2) B all $(3)
 	$(PRODERA) seed-check $(2) $(1) all
 	mkdir -p reports/$(2)
-	cp build/char/$(2)/$(1).seed.md reports/$(2)/$(1).seed.md
+	cp build/char/$(2)/$(1).seed.md build/char/$(2)/$(1).A.stats build/char/$(2)/$(1).B.stats reports/$(2)/
+
+# Both seed sets fitted again from the committed statistics, with no
+# Monte Carlo run
+refit-$(2)-$(1):
+	$(PRODERA) refit $(1) $(2) A $(3)
+	$(PRODERA) refit $(1) $(2) B $(3)
 endef
 
 $(foreach corner,$(CORNERS),$(foreach cell,$(CI_CELLS),$(eval $(call cell_rules,$(cell),$(corner),$(CI_CELLS)))))
@@ -175,13 +181,18 @@ release-report: all release-gates
 	set -o pipefail; { echo "# signoff run signoff/prodera.toml --only liberty,reference,arcs,logic -v, prodera commit $$(git rev-parse --short=12 HEAD)"; \
 		signoff run signoff/prodera.toml --only liberty,reference,arcs,logic -v; } 2>&1 | tee reports/release-$(CI_CORNER).txt
 
+# The committed log of the CI sample's sign-off, whose figures the README quotes
+ci-report: ci-sample
+	set -o pipefail; { echo "# signoff run signoff/prodera-ci.toml -v, prodera commit $$(git rev-parse --short=12 HEAD)"; \
+		signoff run signoff/prodera-ci.toml -v; } 2>&1 | tee reports/signoff-ci-$(CI_CORNER).txt
+
 # Seed set B on every table of every cell and corner built
 seed-check: $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),seed-check-$(corner)-$(cell)))
 
 # The committed report of every sigma form tried on both seed sets of the
-# cells of the sigma form issue, after their seed checks
+# cells of the sigma form issue, fitted again from their committed statistics
 FORM_CELLS := sg13g2_inv_1 sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dlhrq_1
-forms: $(foreach cell,$(FORM_CELLS),seed-check-$(CI_CORNER)-$(cell))
+forms: $(foreach cell,$(FORM_CELLS),refit-$(CI_CORNER)-$(cell))
 	$(PRODERA) forms $(CI_CORNER) $(FORM_CELLS)
 
 # Direct runs of 1,000 samples at points off the sigma grid, each CELL:CASE:

@@ -561,8 +561,8 @@ A row whose part is not built yet names its pending row in
        gave the hold_rising miss, while pair 0 is setup_rising rise with
        hold_rising fall and hold_rising rise is drawn in pair 1. Rows 7 and
        R2-1 of this table still called the latch and the clock gate not
-       built. The seed report of sg13g2_dfrbp_1 names commit 67da1ed "with
-       uncommitted changes".
+       built. The seed report of sg13g2_dfrbp_1 names commit 67da1ed as
+       changed in its tree.
      - low
      - The README, the pending reason and rows 7, R2-1 and B13 corrected.
        The seed report is left as generated; the commit after it, ff65cbe,
@@ -670,3 +670,131 @@ A row whose part is not built yet names its pending row in
        ``signoff/pending`` as seed misses, written without their sigma.
      - ``reports/typ_1p20V_25C/sg13g2_dlhrq_1.seed.md`` (seed set B run
        with the job code of commit e0d78eb)
+   * - B31
+     - The Liberty writer trusted a seed report's existence, not its
+       content. A pending key one character wrong wrote the sigma of a
+       table that had missed its seed check (sg13g2_dfrbp_1 hold_rising
+       rise_constraint, 52 of 180 entries past the bound), and a report
+       holding only its header line let every sigma through.
+     - high
+     - Each row of a seed report gives one table its pending key and its
+       verdict (pass, past the bound, no value, fit failed). The writer
+       parses the committed report and fails on a report without a verdict
+       for a table of the model, on a verdict for a table the model does
+       not hold, on a table that does not pass and whose exact key is not
+       in ``signoff/pending`` (naming the key it expected), and on a seed
+       row whose table passes. A listed miss leaves out that table's
+       Monte Carlo groups alone.
+     - ``tests/written.test`` (written-1 to 4, 11, 12 and 16 to 20: a
+       mistyped key, a key without its ``when``, a header-only report, a
+       missing verdict, an unknown verdict and a garbled row, a stale row,
+       a verdict for a table the model lacks, a listed miss that leaves
+       out only its table); written-24 and 25 (the seed check's own report
+       read back, a stale row failing the seed check)
+   * - B32
+     - Committed seed reports recorded failed checks: those of
+       sg13g2_dfrbp_2, sg13g2_dlhrq_1 and sg13g2_slgcp_1 ended in ``FAIL
+       ... is not on signoff/pending`` lines, so they had been copied
+       outside ``make seed-check``, which copies a report only when the
+       check passes.
+     - medium
+     - Every seed report is written again by ``make seed-check`` from the
+       samples of this landing, and the writer reads only the verdict
+       table of a report, which a copied failing report no longer passes
+       (B31).
+     - ``reports/typ_1p20V_25C/CELL.seed.md`` of the five release cells
+   * - B33
+     - A failed table dropped out without an error: a failed sample point
+       or fit was recorded in the model, ``bin/prodera fit`` exited 0 and
+       the writer left the whole arc out. Three draws without a value, as
+       in seed set B of sg13g2_dlhrq_1, would have removed a timing group
+       with nothing failing.
+     - high
+     - ``bin/prodera fit`` writes no model and fails while a failed table's
+       key is not in ``signoff/pending``, and the writer fails on such a
+       table too. A listed failed table keeps its nominal table without
+       its Monte Carlo groups, the arc's other tables keep theirs.
+     - ``tests/written.test`` (written-21 to 23, on a synthetic sample
+       record of sg13g2_inv_1 with three draws taken out,
+       ``tests/cases/sample_record.tcl``)
+   * - B34
+     - The cache key missed the kit's Liberty header, whose thresholds,
+       slew derate and first transition and load shape every ``meas``
+       command.
+     - medium
+     - The key of every job covers the kit Liberty file of the job's
+       corner.
+     - ``tests/cache.test`` (cache-key-13: a threshold edited in a copy of
+       the typical file changes the key, one in another corner's file
+       does not)
+   * - B35
+     - Machine paths and inputs that could not be had again:
+       ``reports/budget.md`` and its two logs named temporary folders of one
+       machine, and the run folders the budget was read from are not in the
+       repository.
+     - medium
+     - ``bin/prodera budget`` takes its inputs inside the project only and
+       names them relative to it, copies its three logs beside the report
+       and says that the run folders are not kept. ``make budget`` runs
+       the whole measurement.
+     - ``tests/budget.test`` (budget-report-2 and 3);
+       ``tests/provenance.test`` (provenance-files-1 scans ``reports/``,
+       ``liberty/``, ``cells/`` and ``doc/`` for absolute paths)
+   * - B36
+     - Generated files named a commit marked as changed in its tree: the
+       indexes of sg13g2_dfrbp_2, sg13g2_dlhrq_1 and sg13g2_slgcp_1 (written
+       at 62187b6) and three study reports (written at 5e5069f). Writing a
+       report after its statistics in one tree would have marked it too.
+     - low
+     - A generated file names the commit of its code (``bin/``, ``lib/``,
+       ``decks/``, the cell descriptions) and marks it changed only where
+       that code or the inputs the generator read differ from it, never
+       for its own outputs. The three indexes were written again by ``make
+       refine`` at commit 2e4d2a4, equal in every value, and the three
+       study reports by ``make studies``.
+     - ``tests/provenance.test`` (provenance-commit-1 to 5 in a scratch
+       repository; provenance-files-2 scans the committed files)
+   * - B37
+     - The README gave figures that the reports contradicted: 13.3 to
+       17.2 % as the chance of every constraint table checked, where the
+       reports showed 12.1 to 19.4 %, and eight delay tables over 2 %
+       where the reports and the pending list held seven.
+     - low
+     - The README is a short user guide whose figures stand in one table,
+       each with the report it is quoted from; the method and the checks
+       moved to ``doc/method.md`` and ``doc/verification.md``.
+     - ``tests/readme.test`` (every figure found in the report it names)
+   * - B38
+     - The predicted chance that a correct table fails the seed check was
+       taken at the sigma-grid points alone and called an upper bound,
+       while the check compares every entry. The review's synthetic run on
+       sg13g2_dfrbp_1's 12 by 12 constraint index failed 26.6 % of correct
+       tables against 16.2 % predicted. The point-by-point standard error
+       also left out each point's kurtosis.
+     - high
+     - The chance is simulated through the product's fit and comparison:
+       2,000 trials a table with a fixed seed, each drawing both seed sets'
+       sample variances from a gamma distribution at each grid point's
+       kurtosis, fitting both and comparing every entry. It is printed with
+       its standard error beside the grid-point product, and the 2 % rule
+       uses it. The point-by-point standard error and that of the direct
+       runs off the grid keep the kurtosis as the fits do.
+     - ``tests/seed.test`` (seed-simulate-1: independent points against
+       the exact product by integration; seed-simulate-2: the synthetic
+       12 by 12 case against 2,000 sample sets through the fit and the
+       check; seed-simulate-3 and 4, seed-gamma-1 and 2, seed-error-1)
+   * - B39
+     - Every refit of a sigma form needed the Monte Carlo samples of a
+       build cache, which a new machine does not have.
+     - medium
+     - ``bin/prodera fit`` writes the per-point statistics of every table
+       (sample count, mean shift, sample variance, sample kurtosis and the
+       nominal value, with the nominal tables on the full index) to
+       ``build/char/CORNER/CELL.SET.stats``; ``make seed-check`` commits
+       them under ``reports/CORNER/``, ``bin/prodera refit`` fits from them,
+       and the seed report records the SHA-256 of their values, which the
+       writer holds the committed files to.
+     - ``tests/model.test`` (model-statistics-1: a refit from the file
+       equal to the fit from the samples in every value; 2 to 4: garbled,
+       short, unknown and missing lines and files, the hash);
+       ``tests/written.test`` (written-26 to 28)

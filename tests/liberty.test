@@ -201,7 +201,7 @@ test liberty-text-4 {an arc with a failed table is left out whole and named} -se
         [expr {[string first "Left out: sg13g2_dlhrq_1 D to Q combinational cell_fall: variance fit rejected" $comment] >= 0}]
 } -cleanup clean -result {0 1 1 1 1}
 
-test liberty-text-5 {a seed check miss loses its sigma alone and is named} -setup {
+test liberty-text-5 {a seed check miss loses its sigma and mean shift alone and is named} -setup {
     set env(PDK) ihp-sg13g2
 } -body {
     set text [::prodera::liberty::library [list $seed_model] typ_1p20V_25C prodera_test]
@@ -211,8 +211,8 @@ test liberty-text-5 {a seed check miss loses its sigma alone and is named} -setu
         [string first "ocv_sigma_rise_transition" $text] \
         [expr {[string first "ocv_sigma_cell_rise" $text] >= 0}] \
         [expr {[string first "ocv_sigma_fall_transition" $text] >= 0}] \
-        [expr {[string first "Left out: the ocv_sigma table of sg13g2_inv_1 A to Y combinational rise_transition: seed check" $comment] >= 0}]
-} -cleanup clean -result {1 1 -1 1 1 1}
+        [expr {[string first "Left out: the ocv_mean_shift and ocv_sigma tables of sg13g2_inv_1 A to Y combinational rise_transition: seed check" $comment] >= 0}]
+} -cleanup clean -result {1 0 -1 1 1 1}
 
 test liberty-text-6 {a cell whose only arc failed is refused by name} -setup {
     set env(PDK) ihp-sg13g2

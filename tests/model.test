@@ -303,6 +303,107 @@ test model-form-4 {seed set B fails a table whose slope form, adopted by seed se
     list [lindex $reply 0] [string match "the slope form that seed set A adopted: variance fit rejected: *" [lindex $reply 1]]
 } -result {{PRODERA MODEL FIT} 1}
 
+# Test the statistics file
+puts "model: statistics"
+
+source [file join $::prodera_tests cases sample_record.tcl]
+
+# Every number of two models, side by side, that differs
+proc differences {a b} {
+    set found {}
+    foreach key {tables failed} {
+        foreach left [dict get $a $key] right [dict get $b $key] {
+            foreach field {mean shift_table sigma} {
+                if {![dict exists $left $field]} {
+                    continue
+                }
+                foreach one [concat {*}[dict get $left $field]] other [concat {*}[dict get $right $field]] {
+                    if {$one != $other} {
+                        lappend found "[dict get $left table] $field $one $other"
+                    }
+                }
+            }
+        }
+    }
+    return $found
+}
+
+# The synthetic sample record under a scratch root, with three draws of
+# one point of cell_fall taken out, gathered by the char package there
+proc gathered {} {
+    set ::prodera::char::root [scratch]
+    sample_record $::prodera::char::root
+    set path [file join $::prodera::char::root build run typ_1p20V_25C-sg13g2_inv_1-sample-A-5 results.txt]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set handle [open $path w]
+    puts $handle [join [lmap line [split $text \n] {
+        expr {[regexp {^k[567]\.d\.a_rise\.Y\.delay@0\.5@0\.05 } $line] ? [continue] : $line}
+    }] \n]
+    close $handle
+    return [::prodera::model::gather sg13g2_inv_1 typ_1p20V_25C A]
+}
+
+# Put the char package's root back and delete the scratch folders
+proc restore {} {
+    set ::prodera::char::root [file dirname $::prodera_tests]
+    clean
+}
+
+test model-statistics-1 {a fit read back from the statistics file equals the fit from the samples in every value} -body {
+    set statistics [gathered]
+    set path [file join [scratch] sg13g2_inv_1.A.stats]
+    ::prodera::model::write_statistics $statistics $path 0123456789ab
+    set direct [::prodera::model::fitted $statistics 4]
+    set again [::prodera::model::fitted [::prodera::model::read_statistics $path] 4]
+    list [llength [dict get $direct tables]] [llength [dict get $direct failed]] [dict get [lindex [dict get $again failed] 0] verdict] \
+        [differences $direct $again] [expr {[dict get $direct capacitance A rise_capacitance] == [dict get $again capacitance A rise_capacitance]}] \
+        [expr {[dict get $direct notes] eq [dict get $again notes]}]
+} -cleanup restore -result {3 1 {no value} {} 1 1}
+
+# A statistics file with one line edited
+proc edited {pattern replacement} {
+    set path [file join [scratch] sg13g2_inv_1.A.stats]
+    ::prodera::model::write_statistics [gathered] $path 0123456789ab
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {![regsub -line $pattern $text $replacement text]} {
+        error "pattern $pattern is not in the statistics file"
+    }
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return [failure {::prodera::model::read_statistics $path}]
+}
+
+test model-statistics-2 {a garbled, short or unknown line fails} -body {
+    list [edited {^(point delay 0 cell_rise \S+ \S+ 100 )\S+} {\1many}] \
+        [edited {^(point delay 0 cell_rise \S+ \S+ 100 \S+) \S+} {\1}] \
+        [edited {^area } {volume }]
+} -cleanup restore -match glob -result {{{PRODERA STATISTICS} {*holds "many", which is no number}} {{PRODERA STATISTICS} {*holds 9 fields after its name, not 10}} {{PRODERA STATISTICS} {*is no statistics record: volume *}}}
+
+test model-statistics-3 {a missing header line, a missing table, a table twice and a missing file fail} -body {
+    list [lindex [edited {^samples .*$} {}] 1] \
+        [lindex [edited {^mean delay 0 fall_transition .*$} {}] 1] \
+        [lindex [edited {^(mean delay 0 cell_rise .*)$} "\\1\n\\1"] 1] \
+        [lindex [failure {::prodera::model::read_statistics [file join [scratch] nothere.stats]}] 0]
+} -cleanup restore -match glob -result {{*has no samples line} {*comes before the mean line of the table delay 0 fall_transition} {*gives the table delay 0 cell_rise a second time} {PRODERA STATISTICS}}
+
+test model-statistics-4 {the hash of a statistics file follows its values and not its comments} -body {
+    set folder [scratch]
+    set statistics [gathered]
+    set first [file join $folder first.stats]
+    set second [file join $folder second.stats]
+    ::prodera::model::write_statistics $statistics $first 0123456789ab
+    ::prodera::model::write_statistics $statistics $second ba9876543210
+    set same [expr {[::prodera::model::statistics_hash $first] eq [::prodera::model::statistics_hash $second]}]
+    dict set statistics samples 99
+    ::prodera::model::write_statistics $statistics $second 0123456789ab
+    list $same [expr {[::prodera::model::statistics_hash $first] eq [::prodera::model::statistics_hash $second]}]
+} -cleanup restore -result {1 0}
+
 # Test the model file
 puts "model: save and load"
 

@@ -61,6 +61,16 @@ proc record {root name {verdicts {}} {omit {}}} {
         set verdict [expr {[dict exists $verdicts $key] ? [dict get $verdicts $key] : "pass"}]
         lappend lines "| [::prodera::model::Label $cell $table] | `$key` | $verdict | 9 |"
     }
+
+    # Commit a statistics file of each seed set and name it with its hash
+    lappend lines "" "| seed set | statistics | SHA-256 of its values |" "|---|---|---|"
+    foreach set {A B} {
+        set path [file join $root reports typ_1p20V_25C $name.$set.stats]
+        set handle [open $path w]
+        puts $handle "# statistics of seed set $set\ncell $name\nset $set"
+        close $handle
+        lappend lines "| $set | `reports/typ_1p20V_25C/$name.$set.stats` | [::prodera::model::statistics_hash $path] |"
+    }
     set handle [open [file join $root reports typ_1p20V_25C $name.seed.md] w]
     puts $handle [join $lines \n]
     close $handle
@@ -99,11 +109,12 @@ puts "written: pending rows"
 set inv_rise prodera-plan:seed/sg13g2_inv_1/A-Y-combinational/cell_rise
 set sdf_rise "prodera-plan:seed/sg13g2_sdfbbp_1/CLK-Q-rising_edge-when-!SCE/cell_rise"
 
-test written-1 {a listed miss leaves out that sigma alone} -body {
+test written-1 {a listed miss leaves out that sigma and its mean shift alone} -body {
     set text [written sg13g2_inv_1 "$inv_rise   a test row" [list $inv_rise "past the bound"]]
     list [groups $text cell_rise] [groups $text cell_fall] [regexp -all {cell_rise \(} $text] \
+        [regexp -all {ocv_mean_shift_cell_rise \(} $text] [regexp -all {ocv_mean_shift_cell_fall \(} $text] \
         [expr {[string first "stands in signoff/pending: a test row" $text] >= 0}]
-} -cleanup clean -result {0 1 2 1}
+} -cleanup clean -result {0 1 1 0 1 1}
 
 test written-2 {a mistyped key fails and names the key it expected} -body {
     set root [project sg13g2_inv_1 "${inv_rise}_x   a test row"]
@@ -125,19 +136,19 @@ test written-4 {a row without the when matches neither scan mode} -body {
     list $status [string match "*signoff/pending has no row $sdf_rise*" $output]
 } -cleanup clean -result {1 1}
 
-test written-16 {an off-grid row leaves that sigma out alone, a row of another table nothing} -body {
+test written-16 {an off-grid row leaves that sigma and its mean shift out alone, a row of another table nothing} -body {
     set out [written sg13g2_inv_1 "prodera-plan:offgrid/sg13g2_inv_1/A-Y-combinational/cell_fall   a test row"]
     set kept [written sg13g2_inv_1 "prodera-plan:offgrid/sg13g2_inv_1/A-Y-combinational/cell_fall_x   a test row"]
     list [groups $out cell_fall] [groups $out cell_rise] [regexp -all {cell_fall \(} $out] \
         [expr {[string first "stands in signoff/pending: a test row" $out] >= 0}] [groups $kept cell_fall]
-} -cleanup clean -result {0 1 2 1 1}
+} -cleanup clean -result {0 1 1 1 1}
 
-test written-17 {a listed no value or fit failed verdict leaves out that sigma alone} -body {
+test written-17 {a listed no value or fit failed verdict leaves out that sigma and mean shift alone} -body {
     set fall prodera-plan:seed/sg13g2_inv_1/A-Y-combinational/cell_fall
     set text [written sg13g2_inv_1 "$inv_rise   a test row\n$fall   a test row" \
         [list $inv_rise "no value" $fall "fit failed"]]
     list [groups $text cell_rise] [groups $text cell_fall] [groups $text rise_transition] [regexp -all {cell_fall \(} $text]
-} -cleanup clean -result {0 0 1 2}
+} -cleanup clean -result {0 0 1 1}
 
 test written-5 {no saved model fails} -body {
     set root [scratch]
@@ -267,6 +278,45 @@ proc planted {pending} {
 
 set inv_fall prodera-plan:seed/sg13g2_inv_1/A-Y-combinational/cell_fall
 
+test written-26 {committed statistics that differ from the checked ones, or are missing, fail} -body {
+    set root [project sg13g2_inv_1 "prodera-plan:other   a test row"]
+    record $root sg13g2_inv_1
+    set path [file join $root reports typ_1p20V_25C sg13g2_inv_1.B.stats]
+    set handle [open $path a]
+    puts $handle "set A"
+    close $handle
+    set changed [prodera $root liberty sg13g2_inv_1 typ_1p20V_25C]
+    record $root sg13g2_inv_1
+    file delete [file join $root reports typ_1p20V_25C sg13g2_inv_1.A.stats]
+    set missing [prodera $root liberty sg13g2_inv_1 typ_1p20V_25C]
+    list [lindex $changed 0] [string match "*the values of reports/typ_1p20V_25C/sg13g2_inv_1.B.stats differ from those that *" [lindex $changed 1]] \
+        [lindex $missing 0] [string match "*names the statistics reports/typ_1p20V_25C/sg13g2_inv_1.A.stats of seed set A, which are not committed*" [lindex $missing 1]]
+} -cleanup clean -result {1 1 1 1}
+
+test written-27 {a comment line of a statistics file does not count in its hash} -body {
+    set root [project sg13g2_inv_1 "prodera-plan:other   a test row"]
+    record $root sg13g2_inv_1
+    set path [file join $root reports typ_1p20V_25C sg13g2_inv_1.A.stats]
+    set handle [open $path a]
+    puts $handle "# written again at another commit"
+    close $handle
+    lindex [prodera $root liberty sg13g2_inv_1 typ_1p20V_25C] 0
+} -cleanup clean -result 0
+
+test written-28 {a report that names no statistics fails} -body {
+    set root [project sg13g2_inv_1 "prodera-plan:other   a test row"]
+    record $root sg13g2_inv_1
+    set path [file join $root reports typ_1p20V_25C sg13g2_inv_1.seed.md]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set handle [open $path w]
+    puts $handle [regsub -all -line {^\| B \|.*$} $text {}]
+    close $handle
+    lassign [prodera $root liberty sg13g2_inv_1 typ_1p20V_25C] status output
+    list $status [string match "*sg13g2_inv_1.seed.md names no statistics file of seed set B" $output]
+} -cleanup clean -result {1 1}
+
 test written-21 {three draws without a value fail the fit while the table is not listed} -body {
     set root [planted "prodera-plan:other   a test row"]
     lassign [prodera $root fit sg13g2_inv_1 typ_1p20V_25C A all sg13g2_inv_1] status output
@@ -311,18 +361,23 @@ test written-13 {seed-check of models without tables fails and leaves no report}
     list $status $output [file exists [file join $folder sg13g2_inv_1.seed.md]]
 } -cleanup clean -result {1 {prodera: the model of seed set A of sg13g2_inv_1 holds no table} 0}
 
-# Models of the inverter with equal point-by-point sigma tables, whose
-# predicted chance of a false fail is 14.5 % each (seed-compare-7)
+# Models of the inverter with equal point-by-point sigma tables on a 3 by
+# 3 index that is their own grid, whose chance of a false fail is 32.6 %
+# each by the grid-point product
 proc chance_models {root} {
     set folder [file join $root build char typ_1p20V_25C]
-    set rows {{0.002 0.010} {0.006 0.030}}
+    set rows {{0.002 0.004 0.010} {0.006 0.008 0.020} {0.012 0.016 0.030}}
+    set index {{0.0186 0.5 2.5074} {0.001 0.05 0.3}}
     set variance [lmap row $rows {lmap value $row {expr {$value * $value}}}]
-    set fit [dict create form points index1 {0.0186 2.5074} index2 {0.001 0.3} variance $variance \
-        samples 100 accepted 1 chi2 "" limit "" dof ""]
-    set tables [lmap name {cell_rise cell_fall} {dict create kind delay arc 0 index delay table $name sigma $rows fit $fit}]
+    set fit [dict create form points index1 [lindex $index 0] index2 [lindex $index 1] variance $variance \
+        kurtosis [lrepeat 3 {3.0 3.0 3.0}] samples 100 accepted 1 chi2 "" limit "" dof ""]
+    set tables [lmap name {cell_rise cell_fall} {
+        dict create kind delay arc 0 index delay table $name sigma $rows fit $fit shift_table [lrepeat 3 {0.0 0.0 0.0}]
+    }]
     foreach set {A B} {
-        ::prodera::model::save [dict create name sg13g2_inv_1 set $set samples 100 base 1 \
-            indexes {delay {{0.0186 2.5074} {0.001 0.3}}} tables $tables failed {}] \
+        ::prodera::model::save [dict create name sg13g2_inv_1 set $set samples 100 base 1 fits 4 \
+            indexes [list delay $index] tables $tables failed {} \
+            statistics [dict create file reports/typ_1p20V_25C/sg13g2_inv_1.$set.stats hash [string repeat 0 64]]] \
             [file join $folder sg13g2_inv_1.$set.tcl]
     }
     return $folder
@@ -332,10 +387,13 @@ test written-14 {a table over the 2 % chance that is not on the pending list fai
     set root [project sg13g2_inv_1 "prodera-plan:chance/sg13g2_inv_1/A-Y-combinational/cell_rise   a test row"]
     set folder [chance_models $root]
     lassign [prodera $root seed-check typ_1p20V_25C sg13g2_inv_1 delay] status output
-    list $status [regexp -all {FAIL prodera-plan:chance/} $output] \
-        [string match "*FAIL prodera-plan:chance/sg13g2_inv_1/A-Y-combinational/cell_fall: the predicted chance of a false fail, 14.5 %, is over 2 %*" $output] \
-        [string match "*2 of 2 tables with a predicted chance of a false fail over 2 %; the expected number of false misses, the sum of the chances, is 0.29.*" $output]
-} -cleanup clean -result {1 1 1 1}
+    # The grid-point product is 32.6 % a table; the index is the grid, and
+    # the simulated chance adds the mean shift's rule to it
+    regexp {cell_fall: the simulated chance of a false fail, ([0-9.]+) %, is over 2 %} $output -> simulated
+    list $status [regexp -all {FAIL prodera-plan:chance/} $output] [expr {$simulated > 29.0 && $simulated < 45.0}] \
+        [string match "*2 of 2 tables with a simulated chance of a false fail over 2 %; the expected number of false misses, the sum of the simulated chances, is 0.*" $output] \
+        [regexp -all {\| 32\.6 % \|} $output]
+} -cleanup clean -result {1 1 1 1 2}
 
 test written-15 {with both tables on the pending list the seed check passes and writes its report} -body {
     set root [project sg13g2_inv_1 [join {

@@ -63,15 +63,15 @@ proc ::prodera::fit::Row {form x y {surface {}}} {
     if {$form ne "slope" && ($x <= 0.0 || $y <= 0.0)} {
         return -code error -errorcode {PRODERA INPUT} "fit form $form needs positive x and y, got $x, $y"
     }
-    set value [::prodera::table::interpolate [dict get $surface index1] [dict get $surface index2] \
-        [dict get $surface values] $x $y]
+    # Interpolate without checking the tables again, which surface did once
+    set index1 [dict get $surface index1]
+    set index2 [dict get $surface index2]
+    set value [::prodera::table::Bilinear $index1 $index2 [dict get $surface values] $x $y]
     set square [expr {$value * $value}]
     switch -- $form {
         slope {
-            set along [::prodera::table::interpolate [dict get $surface index1] [dict get $surface index2] \
-                [dict get $surface slope1] $x $y]
-            set across [::prodera::table::interpolate [dict get $surface index1] [dict get $surface index2] \
-                [dict get $surface slope2] $x $y]
+            set along [::prodera::table::Bilinear $index1 $index2 [dict get $surface slope1] $x $y]
+            set across [::prodera::table::Bilinear $index1 $index2 [dict get $surface slope2] $x $y]
             set load [expr {$across * $across}]
             return [list $load [expr {$load * $y}] [expr {$load * $y * $y}] [expr {($x * $along) ** 2}]]
         }
@@ -148,6 +148,17 @@ proc ::prodera::fit::Spread {value point} {
         }
     }
     return [expr {$value * sqrt($share)}]
+}
+
+# Standard error of a sample sigma of n samples at a kurtosis, by Spread:
+# the spread of the sample variance over twice the sigma
+proc ::prodera::fit::sigma_error {sigma samples kurtosis} {
+    set sigma [Number $sigma "sigma_error: sigma"]
+    if {$sigma <= 0.0} {
+        return -code error -errorcode {PRODERA INPUT} "sigma_error: sigma $sigma is not positive"
+    }
+    set point [lindex [Points [list [dict create x 0 y 0 samples $samples kurtosis $kurtosis]] {x y samples} sigma_error] 0]
+    return [expr {[Spread [expr {$sigma * $sigma}] $point] / (2.0 * $sigma)}]
 }
 
 # Dot product
@@ -337,7 +348,7 @@ proc ::prodera::fit::Points {points keys what} {
         }
         if {[dict exists $point kurtosis]} {
             set kurtosis [Number [dict get $point kurtosis] "$what: point $i kurtosis"]
-            if {$kurtosis < 1.0} {
+            if {$kurtosis < 1.0 - 1e-9} {
                 return -code error -errorcode {PRODERA INPUT} "$what: point $i kurtosis $kurtosis is below 1, which no sample has"
             }
             dict set point kurtosis $kurtosis

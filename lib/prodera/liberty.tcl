@@ -107,12 +107,11 @@ proc ::prodera::liberty::table {model table indent} {
     set template [template $model [dict get $table index]]
     set name [dict get $table table]
     set lines [list "$indent$name ($template) \{" [values [dict get $table mean] "$indent  "] "$indent\}"]
-    if {[llength [dict get $table shift_table]]} {
+    # Write the mean shift only with its sigma, and the sigma only with its shift
+    if {[llength [dict get $table shift_table]] && [llength [dict get $table sigma]]} {
         lappend lines "${indent}ocv_mean_shift_$name ($template) \{" \
-            [values [dict get $table shift_table] "$indent  "] "$indent\}"
-    }
-    if {[llength [dict get $table sigma]]} {
-        lappend lines "${indent}ocv_sigma_$name ($template) \{" "$indent  sigma_type : early_and_late;" \
+            [values [dict get $table shift_table] "$indent  "] "$indent\}" \
+            "${indent}ocv_sigma_$name ($template) \{" "$indent  sigma_type : early_and_late;" \
             [values [dict get $table sigma] "$indent  "] "$indent\}"
     }
     return $lines
@@ -328,7 +327,7 @@ proc ::prodera::liberty::comment {models corner} {
     }
     foreach model $models {
         foreach failed [dict get $model failed] {
-            set what [expr {[SigmaOnly $failed] ? "the ocv_sigma table of "
+            set what [expr {[SigmaOnly $failed] ? "the ocv_mean_shift and ocv_sigma tables of "
                 : [dict exists $failed mean] ? "the ocv_mean_shift and ocv_sigma tables of " : ""}]
             lappend lines "Left out: $what[dict get $failed label]: [dict get $failed reason]"
         }

@@ -119,13 +119,14 @@ proc ::prodera::model::spread {results quantity x y count} {
     return [list $values $missing]
 }
 
-# Build the model of one cell at one corner from seed set
+# Sample statistics of one cell at one corner from the jobs of a seed set
 #
-# reference, where given, is the model of seed set A: each transition table
-# then takes the form that seed set A adopted, so that the seed check holds
-# one form to both seed sets (a slope form that this seed set rejects fails
-# the table here).
-proc ::prodera::model::build {name corner set fits {kinds all} {reference {}}} {
+# Returns a dict: the cell's name, corner, set, samples, base, mismatch,
+# area, indexes, capacitance and notes, and tables, one entry a table of the
+# cell (kind, arc, table, mean, the nominal table on its full index, and
+# either points, the statistics at each point of its sigma grid, or failed,
+# a dict of verdict and reason where a sample or nominal value is missing).
+proc ::prodera::model::gather {name corner set {kinds all}} {
     set cell [::prodera::measure::cell $name]
     set count $::prodera::char::samples
     set delay [::prodera::char::read_results [file join [::prodera::char::folder $corner $name nominal-delay] results.txt]]
@@ -138,40 +139,27 @@ proc ::prodera::model::build {name corner set fits {kinds all} {reference {}}} {
         dict set indexes constraint_$number [list [::prodera::char::index $constraint constraint 1] [::prodera::char::index $constraint constraint 2]]
     }
     set grid $::prodera::char::grids
-
-    # Fit each table, failing its arc by name where a sample or a fit fails
-    set model [dict create name $name corner $corner set $set samples $count \
-        base [dict get $::prodera::char::seeds $set] fits $fits \
+    set statistics [dict create name $name corner $corner set $set samples $count \
+        base [dict get $::prodera::char::seeds $set] \
         mismatch [::prodera::kit::mismatch] area [::prodera::kit::area $name] \
-        indexes $indexes tables {} failed {} notes {}]
+        indexes $indexes capacitance {} notes {} tables {}]
+
+    # Gather each table's points, or the reason it has none
     foreach entry [tables $cell] {
-        set kind [dict get $entry kind]
         set nominal [dict get $nominals [dict get $entry index]]
         lassign [dict get $indexes [dict get $entry index]] index1 index2
-        set label [Label $cell $entry]
-        set adopted ""
-        if {[llength $reference]} {
-            foreach table [dict get $reference tables] {
-                if {[Key $table] eq [Key $entry]} {
-                    set adopted [dict get $table fit form]
-                }
-            }
+        set record [dict create kind [dict get $entry kind] arc [dict get $entry arc] table [dict get $entry table]]
+        if {[catch {Nominal $nominal [dict get $entry quantity] $index1 $index2} means]} {
+            set means {}
         }
+        dict set record mean $means
         try {
-            dict lappend model tables [Table $entry $nominal $results $index1 $index2 \
-                [dict get $grid $kind] $count $fits $failures $adopted]
+            dict set record points [Points $entry $nominal $results $index1 $index2 \
+                [dict get $grid [dict get $entry kind]] $count $failures]
         } trap {PRODERA} {message options} {
-            set failed [dict create arc [dict get $entry arc] kind $kind table [dict get $entry table] \
-                label $label reason $message verdict [Verdict [dict get $options -errorcode]]]
-
-            # Keep the nominal table where the nominal run gave every entry,
-            # so that the writer can keep it without its Monte Carlo groups
-            if {![catch {Nominal $nominal [dict get $entry quantity] $index1 $index2} means]} {
-                dict set failed index [dict get $entry index]
-                dict set failed mean $means
-            }
-            dict lappend model failed $failed
+            dict set record failed [dict create verdict [Verdict [dict get $options -errorcode]] reason $message]
         }
+        dict lappend statistics tables $record
     }
 
     # Note how each index was refined
@@ -179,7 +167,7 @@ proc ::prodera::model::build {name corner set fits {kinds all} {reference {}}} {
         set kind [lindex [split $key _] 0]
         set checked [Checked $nominal]
         if {[dict exists $nominal $kind.full]} {
-            dict lappend model notes [format "%s index: %d by %d, committed; %d midpoints checked, %d grid values searched in full" \
+            dict lappend statistics notes [format "%s index: %d by %d, committed; %d midpoints checked, %d grid values searched in full" \
                 [string map {_ " pair "} $key] [llength [lindex [dict get $indexes $key] 0]] \
                 [llength [lindex [dict get $indexes $key] 1]] $checked [dict get $nominal $kind.full]]
             continue
@@ -195,7 +183,7 @@ proc ::prodera::model::build {name corner set fits {kinds all} {reference {}}} {
             append note [format ", %s %.2f %% (%.3f ps)" $which \
                 [dict get $nominal $kind.worst.percent] [expr {1000 * [dict get $nominal $kind.worst.absolute]}]]
         }
-        dict lappend model notes $note
+        dict lappend statistics notes $note
     }
 
     # Collect pin capacitances
@@ -204,7 +192,78 @@ proc ::prodera::model::build {name corner set fits {kinds all} {reference {}}} {
         set pin [dict get $case pin]
         dict set pins $pin [dict get $case edge]_capacitance [dict get $delay cap.$pin.[dict get $case edge]]
     }
-    dict set model capacitance $pins
+    dict set statistics capacitance $pins
+    return $statistics
+}
+
+# Model of one cell at one corner from the jobs of a seed set
+proc ::prodera::model::build {name corner set fits {kinds all} {reference {}}} {
+    return [fitted [gather $name $corner $set $kinds] $fits $reference]
+}
+
+# Model of a cell from its sample statistics
+#
+# reference, where given, is the model of seed set A: each transition table
+# then takes the form that seed set A adopted, so that the seed check holds
+# one form to both seed sets (a slope form that this seed set rejects fails
+# the table here). A table without points, or whose fit fails, is recorded
+# as failed by name, with its nominal table where the nominal run gave one.
+proc ::prodera::model::fitted {statistics fits {reference {}}} {
+    set name [dict get $statistics name]
+    set cell [::prodera::measure::cell $name]
+    set model [dict create]
+    foreach key {name corner set samples base} {
+        dict set model $key [dict get $statistics $key]
+    }
+    dict set model fits $fits
+    foreach key {mismatch area indexes} {
+        dict set model $key [dict get $statistics $key]
+    }
+    dict set model tables {}
+    dict set model failed {}
+    dict set model notes [dict get $statistics notes]
+    set records [dict create]
+    foreach record [dict get $statistics tables] {
+        dict set records [Key $record] $record
+    }
+    foreach entry [tables $cell] {
+        if {![dict exists $records [Key $entry]]} {
+            return -code error -errorcode {PRODERA MODEL} "the statistics of $name hold no [Label $cell $entry]"
+        }
+        set record [dict get $records [Key $entry]]
+        lassign [dict get $statistics indexes [dict get $entry index]] index1 index2
+        set adopted ""
+        if {[llength $reference]} {
+            foreach table [dict get $reference tables] {
+                if {[Key $table] eq [Key $entry]} {
+                    set adopted [dict get $table fit form]
+                }
+            }
+        }
+        set means [dict get $record mean]
+        try {
+            if {[dict exists $record failed]} {
+                throw [expr {[dict get $record failed verdict] eq "no value" ? {PRODERA MODEL VALUE} : {PRODERA MODEL FIT}}] \
+                    [dict get $record failed reason]
+            }
+            if {![llength $means]} {
+                throw {PRODERA MODEL VALUE} "the nominal run has no full table of [Label $cell $entry]"
+            }
+            dict lappend model tables [Fitted $entry [dict get $record points] $means $index1 $index2 $fits $adopted]
+        } trap {PRODERA} {message options} {
+            set failed [dict create arc [dict get $entry arc] kind [dict get $entry kind] table [dict get $entry table] \
+                label [Label $cell $entry] reason $message verdict [Verdict [dict get $options -errorcode]]]
+
+            # Keep the nominal table where the nominal run gave every entry,
+            # so that the writer can keep it without its Monte Carlo groups
+            if {[llength $means]} {
+                dict set failed index [dict get $entry index]
+                dict set failed mean $means
+            }
+            dict lappend model failed $failed
+        }
+    }
+    dict set model capacitance [dict get $statistics capacitance]
     return $model
 }
 
@@ -257,17 +316,24 @@ namespace eval ::prodera::model {
     variable bound {pct 20.0 abs 0.0005}
 }
 
-# Mean and sigma of one table on its full index
+# Mean and sigma of one table on its full index, from the Monte Carlo results
 #
 # adopted, where not empty, is the form that seed set A's table took.
 proc ::prodera::model::Table {entry nominal results index1 index2 size count fits failures {adopted ""}} {
-    variable tried
-    set quantity [dict get $entry quantity]
-    set kind [dict get $entry kind]
+    set points [Points $entry $nominal $results $index1 $index2 $size $count $failures]
+    set means [Nominal $nominal [dict get $entry quantity] $index1 $index2]
+    return [Fitted $entry $points $means $index1 $index2 $fits $adopted]
+}
 
-    # Gather sample statistics on the sigma grid
-    set variances {}
-    set shifts {}
+# Sample statistics of one table at each point of its sigma grid
+#
+# Each point is a dict: x, y, samples, shift (the sample mean less the
+# nominal value), variance, kurtosis and nominal, the value the shift was
+# taken against. A missing sample or nominal value fails with the code
+# PRODERA MODEL VALUE.
+proc ::prodera::model::Points {entry nominal results index1 index2 size count failures} {
+    set quantity [dict get $entry quantity]
+    set points {}
     foreach x [::prodera::table::subset $index1 $size] {
         foreach y [::prodera::table::subset $index2 $size] {
             lassign [spread $results $quantity $x $y $count] values missing
@@ -276,8 +342,6 @@ proc ::prodera::model::Table {entry nominal results index1 index2 size count fit
                 return -code error -errorcode {PRODERA MODEL VALUE} \
                     "[llength $missing] samples have no value at [format %.6g $x], [format %.6g $y] (first: $cause)"
             }
-            set variance [::prodera::stats::variance $values]
-            set mean [::prodera::stats::mean $values]
 
             # Take the shift against the nominal run loaded as the samples were
             set key [::prodera::char::at $quantity $x $y]
@@ -288,19 +352,32 @@ proc ::prodera::model::Table {entry nominal results index1 index2 size count fit
             if {![dict exists $nominal $key]} {
                 return -code error -errorcode {PRODERA MODEL VALUE} "the nominal run has no $key"
             }
-            lappend variances [dict create x $x y $y variance $variance samples [llength $values] \
-                kurtosis [::prodera::stats::kurtosis $values]]
-            lappend shifts [dict create x $x y $y shift [expr {$mean - [dict get $nominal $key]}] \
-                variance $variance samples [llength $values]]
+            set reference [dict get $nominal $key]
+            lappend points [dict create x $x y $y samples [llength $values] \
+                shift [expr {[::prodera::stats::mean $values] - $reference}] \
+                variance [::prodera::stats::variance $values] kurtosis [::prodera::stats::kurtosis $values] \
+                nominal $reference]
         }
     }
+    return $points
+}
+
+# Mean and sigma of one table on its full index, from its points
+#
+# means is the nominal table on the full index; adopted, where not empty,
+# is the form that seed set A's table took.
+proc ::prodera::model::Fitted {entry points means index1 index2 fits {adopted ""}} {
+    variable tried
+    set kind [dict get $entry kind]
+    set variances [lmap point $points {dict filter $point key x y variance samples kurtosis}]
+    set shifts [lmap point $points {dict filter $point key x y shift variance samples}]
     set group $kind
     set form [expr {$kind eq "delay" ? "delay" : "constraint"}]
     set surface {}
     if {[string match *_transition [dict get $entry table]]} {
         set group transition
         set form slope
-        set surface [Surface $nominal $quantity $index1 $index2]
+        set surface [::prodera::fit::surface $index1 $index2 $means]
     }
 
     # Fit the adopted form and note the chi-square of the others tried; a
@@ -356,12 +433,12 @@ proc ::prodera::model::Table {entry nominal results index1 index2 size count fit
         } else {
             set note "slope form: $rejected; taken point by point"
         }
-        set fit [Pointwise $variances [::prodera::table::subset $index1 $size] [::prodera::table::subset $index2 $size]]
+        set fit [Pointwise $variances [lsort -unique -real [lmap point $points {dict get $point x}]] \
+            [lsort -unique -real [lmap point $points {dict get $point y}]]]
     }
     set shift [::prodera::fit::mean_shift [expr {$kind eq "delay" ? "delay" : "constraint"}] $shifts]
 
-    # Evaluate the nominal table, the mean shift and the sigma on the full index
-    set means [Nominal $nominal $quantity $index1 $index2]
+    # Evaluate the mean shift and the sigma on the full index
     set moves {}
     set sigmas {}
     set error 0.0
@@ -402,11 +479,6 @@ proc ::prodera::model::Nominal {nominal quantity index1 index2} {
         lappend values $row
     }
     return $values
-}
-
-# Nominal table of a quantity on its full index, as fit::surface takes it
-proc ::prodera::model::Surface {nominal quantity index1 index2} {
-    return [::prodera::fit::surface $index1 $index2 [Nominal $nominal $quantity $index1 $index2]]
 }
 
 # What the report keeps of a fit tried: form, chi-square, limit, degrees of
@@ -469,22 +541,27 @@ proc ::prodera::model::Grid {fit} {
 # Sample variances of a table taken point by point
 #
 # A transition table whose slope fit is rejected keeps the sample variance
-# at each grid point, interpolated bilinearly in between.
+# at each grid point, interpolated bilinearly in between. Each point's
+# sample kurtosis is kept beside it.
 proc ::prodera::model::Pointwise {variances index1 index2} {
     set rows {}
+    set kurtoses {}
     foreach x $index1 {
         set row {}
+        set line {}
         foreach y $index2 {
             foreach point $variances {
                 if {[dict get $point x] == $x && [dict get $point y] == $y} {
                     lappend row [dict get $point variance]
+                    lappend line [expr {[dict exists $point kurtosis] ? [dict get $point kurtosis] : 3.0}]
                     set samples [dict get $point samples]
                 }
             }
         }
         lappend rows $row
+        lappend kurtoses $line
     }
-    return [dict create form points index1 $index1 index2 $index2 variance $rows \
+    return [dict create form points index1 $index1 index2 $index2 variance $rows kurtosis $kurtoses \
         samples $samples accepted 1 chi2 "" limit "" dof ""]
 }
 
@@ -503,12 +580,225 @@ proc ::prodera::model::Sigma {fit x y} {
 
 # Standard error of the sigma of a table at a point
 #
-# A point-by-point sigma has the error of one sample sigma, sigma/sqrt(2(n-1)).
+# A point-by-point sigma has the error of one sample sigma at the kurtosis
+# of its samples, interpolated between the grid points as the variance is.
 proc ::prodera::model::SigmaError {fit x y} {
     if {[dict get $fit form] ne "points"} {
         return [::prodera::fit::sigma_se $fit $x $y]
     }
-    return [expr {[Sigma $fit $x $y] / sqrt(2.0 * ([dict get $fit samples] - 1))}]
+    set kurtosis 3.0
+    if {[dict exists $fit kurtosis]} {
+        set kurtosis [::prodera::table::interpolate [dict get $fit index1] [dict get $fit index2] \
+            [dict get $fit kurtosis] $x $y]
+    }
+    return [::prodera::fit::sigma_error [Sigma $fit $x $y] [dict get $fit samples] $kurtosis]
+}
+
+# Write the sample statistics of a cell and seed set
+#
+# One line a record, as a Tcl list: the header (cell, corner, set, samples,
+# base, area, mismatch, index, capacitance and note lines), then for every
+# table its nominal table on the full index (mean) and either a point line
+# for each point of its sigma grid or a failed line with its verdict and
+# reason. Computed numbers keep every digit, so that a fit read back from
+# the file equals the fit from the samples in every value.
+proc ::prodera::model::write_statistics {statistics path commit} {
+    set lines [list "# Sample statistics of [dict get $statistics name] at [dict get $statistics corner], seed set [dict get $statistics set]" \
+        "# Generated by bin/prodera fit (prodera commit $commit) from the Monte Carlo jobs and the nominal runs." \
+        "# point KIND ARC TABLE X Y: sample count, mean shift against the nominal value (ns), sample variance (ns^2), sample kurtosis, nominal value (ns)"]
+    foreach key {cell corner set samples base area} field {name corner set samples base area} {
+        lappend lines [list $key [dict get $statistics $field]]
+    }
+    dict for {name value} [dict get $statistics mismatch] {
+        lappend lines [list mismatch $name $value]
+    }
+    dict for {key index} [dict get $statistics indexes] {
+        lappend lines [list index $key {*}$index]
+    }
+    dict for {pin values} [dict get $statistics capacitance] {
+        dict for {edge value} $values {
+            lappend lines [list capacitance $pin $edge [Digits $value]]
+        }
+    }
+    foreach note [dict get $statistics notes] {
+        lappend lines [list note $note]
+    }
+    foreach record [dict get $statistics tables] {
+        set key [Key $record]
+        lappend lines [list mean {*}$key [lmap row [dict get $record mean] {lmap value $row {Digits $value}}]]
+        if {[dict exists $record failed]} {
+            lappend lines [list failed {*}$key [dict get $record failed verdict] [dict get $record failed reason]]
+            continue
+        }
+        foreach point [dict get $record points] {
+            lappend lines [list point {*}$key [dict get $point x] [dict get $point y] [dict get $point samples] \
+                {*}[lmap name {shift variance kurtosis nominal} {Digits [dict get $point $name]}]]
+        }
+    }
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
+# A number with every digit of its double
+proc ::prodera::model::Digits {value} {
+    return [format %.17g $value]
+}
+
+# Read a statistics file written by write_statistics
+#
+# A missing file, an unknown or garbled line, a missing header line, a
+# table given twice or a table of the cell that the file lacks fails.
+proc ::prodera::model::read_statistics {path} {
+    if {![file readable $path]} {
+        return -code error -errorcode {PRODERA STATISTICS} "statistics file $path is missing"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set statistics [dict create mismatch {} indexes {} capacitance {} notes {} tables {}]
+    set records [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string match "#*" $line] || [string trim $line] eq ""} {
+            continue
+        }
+        set where "line $number of $path"
+        if {[catch {llength $line} count]} {
+            return -code error -errorcode {PRODERA STATISTICS} "$where is no list: $line"
+        }
+        set fields [lrange $line 1 end]
+        switch -- [lindex $line 0] {
+            cell - corner - set - samples - base - area {
+                Fields $fields 1 $where
+                set field [dict get {cell name corner corner set set samples samples base base area area} [lindex $line 0]]
+                if {[dict exists $statistics $field]} {
+                    return -code error -errorcode {PRODERA STATISTICS} "$where gives [lindex $line 0] a second time"
+                }
+                dict set statistics $field [lindex $fields 0]
+            }
+            mismatch {
+                Fields $fields 2 $where
+                dict set statistics mismatch {*}$fields
+            }
+            index {
+                Fields $fields 3 $where
+                lassign $fields key index1 index2
+                Numbers [concat $index1 $index2] $where
+                dict set statistics indexes $key [list $index1 $index2]
+            }
+            capacitance {
+                Fields $fields 3 $where
+                lassign $fields pin edge value
+                Numbers [list $value] $where
+                dict set statistics capacitance $pin $edge [expr {double($value)}]
+            }
+            note {
+                Fields $fields 1 $where
+                dict lappend statistics notes [lindex $fields 0]
+            }
+            mean {
+                Fields $fields 4 $where
+                set key [lrange $fields 0 2]
+                if {[dict exists $records $key]} {
+                    return -code error -errorcode {PRODERA STATISTICS} "$where gives the table $key a second time"
+                }
+                set rows [lindex $fields 3]
+                Numbers [concat {*}$rows] $where
+                set rows [lmap row $rows {lmap value $row {expr {double($value)}}}]
+                dict set records $key [dict create kind [lindex $key 0] arc [lindex $key 1] table [lindex $key 2] mean $rows]
+            }
+            point - failed {
+                set key [lrange $fields 0 2]
+                if {![dict exists $records $key]} {
+                    return -code error -errorcode {PRODERA STATISTICS} "$where comes before the mean line of the table $key"
+                }
+                set record [dict get $records $key]
+                if {[dict exists $record failed] || ([lindex $line 0] eq "failed" && [dict exists $record points])} {
+                    return -code error -errorcode {PRODERA STATISTICS} "$where gives the table $key both points and a failure"
+                }
+                if {[lindex $line 0] eq "failed"} {
+                    Fields $fields 5 $where
+                    lassign [lrange $fields 3 4] verdict reason
+                    if {$verdict ni {{no value} {fit failed}}} {
+                        return -code error -errorcode {PRODERA STATISTICS} "$where gives the verdict \"$verdict\""
+                    }
+                    dict set record failed [dict create verdict $verdict reason $reason]
+                } else {
+                    Fields $fields 10 $where
+                    set values [lrange $fields 3 end]
+                    Numbers $values $where
+                    lassign $values x y samples
+                    set point [dict create x $x y $y samples $samples]
+                    foreach name {shift variance kurtosis nominal} value [lrange $values 3 end] {
+                        dict set point $name [expr {double($value)}]
+                    }
+                    dict lappend record points $point
+                }
+                dict set records $key $record
+            }
+            default {
+                return -code error -errorcode {PRODERA STATISTICS} "$where is no statistics record: $line"
+            }
+        }
+    }
+
+    # Refuse a file without its header or without a table of the cell
+    foreach field {name corner set samples base area} {
+        if {![dict exists $statistics $field]} {
+            return -code error -errorcode {PRODERA STATISTICS} "statistics file $path has no [expr {$field eq "name" ? "cell" : $field}] line"
+        }
+    }
+    set cell [::prodera::measure::cell [dict get $statistics name]]
+    foreach entry [tables $cell] {
+        set key [Key $entry]
+        if {![dict exists $records $key]} {
+            return -code error -errorcode {PRODERA STATISTICS} "statistics file $path holds no [Label $cell $entry]"
+        }
+        set record [dict get $records $key]
+        if {![dict exists $record points] && ![dict exists $record failed]} {
+            return -code error -errorcode {PRODERA STATISTICS} "statistics file $path has neither points nor a failure for [Label $cell $entry]"
+        }
+        if {![dict exists [dict get $statistics indexes] [dict get $entry index]]} {
+            return -code error -errorcode {PRODERA STATISTICS} "statistics file $path has no index [dict get $entry index]"
+        }
+        dict lappend statistics tables $record
+        dict unset records $key
+    }
+    if {[dict size $records]} {
+        return -code error -errorcode {PRODERA STATISTICS} "statistics file $path holds tables that [dict get $statistics name] does not have: [join [dict keys $records] {, }]"
+    }
+    return $statistics
+}
+
+# Refuse a record with the wrong number of fields
+proc ::prodera::model::Fields {fields count where} {
+    if {[llength $fields] != $count} {
+        return -code error -errorcode {PRODERA STATISTICS} "$where holds [llength $fields] fields after its name, not $count"
+    }
+}
+
+# Refuse a record whose numbers do not parse
+proc ::prodera::model::Numbers {values where} {
+    foreach value $values {
+        if {![::prodera::stats::finite $value]} {
+            return -code error -errorcode {PRODERA STATISTICS} "$where holds \"$value\", which is no number"
+        }
+    }
+}
+
+# SHA-256 of the values of a statistics file: every line but the comments,
+# so that its header and commit line do not count
+proc ::prodera::model::statistics_hash {path} {
+    if {![file readable $path]} {
+        return -code error -errorcode {PRODERA STATISTICS} "statistics file $path is missing"
+    }
+    set handle [open $path]
+    set lines [lmap line [split [read $handle] \n] {expr {[string match "#*" $line] ? [continue] : $line}}]
+    close $handle
+    return [::prodera::cache::text_hash [join $lines \n]]
 }
 
 # Write a model as a Tcl dict file

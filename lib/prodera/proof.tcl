@@ -67,7 +67,10 @@ proc ::prodera::proof::Thresholds {session cell context load points} {
 # a list of two starts whose later value is written).
 proc ::prodera::proof::start_study {name corner} {
     variable gaps
-    set cell [::prodera::measure::cell $name]
+
+    # Give every held node its own gate, since the DC start holds only the
+    # storage nodes while the conditioned starts hold them all
+    set cell [dict replace [::prodera::measure::cell $name] gates separate]
     set context [::prodera::measure::context $corner]
     set load [dict get $context first_load]
     set points [StudyPoints $corner]
@@ -471,6 +474,59 @@ proc ::prodera::proof::raw_sigma {files quantity x y} {
     return [list $count $sigma]
 }
 
+# Mean shift of one point from the raw results lines, by awk
+#
+# The mean of every line "kN.QUANTITY@X@Y = VALUE" of the sample files less
+# the nominal value of the nominal file, taken from the line of the shared
+# loading (s.*) where the nominal run has one. Returns {count shift}.
+proc ::prodera::proof::raw_shift {files nominal quantity x y} {
+    if {![llength $files]} {
+        return -code error -errorcode {PRODERA HAND} "no results files to read"
+    }
+    set point [string map {. \\.} [::prodera::char::at [regsub {^d\.} $quantity {}] $x $y]]
+    set program {
+        FILENAME == nominal && $1 ~ /^s\.POINT$/ && $2 == "=" { shared = $3; found = 1 }
+        FILENAME == nominal && $1 ~ /^d\.POINT$/ && $2 == "=" { plain = $3; seen = 1 }
+        FILENAME != nominal && $1 ~ /^k[0-9]+\.d\.POINT$/ && $2 == "=" { total += $3; n++ }
+        END {
+            if (n < 1 || !(found || seen)) { print n, "none"; exit }
+            printf "%d %.12g\n", n, total / n - (found ? shared : plain)
+        }
+    }
+    set reply [exec awk -v nominal=$nominal [string map [list POINT $point] $program] $nominal {*}$files]
+    lassign $reply count shift
+    if {$shift eq "none"} {
+        return -code error -errorcode {PRODERA HAND} "the results hold $count values of [::prodera::char::at $quantity $x $y] or no nominal value"
+    }
+    return [list $count $shift]
+}
+
+# Verdicts of the hand check of a mean shift
+#
+# The recomputed shift must equal the model's sample shift at the point
+# within one part in a million (or 1e-9 ns), which a sign error or a factor
+# of 2 would not; the written shift must equal the model's fitted shift
+# there to the Liberty file's six digits, and lie within three standard
+# errors of a mean (3 sigma / sqrt(n)) of the recomputed one.
+proc ::prodera::proof::shift_verdict {label raw model fitted written sigma count} {
+    foreach {name value} [list "the recomputed shift" $raw "the model's sample shift" $model \
+            "the model's fitted shift" $fitted "the written shift" $written "the sample sigma" $sigma] {
+        if {![::prodera::stats::finite $value]} {
+            return [dict create failed 1 lines [list "FAIL $label: $name is missing: \"$value\""]]
+        }
+    }
+    set same [expr {abs($model - $raw) <= max(1e-6 * abs($raw), 1e-9)}]
+    set copied [expr {abs($written - $fitted) <= max(1e-5 * abs($fitted), 1e-9)}]
+    set bound [expr {3.0 * $sigma / sqrt($count)}]
+    set near [expr {abs($written - $raw) <= $bound}]
+    set lines [list [format "%s %s: mean shift recomputed %+.4f ps, model %+.4f ps" [expr {$same ? "pass" : "FAIL"}] $label \
+        [expr {1000 * $raw}] [expr {1000 * $model}]] \
+        [format "%s %s: written %+.4f ps, the model's fit %+.4f ps, %+.4f ps from the recomputed shift (%.4f ps allowed)" \
+            [expr {$copied && $near ? "pass" : "FAIL"}] $label [expr {1000 * $written}] [expr {1000 * $fitted}] \
+            [expr {1000 * ($written - $raw)}] [expr {1000 * $bound}]]]
+    return [dict create failed [expr {!$same + !($copied && $near)}] lines $lines]
+}
+
 # Verdicts of the hand check of a sample sigma
 #
 # The recomputed sigma must equal the model's sample sigma at the point
@@ -574,9 +630,10 @@ proc ::prodera::proof::capacitance_verdict {label measured estimate} {
 
 # Hand checks of the written library that signoff does not re-simulate
 #
-# The sample sigma of sg13g2_dfrbp_1 CLK to Q, rise and fall, at the first
-# point of the sigma grid, recomputed from the raw results lines; and the pin
-# capacitance of sg13g2_inv_1 A against its transistors' gate capacitance.
+# The sample sigma and mean shift of sg13g2_dfrbp_1 CLK to Q, rise and fall,
+# at the first point of the sigma grid, recomputed from the raw results
+# lines; and the pin capacitance of sg13g2_inv_1 A against its transistors'
+# gate capacitance.
 proc ::prodera::proof::hand {corner path} {
     set library [::prodera::lookup::read $path]
     set lines {}
@@ -588,6 +645,7 @@ proc ::prodera::proof::hand {corner path} {
     set x [lindex $index 0 0]
     set y [lindex $index 1 0]
     set files [glob -nocomplain [file join $::prodera::char::root build run $corner-$name-sample-A-\[0-9\]*/results.txt]]
+    set nominal [file join [::prodera::char::folder $corner $name nominal-delay] results.txt]
     foreach {case table} {clk_q_rise ocv_sigma_cell_rise clk_q_fall ocv_sigma_cell_fall} {
         set quantity d.$case.Q.delay
         set label "$name CLK to Q $table at $x ns, $y pF"
@@ -609,6 +667,32 @@ proc ::prodera::proof::hand {corner path} {
             set written [::prodera::table::interpolate $index1 $index2 $values $x $y]
         }
         set verdict [sigma_verdict $label $raw $sampled $written]
+        incr failed [dict get $verdict failed]
+        lappend lines {*}[dict get $verdict lines]
+
+        # Recompute the mean shift at the same point
+        set shifted [string map {ocv_sigma_ ocv_mean_shift_} $table]
+        set label "$name CLK to Q $shifted at $x ns, $y pF"
+        lassign {"" "" "" "" 1} moved pointShift fittedShift writtenShift count
+        catch {lassign [raw_shift $files $nominal $quantity $x $y] count moved}
+        foreach entry [dict get $model tables] {
+            if {[dict get $entry quantity] eq $quantity} {
+                set fittedShift [lindex [dict get $entry shift_table] 0 0]
+            }
+        }
+        catch {
+            set statistics [::prodera::model::read_statistics [file join $::prodera::char::root build char $corner $name.A.stats]]
+            foreach record [dict get $statistics tables] {
+                if {[dict get $record kind] eq "delay" && [dict get $record table] eq [string map {ocv_sigma_ ""} $table] && [dict get $record arc] == 0} {
+                    set pointShift [dict get [lindex [dict get $record points] 0] shift]
+                }
+            }
+        }
+        catch {
+            lassign [::prodera::lookup::table $library $name Q CLK rising_edge $shifted] index1 index2 values
+            set writtenShift [::prodera::table::interpolate $index1 $index2 $values $x $y]
+        }
+        set verdict [shift_verdict $label $moved $pointShift $fittedShift $writtenShift $raw $count]
         incr failed [dict get $verdict failed]
         lappend lines {*}[dict get $verdict lines]
     }
@@ -733,13 +817,39 @@ proc ::prodera::proof::offgrid_run {name corner case transition load} {
         [list ::prodera::char::Samples $cell $corner $base 0 $count [list $plan] delay]]
 }
 
-# Sigma of the direct samples held to a model's fitted sigma
+# Nominal values of a delay case at one point with every output at the
+# same load, as the Monte Carlo runs load them, so that a direct mean shift
+# is taken against the loading its samples had
+proc ::prodera::proof::offgrid_nominal {name corner case transition load} {
+    set cell [::prodera::char::conditioned [::prodera::measure::cell $name] $corner]
+    if {![dict exists $cell cases $case]} {
+        return -code error -errorcode {PRODERA INPUT} "$name has no delay case $case"
+    }
+    set job [list offgrid-nominal $name $corner case $case transition $transition load $load]
+    return [::prodera::char::job [::prodera::char::folder $corner $name offgrid-nominal-$case] $cell $corner \
+        [dict get [::prodera::kit::corner $corner] section] $job \
+        [list ::prodera::proof::SharedPoint $cell $corner $case $transition $load]]
+}
+
+# Measure one shared-load point into the job's results as s.CASE.PIN.QUANTITY
+proc ::prodera::proof::SharedPoint {cell corner case transition load session} {
+    set context [::prodera::measure::context $corner]
+    dict for {key value} [::prodera::measure::delay_point $session $cell $context $case $transition $load] {
+        dict set ::prodera::char::results [::prodera::char::at s.$case.$key $transition $load] $value
+    }
+}
+
+# Sigma and mean shift of the direct samples held to a model's
 #
-# results are those of offgrid_run, tables the model's tables. Every table of
-# the case is compared: the fit agrees when it lies within 20 % of the direct
-# sigma or 0.5 ps, whichever is larger. Returns a dict: lines, failed and
-# missed, the tables whose fit missed.
-proc ::prodera::proof::offgrid_judge {results model case transition load} {
+# results are those of offgrid_run, nominal those of offgrid_nominal, tables
+# the model's tables. Every table of the case is compared: the fitted sigma
+# agrees when it lies within 20 % of the direct sigma or 0.5 ps, whichever
+# is larger, and the written mean shift when it lies within three standard
+# errors of the difference of the two means, 3 sqrt(sigma^2 / n + s^2 / m)
+# for the direct sigma and count and the model's sigma and sample count.
+# The direct shift is taken against the nominal run loaded as the samples
+# were. Returns a dict: lines, failed and missed, the tables that missed.
+proc ::prodera::proof::offgrid_judge {results nominal model case transition load} {
     variable offgrid
     set lines {}
     set failed 0
@@ -770,14 +880,35 @@ proc ::prodera::proof::offgrid_judge {results model case transition load} {
         set direct [::prodera::stats::sigma $values]
         set fitted [::prodera::model::Sigma [dict get $table fit] $transition $load]
         set pass [expr {abs($fitted - $direct) <= [::prodera::model::Allowed $direct]}]
-        if {!$pass} {
+
+        # Take the direct shift against the nominal loaded as the samples were
+        set quantity [dict get $table quantity]
+        set key [::prodera::char::at [regsub {^d\.} $quantity s.] $transition $load]
+        if {![dict exists $nominal $key]} {
+            set key [::prodera::char::at $quantity $transition $load]
+        }
+        if {![dict exists $nominal $key] || ![::prodera::stats::finite [dict get $nominal $key]]} {
+            lappend lines "FAIL $label: the nominal run has no value $key for the mean shift"
+            incr failed
+            lappend missed $table
+            continue
+        }
+        set count [llength $values]
+        set shift [expr {[::prodera::stats::mean $values] - [dict get $nominal $key]}]
+        set written [::prodera::table::interpolate {*}[dict get $model indexes [dict get $table index]] \
+            [dict get $table shift_table] $transition $load]
+        set bound [expr {3.0 * sqrt($direct ** 2 / $count + $fitted ** 2 / [dict get $model samples])}]
+        set moved [expr {abs($written - $shift) <= $bound}]
+        if {!$pass || !$moved} {
             incr failed
             lappend missed $table
         }
-        lappend lines [format "%s %s: direct %.3f ps (%d samples, standard error %.3f ps), %s form %.3f ps, %+.1f %% (20 %% or 0.5 ps allowed)" \
-            [expr {$pass ? "pass" : "FAIL"}] $label [expr {1000 * $direct}] [llength $values] \
-            [expr {1000 * $direct / sqrt(2.0 * ([llength $values] - 1))}] [dict get $table fit form] \
-            [expr {1000 * $fitted}] [expr {100 * ($fitted / $direct - 1)}]]
+        lappend lines [format "%s %s: sigma direct %.3f ps (%d samples, standard error %.3f ps), %s form %.3f ps, %+.1f %% (20 %% or 0.5 ps allowed); mean shift direct %+.3f ps (standard error %.3f ps), written %+.3f ps, %+.3f ps apart (%.3f ps allowed)" \
+            [expr {$pass && $moved ? "pass" : "FAIL"}] $label [expr {1000 * $direct}] $count \
+            [expr {1000 * [::prodera::fit::sigma_error $direct $count [::prodera::stats::kurtosis $values]]}] [dict get $table fit form] \
+            [expr {1000 * $fitted}] [expr {100 * ($fitted / $direct - 1)}] \
+            [expr {1000 * $shift}] [expr {1000 * $direct / sqrt($count)}] [expr {1000 * $written}] \
+            [expr {1000 * ($written - $shift)}] [expr {1000 * $bound}]]
     }
     if {!$found} {
         lappend lines "FAIL [dict get $model name]: the model has no table of case $case"

@@ -233,4 +233,36 @@ proc ::prodera::stats::normal_cdf {x} {
     return [expr {0.5 * $outside}]
 }
 
+# Draw from the standard normal distribution (Box and Muller), from rand()
+proc ::prodera::stats::normal_draw {} {
+    set u [expr {1.0 - rand()}]
+    return [expr {sqrt(-2.0 * log($u)) * cos(2.0 * acos(-1.0) * rand())}]
+}
+
+# Draw from the gamma distribution of a shape and a scale (Marsaglia and
+# Tsang), from rand()
+proc ::prodera::stats::gamma_draw {shape scale} {
+    if {![finite $shape] || ![finite $scale] || $shape <= 0.0 || $scale <= 0.0} {
+        return -code error -errorcode {PRODERA INPUT} "gamma_draw: shape and scale must be positive numbers, got \"$shape\" and \"$scale\""
+    }
+
+    # Raise a shape below one and scale the draw back down
+    if {$shape < 1.0} {
+        return [expr {[gamma_draw [expr {$shape + 1.0}] $scale] * (1.0 - rand()) ** (1.0 / $shape)}]
+    }
+    set d [expr {$shape - 1.0 / 3.0}]
+    set c [expr {1.0 / sqrt(9.0 * $d)}]
+    while 1 {
+        set x [normal_draw]
+        set v [expr {(1.0 + $c * $x) ** 3}]
+        if {$v <= 0.0} {
+            continue
+        }
+        set u [expr {1.0 - rand()}]
+        if {$u < 1.0 - 0.0331 * $x ** 4 || log($u) < 0.5 * $x * $x + $d * (1.0 - $v + log($v))} {
+            return [expr {$d * $v * $scale}]
+        }
+    }
+}
+
 package provide prodera::stats 0.1

@@ -1,0 +1,130 @@
+# prodera verification
+
+Seed set A writes every `ocv_mean_shift` and `ocv_sigma` table, and each check holds some part of the library against a run that does not share its seeds, its search or its code path. The cheap checks run in `make check` on the CI sample (sg13g2_inv_1 and sg13g2_dfrbp_1). The expensive ones run before a release, and their reports are committed with the library. The Liberty writer trusts only what those committed reports and `signoff/pending` say, so a table that failed a check is either listed with its reason or stops the build.
+
+## Seed check
+
+`make -j8 seed-check` runs seed set B (100 samples from seed base 50000001) on every table of every cell and corner. For each cell it fits seed set B, whose transition tables take the forms that seed set A adopted, runs `bin/prodera seed-check CORNER CELL all` and copies the report to `reports/CORNER/CELL.seed.md`, which you commit with the library. Every entry of each compared `ocv_sigma` table of seed set A must lie within 20 % of seed set B's fitted value or 0.5 ps, whichever is larger.
+
+The report has one row a table. Each row gives the table's pending key in backticks, `prodera-plan:seed/CELL/RELATED-PIN-TYPE[-when-WHEN]/TABLE` (for example `prodera-plan:seed/sg13g2_dfrbp_1/CLK-D-setup_rising/rise_constraint`), and one of these verdicts:
+
+| verdict | meaning |
+|---|---|
+| pass | every entry lies within the bound |
+| past the bound | at least one entry lies outside the bound |
+| no value | a sample or nominal value is missing, in either seed set |
+| fit failed | the variance fit of either seed set was rejected |
+
+The row also gives the entries past the bound, the worst entry with both sigmas and their ratio, and the predicted chance that a correct table fails. That chance is taken at the points of the sigma grid from the standard errors of both fits. It is an upper bound for a fitted table and about one half for a table taken point by point, so a point-by-point table that misses is as likely a chance event as a wrong one. The report ends with the sum of the chances, the expected number of false misses (0.67 for the 12 tables of sg13g2_dfrbp_1 at commit 3fda059, 2.73 before the slope form).
+
+The check fails when a table does not pass and its key does not stand in `signoff/pending`, and when a seed row of the pending list belongs to a table that passes. A correct table should fail with a chance of at most 2 %. A table that passes with a predicted chance over 2 % must therefore stand in `signoff/pending` as `prodera-plan:chance/...` with its chance, and the check fails until it does. Its sigma is written. In the committed reports of the five release cells every transition table with the slope form predicts 0.0 %, while the two point-by-point transition tables (49.9 and 54.1 %), every setup and hold table (full quadratic on 3 by 3 points, 12.1 to 19.4 %) and seven delay tables of sg13g2_dfrbp_2 and sg13g2_dlhrq_1 (2.2 to 5.0 %) lie over 2 %.
+
+The reports committed under `reports/typ_1p20V_25C/` were written at commits 3fda059, 21893c4, e0d78eb, 267f6cf and 300b2a5, before the pending key and verdict columns. The present writer stops at their header row, so `make seed-check` has to write them again before the next build.
+
+## Pending keys
+
+A row of `signoff/pending` is a key followed by its reason on the same line. A key without a reason on its line is refused.
+
+| key | stands for | in the library |
+|---|---|---|
+| `prodera-plan:seed/CELL/ARC/TABLE` | a table whose seed check verdict is past the bound, no value or fit failed | `ocv_sigma` group left out |
+| `prodera-plan:chance/CELL/ARC/TABLE` | a table that passed with a predicted chance of a false fail over 2 % | written |
+| `prodera-plan:offgrid/CELL/ARC/TABLE` | a table whose sigma missed a direct run off the sigma grid | `ocv_sigma` group left out |
+
+ARC reads RELATED-PIN-TYPE, with `-when-WHEN` for an arc that has a `when` condition.
+
+## Liberty writer
+
+`bin/prodera liberty`, `bin/prodera merge` and `bin/prodera merge-release` parse the committed seed report of each cell and corner. The writer fails, naming every fault in one message, in these cases:
+
+- the cell has no committed seed report at that corner
+- the report has no verdict for a table of the model, or for a table that the model failed
+- the report has a row for a table that the model does not hold
+- a table's verdict is not pass and its exact key does not stand in `signoff/pending` (the message names the key it expected)
+- a seed row of the pending list belongs to a table that passes
+- a table failed in the model of seed set A (no value or fit failed) and its key is not listed
+- the cell has no timing group
+
+A listed miss, or a table listed under `prodera-plan:offgrid/`, loses its `ocv_sigma` group alone. Its nominal table and its `ocv_mean_shift` group stand, and so do the other tables of the arc. A listed table that failed in the model of seed set A keeps its nominal table without either ocv group. The header comment of the library names each left-out group with the reason from its pending row.
+
+`bin/prodera fit` applies the same rule to the model. It fails and writes no model file when a table fails (no value or fit failed) and its key does not stand in `signoff/pending`.
+
+## Direct runs off the sigma grid
+
+A chi-square at the grid points cannot tell apart two forms that both pass through them, so a new form is adopted only after 1,000 direct samples at a point off the sigma grid agree with it within 20 % or 0.5 ps. `make offgrid` runs these points, each sample from its own seed starting at base 90000001, and writes `reports/typ_1p20V_25C/offgrid-sigma.md`. It takes about 3 minutes of one core. It fails while a table that misses does not stand in `signoff/pending` as `prodera-plan:offgrid/...`.
+
+| cell | point | why there |
+|---|---|---|
+| sg13g2_dfrbp_1 | CLK to Q and Q_N at 0.6408 ns, 0.0648 pF | the point of the CLK to Q sigma bench |
+| sg13g2_inv_1 | A to Y, both edges, at 1.5741 ns, 0.144 pF | the output ramp turns there from following its input to following its load |
+| sg13g2_slgcp_1 | CLK to GCLK fall at 1.8852 ns, 0.0038 pF | the same turn, at the second load |
+
+In the run at commit a2bcf91 the slope form of sg13g2_dfrbp_1 lay within 1.1 % of the direct sigma of both transition tables and the delay form within 10.7 % of both delay tables. At the point of sg13g2_inv_1 the slope form of rise_transition was 21.8 % high and the point-by-point fall_transition 187 % high (11.911 against 4.150 ps), because the variance interpolated across the turn of the output ramp takes the larger sigma of the points past it. Both stand in `signoff/pending`. The clock gate's point-by-point fall_transition held at its point (-3.4 %).
+
+## Off-grid constraint gate
+
+`bin/prodera gate` holds the written setup and hold to direct nominal searches at three points off the constraint index in both axes (0.03 and 0.04 ns in the first interval, 0.8 and 0.25 ns inside, 2.2 and 2.3 ns in the last interval), setup and hold, rise and fall. Each run of these searches simulates the preceding clock cycle itself instead of starting from held voltages. The interpolated Liberty value must lie within 5 % or 2 ps of the direct value. `make check` runs the gate on sg13g2_dfrbp_1. `make release` runs it on every release cell and writes each record to `reports/CORNER/CELL.gate.txt`, to be committed with the library, since the release library is not rebuilt in CI.
+
+## Search comparison
+
+A faster search is accepted only against the full one. `make draws-report` searches 40 draws of sg13g2_dfrbp_1 (samples 0 to 9 of seed set A, which are not calibration samples, setup and hold at the smallest and the largest transitions) both with the sample search and with a full search at a 0.1 ps tolerance. It writes `reports/draws.md` with every draw's difference and the sigma of each point's 10 draws by either search. The two sigmas of a point must agree within 3 %. In the report of commit 4d83212 they agree within 1.28 %.
+
+`make check` searches 8 of these draws both ways again and fails when a pair differs by more than the sample tolerance. It also searches the 10 draws of hold fall at the smallest transitions both ways and fails unless their two sigmas agree within 3 %. A search that errs toward each draw's deviation keeps every pair within the tolerance and still moves sigma. A planted bias of that kind in `tests/draws.test` moves the 1.870 ps sigma to 2.357 ps.
+
+## Hand checks
+
+`make check` recomputes two figures that `signoff` does not simulate again, each by a calculation of its own that does not go through the model or the Liberty writer.
+
+| check | rule |
+|---|---|
+| sample sigma of sg13g2_dfrbp_1 CLK to Q, rise and fall, at the first point of the sigma grid | recomputed by awk from the raw results lines, it must equal the model's within one part in a million, and the written sigma must lie within 20 % of it |
+| pin capacitance of sg13g2_inv_1 A | must lie between half and all of the gate capacitance of its two transistors, computed from their sizes, the kit's oxide thickness and overlap length |
+
+The 20 % rule on sigma catches the other edge's sigma (2.0 ps against 3.9 ps for the rise there, in the run of `make check` at commit 2bf77c6) and a factor of 2.
+
+## Sign-off benches
+
+`signoff` runs two Monte Carlo benches of its own on the kit's mismatch section with its own seeds, each starting sg13g2_dfrbp_1 from a clocked cycle in the run itself. Both sit off the sigma grids, where an error of the fitted form would show, at the index entries halfway between the centre of the sigma grid and the next grid entry on either axis. Each sample sigma must lie within 20 % or 0.5 ps of the written sigma there. `make benches` writes both decks under `benches/` and both sign-off configurations with their bounds from the written library.
+
+| bench | samples | where it runs |
+|---|---|---|
+| CLK to Q rise at 0.6408 ns, 0.0648 pF | 300 | `make check` and the release |
+| D setup rise on the grid of the first setup and hold pair, each sample searched by bisection with the project's criterion | 100 | `signoff/prodera.toml`, since it took about 7.5 minutes on two cores against the 5 that CI allows it |
+
+While the setup_rising rise_constraint sigma of sg13g2_dfrbp_1 is left out, `make benches` writes the CI configuration and fails before the release one for want of the setup bench's bound. `signoff/prodera.toml` keeps that bench at the centre of its grid with the bounds written from the library of commit 7262a87 (`prodera-plan:check/setup-bench`).
+
+## The `rebuilt` check
+
+Seed set B costs as much as seed set A a point, and `make check` has to fit 60 minutes on two cores, so seed set B is not part of `make check`. Between releases, the `rebuilt` check of `signoff/prodera-ci.toml` holds every figure of the CI sample's library, sigma included, within 1 % or 0.5 ps of the committed library `liberty/prodera_typ_1p20V_25C.lib`, whose tables passed the seed check or stand in `signoff/pending`. A single constraint point's 100-sample sigma has a 7.1 % standard error, so a check of a few points alone would fail a correct table too often. Constraint sigma is checked in CI instead by the search comparison and by the `rebuilt` check.
+
+## Where each check runs
+
+| check | `make check` (CI) | release |
+|---|---|---|
+| unit tests (`tests/all.tcl`) | yes | |
+| seed set B on every sigma table | no | `make seed-check`, every cell and corner |
+| committed library rebuilt within 1 % or 0.5 ps (`rebuilt` of `signoff/prodera-ci.toml`) | the CI sample | |
+| midpoints of the committed constraint index | the listed ones | the rest at `make release`, all at `make refine` |
+| setup and hold at three off-grid points held to direct searches (the gate) | sg13g2_dfrbp_1 | every release cell at `make release`, records under `reports/` |
+| sample searches held to full searches (8 draws, and the sigma of 10) | sg13g2_dfrbp_1 | |
+| hand checks of a sample sigma and a pin capacitance | yes | |
+| 1,000 direct samples at points off the sigma grid (`make offgrid`) | no, about 3 minutes of one core | when a form changes, report committed |
+| CLK to Q sigma bench, 300 samples of `signoff`'s own | yes | yes |
+| D setup sigma bench, 100 samples of `signoff`'s own | no, about 7.5 minutes on two cores | `signoff/prodera.toml` |
+| `signoff` models checks (liberty, reference, arcs, logic) | the CI sample | every cell in `signoff/prodera.toml` |
+
+`make release` also fails while a corner that `signoff/prodera.toml` declares has no library (`bin/prodera corners`), because signoff 1.6c only notes such a corner and fails no item for it.
+
+## Empty inputs
+
+The checks that read lists fail on an empty or missing one. The seed check fails when a model has no table, when a compared table is missing on either side, when nothing is compared or when a result has no chance. The Liberty writer refuses a cell with no timing group and a cell without a committed seed report, and a seed report without a verdict.
+
+## Runs behind the committed libraries
+
+The committed CI library `liberty/prodera_typ_1p20V_25C.lib` was written at commit fc08150, with its values as written at commit a2bcf91 (only the reasons in its header comment changed). It was written from the samples that `make -j8 seed-check-typ_1p20V_25C-sg13g2_dfrbp_1 seed-check-typ_1p20V_25C-sg13g2_inv_1` took at commit 3fda059. Seed set A came from the cache of the CI run of commit 5115dbc, whose job code is the same, and seed set B was run afresh. Its nominal tables, mean shifts and delay sigma are those of the library written at commit ad9f35c. Its transition sigma is the slope form's, and the sigma of its delay, setup and hold tables moved by the fourth-moment weights alone. `signoff run signoff/prodera-ci.toml -v` on it at commit a2bcf91 ended with `SIGNOFF PASS`.
+
+The committed release library `liberty/release/prodera_typ_1p20V_25C.lib` holds five cells, all characterised with the code of commit ad9f35c from an empty cache. sg13g2_inv_1 and sg13g2_dfrbp_1 came from the build of the CI sample, sg13g2_dfrbp_2 and sg13g2_dlhrq_1 from `make -j6` of their single-cell libraries in the same tree, and sg13g2_slgcp_1 and sg13g2_sdfbbp_1 from a second tree of that commit whose Makefile also listed them. The fits of sg13g2_slgcp_1 and sg13g2_sdfbbp_1 were judged at the acceptance level of six cells and those of sg13g2_dfrbp_2 and sg13g2_dlhrq_1 at that of four. `make` with the present cell list would judge them all at that of five. Their sigma tables were fitted again at commit 3fda059 from the same samples, with the slope form of the transition tables and the fourth-moment weights, and the library was written at commit 874386c. That library puts back the CLK to Q_N rise_transition sigma of sg13g2_dfrbp_2 and the GATE to Q rise_transition sigma of sg13g2_dlhrq_1, which had missed an earlier seed check, and leaves out the setup and hold sigma tables that missed their seed check.
+
+`make release-report` ran the models checks on that library at commit 51c8ed4 (`reports/release-typ_1p20V_25C.txt`). Every item of the five cells passed. Its liberty check is OPEN on sg13g2_sdfbbp_1 alone, which stands in `signoff/pending`, and the run reads PARTIAL because `--only` leaves the other checks out. The off-grid gate of the release cells ran at commit 3e1718d on the release library (`reports/typ_1p20V_25C/CELL.gate.txt`).
+
+The seed checks of the release cells held seed set A of commit ad9f35c to seed set B run with the job code of commit e0d78eb (setup and hold of sg13g2_dfrbp_2 and sg13g2_dlhrq_1) and of commit 267f6cf (setup and hold of sg13g2_slgcp_1). Their delay and transition tables, on the fits of commit 3fda059, passed 8 of 8 tables of sg13g2_dfrbp_2 and of sg13g2_dlhrq_1 and 4 of 4 of sg13g2_slgcp_1. Of the setup and hold tables, sg13g2_dfrbp_2 missed the same two rise_constraint tables as sg13g2_dfrbp_1. sg13g2_dlhrq_1 missed all four, two past the bound and two without a value, since 3 draws of seed set B at the slowest data and fastest clock transition ended with a bracket still wider than the sample tolerance after 16 evaluations. sg13g2_slgcp_1 missed three of eight (GATE hold_rising rise_constraint, SCE setup_rising rise_constraint and SCE hold_rising fall_constraint, ratios 1.242, 0.782 and 1.251). Seed set B of the setup and hold tables of sg13g2_sdfbbp_1 is not run yet (`prodera-plan:seed/sg13g2_sdfbbp_1/constraints`), and its delay and transition tables were checked at commit ad9f35c.
