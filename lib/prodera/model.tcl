@@ -495,16 +495,18 @@ proc ::prodera::model::Tried {fit} {
     return $found
 }
 
-# Predicted chance that a correct table fails the seed check
+# Chance that a correct table fails the seed check, as the product over the
+# points of the sigma grid
 #
 # a and b are the fits of seed sets A and B. At each point of seed set A's
 # sigma grid, where the samples were drawn, the chance that two correct
 # sigmas differ by more than the bound follows from the standard errors that
 # the fits' leverage gives; the table's chance is one less the product of
-# the chances that each point passes. For errors that are jointly normal
-# this is an upper bound whatever their correlation (Sidak's inequality),
-# and it is exact for a point-by-point table, whose points are independent
-# draws. Entries between the grid points are not counted in it.
+# the chances that each point passes. The check compares every entry of the
+# index, and a fitted surface errs more between the grid points than at
+# them, so this product is no bound on a table's chance; the seed check
+# simulates that (::prodera::seed::simulate) and prints the product beside
+# it.
 proc ::prodera::model::chance {a b} {
     set passing 1.0
     foreach {x y} [Grid $a] {
