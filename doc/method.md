@@ -89,7 +89,7 @@ The slopes of the slope form are those of the nominal transition table T itself.
 
 A fit is accepted below the chi-square point of level 0.001/F, where F is the number of fits in the run, and only while its variance is positive at every point of the index. The cells of a build set F, so a cell built alone and the same cell built with others are judged at different levels. A rejected delay, setup or hold fit takes the table's Monte Carlo groups out, and the table gets the verdict fit failed. A sample without a value at a grid point does the same with the verdict no value. `bin/prodera fit` fails and writes no model file while such a table's key does not stand in `signoff/pending` (see the verification document). A rejected transition fit leaves the table point by point, its variance interpolated bilinearly between the grid points. Seed set B takes the form that seed set A took, so that the seed check holds one form to both.
 
-Each cell report also lists the chi-square of the other forms tried. For transition tables these are the design's three (relative sigma in log axes, variance in log axes, the delay form on the relative sigma), and for setup and hold tables the three-term form a + b x^2 + c y^2. `bin/prodera forms` gathers them for both seed sets of sg13g2_inv_1, sg13g2_dfrbp_1, sg13g2_dfrbp_2 and sg13g2_dlhrq_1 in `reports/typ_1p20V_25C/sigma-forms.md`, with the predicted chance of a false seed-check fail of each setup and hold form on 3 by 3 and 4 by 4 grids. The slope form is accepted on every transition table of the flip-flops and the latch in both seed sets, while the design's three forms are each rejected on some of them. The slope form is rejected on the combinational tables whose output follows a slow input (sg13g2_inv_1 fall, chi-square 168.3 against 55.4, and in seed set B rise, 58.6; sg13g2_slgcp_1 fall, 88.1 against 58.8), which stay point by point (`prodera-plan:fit/transition`). No setup and hold form brings the predicted chance under 2 %, not even on a 4 by 4 grid, so the full quadratic on 3 by 3 points stays (`prodera-plan:fit/constraint-grid`). A new form is adopted only after the direct runs of `make offgrid` agree with it.
+Each cell report also lists the chi-square of the other forms tried. For transition tables these are the design's three (relative sigma in log axes, variance in log axes, the delay form on the relative sigma), and for setup and hold tables the three-term form a + b x^2 + c y^2. `bin/prodera forms` gathers them for both seed sets of sg13g2_inv_1, sg13g2_dfrbp_1, sg13g2_dfrbp_2 and sg13g2_dlhrq_1 in `reports/typ_1p20V_25C/sigma-forms.md`, with the chance of a false seed-check fail of each setup and hold form on 3 by 3 and 4 by 4 grids as the product over the grid points, which the seed check now simulates instead (see the verification document). The slope form is accepted on every transition table of the flip-flops and the latch in both seed sets, while the design's three forms are each rejected on some of them. The slope form is rejected on the combinational tables whose output follows a slow input (sg13g2_inv_1 fall, chi-square 168.3 against 55.4, and in seed set B rise, 58.6; sg13g2_slgcp_1 fall, 88.1 against 58.8), which stay point by point (`prodera-plan:fit/transition`). No setup and hold form brings that product under 2 %, not even on a 4 by 4 grid, so the full quadratic on 3 by 3 points stays (`prodera-plan:fit/constraint-grid`). A new form is adopted only after the direct runs of `make offgrid` agree with it.
 
 The mean shift at each grid point is the Monte Carlo mean less the nominal run loaded as the samples were. It is fitted with the full quadratic in both axes of every table kind, each point weighted by n/s^2, the inverse variance of its sample mean, and no acceptance level is applied. The fitted shift and sigma are evaluated at every entry of the table's full index and written as `ocv_mean_shift_*` and `ocv_sigma_*` (`sigma_type : early_and_late`) on the nominal table's template.
 

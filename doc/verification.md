@@ -4,22 +4,27 @@ Seed set A writes every `ocv_mean_shift` and `ocv_sigma` table, and each check h
 
 ## Seed check
 
-`make -j8 seed-check` runs seed set B (100 samples from seed base 50000001) on every table of every cell and corner. For each cell it fits seed set B, whose transition tables take the forms that seed set A adopted, runs `bin/prodera seed-check CORNER CELL all` and copies the report to `reports/CORNER/CELL.seed.md`, which you commit with the library. Every entry of each compared `ocv_sigma` table of seed set A must lie within 20 % of seed set B's fitted value or 0.5 ps, whichever is larger.
+`make -j8 seed-check` runs seed set B (100 samples from seed base 50000001) on every table of every cell and corner. For each cell it fits seed set B, whose transition tables take the forms that seed set A adopted, runs `bin/prodera seed-check CORNER CELL all`, and copies the report and the sample statistics of both seed sets to `reports/CORNER/`, where you commit them with the library. Two rules hold every entry of the index of each table:
+
+| quantity | seed set A must lie within |
+|---|---|
+| sigma | 20 % of seed set B's fitted value or 0.5 ps, whichever is larger |
+| mean shift | three standard errors of the difference of two sample means, 3 sqrt(sigmaA^2 / nA + sigmaB^2 / nB), with each seed set's fitted sigma at the entry and its sample count |
 
 The report has one row a table. Each row gives the table's pending key in backticks, `prodera-plan:seed/CELL/RELATED-PIN-TYPE[-when-WHEN]/TABLE` (for example `prodera-plan:seed/sg13g2_dfrbp_1/CLK-D-setup_rising/rise_constraint`), and one of these verdicts:
 
 | verdict | meaning |
 |---|---|
-| pass | every entry lies within the bound |
-| past the bound | at least one entry lies outside the bound |
+| pass | every entry of the sigma and of the mean shift lies within its bound |
+| past the bound | at least one entry of either lies outside its bound |
 | no value | a sample or nominal value is missing, in either seed set |
 | fit failed | the variance fit of either seed set was rejected |
 
-The row also gives the entries past the bound, the worst entry with both sigmas and their ratio, and the predicted chance that a correct table fails. That chance is taken at the points of the sigma grid from the standard errors of both fits. It is an upper bound for a fitted table and about one half for a table taken point by point, so a point-by-point table that misses is as likely a chance event as a wrong one. The report ends with the sum of the chances, the expected number of false misses (0.67 for the 12 tables of sg13g2_dfrbp_1 at commit 3fda059, 2.73 before the slope form).
+The row also gives, for the sigma and for the mean shift, the entries past the bound and the worst entry with both seed sets' values, and the chance that a correct table fails the check. That chance is simulated through the product's own fit and comparison, 2,000 trials a table from a fixed seed. Each trial draws both seed sets' sample variance at every point of the sigma grid from a gamma distribution, whose mean is the mean of the two fitted variances there and whose variance is that of a sample variance of n samples at the point's sample kurtosis k, variance^2 (2 / (n - 1) + (k - 3) / n). It draws each point's sample mean from the normal distribution of a mean of n samples about the mean of the two fitted shifts. It then fits both seed sets as `bin/prodera fit` does and holds every entry of the index to both rules. The chance is printed with its standard error, beside the product over the sigma-grid points of each point's chance to pass the sigma rule. That product leaves out the entries between the grid points, where a fitted surface errs more, and is no bound. The report ends with the sum of the simulated chances, the expected number of false misses of the cell.
 
-The check fails when a table does not pass and its key does not stand in `signoff/pending`, and when a seed row of the pending list belongs to a table that passes. A correct table should fail with a chance of at most 2 %. A table that passes with a predicted chance over 2 % must therefore stand in `signoff/pending` as `prodera-plan:chance/...` with its chance, and the check fails until it does. Its sigma is written. In the committed reports of the five release cells every transition table with the slope form predicts 0.0 %, while the two point-by-point transition tables (49.9 and 54.1 %), every setup and hold table (full quadratic on 3 by 3 points, 12.1 to 19.4 %) and seven delay tables of sg13g2_dfrbp_2 and sg13g2_dlhrq_1 (2.2 to 5.0 %) lie over 2 %.
+The check fails when a table does not pass and its key does not stand in `signoff/pending`, and when a seed row of the pending list belongs to a table that passes. A correct table should fail with a chance of at most 2 %. A table that passes with a simulated chance over 2 % must therefore stand in `signoff/pending` as `prodera-plan:chance/...` with its chance, and the check fails until it does. Its sigma is written. The chances of the committed reports stand in their rows, and the pending list repeats each one over 2 %.
 
-The reports committed under `reports/typ_1p20V_25C/` were written at commits 3fda059, 21893c4, e0d78eb, 267f6cf and 300b2a5, before the pending key and verdict columns. The present writer stops at their header row, so `make seed-check` has to write them again before the next build.
+The seed report also names the statistics file of each seed set, `reports/CORNER/CELL.A.stats` and `CELL.B.stats`, with the SHA-256 of its values. `bin/prodera fit` writes these files under `build/char/CORNER/`: for every table the nominal table on its full index and, at each point of its sigma grid, the sample count, the mean shift, the sample variance, the sample kurtosis and the nominal value the shift was taken against, or the reason the table has none. Every fit runs from them, so `bin/prodera refit CELL CORNER SET RUNCELLS...` gives the same model from the committed files without a Monte Carlo run, and so do `make forms` and a seed check run after it. The hash covers the values alone, not the comment lines with the generator and its commit.
 
 ## Pending keys
 
@@ -27,9 +32,9 @@ A row of `signoff/pending` is a key followed by its reason on the same line. A k
 
 | key | stands for | in the library |
 |---|---|---|
-| `prodera-plan:seed/CELL/ARC/TABLE` | a table whose seed check verdict is past the bound, no value or fit failed | `ocv_sigma` group left out |
-| `prodera-plan:chance/CELL/ARC/TABLE` | a table that passed with a predicted chance of a false fail over 2 % | written |
-| `prodera-plan:offgrid/CELL/ARC/TABLE` | a table whose sigma missed a direct run off the sigma grid | `ocv_sigma` group left out |
+| `prodera-plan:seed/CELL/ARC/TABLE` | a table whose seed check verdict is past the bound, no value or fit failed | `ocv_sigma` and `ocv_mean_shift` groups left out |
+| `prodera-plan:chance/CELL/ARC/TABLE` | a table that passed with a simulated chance of a false fail over 2 % | written |
+| `prodera-plan:offgrid/CELL/ARC/TABLE` | a table whose sigma or mean shift missed a direct run off the sigma grid | `ocv_sigma` and `ocv_mean_shift` groups left out |
 
 ARC reads RELATED-PIN-TYPE, with `-when-WHEN` for an arc that has a `when` condition.
 
@@ -38,6 +43,7 @@ ARC reads RELATED-PIN-TYPE, with `-when-WHEN` for an arc that has a `when` condi
 `bin/prodera liberty`, `bin/prodera merge` and `bin/prodera merge-release` parse the committed seed report of each cell and corner. The writer fails, naming every fault in one message, in these cases:
 
 - the cell has no committed seed report at that corner
+- the report names no statistics file of seed set A or B, or the committed file is missing, or its values differ from those the report checked
 - the report has no verdict for a table of the model, or for a table that the model failed
 - the report has a row for a table that the model does not hold
 - a table's verdict is not pass and its exact key does not stand in `signoff/pending` (the message names the key it expected)
@@ -45,13 +51,13 @@ ARC reads RELATED-PIN-TYPE, with `-when-WHEN` for an arc that has a `when` condi
 - a table failed in the model of seed set A (no value or fit failed) and its key is not listed
 - the cell has no timing group
 
-A listed miss, or a table listed under `prodera-plan:offgrid/`, loses its `ocv_sigma` group alone. Its nominal table and its `ocv_mean_shift` group stand, and so do the other tables of the arc. A listed table that failed in the model of seed set A keeps its nominal table without either ocv group. The header comment of the library names each left-out group with the reason from its pending row.
+A listed miss, or a table listed under `prodera-plan:offgrid/`, loses its `ocv_sigma` and `ocv_mean_shift` groups. Its nominal table stands, and so do the other tables of the arc. An `ocv_mean_shift` group is never written without its `ocv_sigma` group, nor the reverse. A listed table that failed in the model of seed set A keeps its nominal table without either group. The header comment of the library names each left-out group with the reason from its pending row.
 
 `bin/prodera fit` applies the same rule to the model. It fails and writes no model file when a table fails (no value or fit failed) and its key does not stand in `signoff/pending`.
 
 ## Direct runs off the sigma grid
 
-A chi-square at the grid points cannot tell apart two forms that both pass through them, so a new form is adopted only after 1,000 direct samples at a point off the sigma grid agree with it within 20 % or 0.5 ps. `make offgrid` runs these points, each sample from its own seed starting at base 90000001, and writes `reports/typ_1p20V_25C/offgrid-sigma.md`. It takes about 3 minutes of one core. It fails while a table that misses does not stand in `signoff/pending` as `prodera-plan:offgrid/...`.
+A chi-square at the grid points cannot tell apart two forms that both pass through them, and the seed check fits both seed sets with the same form. `make offgrid` therefore runs 1,000 direct samples at points off the sigma grid, each sample from its own seed starting at base 90000001, and one nominal run at each point with every output at the same load, as the samples are loaded. It writes `reports/typ_1p20V_25C/offgrid-sigma.md` and fails while a table that misses does not stand in `signoff/pending` as `prodera-plan:offgrid/...`. Each table's fitted sigma must lie within 20 % or 0.5 ps of the direct sigma, and its written mean shift within three standard errors of the difference of the two means, 3 sqrt(s^2 / 1000 + sigma^2 / 100), of the direct mean less that nominal value. The standard errors printed for the direct sigma keep the samples' kurtosis, as the fits do.
 
 | cell | point | why there |
 |---|---|---|
@@ -59,7 +65,7 @@ A chi-square at the grid points cannot tell apart two forms that both pass throu
 | sg13g2_inv_1 | A to Y, both edges, at 1.5741 ns, 0.144 pF | the output ramp turns there from following its input to following its load |
 | sg13g2_slgcp_1 | CLK to GCLK fall at 1.8852 ns, 0.0038 pF | the same turn, at the second load |
 
-In the run at commit a2bcf91 the slope form of sg13g2_dfrbp_1 lay within 1.1 % of the direct sigma of both transition tables and the delay form within 10.7 % of both delay tables. At the point of sg13g2_inv_1 the slope form of rise_transition was 21.8 % high and the point-by-point fall_transition 187 % high (11.911 against 4.150 ps), because the variance interpolated across the turn of the output ramp takes the larger sigma of the points past it. Both stand in `signoff/pending`. The clock gate's point-by-point fall_transition held at its point (-3.4 %).
+The report names the commit of its run, and each miss stands in `signoff/pending` with its figures.
 
 ## Off-grid constraint gate
 
@@ -73,11 +79,12 @@ A faster search is accepted only against the full one. `make draws-report` searc
 
 ## Hand checks
 
-`make check` recomputes two figures that `signoff` does not simulate again, each by a calculation of its own that does not go through the model or the Liberty writer.
+`make check` recomputes three figures that `signoff` does not simulate again, each by a calculation of its own that does not go through the model or the Liberty writer.
 
 | check | rule |
 |---|---|
 | sample sigma of sg13g2_dfrbp_1 CLK to Q, rise and fall, at the first point of the sigma grid | recomputed by awk from the raw results lines, it must equal the model's within one part in a million, and the written sigma must lie within 20 % of it |
+| mean shift of sg13g2_dfrbp_1 CLK to Q, rise and fall, at the same point | the mean of the raw sample lines less the nominal value of the shared loading, recomputed by awk, must equal the statistics file's within one part in a million, which a sign error or a factor of 2 would not; the written shift must equal the model's fitted shift to six digits and lie within three standard errors of a mean of the recomputed one |
 | pin capacitance of sg13g2_inv_1 A | must lie between half and all of the gate capacitance of its two transistors, computed from their sizes, the kit's oxide thickness and overlap length |
 
 The 20 % rule on sigma catches the other edge's sigma (2.0 ps against 3.9 ps for the rise there, in the run of `make check` at commit 2bf77c6) and a factor of 2.
