@@ -53,5 +53,5 @@ Setup and hold tables keep the full quadratic on their 3 by 3 grid: the squares 
 | sg13g2_dfrbp_2 CLK to D hold_rising fall_constraint | squares | 13.4 | 31.6 | yes | 1.66 % |
 
 - delay index: 7 by 10 after 4 rounds, worst midpoint 1.31 % (5.252 ps)
-- constraint pair 0 index: 12 by 12 after 3 rounds, 480 midpoints checked by two probes, worst searched midpoint 2.38 % (1.239 ps)
-- constraint pair 1 index: 12 by 15 after 3 rounds, 618 midpoints checked by two probes, worst searched midpoint 4.60 % (0.436 ps)
+- constraint pair 0 index: 12 by 12, committed; 163 midpoints checked, 0 grid values searched in full
+- constraint pair 1 index: 12 by 15, committed; 197 midpoints checked, 0 grid values searched in full

@@ -53,5 +53,5 @@ Setup and hold tables keep the full quadratic on their 3 by 3 grid: the squares 
 | sg13g2_dlhrq_1 GATE to D hold_falling fall_constraint | squares | 7.2 | 31.6 | yes | 4.39 % |
 
 - delay index: 7 by 7 after 1 rounds, worst midpoint 2.08 % (1.299 ps)
-- constraint pair 0 index: 14 by 14 after 3 rounds, 680 midpoints checked by two probes, worst searched midpoint 2.90 % (0.833 ps)
-- constraint pair 1 index: 13 by 15 after 3 rounds, 676 midpoints checked by two probes, worst searched midpoint 3.72 % (0.993 ps)
+- constraint pair 0 index: 14 by 14, committed; 212 midpoints checked, 0 grid values searched in full
+- constraint pair 1 index: 13 by 15, committed; 211 midpoints checked, 0 grid values searched in full

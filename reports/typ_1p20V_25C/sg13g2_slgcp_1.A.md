@@ -51,8 +51,8 @@ Setup and hold tables keep the full quadratic on their 3 by 3 grid: the squares 
 | sg13g2_slgcp_1 CLK to SCE hold_rising fall_constraint | squares | 13.8 | 31.6 | yes | 4.30 % |
 
 - delay index: 12 by 10 after 4 rounds, worst midpoint 1.51 % (0.674 ps)
-- constraint pair 0 index: 13 by 14 after 3 rounds, 626 midpoints checked by two probes
-- constraint pair 1 index: 13 by 12 after 3 rounds, 526 midpoints checked by two probes, worst searched midpoint 2.33 % (1.193 ps)
-- constraint pair 2 index: 12 by 13 after 3 rounds, 526 midpoints checked by two probes, worst searched midpoint 3.74 % (0.833 ps)
-- constraint pair 3 index: 12 by 12 after 3 rounds, 480 midpoints checked by two probes, worst searched midpoint 7.61 % (0.625 ps)
+- constraint pair 0 index: 13 by 14, committed; 199 midpoints checked, 3 grid values searched in full
+- constraint pair 1 index: 13 by 12, committed; 174 midpoints checked, 2 grid values searched in full
+- constraint pair 2 index: 12 by 13, committed; 174 midpoints checked, 3 grid values searched in full
+- constraint pair 3 index: 12 by 12, committed; 163 midpoints checked, 0 grid values searched in full
 - sg13g2_slgcp_1 CLK to GCLK combinational fall_transition: slope form: variance fit rejected: chi-square 88.1 over the limit 58.8 (21 degrees of freedom); taken point by point
