@@ -211,7 +211,7 @@ endef
 $(foreach point,$(OFFGRID),$(eval $(call offgrid_rule,$(point))))
 offgrid: $(foreach point,$(OFFGRID),$(call offgrid_record,$(point)))
 	{ echo "# Direct Monte Carlo off the sigma grid at $(CI_CORNER)"; echo; \
-		echo "Written by make offgrid from the records of bin/prodera offgrid, one a point, each 1,000 samples from its own seeds held to the sigma of seed set A's model within 20 % or 0.5 ps."; \
+		echo "Written by make offgrid from the records of bin/prodera offgrid, one a point, each 1,000 samples from its own seeds held to the sigma of seed set A's model within 20 % or 0.5 ps and to its written mean shift within three standard errors of the difference of the two means."; \
 		$(foreach point,$(OFFGRID),echo; cat $(call offgrid_record,$(point));) } > reports/$(CI_CORNER)/offgrid-sigma.md
 
 ci-sample: build/liberty/prodera_$(CI_CORNER).lib build/draws/$(CI_CORNER)-sg13g2_dfrbp_1.txt build/gate/$(CI_CORNER)-sg13g2_dfrbp_1.txt build/hand/$(CI_CORNER).txt

@@ -798,3 +798,39 @@ A row whose part is not built yet names its pending row in
        equal to the fit from the samples in every value; 2 to 4: garbled,
        short, unknown and missing lines and files, the hash);
        ``tests/written.test`` (written-26 to 28)
+   * - B40
+     - A mean shift was written where its sigma was left out:
+       sg13g2_dlhrq_1 setup_falling had both ``ocv_sigma_*_constraint``
+       tables left out for their seed misses, yet both
+       ``ocv_mean_shift_*_constraint`` tables were written from the same
+       samples. Nothing compared a written mean shift with anything.
+     - medium
+     - The writer writes an ``ocv_mean_shift`` group only with the
+       ``ocv_sigma`` group of the same arc, edge and kind, and the reverse.
+       The seed check holds every entry of seed set A's mean shift to seed
+       set B's within three standard errors of the difference of two
+       sample means, and its simulated chance covers both rules; ``make
+       offgrid`` holds the written shift to the direct mean at each of its
+       points; the hand check of ``make check`` recomputes one shift by
+       awk.
+     - ``tests/written.test`` (written-1, 16, 17, 22: a left-out sigma takes
+       its shift along); ``tests/liberty.test`` (liberty-text-5);
+       ``tests/seed.test`` (seed-shift-1 to 4: just past and inside the
+       bound in both orders, each seed set's own sigma and count, garbled
+       and missing shifts); ``tests/hand.test`` (hand-shift-1 to 4,
+       hand-offgrid-4 and 5); ``reports/typ_1p20V_25C/offgrid-sigma.md``;
+       the five seed reports, in which no mean shift missed
+   * - B41
+     - A written mean shift disagreed with direct Monte Carlo: at a point off
+       the grid of sg13g2_dlhrq_1 setup_falling fall_constraint, 1,000
+       direct samples gave -1.67 +- 0.09 ps where the library wrote
+       +0.42 ps.
+     - medium
+     - None yet for the cause. Both setup_falling tables of the latch miss
+       their seed check, so neither shift is written now (B40). The
+       direct setup and hold runs off the sigma grid are not built
+       (``prodera-plan:check/offgrid-constraints``), so the bias has not
+       been measured again here, and the search tolerance (1 ps in a sample, 0.5 ps
+       nominal) accounts for about 0.25 ps of it at most.
+     - ``prodera-plan:check/latch-mean-shift``
+

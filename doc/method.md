@@ -39,7 +39,7 @@ The midpoints are then checked by their two probes against the new grid, each wi
 
 A midpoint that does not straddle its two probes gets a full search, because the bound of the two probes is taken from the estimate and is a little tighter than the midpoint rule on the direct value. For example, sg13g2_dfrbp_1 hold_rising fall_constraint at 1.0763 and 2.5074 ns lies 1.241 ps below the grid's estimate, right at the probes' bound, so its lower probe passes, while the rule allows 1.303 ps. A direct value outside the midpoint rule by more than the nominal search tolerance stops the build with the midpoint's name and asks for `make refine`, since the cell or the code no longer matches the committed index. The tolerance is added because two searches of one point may return values up to a tolerance apart and the refinement judged its own searches. Without it, nine midpoints that the refinement had passed at the edge of the rule (eight of sg13g2_dlhrq_1, one of sg13g2_slgcp_1) stopped the build less than 0.01 ps outside it, each searched value lying exactly at its lower probe. Each pair is measured in two grid jobs, two midpoint jobs and a job that gathers them.
 
-The committed indexes of sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dlhrq_1 and sg13g2_slgcp_1 at typ_1p20V_25C were refined by `make` with the code of commit 25fa07c, whose refinement jobs are those of `make refine` under their earlier name, and written by `bin/prodera index` at commit 529554e. They are the indexes of the committed libraries. A build of all four with the code of commit 294caa9, every midpoint checked, gave back every grid value of sg13g2_dfrbp_1, sg13g2_dfrbp_2 and sg13g2_dlhrq_1 from its two probes. Eight grid values of sg13g2_slgcp_1 went to a full search, which found each 0.5 ps below its committed value, because the clock gate's criterion is not monotonic that close to its limit. At GATE setup_rising rise, 0.0576 and 0.88968 ns, the refinement's probe at 75.85 ps failed, while the build's probe at 75.76 ps passes. Of the 9,046 quantity checks at midpoints, 13 did not straddle their two probes and were searched in full (one of sg13g2_dfrbp_1, one of sg13g2_dfrbp_2, nine of sg13g2_dlhrq_1, two of sg13g2_slgcp_1), and every one met the midpoint rule within the search tolerance.
+The committed indexes of sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dlhrq_1 and sg13g2_slgcp_1 at typ_1p20V_25C were refined by `make` with the code of commit 25fa07c, whose refinement jobs are those of `make refine` under their earlier name, and written by `bin/prodera index` at commit 529554e. `make refine` of sg13g2_dfrbp_2, sg13g2_dlhrq_1 and sg13g2_slgcp_1 with the job code of commit 2e4d2a4 gave their indexes back equal in every value, and `bin/prodera index` wrote them again at that commit. They are the indexes of the committed libraries. A build of all four with the code of commit 294caa9, every midpoint checked, gave back every grid value of sg13g2_dfrbp_1, sg13g2_dfrbp_2 and sg13g2_dlhrq_1 from its two probes. Eight grid values of sg13g2_slgcp_1 went to a full search, which found each 0.5 ps below its committed value, because the clock gate's criterion is not monotonic that close to its limit. At GATE setup_rising rise, 0.0576 and 0.88968 ns, the refinement's probe at 75.85 ps failed, while the build's probe at 75.76 ps passes. Of the 9,046 quantity checks at midpoints, 13 did not straddle their two probes and were searched in full (one of sg13g2_dfrbp_1, one of sg13g2_dfrbp_2, nine of sg13g2_dlhrq_1, two of sg13g2_slgcp_1), and every one met the midpoint rule within the search tolerance.
 
 ## Start state
 
@@ -47,7 +47,7 @@ A flip-flop in a design is clocked every cycle, and its floating stack nodes car
 
 A nominal conditioning run, one a case and corner, pulses the clock for 0.5 ns with the case's old data (`history` in the cell description). It switches the inputs to the case's start levels 0.2 ns after the clock falls and runs on for a gap of 1 ns after the pulse ends, all edges at the first index transition. The voltage of every node of the cell's netlist except the supplies and the inputs at the end of that gap is held through the operating point of every run of the case, nominal and Monte Carlo, and let go 6 ps into the transient. A conditioning run that does not end in the case's state stops the job.
 
-The gap comes from `reports/conditioning.md`, which searches setup and hold at the corners and the centre of the constraint index from the DC start and from gaps of 1, 3 and 10 ns. The 1 ns gap gives the latest value at every point. `reports/conditioning-draws.md` searches 40 Monte Carlo draws both from the nominal start voltages and from a conditioning run with each draw's own mismatch. 39 of them move by 0.4 ps or less, but one slow-data hold moves by 1.553 ps, more than the sample tolerance of 1 ps, so `prodera-plan:check/draw-conditioning` stands on the pending list. Conditioning every draw would add two runs to each setup and hold draw and one to each delay point.
+The gap comes from `reports/conditioning.md`, which searches setup and hold at the corners and the centre of the constraint index from the DC start and from gaps of 1, 3 and 10 ns. The 1 ns gap gives the latest value at every point. `reports/conditioning-draws.md` searches 40 Monte Carlo draws both from the nominal start voltages and from a conditioning run with each draw's own mismatch. In the run of `make studies` at commit 4d10186, 38 of them move by 0.882 ps or less, but two slow-data holds move by 1.355 and 1.091 ps, more than the sample tolerance of 1 ps, so `prodera-plan:check/draw-conditioning` stands on the pending list. Conditioning every draw would add two runs to each setup and hold draw and one to each delay point.
 
 ## Output loads
 

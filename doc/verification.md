@@ -128,10 +128,6 @@ The checks that read lists fail on an empty or missing one. The seed check fails
 
 ## Runs behind the committed libraries
 
-The committed CI library `liberty/prodera_typ_1p20V_25C.lib` was written at commit fc08150, with its values as written at commit a2bcf91 (only the reasons in its header comment changed). It was written from the samples that `make -j8 seed-check-typ_1p20V_25C-sg13g2_dfrbp_1 seed-check-typ_1p20V_25C-sg13g2_inv_1` took at commit 3fda059. Seed set A came from the cache of the CI run of commit 5115dbc, whose job code is the same, and seed set B was run afresh. Its nominal tables, mean shifts and delay sigma are those of the library written at commit ad9f35c. Its transition sigma is the slope form's, and the sigma of its delay, setup and hold tables moved by the fourth-moment weights alone. `signoff run signoff/prodera-ci.toml -v` on it at commit a2bcf91 ended with `SIGNOFF PASS`.
+Every sample of both committed libraries was run again from an empty cache with the job code of commit 2e4d2a4: `make refine` of sg13g2_dfrbp_2, sg13g2_dlhrq_1 and sg13g2_slgcp_1, whose committed indexes it gave back equal in every value, then seed sets A and B of the five release cells. `make seed-check` at commit 4ea15bb wrote the seed reports and statistics of all five, whose verdicts, ratios and worst entries are those of the seed checks before, and found no mean shift past its bound. The libraries written from them at commit 4d10186 equal the ones committed before in every value but two kinds. Each table whose sigma is left out lost its mean shift too, and eight nominal constraint values of sg13g2_slgcp_1 are 0.5 ps lower, as the build at the committed index searched them (see the method document).
 
-The committed release library `liberty/release/prodera_typ_1p20V_25C.lib` holds five cells, all characterised with the code of commit ad9f35c from an empty cache. sg13g2_inv_1 and sg13g2_dfrbp_1 came from the build of the CI sample, sg13g2_dfrbp_2 and sg13g2_dlhrq_1 from `make -j6` of their single-cell libraries in the same tree, and sg13g2_slgcp_1 and sg13g2_sdfbbp_1 from a second tree of that commit whose Makefile also listed them. The fits of sg13g2_slgcp_1 and sg13g2_sdfbbp_1 were judged at the acceptance level of six cells and those of sg13g2_dfrbp_2 and sg13g2_dlhrq_1 at that of four. `make` with the present cell list would judge them all at that of five. Their sigma tables were fitted again at commit 3fda059 from the same samples, with the slope form of the transition tables and the fourth-moment weights, and the library was written at commit 874386c. That library puts back the CLK to Q_N rise_transition sigma of sg13g2_dfrbp_2 and the GATE to Q rise_transition sigma of sg13g2_dlhrq_1, which had missed an earlier seed check, and leaves out the setup and hold sigma tables that missed their seed check.
-
-`make release-report` ran the models checks on that library at commit 51c8ed4 (`reports/release-typ_1p20V_25C.txt`). Every item of the five cells passed. Its liberty check is OPEN on sg13g2_sdfbbp_1 alone, which stands in `signoff/pending`, and the run reads PARTIAL because `--only` leaves the other checks out. The off-grid gate of the release cells ran at commit 3e1718d on the release library (`reports/typ_1p20V_25C/CELL.gate.txt`).
-
-The seed checks of the release cells held seed set A of commit ad9f35c to seed set B run with the job code of commit e0d78eb (setup and hold of sg13g2_dfrbp_2 and sg13g2_dlhrq_1) and of commit 267f6cf (setup and hold of sg13g2_slgcp_1). Their delay and transition tables, on the fits of commit 3fda059, passed 8 of 8 tables of sg13g2_dfrbp_2 and of sg13g2_dlhrq_1 and 4 of 4 of sg13g2_slgcp_1. Of the setup and hold tables, sg13g2_dfrbp_2 missed the same two rise_constraint tables as sg13g2_dfrbp_1. sg13g2_dlhrq_1 missed all four, two past the bound and two without a value, since 3 draws of seed set B at the slowest data and fastest clock transition ended with a bracket still wider than the sample tolerance after 16 evaluations. sg13g2_slgcp_1 missed three of eight (GATE hold_rising rise_constraint, SCE setup_rising rise_constraint and SCE hold_rising fall_constraint, ratios 1.242, 0.782 and 1.251). Seed set B of the setup and hold tables of sg13g2_sdfbbp_1 is not run yet (`prodera-plan:seed/sg13g2_sdfbbp_1/constraints`), and its delay and transition tables were checked at commit ad9f35c.
+`make ci-report` at commit 027eac2 signed the CI sample off with SIGNOFF PASS (`reports/signoff-ci-typ_1p20V_25C.txt`). `make release-report` at the same commit passed every models item of the five release cells and every off-grid gate value (`reports/release-typ_1p20V_25C.txt`, `reports/typ_1p20V_25C/CELL.gate.txt`). Its liberty check is OPEN on sg13g2_sdfbbp_1 alone, which stands in `signoff/pending`, and the run reads PARTIAL because `--only` leaves the other checks out. `make forms` fitted both seed sets of four cells again from the committed statistics and wrote `reports/typ_1p20V_25C/sigma-forms.md` with the same figures as before. Seed set B of the setup and hold tables of sg13g2_sdfbbp_1, which is not in the release library, is not run yet (`prodera-plan:seed/sg13g2_sdfbbp_1/constraints`), and its committed seed report is that of commit 300b2a5, in the format of that commit.
