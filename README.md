@@ -65,7 +65,7 @@ A table whose sigma is left out keeps its nominal table and loses its mean shift
 
 ## Accuracy
 
-Both committed libraries were written at commit 4d10186 from seed sets A and B run with the job code of commit 2e4d2a4, and every value is the one written before except the mean shifts of the tables whose sigma is left out, which go with it. `make ci-report`, `make release-report` (with the off-grid gate of the release cells) and `make forms` ran at commit 027eac2, `make seed-check` at commit 4ea15bb and `make offgrid` at commit 4ea15bb. Each report names its own command and commit.
+Both committed libraries were written at commit 4d10186 from seed sets A and B run with the job code of commit 2e4d2a4, and every value is the one written before except the mean shifts of the tables whose sigma is left out, which go with it. `make ci-report`, `make release-report` (with the off-grid gate of the release cells) and `make forms` ran at commit 027eac2, `make seed-check` at commit 4ea15bb and `make offgrid` at commit 9a7a288. Each report names its own command and commit.
 
 | figure | value | report |
 |---|---|---|
