@@ -653,12 +653,7 @@ proc ::prodera::model::Digits {value} {
 # A missing file, an unknown or garbled line, a missing header line, a
 # table given twice or a table of the cell that the file lacks fails.
 proc ::prodera::model::read_statistics {path} {
-    if {![file readable $path]} {
-        return -code error -errorcode {PRODERA STATISTICS} "statistics file $path is missing"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [Read $path {PRODERA STATISTICS} "statistics file $path is missing"]
     set statistics [dict create mismatch {} indexes {} capacitance {} notes {} tables {}]
     set records [dict create]
     set number 0
@@ -794,13 +789,21 @@ proc ::prodera::model::Numbers {values where} {
 # SHA-256 of the values of a statistics file: every line but the comments,
 # so that its header and commit line do not count
 proc ::prodera::model::statistics_hash {path} {
+    set text [Read $path {PRODERA STATISTICS} "statistics file $path is missing"]
+    set lines [lmap line [split $text \n] {expr {[string match "#*" $line] ? [continue] : $line}}]
+    return [::prodera::cache::text_hash [join $lines \n]]
+}
+
+# Whole text of an input file, or an error with the given code and message
+# where it cannot be read
+proc ::prodera::model::Read {path code message} {
     if {![file readable $path]} {
-        return -code error -errorcode {PRODERA STATISTICS} "statistics file $path is missing"
+        return -code error -errorcode $code $message
     }
     set handle [open $path]
-    set lines [lmap line [split [read $handle] \n] {expr {[string match "#*" $line] ? [continue] : $line}}]
+    set text [read $handle]
     close $handle
-    return [::prodera::cache::text_hash [join $lines \n]]
+    return $text
 }
 
 # Write a model as a Tcl dict file
@@ -816,12 +819,7 @@ proc ::prodera::model::save {model path} {
 
 # Read a model file
 proc ::prodera::model::load {path} {
-    if {![file readable $path]} {
-        return -code error -errorcode {PRODERA MODEL} "model file $path is missing; run bin/prodera fit first"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [Read $path {PRODERA MODEL} "model file $path is missing; run bin/prodera fit first"]
     set model [dict create]
     foreach line [split $text \n] {
         if {[string match "#*" $line] || [string trim $line] eq ""} {

@@ -25,13 +25,7 @@ namespace eval ::prodera::seed {
 proc ::prodera::seed::pending {} {
     variable root
     set path [file join $root signoff pending]
-    if {![file readable $path]} {
-        return -code error -errorcode {PRODERA INPUT} "the pending list $path is missing"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
+    return [::prodera::model::Read $path {PRODERA INPUT} "the pending list $path is missing"]
 }
 
 # Whether a row of the pending text starts with key; its reason, which must
@@ -547,12 +541,7 @@ proc ::prodera::seed::run {corner cell kinds} {
 # unknown verdict or a key given twice fails.
 proc ::prodera::seed::verdicts {path} {
     variable verdicts
-    if {![file readable $path]} {
-        return -code error -errorcode {PRODERA SEED} "no seed check report $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [::prodera::model::Read $path {PRODERA SEED} "no seed check report $path"]
     set found [dict create]
     set number 0
     foreach line [split $text \n] {
@@ -584,12 +573,7 @@ proc ::prodera::seed::verdicts {path} {
 # Statistics files that a seed report names: a dict from seed set to
 # {file hash}; a report that names no file of seed set A or B fails
 proc ::prodera::seed::statistics {path} {
-    if {![file readable $path]} {
-        return -code error -errorcode {PRODERA SEED} "no seed check report $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [::prodera::model::Read $path {PRODERA SEED} "no seed check report $path"]
     set found [dict create]
     foreach {-> set file hash} [regexp -all -inline -line {^\| ([AB]) \| `([^`]+)` \| ([0-9a-f]{64}) \|$} $text] {
         dict set found $set [dict create file $file hash $hash]
