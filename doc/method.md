@@ -117,19 +117,21 @@ Every job writes `cost.txt` in its run folder and stores it in the cache. It hol
 
 `make budget` measures `make check` from an empty cache. Run it pinned to two cores on an otherwise idle machine (`taskset -c 0,1 make budget`). It puts a timer before every recipe command, samples the resident memory summed over all processes, and writes `reports/budget.md` with its three logs `reports/make-check-time.txt`, `reports/make-check-memory.txt` and `reports/make-check-times.txt`.
 
-The committed `reports/budget.md` (written at commit d6df09e) holds the run of `make check` at commit a68783e, which took 35:24 against the specification's 60 minutes with a peak of 1.76 GiB summed over its processes. Its parts:
+The committed `reports/budget.md` holds the run of `make budget` at commit 74984f9 on two cores from an empty cache, in which `make check` took 42:02 against the specification's 60 minutes, with a peak of 1.77 GiB summed over its processes. The machine ran the calibration deck in 0.385 s there, against 0.305 to 0.335 s in the run of commit a68783e that took 35:24, so the same work ran about 15 % slower. Its parts:
 
-| part | job-minutes at commit a68783e | the design's estimate |
+| part | job-minutes at commit 74984f9 | the design's estimate |
 |---|---|---|
-| sg13g2_dfrbp_1 seed set A | 55.1 | 80 |
-| sg13g2_inv_1, both nominal delay tables and the conditioning runs | 3.7 | 10 |
-| nominal constraint tables of sg13g2_dfrbp_1 at the committed index, the listed midpoints checked | 7.5 (budget 20) | 20 |
-| off-grid gate, search comparison, hand checks, unit tests | 1.2 | 10 |
-| `signoff run` with the 300-sample bench | 1.2 | 5 |
+| sg13g2_dfrbp_1 seed set A | 61.7 | 80 |
+| sg13g2_inv_1, both nominal delay tables and the conditioning runs | 4.2 | 10 |
+| nominal constraint tables of sg13g2_dfrbp_1 at the committed index, the listed midpoints checked | 8.5 (budget 20) | 20 |
+| off-grid gate, search comparison, hand checks, unit tests | 3.7 | 10 |
+| `signoff run` with the 300-sample bench | 1.3 | 5 |
 | fit, Liberty file and merge of sg13g2_dfrbp_1 | 0.0 | |
-| total | 68.6 | 125 |
+| total | 79.4 | 125 |
 
-Two budgets are not met and stand in `signoff/pending`. In the build of the CI sample at commit ad9f35c (`make -j8 ci-sample` from an empty cache), and again in that run of `make check`, one Monte Carlo sample of sg13g2_dfrbp_1 took 216 runs, 513 simulated ns and 186,556 transient iterations against a budget of 470 ns and 160,000 iterations (`prodera-plan:budget/sample`). The review run of commit 6a2df55 had taken 240 runs, 671 ns and 229,160 iterations. A constraint draw took 9.22 runs against a budget of 8, 8.98 for the draws that start at a predicted threshold and 11.4 for the calibration draws (`prodera-plan:budget/draw`). Before the committed index, every build repeated the refinement of the constraint index (65.1 job-minutes at commit 7bd70ba) and seed set B of the delay points (34.4 job-minutes at commit 20e9ab5).
+The unit tests grew from 0.6 to about 3 job-minutes, most of it the two simulated-chance tests of `tests/seed.test`, which each run 2,000 trials and one of them 2,000 synthetic sample sets through the fit and the check.
+
+Two budgets are not met and stand in `signoff/pending`. In the build of the CI sample at commit ad9f35c (`make -j8 ci-sample` from an empty cache), and again in the runs of `make check` at commits a68783e and 74984f9, one Monte Carlo sample of sg13g2_dfrbp_1 took 216 runs, 513 simulated ns and 186,556 transient iterations against a budget of 470 ns and 160,000 iterations (`prodera-plan:budget/sample`). The review run of commit 6a2df55 had taken 240 runs, 671 ns and 229,160 iterations. A constraint draw took 9.22 runs against a budget of 8, 8.98 for the draws that start at a predicted threshold and 11.4 for the calibration draws (`prodera-plan:budget/draw`). Before the committed index, every build repeated the refinement of the constraint index (65.1 job-minutes at commit 7bd70ba) and seed set B of the delay points (34.4 job-minutes at commit 20e9ab5).
 
 ## Commands
 
