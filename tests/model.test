@@ -236,6 +236,14 @@ proc bent_sigma {x y} {
     expr {($y / 0.12 > $x ? 0.03 : 0.01) * [transition $x $y]}
 }
 
+# A table fitted from Monte Carlo results as bin/prodera fit fits it: the
+# statistics of its 5 by 5 grid, then the fit with the adopted form
+proc sampled_table {entry nominal results index1 index2 adopted} {
+    set points [::prodera::model::Points $entry $nominal $results $index1 $index2 5 100 {}]
+    set means [::prodera::model::Nominal $nominal [dict get $entry quantity] $index1 $index2]
+    ::prodera::model::Fitted $entry $points $means $index1 $index2 16 $adopted
+}
+
 # Nominal results and 100 samples at every index point, each point's
 # samples the nominal value plus its sigma times 100 draws of unit sample
 # variance, so that every sample variance is the sigma squared
@@ -268,20 +276,20 @@ set entry [dict create arc 0 kind delay index delay table fall_transition quanti
 
 test model-form-1 {a transition table takes the slope form and notes the other forms tried} -body {
     lassign [table_inputs slope_sigma] nominal results
-    set table [::prodera::model::Table $entry $nominal $results $full1 $full2 5 100 16 {}]
+    set table [sampled_table $entry $nominal $results $full1 $full2 {}]
     list [dict get $table fit form] [dict get $table note] [lmap tried [dict get $table forms] {dict get $tried form}] \
         [near [lindex [dict get $table sigma] 4 6] [slope_sigma 0.6408 0.0648]]
 } -result {slope {} {slope relative logvariance relative-linear} 1}
 
 test model-form-2 {a transition table that seed set A took point by point is taken point by point} -body {
     lassign [table_inputs slope_sigma] nominal results
-    set table [::prodera::model::Table $entry $nominal $results $full1 $full2 5 100 16 {} points]
+    set table [sampled_table $entry $nominal $results $full1 $full2 points]
     list [dict get $table fit form] [dict get $table note]
 } -result {points {taken point by point as in seed set A}}
 
 test model-form-3 {a transition table whose slope fit is rejected is taken point by point} -body {
     lassign [table_inputs bent_sigma] nominal results
-    set table [::prodera::model::Table $entry $nominal $results $full1 $full2 5 100 16 {}]
+    set table [sampled_table $entry $nominal $results $full1 $full2 {}]
     list [dict get $table fit form] [string match "slope form: variance fit rejected: chi-square *; taken point by point" [dict get $table note]]
 } -result {points 1}
 
@@ -291,7 +299,7 @@ test model-form-5 {a transition table whose slope fit turns negative is taken po
         expr {$y <= 0.0066 ? 0.01 : 0.0002}
     }
     lassign [table_inputs step_sigma] nominal results
-    set table [::prodera::model::Table $entry $nominal $results $full1 $full2 5 100 16 {}]
+    set table [sampled_table $entry $nominal $results $full1 $full2 {}]
     list [dict get $table fit form] \
         [string match "slope form: variance fit rejected: variance fit before pass * is not positive; taken point by point" [dict get $table note]] \
         [near [lindex [dict get $table sigma] 0 0] 0.01]
@@ -299,7 +307,7 @@ test model-form-5 {a transition table whose slope fit turns negative is taken po
 
 test model-form-4 {seed set B fails a table whose slope form, adopted by seed set A, it rejects} -body {
     lassign [table_inputs bent_sigma] nominal results
-    set reply [failure {::prodera::model::Table $entry $nominal $results $full1 $full2 5 100 16 {} slope}]
+    set reply [failure {sampled_table $entry $nominal $results $full1 $full2 slope}]
     list [lindex $reply 0] [string match "the slope form that seed set A adopted: variance fit rejected: *" [lindex $reply 1]]
 } -result {{PRODERA MODEL FIT} 1}
 

@@ -316,15 +316,6 @@ namespace eval ::prodera::model {
     variable bound {pct 20.0 abs 0.0005}
 }
 
-# Mean and sigma of one table on its full index, from the Monte Carlo results
-#
-# adopted, where not empty, is the form that seed set A's table took.
-proc ::prodera::model::Table {entry nominal results index1 index2 size count fits failures {adopted ""}} {
-    set points [Points $entry $nominal $results $index1 $index2 $size $count $failures]
-    set means [Nominal $nominal [dict get $entry quantity] $index1 $index2]
-    return [Fitted $entry $points $means $index1 $index2 $fits $adopted]
-}
-
 # Sample statistics of one table at each point of its sigma grid
 #
 # Each point is a dict: x, y, samples, shift (the sample mean less the
