@@ -334,12 +334,7 @@ proc ::prodera::model::Points {entry nominal results index1 index2 size count fa
                     "[llength $missing] samples have no value at [format %.6g $x], [format %.6g $y] (first: $cause)"
             }
 
-            # Take the shift against the nominal run loaded as the samples were
-            set key [::prodera::char::at $quantity $x $y]
-            set shared [::prodera::char::at [regsub {^d\.} $quantity s.] $x $y]
-            if {[dict exists $nominal $shared]} {
-                set key $shared
-            }
+            set key [NominalKey $nominal $quantity $x $y]
             if {![dict exists $nominal $key]} {
                 return -code error -errorcode {PRODERA MODEL VALUE} "the nominal run has no $key"
             }
@@ -351,6 +346,22 @@ proc ::prodera::model::Points {entry nominal results index1 index2 size count fa
         }
     }
     return $points
+}
+
+# Form of the mean-shift fit of a table kind: the full quadratic of its axes
+proc ::prodera::model::shift_form {kind} {
+    return [expr {$kind eq "delay" ? "delay" : "constraint"}]
+}
+
+# Key of the nominal value that a sample mean is taken against: that of the
+# nominal run loaded as the samples were (s.*) where the results hold one,
+# the table's own otherwise
+proc ::prodera::model::NominalKey {nominal quantity x y} {
+    set shared [::prodera::char::at [regsub {^d\.} $quantity s.] $x $y]
+    if {[dict exists $nominal $shared]} {
+        return $shared
+    }
+    return [::prodera::char::at $quantity $x $y]
 }
 
 # Mean and sigma of one table on its full index, from its points
@@ -427,7 +438,7 @@ proc ::prodera::model::Fitted {entry points means index1 index2 fits {adopted ""
         set fit [Pointwise $variances [lsort -unique -real [lmap point $points {dict get $point x}]] \
             [lsort -unique -real [lmap point $points {dict get $point y}]]]
     }
-    set shift [::prodera::fit::mean_shift [expr {$kind eq "delay" ? "delay" : "constraint"}] $shifts]
+    set shift [::prodera::fit::mean_shift [shift_form $kind] $shifts]
 
     # Evaluate the mean shift and the sigma on the full index
     set moves {}

@@ -882,11 +882,7 @@ proc ::prodera::proof::offgrid_judge {results nominal model case transition load
         set pass [expr {abs($fitted - $direct) <= [::prodera::model::Allowed $direct]}]
 
         # Take the direct shift against the nominal loaded as the samples were
-        set quantity [dict get $table quantity]
-        set key [::prodera::char::at [regsub {^d\.} $quantity s.] $transition $load]
-        if {![dict exists $nominal $key]} {
-            set key [::prodera::char::at $quantity $transition $load]
-        }
+        set key [::prodera::model::NominalKey $nominal [dict get $table quantity] $transition $load]
         if {![dict exists $nominal $key] || ![::prodera::stats::finite [dict get $nominal $key]]} {
             lappend lines "FAIL $label: the nominal run has no value $key for the mean shift"
             incr failed

@@ -214,7 +214,7 @@ proc ::prodera::seed::simulate {index a b fits {trials 2000} {seed 1}} {
             shape [expr {$variance ** 2 / $spread}] scale [expr {$spread / $variance}] \
             shift $shift error [expr {sqrt($variance / $samples)}]]
     }
-    set shiftForm [expr {[dict get $a kind] eq "delay" ? "delay" : "constraint"}]
+    set shiftForm [::prodera::model::shift_form [dict get $a kind]]
     set grid1 [lsort -unique -real [lmap point $truth {dict get $point x}]]
     set grid2 [lsort -unique -real [lmap point $truth {dict get $point y}]]
 
@@ -237,7 +237,7 @@ proc ::prodera::seed::simulate {index a b fits {trials 2000} {seed 1}} {
             set sigmas {}
             set shifts {}
             foreach points $drawn {
-                set fit [Refit $form $points $fits $surface $index $grid1 $grid2]
+                set fit [Refit $form $points $fits $surface $grid1 $grid2]
                 set moved [::prodera::fit::mean_shift $shiftForm $points]
                 lappend sigmas [lmap x [lindex $index 0] {
                     lmap y [lindex $index 1] {::prodera::model::Sigma $fit $x $y}
@@ -285,20 +285,15 @@ proc ::prodera::seed::GridPoints {fit} {
 }
 
 # Fit of a trial's sample variances with a table's form, as the product
-# fits it: rejected below the chi-square limit or where the variance is not
-# positive at an index entry
-proc ::prodera::seed::Refit {form points fits surface index grid1 grid2} {
+# fits it: rejected over the chi-square limit. A variance that is not
+# positive at an index entry fails where the trial evaluates its sigma there.
+proc ::prodera::seed::Refit {form points fits surface grid1 grid2} {
     if {$form eq "points"} {
         return [::prodera::model::Pointwise $points $grid1 $grid2]
     }
     set fit [::prodera::fit::variance $form $points $fits $surface]
     if {![dict get $fit accepted]} {
         throw {PRODERA FIT} "chi-square over the limit"
-    }
-    foreach x [lindex $index 0] {
-        foreach y [lindex $index 1] {
-            ::prodera::fit::evaluate $fit $x $y
-        }
     }
     return $fit
 }
@@ -309,9 +304,9 @@ proc ::prodera::seed::Refit {form points fits surface index grid1 grid2} {
 # result of compare with chance and chance_error, the simulated chance of a
 # false fail and its standard error (simulate), or error, where either model
 # records the table as failed or a comparison could not run; such a table
-# counts as failed. A model without
-# tables, a wanted table that one model lacks without recording it as failed,
-# or a check that compares no table at all raises an error.
+# counts as failed. A model without tables, a wanted table that one model
+# lacks without recording it as failed, or a check that compares no table
+# at all raises an error.
 proc ::prodera::seed::check {a b kinds} {
     variable trials
     foreach {name model} [list "seed set A" $a "seed set B" $b] {
