@@ -834,3 +834,20 @@ A row whose part is not built yet names its pending row in
        nominal) accounts for about 0.25 ps of it at most.
      - ``prodera-plan:check/latch-mean-shift``
 
+   * - B42
+     - The documents left out what the tables describe. The README did not
+       say that the runs use the kit's schematic cell netlists without
+       layout parasitics, so that a user could take the tables for the
+       laid-out cells. The method document did not give the state of the
+       other inputs in a pin capacitance run, and it called the window
+       one ramp where the run integrates well past the ramp's end. The
+       pending row of the direct setup and hold runs off the grid did not
+       say that runs outside the project had found two written sigmas
+       just over the bound.
+     - low
+     - The README's first paragraph names the schematic netlists and says
+       that the tables are not checked against the laid-out cells. The
+       method document gives the integration window and says that the
+       value holds for the one state of the pin's ``capacitance`` case.
+       The pending row names the two tables.
+     - None. Documents only; no table changed and nothing was run.

@@ -1,6 +1,6 @@
 # prodera
 
-prodera characterises IHP SG13G2 standard cells (`ihp-sg13g2`) in ngspice and writes Liberty files that OpenSTA and Yosys read. Each file holds the nominal NLDM tables of one process corner and, beside them, LVF `ocv_mean_shift_*` and `ocv_sigma_*` tables for local mismatch. Every number comes from prodera's own ngspice runs of the kit's transistor netlists. The kit's shipped Liberty files serve only as the reference that the sign-off compares against.
+prodera characterises IHP SG13G2 standard cells (`ihp-sg13g2`) in ngspice and writes Liberty files that OpenSTA and Yosys read. Each file holds the nominal NLDM tables of one process corner and, beside them, LVF `ocv_mean_shift_*` and `ocv_sigma_*` tables for local mismatch. Every number comes from prodera's own ngspice runs of the kit's schematic (pre-layout) cell netlists, which hold no parasitics of the cell layouts. The tables therefore describe the cells before layout, and they are not checked against the laid-out cells. The kit's shipped Liberty files serve only as the reference that the sign-off compares against.
 
 The method follows the thesis on aging-aware critical-path prediction. Global variation is represented by the kit's process corners and local random variation by its mismatch model, as in chapter I, B.1 (Process Variation). A path delay is the sum of its stage delays, as in chapter III, B.1.3 (Critical Path Aging as a sum of Individual gates).
 
