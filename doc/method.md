@@ -18,7 +18,7 @@ Thresholds, units and operating conditions are read from the header of the kit's
 | latch hold | against the same edge, Q (which shows the stored value) strays from its rail by no more than 10 % of the supply |
 | clock gate, enabled | against the rising clock (sg13g2_slgcp_1: GATE and SCE against CLK), the gated clock crosses 50 % no later than 1.1 times its delay at a 2 ns separation and stays at or above 90 % of the supply from its first crossing of 90 % until the clock starts to fall |
 | clock gate, disabled | the gated clock stays at or below 10 % of the supply from the start of the clock's rise to the start of its fall, with no reference run |
-| pin capacitance | charge drawn through the pin's source at the first transition and load of the index, over the supply, rise and fall apart; `capacitance` is their mean. The charge is integrated from the start of the ramp until 0.5 ns plus half the ramp's length after its end, so that charge drawn after the input has settled is counted. The other inputs and the stored state are held at the one set of levels that the cell description gives for that pin and edge (its `capacitance` case), and the written value holds for that state only |
+| pin capacitance | charge drawn through the pin's source at the first transition and load of the index, over the supply, rise and fall apart; `capacitance` is their mean. The charge is integrated from the start of the ramp until 0.5 ns plus half the ramp's length after its end, so that charge drawn after the input has settled is counted. The other inputs are held at the `levels`, and the storage nodes start in the `state`, that the cell description gives in the pin and edge's one `capacitance` case, so the written value holds for that state only |
 | sigma | standard deviation over the Monte Carlo samples, n - 1 in the denominator |
 
 The delay bound in setup and hold keeps a search out of near-metastable captures. A review run of the specification's hold definition, which has no such bound, found holds 18 to 62 ps lower. A clock-gate run simulates the whole high phase. The clock stays at its rail for 0.5 ns between its ramps and the run lasts until the clock starts to fall, so a gated pulse cut short in the high phase fails (`reports/clock-gate-pulse.md` shows where that rule moves the hold).
